@@ -1,0 +1,54 @@
+//! `kedcol build`: every view of every cell, written to a temporary folder and moved into place only when complete.
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::config::Design;
+use crate::describe;
+use crate::layout::{floorplan, gds};
+use crate::netlist;
+use crate::tech;
+
+/// The view folders `build` writes under the output folder.
+pub const VIEWS: [&str; 2] = ["spice", "gds"];
+
+fn write_views(design: &Design, dir: &Path) -> Result<Vec<String>, String> {
+    let rules = tech::sky130();
+    for view in VIEWS {
+        fs::create_dir_all(dir.join(view)).map_err(|e| format!("cannot make {}: {e}", dir.join(view).display()))?;
+    }
+    let mut built = Vec::new();
+    for cell in describe::cells(design.unit) {
+        cell.validate()?;
+        let spice = dir.join("spice").join(format!("{}.spice", cell.name));
+        fs::write(&spice, netlist::subcircuit(&cell)).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
+        let layout = floorplan::draw(&rules, &cell)?;
+        gds::write(&layout.top, &layout.cells, &dir.join("gds").join(format!("{}.gds", cell.name)))?;
+        built.push(cell.name.clone());
+    }
+    Ok(built)
+}
+
+/// Builds every view into `out`. Nothing in `out` changes unless every view was written.
+pub fn build(design: &Design, out: &Path) -> Result<Vec<String>, String> {
+    fs::create_dir_all(out).map_err(|e| format!("cannot make {}: {e}", out.display()))?;
+    let temp: PathBuf = out.join(format!(".kedcol-build-{}", std::process::id()));
+    let _ = fs::remove_dir_all(&temp);
+    let result = write_views(design, &temp);
+    let built = match result {
+        Ok(built) => built,
+        Err(e) => {
+            let _ = fs::remove_dir_all(&temp);
+            return Err(e);
+        }
+    };
+    for view in VIEWS {
+        let target = out.join(view);
+        if target.exists() {
+            fs::remove_dir_all(&target).map_err(|e| format!("cannot replace {}: {e}", target.display()))?;
+        }
+        fs::rename(temp.join(view), &target).map_err(|e| format!("cannot move {} into place: {e}", target.display()))?;
+    }
+    let _ = fs::remove_dir_all(&temp);
+    Ok(built)
+}

@@ -1,0 +1,96 @@
+//! Floorplans: how a cell's primitives are placed and joined.
+
+use std::collections::BTreeMap;
+
+use super::geometry::{Drawing, Label, Placed, Rect};
+use super::primitives::{fet_row, guard_ring, FetRow};
+use crate::describe::{Cell, Placement};
+use crate::tech::{self, Rules};
+
+/// Every drawn structure of a cell, by name, with the cell's own as `top`.
+pub struct Layout {
+    pub top: String,
+    pub cells: BTreeMap<String, Drawing>,
+}
+
+pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
+    match &cell.placement {
+        Placement::RingedRow { ring_net } => ringed_row(r, cell, ring_net),
+    }
+}
+
+/// The layers whose extent sets how far apart two rows stand.
+const ROW_LAYERS: [tech::Layer; 7] = [tech::DIFF, tech::POLY, tech::LICON, tech::NPC, tech::LI, tech::MCON, tech::MET1];
+
+fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> {
+    let kind = cell.devices.first().map(|d| d.kind).ok_or_else(|| format!("{}: a ringed row with no device", cell.name))?;
+    if let Some(other) = cell.devices.iter().find(|d| d.kind != kind) {
+        return Err(format!("{}: device {} is not of the row's kind; one ring holds one kind", cell.name, other.name));
+    }
+    // Each net other than the ring's comes out at one terminal: the row has no routing channel yet.
+    let mut seen: BTreeMap<&str, String> = BTreeMap::new();
+    for device in &cell.devices {
+        if device.series != 1 {
+            return Err(format!("{}: device {} has {} units in series; the finger row draws parallel units only", cell.name, device.name, device.series));
+        }
+        for terminal in ["d", "g", "s"] {
+            let net = device.net(terminal).unwrap_or_default();
+            if net == ring_net {
+                if terminal == "g" {
+                    return Err(format!("{}: gate of {} on the ring's net {net} is not routed", cell.name, device.name));
+                }
+                continue;
+            }
+            if let Some(first) = seen.insert(net, format!("{}.{terminal}", device.name)) {
+                return Err(format!("{}: net {net} joins {first} and {}.{terminal}; the row has no routing channel", cell.name, device.name));
+            }
+        }
+        if device.net("b") != Some(ring_net) {
+            return Err(format!("{}: bulk of {} must be the ring's net {ring_net}", cell.name, device.name));
+        }
+    }
+
+    let mut cells = BTreeMap::new();
+    let mut top = Drawing::new(cell.name.clone());
+    let row_gap = [r.met1_space, r.li_space, r.poly_space, r.npc_space, r.mv_diff_space].into_iter().max().unwrap_or(0);
+    let mut x = 0;
+    let mut placed: Vec<(FetRow, i64)> = Vec::new();
+    let mut content = Vec::new();
+    for device in &cell.devices {
+        let row = fet_row(r, kind, cell.unit, device.parallel);
+        let extent = row.drawing.extent(&ROW_LAYERS).ok_or("a row with no shapes")?;
+        let dx = x - extent.x0;
+        x = dx + extent.x1 + row_gap;
+        content.extend(row.drawing.shifted(dx, 0));
+        top.placed.push(Placed { cell: row.drawing.name.clone(), dx, dy: 0 });
+        cells.insert(row.drawing.name.clone(), row.drawing.clone());
+        placed.push((row, dx));
+    }
+    let ring = guard_ring(r, kind, &content);
+    let [strap_bottom, strap_top, _, _] = ring.strap;
+    top.placed.push(Placed { cell: ring.drawing.name.clone(), dx: 0, dy: 0 });
+    cells.insert(ring.drawing.name.clone(), ring.drawing.clone());
+
+    let label = |top: &mut Drawing, text: &str, at: Rect| {
+        let (x, y) = at.center();
+        top.labels.push(Label { layer: tech::MET1, text: text.to_string(), x, y });
+    };
+    label(&mut top, ring_net, strap_bottom);
+    for (device, (row, dx)) in cell.devices.iter().zip(&placed) {
+        let source = row.source_bus.shift(*dx, 0);
+        let drain = row.drain_bus.shift(*dx, 0);
+        let gate = row.gate_pad.shift(*dx, 0);
+        for (terminal, bus) in [("s", source), ("d", drain), ("g", gate)] {
+            let net = device.net(terminal).unwrap_or_default();
+            if net != ring_net {
+                label(&mut top, net, bus);
+            } else if terminal == "s" {
+                top.rect(tech::MET1, Rect::new(bus.x0, strap_bottom.y1, bus.x1, bus.y0));
+            } else {
+                top.rect(tech::MET1, Rect::new(bus.x0, bus.y1, bus.x1, strap_top.y0));
+            }
+        }
+    }
+    cells.insert(cell.name.clone(), top);
+    Ok(Layout { top: cell.name.clone(), cells })
+}

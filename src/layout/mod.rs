@@ -1,0 +1,6 @@
+//! Layout: integer geometry, the primitives, floorplans and the GDS writer.
+
+pub mod floorplan;
+pub mod gds;
+pub mod geometry;
+pub mod primitives;

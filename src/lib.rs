@@ -1,0 +1,8 @@
+//! kedcol: the column readout of an image sensor on SKY130, drawn from kedcol's own layout primitives.
+
+pub mod build;
+pub mod config;
+pub mod describe;
+pub mod layout;
+pub mod netlist;
+pub mod tech;

@@ -1,0 +1,189 @@
+//! The technology table: every layer kedcol draws, with its GDS number, and every rule the generator uses.
+//! Rules are integer nanometres on the 5 nm grid, each named by its rule in the kit's KLayout deck
+//! (sky130A_mr.drc) or, where that deck has none, in Magic's sky130A technology file.
+
+/// A drawn layer: its name in the kit and its GDS layer and datatype.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub name: &'static str,
+    pub gds: (i16, i16),
+}
+
+pub const NWELL: Layer = Layer { name: "nwell", gds: (64, 20) };
+pub const DIFF: Layer = Layer { name: "diff", gds: (65, 20) };
+pub const TAP: Layer = Layer { name: "tap", gds: (65, 44) };
+pub const POLY: Layer = Layer { name: "poly", gds: (66, 20) };
+pub const LICON: Layer = Layer { name: "licon1", gds: (66, 44) };
+pub const NPC: Layer = Layer { name: "npc", gds: (95, 20) };
+pub const LI: Layer = Layer { name: "li1", gds: (67, 20) };
+pub const MCON: Layer = Layer { name: "mcon", gds: (67, 44) };
+pub const MET1: Layer = Layer { name: "met1", gds: (68, 20) };
+pub const VIA: Layer = Layer { name: "via", gds: (68, 44) };
+pub const MET2: Layer = Layer { name: "met2", gds: (69, 20) };
+pub const NSDM: Layer = Layer { name: "nsdm", gds: (93, 44) };
+pub const PSDM: Layer = Layer { name: "psdm", gds: (94, 20) };
+pub const HVI: Layer = Layer { name: "hvi", gds: (75, 20) };
+pub const HVNTM: Layer = Layer { name: "hvntm", gds: (125, 20) };
+
+/// Text (label) datatypes: a label names the net of the drawing it sits on.
+pub const LABEL_DATATYPE: i16 = 5;
+/// Pin datatype: the port's shape on its metal.
+pub const PIN_DATATYPE: i16 = 16;
+
+/// Every layer the generator may draw, for readers that map GDS numbers back to layers.
+pub const LAYERS: [Layer; 15] = [NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, HVI, HVNTM];
+
+pub fn layer_of(gds: (i16, i16)) -> Option<Layer> {
+    LAYERS.iter().copied().find(|layer| layer.gds == gds)
+}
+
+/// The rules the generator uses, in nanometres (areas in square nanometres).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Rules {
+    /// x.1b: every vertex on the 5 nm manufacturing grid.
+    pub grid: i64,
+    /// difftap.3: diffusion or tap to diffusion or tap.
+    pub difftap_space: i64,
+    /// difftap.14: width of thick-oxide (MV) diffusion.
+    pub mv_diff_width: i64,
+    /// difftap.15a: MV diffusion to MV diffusion.
+    pub mv_diff_space: i64,
+    /// difftap.15b: MV n+ diffusion to MV p+ tap (and, kept alike here, p+ diffusion to n+ tap).
+    pub mv_diff_tap_space: i64,
+    /// difftap.17: n-well enclosure of MV p+ diffusion.
+    pub nwell_enc_mv_pdiff: i64,
+    /// difftap.19: n-well enclosure of MV n+ tap.
+    pub nwell_enc_mv_ntap: i64,
+    /// difftap.22: HVI enclosure of MV diffusion and tap (0.18 um, drawn as the kit's Magic writes it).
+    pub hvi_enc_diff: i64,
+    /// hvi.1: HVI width.
+    pub hvi_width: i64,
+    /// hvntm.1: HVNTM width.
+    pub hvntm_width: i64,
+    /// hvntm.3: HVNTM enclosure of MV n+ diffusion.
+    pub hvntm_enc_ndiff: i64,
+    /// hvntm.5: HVNTM to MV p+ tap (the kit's Magic output keeps this gap).
+    pub hvntm_tap_space: i64,
+    /// nwell.1: n-well width.
+    pub nwell_width: i64,
+    /// nsd.5a / psd.5a: implant enclosure of diffusion and tap.
+    pub sdm_enc: i64,
+    /// nsdm.2 / psdm.2: implant width in the periphery.
+    pub sdm_width: i64,
+    /// poly.1a: poly width.
+    pub poly_width: i64,
+    /// poly.2: poly spacing.
+    pub poly_space: i64,
+    /// poly.7: diffusion extension beyond a gate.
+    pub diff_ext_gate: i64,
+    /// poly.8: poly extension beyond the diffusion (end cap).
+    pub poly_ext_gate: i64,
+    /// poly.13: shortest MV gate.
+    pub mv_gate_length: i64,
+    /// licon.1: licon size (square).
+    pub licon_size: i64,
+    /// licon.2: licon spacing.
+    pub licon_space: i64,
+    /// licon.5a: diffusion enclosure of licon.
+    pub diff_enc_licon: i64,
+    /// licon.5c: diffusion enclosure of licon in one direction.
+    pub diff_enc_licon_dir: i64,
+    /// licon.7: tap enclosure of licon in one direction.
+    pub tap_enc_licon_dir: i64,
+    /// licon.8: poly enclosure of licon.
+    pub poly_enc_licon: i64,
+    /// licon.8a: poly enclosure of licon in one direction.
+    pub poly_enc_licon_dir: i64,
+    /// licon.11: diffusion licon to gate.
+    pub licon_gate_space: i64,
+    /// licon.14: poly licon to diffusion.
+    pub poly_licon_diff_space: i64,
+    /// licon.9 (with psdm.5a): poly licon to p+ diffusion.
+    pub poly_licon_pdiff_space: i64,
+    /// licon.13 (as the kit's Magic draws it): NPC enclosure of a poly licon.
+    pub npc_enc_licon: i64,
+    /// npc.1: NPC width.
+    pub npc_width: i64,
+    /// npc.2: NPC spacing.
+    pub npc_space: i64,
+    /// li.1: li1 width.
+    pub li_width: i64,
+    /// li.3: li1 spacing.
+    pub li_space: i64,
+    /// li.5: li1 enclosure of licon in one direction.
+    pub li_enc_licon_dir: i64,
+    /// li.6: li1 area (nm^2).
+    pub li_area: i64,
+    /// ct.1: mcon size (square).
+    pub mcon_size: i64,
+    /// ct.2: mcon spacing.
+    pub mcon_space: i64,
+    /// m1.1: met1 width.
+    pub met1_width: i64,
+    /// m1.2: met1 spacing.
+    pub met1_space: i64,
+    /// m1.4: met1 enclosure of mcon.
+    pub met1_enc_mcon: i64,
+    /// m1.5: met1 enclosure of mcon in one direction.
+    pub met1_enc_mcon_dir: i64,
+    /// m1.6: met1 area (nm^2).
+    pub met1_area: i64,
+}
+
+/// SKY130's rules as the kit's decks state them.
+pub fn sky130() -> Rules {
+    Rules {
+        grid: 5,
+        difftap_space: 270,
+        mv_diff_width: 290,
+        mv_diff_space: 300,
+        mv_diff_tap_space: 370,
+        nwell_enc_mv_pdiff: 330,
+        nwell_enc_mv_ntap: 330,
+        hvi_enc_diff: 185,
+        hvi_width: 600,
+        hvntm_width: 700,
+        hvntm_enc_ndiff: 185,
+        hvntm_tap_space: 185,
+        nwell_width: 840,
+        sdm_enc: 125,
+        sdm_width: 380,
+        poly_width: 150,
+        poly_space: 210,
+        diff_ext_gate: 250,
+        poly_ext_gate: 130,
+        mv_gate_length: 500,
+        licon_size: 170,
+        licon_space: 170,
+        diff_enc_licon: 40,
+        diff_enc_licon_dir: 60,
+        tap_enc_licon_dir: 120,
+        poly_enc_licon: 50,
+        poly_enc_licon_dir: 80,
+        licon_gate_space: 55,
+        poly_licon_diff_space: 190,
+        poly_licon_pdiff_space: 235,
+        npc_enc_licon: 100,
+        npc_width: 270,
+        npc_space: 270,
+        li_width: 170,
+        li_space: 170,
+        li_enc_licon_dir: 80,
+        li_area: 56_100,
+        mcon_size: 170,
+        mcon_space: 190,
+        met1_width: 140,
+        met1_space: 140,
+        met1_enc_mcon: 30,
+        met1_enc_mcon_dir: 60,
+        met1_area: 83_000,
+    }
+}
+
+/// The kit's smallest and largest unit device of the g5v0d10v5 family, from the bins of its models
+/// (sky130_fd_pr__nfet_g5v0d10v5 and __pfet_g5v0d10v5: W from 0.42 um, L from 0.5 um, each to 100 um).
+pub const G5V0D10V5_W_NM: (i64, i64) = (420, 100_000);
+pub const G5V0D10V5_L_NM: (i64, i64) = (500, 100_000);
+
+/// The only kit kedcol draws for.
+pub const KIT: &str = "sky130";
