@@ -40,7 +40,12 @@ impl fmt::Display for InputError {
 }
 
 fn bad(key: &str, value: impl fmt::Display, allowed: impl Into<String>) -> InputError {
-    InputError { key: key.into(), value: value.to_string(), allowed: allowed.into() }
+    InputError { key: one_line(key), value: one_line(&value.to_string()), allowed: one_line(&allowed.into()) }
+}
+
+/// A newline inside a quoted key or a multi-line string would split the one-line message, so control characters are escaped.
+fn one_line(text: &str) -> String {
+    text.chars().map(|c| if c.is_control() { c.escape_default().to_string() } else { c.to_string() }).collect()
 }
 
 pub const COLUMNS: (i64, i64) = (4, 16);

@@ -1,6 +1,7 @@
 //! kedcol: the column readout of an image sensor on SKY130, drawn from kedcol's own layout primitives.
 
 pub mod build;
+pub mod check;
 pub mod config;
 pub mod describe;
 pub mod layout;

@@ -55,4 +55,29 @@ mod tests {
         assert_eq!(um(1005), "1.005");
         assert_eq!(um(500), "0.5");
     }
+
+    #[test]
+    fn series_units_chain() {
+        use crate::config::Unit;
+        use crate::describe::{Cell, Device, Kind, Placement};
+        let mut long = Device::fet("MB1", Kind::Pfet, "nbias", "VSS", "VDD", "VDD", 2);
+        long.series = 3;
+        let cell = Cell {
+            name: "chain".into(),
+            ports: ["VDD", "VSS", "nbias"].map(String::from).to_vec(),
+            devices: vec![long],
+            placement: Placement::RingedRow { ring_net: "VDD".into() },
+            unit: Unit { w_nm: 2000, l_nm: 1000 },
+        };
+        let text = subcircuit(&cell);
+        let lines: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
+        assert_eq!(
+            lines,
+            [
+                "XMB1_1 nbias VSS MB1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2",
+                "XMB1_2 MB1_1 VSS MB1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2",
+                "XMB1_3 MB1_2 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2",
+            ]
+        );
+    }
 }

@@ -2,7 +2,7 @@
 
 use std::collections::BTreeMap;
 
-use super::geometry::{Drawing, Label, Placed, Rect};
+use super::geometry::{snap_down, Drawing, Label, Placed, Rect};
 use super::primitives::{fet_row, guard_ring, FetRow};
 use crate::describe::{Cell, Placement};
 use crate::tech::{self, Rules};
@@ -73,6 +73,7 @@ fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> 
 
     let label = |top: &mut Drawing, text: &str, at: Rect| {
         let (x, y) = at.center();
+        let (x, y) = (snap_down(x, r.grid), snap_down(y, r.grid));
         top.labels.push(Label { layer: tech::MET1, text: text.to_string(), x, y });
     };
     label(&mut top, ring_net, strap_bottom);

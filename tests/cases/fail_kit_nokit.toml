@@ -1,0 +1,9 @@
+# A kit kedcol does not draw for (a made-up name): must be refused.
+columns = 8
+pitch_um = 50.0
+cload_pf = 2.0
+kit = "nokit"
+
+[unit]
+w_um = 2.0
+l_um = 1.0

@@ -1,0 +1,7 @@
+# The key cload_pf left out: must be refused.
+columns = 8
+pitch_um = 50.0
+
+[unit]
+w_um = 2.0
+l_um = 1.0

@@ -1,0 +1,7 @@
+# The key unit.l_um left out: must be refused.
+columns = 8
+pitch_um = 50.0
+cload_pf = 2.0
+
+[unit]
+w_um = 2.0

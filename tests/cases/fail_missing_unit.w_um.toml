@@ -1,0 +1,7 @@
+# The key unit.w_um left out: must be refused.
+columns = 8
+pitch_um = 50.0
+cload_pf = 2.0
+
+[unit]
+l_um = 1.0

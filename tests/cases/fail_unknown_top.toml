@@ -1,0 +1,9 @@
+# A top-level key kedcol does not know: must be refused.
+columns = 8
+pitch_um = 50.0
+cload_pf = 2.0
+rows = 2
+
+[unit]
+w_um = 2.0
+l_um = 1.0

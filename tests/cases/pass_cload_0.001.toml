@@ -1,0 +1,8 @@
+# A small positive load, 1 fF: must build.
+columns = 8
+pitch_um = 50.0
+cload_pf = 0.001
+
+[unit]
+w_um = 2.0
+l_um = 1.0

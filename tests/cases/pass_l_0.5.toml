@@ -1,0 +1,8 @@
+# The kit's shortest g5v0d10v5 unit, L 0.5 um: must build.
+columns = 8
+pitch_um = 50.0
+cload_pf = 2.0
+
+[unit]
+w_um = 2.0
+l_um = 0.5

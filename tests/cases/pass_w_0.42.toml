@@ -1,0 +1,8 @@
+# The kit's narrowest g5v0d10v5 unit, W 0.42 um: must build.
+columns = 8
+pitch_um = 50.0
+cload_pf = 2.0
+
+[unit]
+w_um = 0.42
+l_um = 1.0

@@ -1,0 +1,225 @@
+//! Netlists of the test cells from the default design: each equals its committed expected file, and an ngspice
+//! `.op` of it on the kit's tt models gives each device a plausible drain current, MA's over MB's equal to the
+//! ratio of their parallel counts. A check that cannot run fails: no skip for a missing tool, kit or line.
+
+use std::collections::BTreeMap;
+use std::fs::{self, File};
+use std::io::ErrorKind;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::{Duration, Instant};
+
+use kedcol::{config, describe};
+
+const KEDCOL: &str = env!("CARGO_BIN_EXE_kedcol");
+
+/// Longest an `.op` of one cell may take; a run of a few seconds that hangs is a failure, not a wait.
+const NGSPICE_TIMEOUT: Duration = Duration::from_secs(300);
+
+/// Drain current of one 2/1 um g5v0d10v5 unit at |VGS| = |VDS| = 1.65 V, tt, 27 C, in uA, as (low, high).
+// From op_kedcol_unit_*.sp on ngspice-45 with the kit's tt models (MB: NMOS 69.27 uA, PMOS 18.45 uA), ~30% either side.
+const UNIT_N_UA: (f64, f64) = (50.0, 95.0);
+const UNIT_P_UA: (f64, f64) = (13.0, 25.0);
+
+/// A fresh folder per test, removed when the test ends, so each ngspice run has a folder of its own.
+struct Scratch(PathBuf);
+
+impl Scratch {
+    fn new(case: &str) -> Scratch {
+        static NEXT: AtomicUsize = AtomicUsize::new(0);
+        let n = NEXT.fetch_add(1, Ordering::SeqCst);
+        let dir = std::env::temp_dir().join(format!("kedcol-netlist-{}-{n}-{case}", std::process::id()));
+        let _ = fs::remove_dir_all(&dir);
+        fs::create_dir_all(&dir).unwrap_or_else(|e| panic!("cannot make scratch folder {}: {e}", dir.display()));
+        Scratch(dir)
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = fs::remove_dir_all(&self.0);
+    }
+}
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join("cases").join(name)
+}
+
+fn read(path: &Path) -> String {
+    fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()))
+}
+
+/// Builds the default design with the binary into `scratch` and returns the path of `cell`'s netlist.
+fn built_netlist(scratch: &Scratch, cell: &str) -> PathBuf {
+    let out = scratch.0.join("build");
+    let run = Command::new(KEDCOL)
+        .current_dir(&scratch.0)
+        .args(["build", "--out"])
+        .arg(&out)
+        .output()
+        .unwrap_or_else(|e| panic!("cannot run {KEDCOL}: {e}"));
+    assert!(run.status.success(), "kedcol build failed ({:?}): {}", run.status, String::from_utf8_lossy(&run.stderr));
+    let netlist = out.join("spice").join(format!("{cell}.spice"));
+    assert!(netlist.is_file(), "kedcol build wrote no netlist {}", netlist.display());
+    netlist
+}
+
+fn netlist_matches_expected(cell: &str) {
+    let scratch = Scratch::new(&format!("expected-{cell}"));
+    let built = read(&built_netlist(&scratch, cell));
+    let expected_path = case(&format!("{cell}.spice"));
+    let expected_file = read(&expected_path);
+    let (header, expected) = expected_file.split_once('\n').unwrap_or((expected_file.as_str(), ""));
+    assert!(header.starts_with("* expected netlist of "), "{}: first line {header:?} is not the expected-file header", expected_path.display());
+    let (got, want): (Vec<&str>, Vec<&str>) = (built.lines().collect(), expected.lines().collect());
+    for (i, (g, w)) in got.iter().zip(&want).enumerate() {
+        assert_eq!(g, w, "{cell}: netlist line {} differs from {}", i + 1, expected_path.display());
+    }
+    assert_eq!(got.len(), want.len(), "{cell}: netlist has {} lines, {} has {}", got.len(), expected_path.display(), want.len());
+    assert_eq!(built, expected, "{cell}: netlist differs from {} in line endings", expected_path.display());
+}
+
+#[test]
+fn netlist_unit_n_matches_expected() {
+    netlist_matches_expected("kedcol_unit_n");
+}
+
+#[test]
+fn netlist_unit_p_matches_expected() {
+    netlist_matches_expected("kedcol_unit_p");
+}
+
+/// The value of each `name = value` line printed for `names`. A named line that does not read as `name = number`,
+/// a name printed twice and a name not printed are each an error naming it.
+fn measurements(output: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, String> {
+    let mut found = BTreeMap::new();
+    for line in output.lines().map(str::trim) {
+        for name in names {
+            let Some(rest) = line.strip_prefix(name) else { continue };
+            // A longer name that begins with this one is another measurement.
+            if !(rest.is_empty() || rest.starts_with([' ', '\t', '='])) {
+                continue;
+            }
+            let garbled = || format!("garbled line for {name}: {line:?}");
+            let value = rest.trim_start().strip_prefix('=').ok_or_else(garbled)?.trim();
+            let number: f64 = value.parse().map_err(|_| garbled())?;
+            if !number.is_finite() {
+                return Err(garbled());
+            }
+            if found.insert(name.to_string(), number).is_some() {
+                return Err(format!("{name} printed more than once"));
+            }
+        }
+    }
+    for name in names {
+        if !found.contains_key(*name) {
+            return Err(format!("{name} missing from the output"));
+        }
+    }
+    Ok(found)
+}
+
+/// Fills the cell's deck with $PDK_ROOT and the netlist's path, runs `ngspice -b -n` on it in `run` and returns
+/// what it printed on stdout. Panics, naming the cause, if any of that cannot be done or ngspice fails.
+fn ngspice_op(cell: &str, netlist: &Path, run: &Path) -> String {
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| panic!("PDK_ROOT is unset: the deck loads the kit's models from $PDK_ROOT/sky130A"));
+    let lib = Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    assert!(lib.is_file(), "the kit's model library {} is missing (PDK_ROOT={pdk_root})", lib.display());
+    let template_path = case(&format!("op_{cell}.sp"));
+    let template = read(&template_path);
+    for slot in ["@PDK_ROOT@", "@NETLIST@"] {
+        assert!(template.contains(slot), "{} has no {slot} to fill in", template_path.display());
+    }
+    let deck_name = format!("op_{cell}.sp");
+    let deck = template.replace("@PDK_ROOT@", &pdk_root).replace("@NETLIST@", &netlist.display().to_string());
+    fs::create_dir_all(run).unwrap_or_else(|e| panic!("cannot make {}: {e}", run.display()));
+    fs::write(run.join(&deck_name), deck).unwrap_or_else(|e| panic!("cannot write the deck into {}: {e}", run.display()));
+
+    let (out_path, err_path) = (run.join("ngspice.out"), run.join("ngspice.err"));
+    let file = |p: &Path| File::create(p).unwrap_or_else(|e| panic!("cannot make {}: {e}", p.display()));
+    let mut child = Command::new("ngspice")
+        .current_dir(run)
+        .args(["-b", "-n", deck_name.as_str()])
+        .stdin(Stdio::null())
+        .stdout(file(&out_path))
+        .stderr(file(&err_path))
+        .spawn()
+        .unwrap_or_else(|e| match e.kind() {
+            ErrorKind::NotFound => panic!("ngspice is not on PATH: the .op of {cell} cannot run"),
+            _ => panic!("cannot start ngspice: {e}"),
+        });
+    let start = Instant::now();
+    let status = loop {
+        match child.try_wait().unwrap_or_else(|e| panic!("cannot wait for ngspice: {e}")) {
+            Some(status) => break status,
+            None if start.elapsed() > NGSPICE_TIMEOUT => {
+                let _ = child.kill();
+                let _ = child.wait();
+                panic!("ngspice on {deck_name} did not finish within {} s", NGSPICE_TIMEOUT.as_secs());
+            }
+            None => std::thread::sleep(Duration::from_millis(50)),
+        }
+    };
+    let (stdout, stderr) = (read(&out_path), read(&err_path));
+    assert!(status.success(), "ngspice -b -n {deck_name} exited with {status}\nstdout:\n{stdout}\nstderr:\n{stderr}");
+    stdout
+}
+
+/// MA's and MB's drain currents of `cell` from ngspice, each in count x `unit_ua`, and their ratio equal to the
+/// ratio of their parallel counts in the description within 1%.
+fn op_currents(cell: &str, unit_ua: (f64, f64)) -> (f64, f64) {
+    let scratch = Scratch::new(&format!("op-{cell}"));
+    let netlist = built_netlist(&scratch, cell);
+    let stdout = ngspice_op(cell, &netlist, &scratch.0.join("run"));
+    let values = measurements(&stdout, &["id_ma_ua", "id_mb_ua"]).unwrap_or_else(|e| panic!("{cell}: {e}\nngspice printed:\n{stdout}"));
+    let (ma, mb) = (values["id_ma_ua"], values["id_mb_ua"]);
+
+    let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
+    let cells = describe::cells(design.unit);
+    let described = cells.iter().find(|c| c.name == cell).unwrap_or_else(|| panic!("{cell} is not in the description"));
+    let parallel = |name: &str| described.devices.iter().find(|d| d.name == name).map(|d| d.parallel).unwrap_or_else(|| panic!("{cell} has no {name}"));
+    let (pa, pb) = (parallel("MA"), parallel("MB"));
+
+    for (name, value, count) in [("id_ma_ua", ma, pa), ("id_mb_ua", mb, pb)] {
+        let (lo, hi) = (unit_ua.0 * count as f64, unit_ua.1 * count as f64);
+        assert!((lo..=hi).contains(&value), "{cell}: {name} = {value} uA, outside {lo}..{hi} uA for {count} unit(s)");
+    }
+    let ratio = ma / mb;
+    let want = pa as f64 / pb as f64;
+    assert!((ratio / want - 1.0).abs() <= 0.01, "{cell}: MA/MB = {ratio}, the parallel counts give {pa}/{pb} = {want}");
+    println!("{cell}: id_ma_ua = {ma}, id_mb_ua = {mb}, ratio {ratio} (counts {pa}/{pb})");
+    (ma, mb)
+}
+
+#[test]
+fn op_unit_n_currents() {
+    op_currents("kedcol_unit_n", UNIT_N_UA);
+}
+
+#[test]
+fn op_unit_p_currents() {
+    op_currents("kedcol_unit_p", UNIT_P_UA);
+}
+
+#[test]
+fn measurements_read_good_lines() {
+    let got = measurements("Note: x\nid_ma_ua = 2.078211e+02\n id_mb_ua = 6.927371e+01\n", &["id_ma_ua", "id_mb_ua"]);
+    assert_eq!(got, Ok(BTreeMap::from([("id_ma_ua".to_string(), 207.8211), ("id_mb_ua".to_string(), 69.27371)])));
+}
+
+#[test]
+fn measurements_fail_on_garbled_line() {
+    for garbled in ["id_ma_ua = 2.07x+02", "id_ma_ua 2.078211e+02", "id_ma_ua =", "id_ma_ua = nan"] {
+        let got = measurements(&format!("{garbled}\nid_mb_ua = 6.927371e+01\n"), &["id_ma_ua", "id_mb_ua"]);
+        let err = got.expect_err(&format!("{garbled:?} was read as a value"));
+        assert!(err.contains("garbled") && err.contains("id_ma_ua"), "error {err:?} does not name the garbled id_ma_ua line");
+    }
+}
+
+#[test]
+fn measurements_fail_on_missing_name() {
+    let got = measurements("id_ma_ua = 2.078211e+02\nid_mb_uax = 1\n", &["id_ma_ua", "id_mb_ua"]);
+    let err = got.expect_err("a missing id_mb_ua was not noticed");
+    assert!(err.contains("id_mb_ua") && err.contains("missing"), "error {err:?} does not name the missing id_mb_ua");
+}
