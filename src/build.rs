@@ -29,19 +29,30 @@ fn write_views(design: &Design, dir: &Path) -> Result<Vec<String>, String> {
     Ok(built)
 }
 
-/// Builds every view into `out`. Nothing in `out` changes unless every view was written.
+/// Builds every view into `out`. Nothing in `out` changes, and `out` is not made, unless every view was written:
+/// the views are written beside it first, in a folder on the same file system, and then moved in.
 pub fn build(design: &Design, out: &Path) -> Result<Vec<String>, String> {
-    fs::create_dir_all(out).map_err(|e| format!("cannot make {}: {e}", out.display()))?;
-    let temp: PathBuf = out.join(format!(".kedcol-build-{}", std::process::id()));
+    let name = out.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_else(|| "build".into());
+    let parent = match out.parent() {
+        Some(p) if !p.as_os_str().is_empty() => p.to_path_buf(),
+        _ => PathBuf::from("."),
+    };
+    let temp = parent.join(format!(".{name}.kedcol-{}", std::process::id()));
     let _ = fs::remove_dir_all(&temp);
-    let result = write_views(design, &temp);
-    let built = match result {
+    let built = match write_views(design, &temp) {
         Ok(built) => built,
         Err(e) => {
             let _ = fs::remove_dir_all(&temp);
             return Err(e);
         }
     };
+    let moved = move_views(&temp, out);
+    let _ = fs::remove_dir_all(&temp);
+    moved.map(|()| built)
+}
+
+fn move_views(temp: &Path, out: &Path) -> Result<(), String> {
+    fs::create_dir_all(out).map_err(|e| format!("cannot make {}: {e}", out.display()))?;
     for view in VIEWS {
         let target = out.join(view);
         if target.exists() {
@@ -49,6 +60,5 @@ pub fn build(design: &Design, out: &Path) -> Result<Vec<String>, String> {
         }
         fs::rename(temp.join(view), &target).map_err(|e| format!("cannot move {} into place: {e}", target.display()))?;
     }
-    let _ = fs::remove_dir_all(&temp);
-    Ok(built)
+    Ok(())
 }

@@ -1,6 +1,6 @@
 //! The technology table: every layer kedcol draws, with its GDS number, and every rule the generator uses.
-//! Rules are integer nanometres on the 5 nm grid, each named by its rule in the kit's KLayout deck
-//! (sky130A_mr.drc) or, where that deck has none, in Magic's sky130A technology file.
+//! Rules are integer nanometres on the 5 nm grid, each named by its rule in the kit's KLayout DRC deck or, where that
+//! deck has none, in the kit's Magic technology for sky130A.
 
 /// A drawn layer: its name in the kit and its GDS layer and datatype.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -42,10 +42,6 @@ pub fn layer_of(gds: (i16, i16)) -> Option<Layer> {
 pub struct Rules {
     /// x.1b: every vertex on the 5 nm manufacturing grid.
     pub grid: i64,
-    /// difftap.3: diffusion or tap to diffusion or tap.
-    pub difftap_space: i64,
-    /// difftap.14: width of thick-oxide (MV) diffusion.
-    pub mv_diff_width: i64,
     /// difftap.15a: MV diffusion to MV diffusion.
     pub mv_diff_space: i64,
     /// difftap.15b: MV n+ diffusion to MV p+ tap (and, kept alike here, p+ diffusion to n+ tap).
@@ -54,32 +50,20 @@ pub struct Rules {
     pub nwell_enc_mv_pdiff: i64,
     /// difftap.19: n-well enclosure of MV n+ tap.
     pub nwell_enc_mv_ntap: i64,
-    /// difftap.22: HVI enclosure of MV diffusion and tap (0.18 um, drawn as the kit's Magic writes it).
+    /// HVI enclosure of MV diffusion and tap, as the kit's Magic technology grows HVI in its GDS output (thkox_area).
     pub hvi_enc_diff: i64,
-    /// hvi.1: HVI width.
-    pub hvi_width: i64,
-    /// hvntm.1: HVNTM width.
-    pub hvntm_width: i64,
     /// hvntm.3: HVNTM enclosure of MV n+ diffusion.
     pub hvntm_enc_ndiff: i64,
-    /// hvntm.5: HVNTM to MV p+ tap (the kit's Magic output keeps this gap).
+    /// HVNTM to MV p+ tap, the gap the kit's Magic technology keeps in its GDS output (hvntm_block).
     pub hvntm_tap_space: i64,
-    /// nwell.1: n-well width.
-    pub nwell_width: i64,
     /// nsd.5a / psd.5a: implant enclosure of diffusion and tap.
     pub sdm_enc: i64,
-    /// nsdm.2 / psdm.2: implant width in the periphery.
-    pub sdm_width: i64,
-    /// poly.1a: poly width.
-    pub poly_width: i64,
     /// poly.2: poly spacing.
     pub poly_space: i64,
     /// poly.7: diffusion extension beyond a gate.
     pub diff_ext_gate: i64,
     /// poly.8: poly extension beyond the diffusion (end cap).
     pub poly_ext_gate: i64,
-    /// poly.13: shortest MV gate.
-    pub mv_gate_length: i64,
     /// licon.1: licon size (square).
     pub licon_size: i64,
     /// licon.2: licon spacing.
@@ -100,14 +84,10 @@ pub struct Rules {
     pub poly_licon_diff_space: i64,
     /// licon.9 (with psdm.5a): poly licon to p+ diffusion.
     pub poly_licon_pdiff_space: i64,
-    /// licon.13 (as the kit's Magic draws it): NPC enclosure of a poly licon.
+    /// NPC enclosure of a poly licon, as the kit's Magic technology grows NPC in its GDS output.
     pub npc_enc_licon: i64,
-    /// npc.1: NPC width.
-    pub npc_width: i64,
     /// npc.2: NPC spacing.
     pub npc_space: i64,
-    /// li.1: li1 width.
-    pub li_width: i64,
     /// li.3: li1 spacing.
     pub li_space: i64,
     /// li.5: li1 enclosure of licon in one direction.
@@ -118,13 +98,11 @@ pub struct Rules {
     pub mcon_size: i64,
     /// ct.2: mcon spacing.
     pub mcon_space: i64,
-    /// m1.1: met1 width.
-    pub met1_width: i64,
     /// m1.2: met1 spacing.
     pub met1_space: i64,
     /// m1.4: met1 enclosure of mcon.
     pub met1_enc_mcon: i64,
-    /// m1.5: met1 enclosure of mcon in one direction.
+    /// met1.5 (Magic): met1 enclosure of mcon in one direction.
     pub met1_enc_mcon_dir: i64,
     /// m1.6: met1 area (nm^2).
     pub met1_area: i64,
@@ -134,25 +112,17 @@ pub struct Rules {
 pub fn sky130() -> Rules {
     Rules {
         grid: 5,
-        difftap_space: 270,
-        mv_diff_width: 290,
         mv_diff_space: 300,
         mv_diff_tap_space: 370,
         nwell_enc_mv_pdiff: 330,
         nwell_enc_mv_ntap: 330,
         hvi_enc_diff: 185,
-        hvi_width: 600,
-        hvntm_width: 700,
         hvntm_enc_ndiff: 185,
         hvntm_tap_space: 185,
-        nwell_width: 840,
         sdm_enc: 125,
-        sdm_width: 380,
-        poly_width: 150,
         poly_space: 210,
         diff_ext_gate: 250,
         poly_ext_gate: 130,
-        mv_gate_length: 500,
         licon_size: 170,
         licon_space: 170,
         diff_enc_licon: 40,
@@ -164,15 +134,12 @@ pub fn sky130() -> Rules {
         poly_licon_diff_space: 190,
         poly_licon_pdiff_space: 235,
         npc_enc_licon: 100,
-        npc_width: 270,
         npc_space: 270,
-        li_width: 170,
         li_space: 170,
         li_enc_licon_dir: 80,
         li_area: 56_100,
         mcon_size: 170,
         mcon_space: 190,
-        met1_width: 140,
         met1_space: 140,
         met1_enc_mcon: 30,
         met1_enc_mcon_dir: 60,

@@ -6,34 +6,13 @@ use std::ffi::OsStr;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
-use std::sync::atomic::{AtomicUsize, Ordering};
+
+mod common;
+use common::{case, Scratch};
 
 const KEDCOL: &str = env!("CARGO_BIN_EXE_kedcol");
 const CELLS: [&str; 2] = ["kedcol_unit_n", "kedcol_unit_p"];
 
-/// A fresh folder per case, removed when the case ends, so no case sees another's output.
-struct Scratch(PathBuf);
-
-impl Scratch {
-    fn new(case: &str) -> Scratch {
-        static NEXT: AtomicUsize = AtomicUsize::new(0);
-        let n = NEXT.fetch_add(1, Ordering::SeqCst);
-        let dir = std::env::temp_dir().join(format!("kedcol-cli-{}-{n}-{case}", std::process::id()));
-        let _ = fs::remove_dir_all(&dir);
-        fs::create_dir_all(&dir).unwrap_or_else(|e| panic!("cannot make scratch folder {}: {e}", dir.display()));
-        Scratch(dir)
-    }
-}
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = fs::remove_dir_all(&self.0);
-    }
-}
-
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join("cases").join(name)
-}
 
 fn kedcol<S: AsRef<OsStr>>(cwd: &Path, args: &[S]) -> Output {
     Command::new(KEDCOL).current_dir(cwd).args(args).output().unwrap_or_else(|e| panic!("cannot run {KEDCOL}: {e}"))

@@ -8,6 +8,9 @@ use kedcol::describe::{self, Kind};
 use kedcol::layout::{floorplan, gds, primitives};
 use kedcol::tech;
 
+mod common;
+use common::Scratch;
+
 fn default_unit() -> Unit {
     config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses").unit
 }
@@ -84,16 +87,13 @@ fn ring_strap_stands_one_met1_spacing_from_the_rows_metal() {
 
 #[test]
 fn the_same_design_writes_the_same_bytes() {
-    let dir = std::env::temp_dir().join(format!("kedcol-bytes-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
+    let dir = Scratch::new("bytes");
     let cell = describe::unit::unit_n(default_unit());
     let layout = floorplan::draw(&tech::sky130(), &cell).unwrap();
-    let (a, b) = (dir.join("a.gds"), dir.join("b.gds"));
+    let (a, b) = (dir.file("a.gds"), dir.file("b.gds"));
     gds::write(&layout.top, &layout.cells, &a).unwrap();
     gds::write(&layout.top, &layout.cells, &b).unwrap();
     assert_eq!(std::fs::read(&a).unwrap(), std::fs::read(&b).unwrap());
-    let _ = std::fs::remove_dir_all(&dir);
 }
 
 #[test]

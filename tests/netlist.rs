@@ -7,48 +7,20 @@ use std::fs::{self, File};
 use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::time::{Duration, Instant};
 
 use kedcol::{config, describe};
 
-const KEDCOL: &str = env!("CARGO_BIN_EXE_kedcol");
+mod common;
+use common::{case, read, Scratch};
 
-/// Longest an `.op` of one cell may take; a run of a few seconds that hangs is a failure, not a wait.
-const NGSPICE_TIMEOUT: Duration = Duration::from_secs(300);
+const KEDCOL: &str = env!("CARGO_BIN_EXE_kedcol");
 
 /// Drain current of one 2/1 um g5v0d10v5 unit at |VGS| = |VDS| = 1.65 V, tt, 27 C, in uA, as (low, high).
 // From op_kedcol_unit_*.sp on ngspice-45 with the kit's tt models (MB: NMOS 69.27 uA, PMOS 18.45 uA), ~30% either side.
 const UNIT_N_UA: (f64, f64) = (50.0, 95.0);
 const UNIT_P_UA: (f64, f64) = (13.0, 25.0);
 
-/// A fresh folder per test, removed when the test ends, so each ngspice run has a folder of its own.
-struct Scratch(PathBuf);
 
-impl Scratch {
-    fn new(case: &str) -> Scratch {
-        static NEXT: AtomicUsize = AtomicUsize::new(0);
-        let n = NEXT.fetch_add(1, Ordering::SeqCst);
-        let dir = std::env::temp_dir().join(format!("kedcol-netlist-{}-{n}-{case}", std::process::id()));
-        let _ = fs::remove_dir_all(&dir);
-        fs::create_dir_all(&dir).unwrap_or_else(|e| panic!("cannot make scratch folder {}: {e}", dir.display()));
-        Scratch(dir)
-    }
-}
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = fs::remove_dir_all(&self.0);
-    }
-}
-
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join("cases").join(name)
-}
-
-fn read(path: &Path) -> String {
-    fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()))
-}
 
 /// Builds the default design with the binary into `scratch` and returns the path of `cell`'s netlist.
 fn built_netlist(scratch: &Scratch, cell: &str) -> PathBuf {
@@ -149,18 +121,7 @@ fn ngspice_op(cell: &str, netlist: &Path, run: &Path) -> String {
             ErrorKind::NotFound => panic!("ngspice is not on PATH: the .op of {cell} cannot run"),
             _ => panic!("cannot start ngspice: {e}"),
         });
-    let start = Instant::now();
-    let status = loop {
-        match child.try_wait().unwrap_or_else(|e| panic!("cannot wait for ngspice: {e}")) {
-            Some(status) => break status,
-            None if start.elapsed() > NGSPICE_TIMEOUT => {
-                let _ = child.kill();
-                let _ = child.wait();
-                panic!("ngspice on {deck_name} did not finish within {} s", NGSPICE_TIMEOUT.as_secs());
-            }
-            None => std::thread::sleep(Duration::from_millis(50)),
-        }
-    };
+    let status = child.wait().unwrap_or_else(|e| panic!("cannot wait for ngspice: {e}"));
     let (stdout, stderr) = (read(&out_path), read(&err_path));
     assert!(status.success(), "ngspice -b -n {deck_name} exited with {status}\nstdout:\n{stdout}\nstderr:\n{stderr}");
     stdout

@@ -12,26 +12,8 @@ use kedcol::layout::geometry::{ring, Drawing, Placed, Rect};
 use kedcol::layout::{floorplan, gds};
 use kedcol::tech::{self, Layer};
 
-/// A folder of this test's GDS files, removed when the test ends.
-struct TempDir(PathBuf);
-
-impl TempDir {
-    fn new(test: &str) -> TempDir {
-        let dir = std::env::temp_dir().join(format!("kedcol-ring-check-{}-{test}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&dir);
-        std::fs::create_dir_all(&dir).expect("a temporary folder");
-        TempDir(dir)
-    }
-    fn path(&self, file: &str) -> PathBuf {
-        self.0.join(file)
-    }
-}
-
-impl Drop for TempDir {
-    fn drop(&mut self) {
-        let _ = std::fs::remove_dir_all(&self.0);
-    }
-}
+mod common;
+use common::Scratch;
 
 fn unit() -> kedcol::config::Unit {
     kedcol::config::parse(kedcol::config::DEFAULT, kedcol::config::DEFAULT_NAME).expect("the default design").unit
@@ -114,9 +96,9 @@ fn findings(path: &Path) -> Vec<String> {
 
 #[test]
 fn real_cells_are_inside_closed_rings_of_their_type() {
-    let tmp = TempDir::new("real");
+    let tmp = Scratch::new("real");
     for layout in real_layouts() {
-        let path = tmp.path(&format!("{}.gds", layout.top));
+        let path = tmp.file(&format!("{}.gds", layout.top));
         write_layout(&layout, &path);
         let report = check::check_file(&path).expect("the file is checked");
         assert!(report.passed(), "{:?}", report.findings);
@@ -130,7 +112,7 @@ fn real_cells_are_inside_closed_rings_of_their_type() {
 
 #[test]
 fn real_ring_with_a_one_step_gap_in_any_side_fails() {
-    let tmp = TempDir::new("real-gap");
+    let tmp = Scratch::new("real-gap");
     let grid = tech::sky130().grid;
     for layout in real_layouts() {
         let ring_name = layout.cells.keys().find(|n| n.starts_with("kedcol_ring_")).expect("a ring cell").clone();
@@ -144,7 +126,7 @@ fn real_ring_with_a_one_step_gap_in_any_side_fails() {
             for part in cut(whole, grid) {
                 ring_cell.rect(tech::TAP, part);
             }
-            let path = tmp.path(&format!("{}-{side}.gds", layout.top));
+            let path = tmp.file(&format!("{}-{side}.gds", layout.top));
             write_layout(&cut_layout, &path);
             let found = findings(&path);
             assert_eq!(found.len(), 2, "both devices open through side {side} of {}: {found:?}", layout.top);
@@ -158,18 +140,18 @@ fn real_ring_with_a_one_step_gap_in_any_side_fails() {
 
 #[test]
 fn hand_made_closed_ring_passes() {
-    let tmp = TempDir::new("closed");
+    let tmp = Scratch::new("closed");
     let mut d = Drawing::new("ringed_n");
     nmos(&mut d, DIFF_BOX);
     p_ring(&mut d, RING_BOX);
-    let path = tmp.path("ringed_n.gds");
+    let path = tmp.file("ringed_n.gds");
     write_one(d, &path);
     assert_eq!(findings(&path), Vec::<String>::new());
 
     let mut d = Drawing::new("ringed_p");
     pmos(&mut d, DIFF_BOX);
     n_ring(&mut d, RING_BOX);
-    let path = tmp.path("ringed_p.gds");
+    let path = tmp.file("ringed_p.gds");
     write_one(d, &path);
     let report = check::check_file(&path).expect("the file is checked");
     assert!(report.passed(), "{:?}", report.findings);
@@ -178,7 +160,7 @@ fn hand_made_closed_ring_passes() {
 
 #[test]
 fn one_grid_step_gap_fails_with_place_and_ring_type() {
-    let tmp = TempDir::new("gap");
+    let tmp = Scratch::new("gap");
     let grid = tech::sky130().grid;
     let mut d = Drawing::new("gap_n");
     nmos(&mut d, DIFF_BOX);
@@ -186,14 +168,14 @@ fn one_grid_step_gap_fails_with_place_and_ring_type() {
         let [b0, b1] = cut(b, grid);
         vec![b0, b1, t, l, r]
     });
-    let path = tmp.path("gap_n.gds");
+    let path = tmp.file("gap_n.gds");
     write_one(d, &path);
     assert_eq!(findings(&path), vec!["gap_n: NMOS diffusion at (0.000, 0.000)-(2.000, 1.000) um is not inside a closed p+ tap ring".to_string()]);
 }
 
 #[test]
 fn a_gap_in_the_tap_implant_opens_the_ring() {
-    let tmp = TempDir::new("implant-gap");
+    let tmp = Scratch::new("implant-gap");
     let mut d = Drawing::new("implant_gap_n");
     nmos(&mut d, DIFF_BOX);
     for side in ring(RING_BOX, TAP_W) {
@@ -203,7 +185,7 @@ fn a_gap_in_the_tap_implant_opens_the_ring() {
     for side in cut(l, tech::sky130().grid).into_iter().chain([b, t, r]) {
         d.rect(tech::PSDM, side);
     }
-    let path = tmp.path("implant_gap_n.gds");
+    let path = tmp.file("implant_gap_n.gds");
     write_one(d, &path);
     let found = findings(&path);
     assert_eq!(found.len(), 1);
@@ -212,11 +194,11 @@ fn a_gap_in_the_tap_implant_opens_the_ring() {
 
 #[test]
 fn ring_of_the_wrong_type_fails_and_says_so() {
-    let tmp = TempDir::new("wrong");
+    let tmp = Scratch::new("wrong");
     let mut d = Drawing::new("wrong_n");
     nmos(&mut d, DIFF_BOX);
     n_ring(&mut d, RING_BOX);
-    let path = tmp.path("wrong_n.gds");
+    let path = tmp.file("wrong_n.gds");
     write_one(d, &path);
     assert_eq!(
         findings(&path),
@@ -226,7 +208,7 @@ fn ring_of_the_wrong_type_fails_and_says_so() {
     let mut d = Drawing::new("wrong_p");
     pmos(&mut d, DIFF_BOX);
     p_ring(&mut d, RING_BOX);
-    let path = tmp.path("wrong_p.gds");
+    let path = tmp.file("wrong_p.gds");
     write_one(d, &path);
     assert_eq!(
         findings(&path),
@@ -236,16 +218,16 @@ fn ring_of_the_wrong_type_fails_and_says_so() {
 
 #[test]
 fn transistor_with_no_ring_fails() {
-    let tmp = TempDir::new("bare");
+    let tmp = Scratch::new("bare");
     let mut d = Drawing::new("bare_n");
     nmos(&mut d, DIFF_BOX);
-    let path = tmp.path("bare_n.gds");
+    let path = tmp.file("bare_n.gds");
     write_one(d, &path);
     assert_eq!(findings(&path), vec!["bare_n: NMOS diffusion at (0.000, 0.000)-(2.000, 1.000) um is not inside a closed p+ tap ring".to_string()]);
 }
 
 /// A top placing a ring cell and a transistor cell, each by its own offset.
-fn placed_pair(dir: &TempDir, file: &str, ring_at: (i64, i64), fet_at: (i64, i64)) -> PathBuf {
+fn placed_pair(dir: &Scratch, file: &str, ring_at: (i64, i64), fet_at: (i64, i64)) -> PathBuf {
     let mut ring_cell = Drawing::new("ring_p");
     p_ring(&mut ring_cell, RING_BOX);
     let mut fet = Drawing::new("fet_n");
@@ -254,14 +236,14 @@ fn placed_pair(dir: &TempDir, file: &str, ring_at: (i64, i64), fet_at: (i64, i64
     top.placed.push(Placed { cell: "ring_p".into(), dx: ring_at.0, dy: ring_at.1 });
     top.placed.push(Placed { cell: "fet_n".into(), dx: fet_at.0, dy: fet_at.1 });
     let cells = BTreeMap::from([("ring_p".to_string(), ring_cell), ("fet_n".to_string(), fet), ("pair".to_string(), top)]);
-    let path = dir.path(file);
+    let path = dir.file(file);
     gds::write("pair", &cells, &path).expect("the GDS is written");
     path
 }
 
 #[test]
 fn ring_through_a_translated_subcell_passes() {
-    let tmp = TempDir::new("translated");
+    let tmp = Scratch::new("translated");
     let path = placed_pair(&tmp, "moved.gds", (10_000, -7_000), (10_000, -7_000));
     let report = check::check_file(&path).expect("the file is checked");
     assert!(report.passed(), "{:?}", report.findings);
@@ -314,25 +296,25 @@ fn save(lib: &GdsLibrary, path: &Path) -> PathBuf {
 
 #[test]
 fn rotated_and_reflected_references_are_followed() {
-    let tmp = TempDir::new("rotated");
+    let tmp = Scratch::new("rotated");
     let quarter = GdsStrans { angle: Some(90.0), ..Default::default() };
-    let path = save(&rotated_ring_library(Some(quarter), (0, 0)), &tmp.path("r90.gds"));
+    let path = save(&rotated_ring_library(Some(quarter), (0, 0)), &tmp.file("r90.gds"));
     assert_eq!(findings(&path), Vec::<String>::new());
     // Reflected about x, turned 90 degrees and moved 4 um left, the symmetric ring lands in the same place.
     let mirrored = GdsStrans { reflected: true, angle: Some(90.0), ..Default::default() };
-    let path = save(&rotated_ring_library(Some(mirrored.clone()), (-4_000, 0)), &tmp.path("m90.gds"));
+    let path = save(&rotated_ring_library(Some(mirrored.clone()), (-4_000, 0)), &tmp.file("m90.gds"));
     assert_eq!(findings(&path), Vec::<String>::new());
     // Not moved, the reflected ring lies beside the transistor: the reflection is applied, not ignored.
-    let path = save(&rotated_ring_library(Some(mirrored), (0, 0)), &tmp.path("m90_unmoved.gds"));
+    let path = save(&rotated_ring_library(Some(mirrored), (0, 0)), &tmp.file("m90_unmoved.gds"));
     assert_eq!(findings(&path).len(), 1);
     // Unturned, the ring lies beside the transistor.
-    let path = save(&rotated_ring_library(None, (0, 0)), &tmp.path("r0.gds"));
+    let path = save(&rotated_ring_library(None, (0, 0)), &tmp.file("r0.gds"));
     assert_eq!(findings(&path).len(), 1);
 }
 
 #[test]
 fn array_references_are_followed() {
-    let tmp = TempDir::new("array");
+    let tmp = Scratch::new("array");
     let mut cell = Drawing::new("ringed_n");
     nmos(&mut cell, DIFF_BOX);
     p_ring(&mut cell, RING_BOX);
@@ -345,15 +327,15 @@ fn array_references_are_followed() {
         rows: 2,
         ..Default::default()
     }));
-    let path = save(&library(vec![structure(&cell), top]), &tmp.path("bank.gds"));
+    let path = save(&library(vec![structure(&cell), top]), &tmp.file("bank.gds"));
     let report = check::check_file(&path).expect("the file is checked");
     assert!(report.passed(), "{:?}", report.findings);
     assert_eq!(report.transistors.len(), 6);
     assert!(report.transistors.iter().any(|t| t.place_um == "(12.000, 5.000)-(14.000, 6.000)"));
 }
 
-fn expect_refused(lib: GdsLibrary, dir: &TempDir, file: &str, words: &str) {
-    let path = save(&lib, &dir.path(file));
+fn expect_refused(lib: GdsLibrary, dir: &Scratch, file: &str, words: &str) {
+    let path = save(&lib, &dir.file(file));
     match check::check_file(&path) {
         Ok(report) => panic!("{file} was checked: {report:?}"),
         Err(e) => assert!(e.contains(words), "{file}: {e}"),
@@ -362,7 +344,7 @@ fn expect_refused(lib: GdsLibrary, dir: &TempDir, file: &str, words: &str) {
 
 #[test]
 fn what_the_check_cannot_read_is_an_error() {
-    let tmp = TempDir::new("refused");
+    let tmp = Scratch::new("refused");
     let turn = |angle: f64, mag: Option<f64>| Some(GdsStrans { angle: Some(angle), mag, ..Default::default() });
     expect_refused(rotated_ring_library(turn(45.0, None), (0, 0)), &tmp, "r45.gds", "quarter turns only");
     expect_refused(rotated_ring_library(turn(90.0, Some(2.0)), (0, 0)), &tmp, "mag2.gds", "magnification 1 only");
@@ -408,41 +390,41 @@ fn what_the_check_cannot_read_is_an_error() {
         width: Some(200),
         ..Default::default()
     }));
-    let path = save(&lib, &tmp.path("path_on_met1.gds"));
+    let path = save(&lib, &tmp.file("path_on_met1.gds"));
     assert_eq!(findings(&path), Vec::<String>::new());
 }
 
 #[test]
 fn missing_file_fails() {
-    let tmp = TempDir::new("missing");
-    let e = check::check_file(&tmp.path("nothing_here.gds")).expect_err("a missing file is not a pass");
+    let tmp = Scratch::new("missing");
+    let e = check::check_file(&tmp.file("nothing_here.gds")).expect_err("a missing file is not a pass");
     assert!(e.contains("nothing_here.gds") && e.contains("cannot read"), "{e}");
 }
 
 #[test]
 fn garbled_files_fail() {
-    let tmp = TempDir::new("garbled");
-    let garbage = tmp.path("garbage.gds");
+    let tmp = Scratch::new("garbled");
+    let garbage = tmp.file("garbage.gds");
     std::fs::write(&garbage, [0x13u8, 0x37, 0xde, 0xad, 0xbe, 0xef, 0x00]).expect("written");
     check::check_file(&garbage).expect_err("garbage is not a pass");
 
-    let empty = tmp.path("empty.gds");
+    let empty = tmp.file("empty.gds");
     std::fs::write(&empty, []).expect("written");
     check::check_file(&empty).expect_err("an empty file is not a pass");
 
     let layouts = real_layouts();
-    let whole = tmp.path("whole.gds");
+    let whole = tmp.file("whole.gds");
     write_layout(&layouts[0], &whole);
     let bytes = std::fs::read(&whole).expect("read back");
     for keep in [bytes.len() / 2, bytes.len() - 4] {
-        let cut_file = tmp.path(&format!("truncated_{keep}.gds"));
+        let cut_file = tmp.file(&format!("truncated_{keep}.gds"));
         std::fs::write(&cut_file, &bytes[..keep]).expect("written");
         check::check_file(&cut_file).expect_err("a truncated file is not a pass");
     }
     // Month 13 in the library's date: gds21 panics on it, and the check must turn that into an error.
     let mut bad_date = bytes.clone();
     bad_date[12..14].copy_from_slice(&13i16.to_be_bytes());
-    let bad_date_file = tmp.path("bad_date.gds");
+    let bad_date_file = tmp.file("bad_date.gds");
     std::fs::write(&bad_date_file, &bad_date).expect("written");
     check::check_file(&bad_date_file).expect_err("a garbled date is not a pass");
 }
@@ -454,10 +436,10 @@ fn run(args: &[&Path]) -> (i32, String, String) {
 
 #[test]
 fn command_line_exit_codes() {
-    let tmp = TempDir::new("cli");
+    let tmp = Scratch::new("cli");
     let mut good = Vec::new();
     for layout in real_layouts() {
-        let path = tmp.path(&format!("{}.gds", layout.top));
+        let path = tmp.file(&format!("{}.gds", layout.top));
         write_layout(&layout, &path);
         good.push(path);
     }
@@ -468,7 +450,7 @@ fn command_line_exit_codes() {
 
     let mut d = Drawing::new("bare_n");
     nmos(&mut d, DIFF_BOX);
-    let bare = tmp.path("bare_n.gds");
+    let bare = tmp.file("bare_n.gds");
     write_one(d, &bare);
     let (code, stdout, _) = run(&[&good[0], &bare]);
     assert_eq!(code, 1, "{stdout}");
@@ -476,12 +458,12 @@ fn command_line_exit_codes() {
     assert_eq!(lines[0], "bare_n: NMOS diffusion at (0.000, 0.000)-(2.000, 1.000) um is not inside a closed p+ tap ring");
     assert_eq!(lines.len(), 2, "{stdout}");
 
-    let missing = tmp.path("missing.gds");
+    let missing = tmp.file("missing.gds");
     let (code, _, stderr) = run(&[&good[0], &missing]);
     assert_eq!(code, 2);
     assert!(stderr.contains("missing.gds"), "{stderr}");
 
-    let garbled = tmp.path("garbled.gds");
+    let garbled = tmp.file("garbled.gds");
     std::fs::write(&garbled, b"not a gds file").expect("written");
     let (code, _, stderr) = run(&[&garbled]);
     assert_eq!(code, 2);
@@ -490,7 +472,7 @@ fn command_line_exit_codes() {
     // A ring with nothing in it: nothing was checked, so it does not pass.
     let mut d = Drawing::new("ring_only");
     p_ring(&mut d, RING_BOX);
-    let empty = tmp.path("ring_only.gds");
+    let empty = tmp.file("ring_only.gds");
     write_one(d, &empty);
     let (code, _, stderr) = run(&[&empty]);
     assert_eq!(code, 2);

@@ -73,20 +73,24 @@ pub fn fet_row(r: &Rules, kind: Kind, unit: Unit, fingers: u32) -> FetRow {
     let first = gate_cuts[0];
     let last = gate_cuts[gate_cuts.len() - 1];
     d.rect(tech::NPC, Rect::new(first.x0, first.y0, last.x1, last.y1).grow(r.npc_enc_licon));
-    d.rect(tech::LI, Rect::new(first.x0 - r.li_enc_licon_dir, gate_cut_y, last.x1 + r.li_enc_licon_dir, gate_cut_y + c));
+    // The gate's li1 bar, lengthened where a short one would fall below the li1 area.
+    let bar_len = (last.x1 - first.x0 + 2 * r.li_enc_licon_dir).max(snap_up(r.li_area / c + r.grid, 2 * r.grid));
+    let bar_x0 = (first.x0 + last.x1 - bar_len) / 2 / r.grid * r.grid;
+    d.rect(tech::LI, Rect::new(bar_x0, gate_cut_y, bar_x0 + bar_len, gate_cut_y + c));
     // The gate's met1 pad over the middle of the first finger.
     let pad_x = gate_x(0) + (l - c) / 2 / r.grid * r.grid;
-    d.rect(tech::MCON, Rect::new(pad_x, gate_cut_y, pad_x + c, gate_cut_y + c));
-    let pad_w = c + 2 * r.met1_enc_mcon;
+    let m = r.mcon_size;
+    d.rect(tech::MCON, Rect::new(pad_x, gate_cut_y, pad_x + m, gate_cut_y + m));
+    let pad_w = m + 2 * r.met1_enc_mcon;
     let pad_y0 = gate_cut_y - r.met1_enc_mcon_dir;
-    let pad_h = met1_height_for_area(r, pad_w, c + 2 * r.met1_enc_mcon_dir);
+    let pad_h = met1_height_for_area(r, pad_w, m + 2 * r.met1_enc_mcon_dir);
     let gate_pad = Rect::new(pad_x - r.met1_enc_mcon, pad_y0, pad_x - r.met1_enc_mcon + pad_w, pad_y0 + pad_h);
     d.rect(tech::MET1, gate_pad);
 
     // Columns: contacts, li1 and a met1 stripe; sources reach down to their bus and drains up to theirs.
     let strip_lo = cut_lo - r.met1_enc_mcon_dir;
     let strip_hi = cut_hi + r.met1_enc_mcon_dir;
-    let bus_h = c + 2 * r.met1_enc_mcon;
+    let bus_h = m + 2 * r.met1_enc_mcon;
     let source_bus_y1 = strip_lo - r.met1_space;
     let drain_bus_y0 = gate_pad.y1 + r.met1_space;
     let mut sources = Vec::new();
@@ -95,10 +99,10 @@ pub fn fet_row(r: &Rules, kind: Kind, unit: Unit, fingers: u32) -> FetRow {
         let x = column_x(j);
         for &y in &cuts_y {
             d.rect(tech::LICON, Rect::new(x, y, x + c, y + c));
-            d.rect(tech::MCON, Rect::new(x, y, x + c, y + c));
+            d.rect(tech::MCON, Rect::new(x, y, x + m, y + m));
         }
         d.rect(tech::LI, Rect::new(x, li_lo, x + c, li_hi));
-        let (x0, x1) = (x - r.met1_enc_mcon, x + c + r.met1_enc_mcon);
+        let (x0, x1) = (x - r.met1_enc_mcon, x + m + r.met1_enc_mcon);
         if j % 2 == 0 {
             d.rect(tech::MET1, Rect::new(x0, source_bus_y1 - bus_h, x1, strip_hi));
             sources.push((x0, x1));
@@ -210,7 +214,7 @@ pub fn guard_ring(r: &Rules, kind: Kind, content: &[(Layer, Rect)]) -> GuardRing
     }
     for cut in cuts {
         d.rect(tech::LICON, cut);
-        d.rect(tech::MCON, cut);
+        d.rect(tech::MCON, Rect::new(cut.x0, cut.y0, cut.x0 + r.mcon_size, cut.y0 + r.mcon_size));
     }
     // The met1 strap: from the tap's outer edge inward to one met1 spacing from the content's met1.
     let m1 = extent(tech::MET1).unwrap_or(inner);
