@@ -92,33 +92,32 @@ fn measurements(output: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, S
     Ok(found)
 }
 
-/// Fills the cell's deck with $PDK_ROOT and the netlist's path, runs `ngspice -b -n` on it in `run` and returns
+/// Fills the committed deck `deck_name` with $PDK_ROOT and `slots`, runs `ngspice -b -n` on it in `run` and returns
 /// what it printed on stdout. Panics, naming the cause, if any of that cannot be done or ngspice fails.
-fn ngspice_op(cell: &str, netlist: &Path, run: &Path) -> String {
+fn ngspice_op(deck_name: &str, slots: &[(&str, String)], run: &Path) -> String {
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| panic!("PDK_ROOT is unset: the deck loads the kit's models from $PDK_ROOT/sky130A"));
     let lib = Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(lib.is_file(), "the kit's model library {} is missing (PDK_ROOT={pdk_root})", lib.display());
-    let template_path = case(&format!("op_{cell}.sp"));
-    let template = read(&template_path);
-    for slot in ["@PDK_ROOT@", "@NETLIST@"] {
-        assert!(template.contains(slot), "{} has no {slot} to fill in", template_path.display());
+    let template_path = case(deck_name);
+    let mut deck = read(&template_path);
+    for (slot, value) in [("@PDK_ROOT@", pdk_root.clone())].iter().chain(slots) {
+        assert!(deck.contains(slot), "{} has no {slot} to fill in", template_path.display());
+        deck = deck.replace(slot, value);
     }
-    let deck_name = format!("op_{cell}.sp");
-    let deck = template.replace("@PDK_ROOT@", &pdk_root).replace("@NETLIST@", &netlist.display().to_string());
     fs::create_dir_all(run).unwrap_or_else(|e| panic!("cannot make {}: {e}", run.display()));
-    fs::write(run.join(&deck_name), deck).unwrap_or_else(|e| panic!("cannot write the deck into {}: {e}", run.display()));
+    fs::write(run.join(deck_name), deck).unwrap_or_else(|e| panic!("cannot write the deck into {}: {e}", run.display()));
 
     let (out_path, err_path) = (run.join("ngspice.out"), run.join("ngspice.err"));
     let file = |p: &Path| File::create(p).unwrap_or_else(|e| panic!("cannot make {}: {e}", p.display()));
     let mut child = Command::new("ngspice")
         .current_dir(run)
-        .args(["-b", "-n", deck_name.as_str()])
+        .args(["-b", "-n", deck_name])
         .stdin(Stdio::null())
         .stdout(file(&out_path))
         .stderr(file(&err_path))
         .spawn()
         .unwrap_or_else(|e| match e.kind() {
-            ErrorKind::NotFound => panic!("ngspice is not on PATH: the .op of {cell} cannot run"),
+            ErrorKind::NotFound => panic!("ngspice is not on PATH: {deck_name} cannot run"),
             _ => panic!("cannot start ngspice: {e}"),
         });
     let status = child.wait().unwrap_or_else(|e| panic!("cannot wait for ngspice: {e}"));
@@ -132,7 +131,7 @@ fn ngspice_op(cell: &str, netlist: &Path, run: &Path) -> String {
 fn op_currents(cell: &str, unit_ua: (f64, f64)) -> (f64, f64) {
     let scratch = Scratch::new(&format!("op-{cell}"));
     let netlist = built_netlist(&scratch, cell);
-    let stdout = ngspice_op(cell, &netlist, &scratch.0.join("run"));
+    let stdout = ngspice_op(&format!("op_{cell}.sp"), &[("@NETLIST@", netlist.display().to_string())], &scratch.0.join("run"));
     let values = measurements(&stdout, &["id_ma_ua", "id_mb_ua"]).unwrap_or_else(|e| panic!("{cell}: {e}\nngspice printed:\n{stdout}"));
     let (ma, mb) = (values["id_ma_ua"], values["id_mb_ua"]);
 
@@ -150,6 +149,17 @@ fn op_currents(cell: &str, unit_ua: (f64, f64)) -> (f64, f64) {
     let want = pa as f64 / pb as f64;
     assert!((ratio / want - 1.0).abs() <= 0.01, "{cell}: MA/MB = {ratio}, the parallel counts give {pa}/{pb} = {want}");
     println!("{cell}: id_ma_ua = {ma}, id_mb_ua = {mb}, ratio {ratio} (counts {pa}/{pb})");
+
+    // A second simulation: one kit device at the unit's W and L, placed in the deck and not by the netlister.
+    let kind = if cell.ends_with("_n") { "nfet" } else { "pfet" };
+    let unit = design.unit;
+    let um = |nm: i64| kedcol::netlist::um(nm);
+    let direct = ngspice_op(&format!("op_unit_{kind}.sp"), &[("@W@", um(unit.w_nm)), ("@L@", um(unit.l_nm))], &scratch.0.join("unit"));
+    let one = measurements(&direct, &["id_unit_ua"]).unwrap_or_else(|e| panic!("op_unit_{kind}.sp: {e}\nngspice printed:\n{direct}"))["id_unit_ua"];
+    for (name, value, count) in [("id_ma_ua", ma, pa), ("id_mb_ua", mb, pb)] {
+        let want = one * count as f64;
+        assert!((value / want - 1.0).abs() <= 0.001, "{cell}: {name} = {value} uA, {count} kit unit(s) placed directly give {want} uA");
+    }
     (ma, mb)
 }
 
