@@ -254,22 +254,6 @@ fn ring_through_a_translated_subcell_passes() {
     assert_eq!(findings(&path), vec!["pair: NMOS diffusion at (0.000, 0.000)-(2.000, 1.000) um is not inside a closed p+ tap ring".to_string()]);
 }
 
-fn boundary(layer: Layer, r: Rect) -> GdsElement {
-    let p = |x: i64, y: i64| GdsPoint::new(x as i32, y as i32);
-    GdsElement::GdsBoundary(GdsBoundary {
-        layer: layer.gds.0,
-        datatype: layer.gds.1,
-        xy: vec![p(r.x0, r.y0), p(r.x1, r.y0), p(r.x1, r.y1), p(r.x0, r.y1), p(r.x0, r.y0)],
-        ..Default::default()
-    })
-}
-
-fn structure(d: &Drawing) -> GdsStruct {
-    let mut s = GdsStruct::new(d.name.clone());
-    s.elems = d.shapes.iter().map(|(l, r)| boundary(*l, *r)).collect();
-    s
-}
-
 fn library(structs: Vec<GdsStruct>) -> GdsLibrary {
     let mut lib = GdsLibrary::new("lib");
     lib.units = GdsUnits::new(1e-3, 1e-9);
@@ -283,10 +267,10 @@ fn rotated_ring_library(strans: Option<GdsStrans>, origin: (i32, i32)) -> GdsLib
     p_ring(&mut ring_cell, Rect::new(0, 0, 10_000, 4_000));
     let mut fet = Drawing::new("fet_n");
     nmos(&mut fet, Rect::new(-2_500, 4_000, -1_500, 6_000));
-    let mut top = structure(&fet);
+    let mut top = gds::structure(&fet);
     top.name = "rotated".into();
     top.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: "ring_wide".into(), xy: GdsPoint::new(origin.0, origin.1), strans, ..Default::default() }));
-    library(vec![structure(&ring_cell), top])
+    library(vec![gds::structure(&ring_cell), top])
 }
 
 fn save(lib: &GdsLibrary, path: &Path) -> PathBuf {
@@ -327,7 +311,7 @@ fn array_references_are_followed() {
         rows: 2,
         ..Default::default()
     }));
-    let path = save(&library(vec![structure(&cell), top]), &tmp.file("bank.gds"));
+    let path = save(&library(vec![gds::structure(&cell), top]), &tmp.file("bank.gds"));
     let report = check::check_file(&path).expect("the file is checked");
     assert!(report.passed(), "{:?}", report.findings);
     assert_eq!(report.transistors.len(), 6);

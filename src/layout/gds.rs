@@ -18,7 +18,8 @@ fn point(x: i64, y: i64) -> GdsPoint {
     GdsPoint::new(x as i32, y as i32)
 }
 
-fn structure(drawing: &Drawing) -> GdsStruct {
+/// One cell as a GDS structure: its rectangles, labels and placed subcells.
+pub fn structure(drawing: &Drawing) -> GdsStruct {
     let mut elems = Vec::new();
     for (layer, r) in &drawing.shapes {
         elems.push(GdsElement::GdsBoundary(GdsBoundary {
