@@ -5,6 +5,7 @@ use std::fmt;
 use std::path::Path;
 
 use crate::tech;
+use crate::units::um;
 
 /// The embedded default design.
 pub const DEFAULT: &str = include_str!("../designs/default.toml");
@@ -116,8 +117,8 @@ pub fn parse(text: &str, source: &str) -> Result<Design, InputError> {
     }
     let (w_lo, w_hi) = tech::G5V0D10V5_W_NM;
     let (l_lo, l_hi) = tech::G5V0D10V5_L_NM;
-    let w_allowed = format!("{} to {} um, the kit's g5v0d10v5 widths", crate::netlist::um(w_lo), crate::netlist::um(w_hi));
-    let l_allowed = format!("{} to {} um, the kit's g5v0d10v5 lengths", crate::netlist::um(l_lo), crate::netlist::um(l_hi));
+    let w_allowed = format!("{} to {} um, the kit's g5v0d10v5 widths", um(w_lo), um(w_hi));
+    let l_allowed = format!("{} to {} um, the kit's g5v0d10v5 lengths", um(l_lo), um(l_hi));
     let w_um = number(unit, "w_um", "unit.w_um")?;
     let l_um = number(unit, "l_um", "unit.l_um")?;
     let w_nm = on_grid(w_um, "unit.w_um", &w_allowed)?;

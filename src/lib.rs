@@ -6,4 +6,6 @@ pub mod config;
 pub mod describe;
 pub mod layout;
 pub mod netlist;
+pub mod spec;
 pub mod tech;
+pub mod units;

@@ -1,17 +1,7 @@
 //! The netlister: one SPICE subcircuit per cell, written from the description.
 
 use crate::describe::{Cell, Device};
-
-/// Nanometres as micrometres for SPICE (the kit's models take W and L in um): 2000 -> "2", 420 -> "0.42".
-pub fn um(nm: i64) -> String {
-    let whole = nm / 1000;
-    let frac = (nm % 1000).abs();
-    if frac == 0 {
-        format!("{whole}")
-    } else {
-        format!("{}{whole}.{}", if nm < 0 && whole == 0 { "-" } else { "" }, format!("{frac:03}").trim_end_matches('0'))
-    }
-}
+use crate::units::um;
 
 /// Lines of one device: a unit count in series becomes a chain through inner nets NAME_1 .. NAME_{series-1}.
 fn device_lines(cell: &Cell, device: &Device) -> Vec<String> {
@@ -47,14 +37,6 @@ pub fn subcircuit(cell: &Cell) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn micrometres() {
-        assert_eq!(um(2000), "2");
-        assert_eq!(um(420), "0.42");
-        assert_eq!(um(1005), "1.005");
-        assert_eq!(um(500), "0.5");
-    }
 
     #[test]
     fn series_units_chain() {

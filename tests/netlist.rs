@@ -153,7 +153,7 @@ fn op_currents(cell: &str, unit_ua: (f64, f64)) -> (f64, f64) {
     // A second simulation: one kit device at the unit's W and L, placed in the deck and not by the netlister.
     let kind = if cell.ends_with("_n") { "nfet" } else { "pfet" };
     let unit = design.unit;
-    let um = |nm: i64| kedcol::netlist::um(nm);
+    let um = |nm: i64| kedcol::units::um(nm);
     let direct = ngspice_op(&format!("op_unit_{kind}.sp"), &[("@W@", um(unit.w_nm)), ("@L@", um(unit.l_nm))], &scratch.0.join("unit"));
     let one = measurements(&direct, &["id_unit_ua"]).unwrap_or_else(|e| panic!("op_unit_{kind}.sp: {e}\nngspice printed:\n{direct}"))["id_unit_ua"];
     for (name, value, count) in [("id_ma_ua", ma, pa), ("id_mb_ua", mb, pb)] {

@@ -46,6 +46,6 @@ src/        main.rs (CLI), config.rs (design input), tech.rs (layers and rules),
 designs/    default.toml
 signoff/    kedcol.toml (the project's), kedcol.limits.toml (locked copy of the specification), pending
 tests/      Rust tests; cases/ (inputs the project writes), faults/ (patches, each a deliberate test bug)
-docs/       review.md (the design review's findings and where each is tested), ci-time.md
-doc/        design_review.rst (cases from the second review of the plan)
+doc/        review.md (the design review's findings and where each is tested), ci-time.md,
+            design_review.rst (cases from the second review of the plan)
 ```

@@ -11,7 +11,7 @@ the open row of `signoff/pending` that will bring its test.
 | D4 transmission gates without complementary drive | two unit inverters per column; 2-unit halves with 1-unit dummies | not built: `unbuilt:primitive:tg_switch`, `unbuilt:cell:kedcol_col` |
 | D5 the reference branch and the budget | MB1 as series segments of xhigh_po; series counts in the description; tt budget over the worst-corner ratio | in part: the description carries series counts and the netlister writes a series count as a chain (unit test `series_units_chain` in the netlister); the rest not built: `unbuilt:cell:kedcol_bias`, `unbuilt:part:sizing` |
 | D6 the part-1 test against features Mz removes | gm1/(2 pi Cc) against UGBW, gm6/Cc against the mz_short copy's `.pz`, 1/gm6 and Rz against `.op` | not built: `unbuilt:part:sizing` |
-| D7 CI time | a time table, banks 4, 8 and 16 only, a bounded ios, `cargo test --release` | `.ci/run` prints each step's time; docs/ci-time.md records a run; `make test` runs `cargo test --release` on the release build |
+| D7 CI time | a time table, banks 4, 8 and 16 only, a bounded ios, `cargo test --release` | `.ci/run` prints each step's time; doc/ci-time.md records a run; `make test` runs `cargo test --release` on the release build |
 | D8 the first work item too large | the first issue stops at unit transistors, rings, the ring check, two faults and CI | this stage: drc, lvs and pex of kedcol_unit_n and kedcol_unit_p and the faults ring_gap and spacing_cut in `signoff run`; the pair, mirror, MiM array and dummy check stay open as `unbuilt:primitive:abba_pair`, `unbuilt:primitive:ratioed_mirror`, `unbuilt:primitive:mim_array`, `unbuilt:check:layout` |
 | D9 the comparator study bench cannot reach M1's gate | the cmp bench builds the offset-storage network around kedcol_amp in the deck | not built: `unbuilt:bench:cmp` |
 | D10 wake-up of a full bank is unmeasured | a bankwake study bench on the 16-column bank | not built: `unbuilt:bench:bankwake` |
