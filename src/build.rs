@@ -4,7 +4,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::config::Design;
-use crate::describe;
+use crate::describe::{self, Placement};
+use crate::fit::Table;
 use crate::layout::{floorplan, gds};
 use crate::netlist;
 use crate::tech;
@@ -12,18 +13,21 @@ use crate::tech;
 /// The view folders `build` writes under the output folder.
 pub const VIEWS: [&str; 2] = ["spice", "gds"];
 
-fn write_views(design: &Design, dir: &Path) -> Result<Vec<String>, String> {
+fn write_views(design: &Design, fit: &Table, dir: &Path) -> Result<Vec<String>, String> {
     let rules = tech::sky130();
     for view in VIEWS {
         fs::create_dir_all(dir.join(view)).map_err(|e| format!("cannot make {}: {e}", dir.join(view).display()))?;
     }
     let mut built = Vec::new();
-    for cell in describe::cells(design.unit) {
+    let cells = describe::cells(design, fit)?;
+    for cell in &cells {
         cell.validate()?;
         let spice = dir.join("spice").join(format!("{}.spice", cell.name));
-        fs::write(&spice, netlist::subcircuit(&cell)).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
-        let layout = floorplan::draw(&rules, &cell)?;
-        gds::write(&layout.top, &layout.cells, &dir.join("gds").join(format!("{}.gds", cell.name)))?;
+        fs::write(&spice, netlist::file(cell, &cells)?).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
+        if cell.placement != Placement::Unplaced {
+            let layout = floorplan::draw(&rules, cell)?;
+            gds::write(&layout.top, &layout.cells, &dir.join("gds").join(format!("{}.gds", cell.name)))?;
+        }
         built.push(cell.name.clone());
     }
     Ok(built)
@@ -31,7 +35,7 @@ fn write_views(design: &Design, dir: &Path) -> Result<Vec<String>, String> {
 
 /// Builds every view into `out`. Nothing in `out` changes, and `out` is not made, unless every view was written:
 /// the views are written beside it first, in a folder on the same file system, and then moved in.
-pub fn build(design: &Design, out: &Path) -> Result<Vec<String>, String> {
+pub fn build(design: &Design, fit: &Table, out: &Path) -> Result<Vec<String>, String> {
     let name = out.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_else(|| "build".into());
     let parent = match out.parent() {
         Some(p) if !p.as_os_str().is_empty() => p.to_path_buf(),
@@ -39,7 +43,7 @@ pub fn build(design: &Design, out: &Path) -> Result<Vec<String>, String> {
     };
     let temp = parent.join(format!(".{name}.kedcol-{}", std::process::id()));
     let _ = fs::remove_dir_all(&temp);
-    let built = match write_views(design, &temp) {
+    let built = match write_views(design, fit, &temp) {
         Ok(built) => built,
         Err(e) => {
             let _ = fs::remove_dir_all(&temp);

@@ -1,21 +1,31 @@
 //! The netlister: one SPICE subcircuit per cell, written from the description.
 
-use crate::describe::{Cell, Device};
+use crate::describe::{Cell, Device, Kind};
 use crate::units::um;
 
-/// Lines of one device: a unit count in series becomes a chain through inner nets NAME_1 .. NAME_{series-1}.
+/// Lines of one device. A unit count in series becomes a chain through inner nets NAME_1 .. NAME_{series-1}: from
+/// drain to source for a transistor, from one end to the other for a resistor.
 fn device_lines(cell: &Cell, device: &Device) -> Vec<String> {
-    let (w, l) = (um(cell.unit.w_nm), um(cell.unit.l_nm));
-    let d = device.net("d").unwrap_or_default();
-    let g = device.net("g").unwrap_or_default();
-    let s = device.net("s").unwrap_or_default();
-    let b = device.net("b").unwrap_or_default();
+    let (w_nm, l_nm) = device.kind.unit_nm(cell.unit);
+    let (w, l) = (um(w_nm), um(l_nm));
+    let net = |t: &str| device.net(t).unwrap_or_default().to_string();
+    let (from, to, around): (String, String, Box<dyn Fn(&str, &str) -> String>) = match device.kind {
+        Kind::Nfet | Kind::Pfet => {
+            let (g, b) = (net("g"), net("b"));
+            (net("d"), net("s"), Box::new(move |a: &str, z: &str| format!("{a} {g} {z} {b}")))
+        }
+        Kind::Res => {
+            let body = net("body");
+            (net("a"), net("b"), Box::new(move |a: &str, z: &str| format!("{a} {z} {body}")))
+        }
+        Kind::Mim => (net("top"), net("bottom"), Box::new(|a: &str, z: &str| format!("{a} {z}"))),
+    };
     let n = device.series as usize;
-    let node = |i: usize| if i == 0 { d.to_string() } else if i == n { s.to_string() } else { format!("{}_{i}", device.name) };
+    let node = |i: usize| if i == 0 { from.clone() } else if i == n { to.clone() } else { format!("{}_{i}", device.name) };
     (0..n)
         .map(|i| {
             let name = if n == 1 { device.name.clone() } else { format!("{}_{}", device.name, i + 1) };
-            format!("X{name} {} {g} {} {b} {} w={w} l={l} m={}", node(i), node(i + 1), device.kind.model(), device.parallel)
+            format!("X{name} {} {} w={w} l={l} m={}", around(&node(i), &node(i + 1)), device.kind.model(), device.parallel)
         })
         .collect()
 }
@@ -29,9 +39,35 @@ pub fn subcircuit(cell: &Cell) -> String {
     for device in &cell.devices {
         out.extend(device_lines(cell, device));
     }
+    for instance in &cell.instances {
+        out.push(format!("{} {} {}", instance.name, instance.nets.join(" "), instance.cell));
+    }
     out.push(format!(".ends {}", cell.name));
     out.push(String::new());
     out.join("\n")
+}
+
+/// A netlist file of one cell that ngspice can run alone: the subcircuits of its subcells first, each once.
+pub fn file(cell: &Cell, cells: &[Cell]) -> Result<String, String> {
+    let mut order: Vec<&Cell> = Vec::new();
+    fn visit<'a>(cell: &'a Cell, cells: &'a [Cell], order: &mut Vec<&'a Cell>, depth: usize) -> Result<(), String> {
+        if depth > cells.len() {
+            return Err(format!("{}: its subcells instantiate it again", cell.name));
+        }
+        for instance in &cell.instances {
+            let sub = cells.iter().find(|c| c.name == instance.cell).ok_or_else(|| format!("{}: instance {} of unknown cell {}", cell.name, instance.name, instance.cell))?;
+            if sub.ports.len() != instance.nets.len() {
+                return Err(format!("{}: instance {} has {} nets for the {} ports of {}", cell.name, instance.name, instance.nets.len(), sub.ports.len(), sub.name));
+            }
+            visit(sub, cells, order, depth + 1)?;
+        }
+        if !order.iter().any(|c| c.name == cell.name) {
+            order.push(cell);
+        }
+        Ok(())
+    }
+    visit(cell, cells, &mut order, 0)?;
+    Ok(order.iter().map(|c| subcircuit(c)).collect::<Vec<_>>().join("\n"))
 }
 
 #[cfg(test)]
@@ -48,6 +84,7 @@ mod tests {
             name: "chain".into(),
             ports: ["VDD", "VSS", "nbias"].map(String::from).to_vec(),
             devices: vec![long],
+            instances: Vec::new(),
             placement: Placement::RingedRow { ring_net: "VDD".into() },
             unit: Unit { w_nm: 2000, l_nm: 1000 },
         };

@@ -143,15 +143,16 @@ refused! {
     unknown_key_with_newline_refused_in_one_line: "fail_unknown_key_newline.toml", r"row\ncount", "2", "only the keys";
     unknown_unit_key_refused: "fail_unknown_unit.toml", "unit.nf", "2", "only the keys w_um, l_um";
     kit_nokit_refused: "fail_kit_nokit.toml", "kit", "\"nokit\"", "\"sky130\"";
+    // Units inside the kit's range that the committed square-law table was not fitted for: the amplifier cannot be sized.
+    w_0_42_refused_without_its_fit: "pass_w_0.42.toml", "unit.w_um", "0.42", "2 um, the unit of the square-law fit";
+    w_100_refused_without_its_fit: "pass_w_100.toml", "unit.w_um", "100", "2 um, the unit of the square-law fit";
+    l_0_5_refused_without_its_fit: "pass_l_0.5.toml", "unit.l_um", "0.5", "1 um, the unit of the square-law fit";
+    l_100_refused_without_its_fit: "pass_l_100.toml", "unit.l_um", "100", "1 um, the unit of the square-law fit";
 }
 
 built! {
     columns_4_builds: "pass_columns_4.toml", "w=2 l=1";
     columns_16_builds: "pass_columns_16.toml", "w=2 l=1";
-    w_0_42_builds: "pass_w_0.42.toml", "w=0.42 l=1";
-    w_100_builds: "pass_w_100.toml", "w=100 l=1";
-    l_0_5_builds: "pass_l_0.5.toml", "w=2 l=0.5";
-    l_100_builds: "pass_l_100.toml", "w=2 l=100";
     pitch_0_005_builds: "pass_pitch_0.005.toml", "w=2 l=1";
     cload_0_001_builds: "pass_cload_0.001.toml", "w=2 l=1";
     kit_sky130_builds: "pass_kit_sky130.toml", "w=2 l=1";
@@ -179,4 +180,14 @@ fn default_design_builds_both_cells() {
     assert!(text(&run.stdout).contains(&CELLS.join(", ")), "stdout does not name both cells: {}", text(&run.stdout));
     // With no --out the views go to build/ under the working folder.
     assert_views(&scratch.0.join("build"));
+}
+
+/// The kit's unit range still parses at both ends; only the sizing needs a fit of the unit.
+#[test]
+fn kit_unit_range_parses() {
+    for (file, w_nm, l_nm) in [("pass_w_0.42.toml", 420, 1000), ("pass_w_100.toml", 100_000, 1000), ("pass_l_0.5.toml", 2000, 500), ("pass_l_100.toml", 2000, 100_000)] {
+        let path = case(file);
+        let design = kedcol::config::load(&path).unwrap_or_else(|e| panic!("{file}: {e}"));
+        assert_eq!((design.unit.w_nm, design.unit.l_nm), (w_nm, l_nm), "{file}");
+    }
 }

@@ -22,7 +22,7 @@ fn library_of(cell: &describe::Cell) -> GdsLibrary {
 
 #[test]
 fn one_structure_per_cell_with_references_and_port_labels() {
-    for cell in describe::cells(default_unit()) {
+    for cell in describe::unit_cells(default_unit()) {
         let lib = library_of(&cell);
         let names: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).collect();
         let unique: BTreeSet<&str> = names.iter().copied().collect();
@@ -52,7 +52,7 @@ fn one_structure_per_cell_with_references_and_port_labels() {
 #[test]
 fn every_vertex_is_on_the_grid() {
     let grid = tech::sky130().grid as i32;
-    for cell in describe::cells(default_unit()) {
+    for cell in describe::unit_cells(default_unit()) {
         for s in library_of(&cell).structs {
             for e in s.elems {
                 let points = match e {

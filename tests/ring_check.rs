@@ -22,7 +22,7 @@ fn unit() -> kedcol::config::Unit {
 /// Every real cell's layout, by cell name.
 fn real_layouts() -> Vec<floorplan::Layout> {
     let rules = tech::sky130();
-    describe::cells(unit()).iter().map(|cell| floorplan::draw(&rules, cell).expect("the cell draws")).collect()
+    describe::unit_cells(unit()).iter().map(|cell| floorplan::draw(&rules, cell).expect("the cell draws")).collect()
 }
 
 fn write_layout(layout: &floorplan::Layout, path: &Path) {

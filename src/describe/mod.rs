@@ -1,9 +1,16 @@
 //! The description: every cell as devices, nets, ports and a placement. Each device is a kind, its terminals and
 //! integer counts of its unit in parallel and in series; nothing is sized by a float outside the unit.
 
+pub mod amp;
 pub mod unit;
 
-use crate::config::Unit;
+use crate::config::{Design, Unit};
+use crate::sizing::Sizing;
+
+/// The unit MiM capacitor, W x L in nanometres.
+pub const MIM_UNIT_NM: (i64, i64) = (7_000, 7_000);
+/// The unit segment of the high-resistance poly resistor, W x L in nanometres.
+pub const SEGMENT_NM: (i64, i64) = (690, 20_000);
 
 /// What a device is, in the kit's terms.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -12,6 +19,10 @@ pub enum Kind {
     Nfet,
     /// sky130_fd_pr__pfet_g5v0d10v5, thick oxide, 3.3 V.
     Pfet,
+    /// sky130_fd_pr__cap_mim_m3_1, unit capacitors in parallel.
+    Mim,
+    /// sky130_fd_pr__res_xhigh_po, unit segments in series.
+    Res,
 }
 
 impl Kind {
@@ -19,12 +30,24 @@ impl Kind {
         match self {
             Kind::Nfet => "sky130_fd_pr__nfet_g5v0d10v5",
             Kind::Pfet => "sky130_fd_pr__pfet_g5v0d10v5",
+            Kind::Mim => "sky130_fd_pr__cap_mim_m3_1",
+            Kind::Res => "sky130_fd_pr__res_xhigh_po",
         }
     }
     /// Terminal names, in the order the kit's subcircuit takes them.
     pub fn terminals(self) -> &'static [&'static str] {
         match self {
             Kind::Nfet | Kind::Pfet => &["d", "g", "s", "b"],
+            Kind::Mim => &["top", "bottom"],
+            Kind::Res => &["a", "b", "body"],
+        }
+    }
+    /// The unit's W and L in nanometres: the design's transistor, or the fixed MiM and resistor units.
+    pub fn unit_nm(self, transistor: Unit) -> (i64, i64) {
+        match self {
+            Kind::Nfet | Kind::Pfet => (transistor.w_nm, transistor.l_nm),
+            Kind::Mim => MIM_UNIT_NM,
+            Kind::Res => SEGMENT_NM,
         }
     }
 }
@@ -44,6 +67,12 @@ impl Device {
     pub fn fet(name: &str, kind: Kind, d: &str, g: &str, s: &str, b: &str, parallel: u32) -> Device {
         Device { name: name.into(), kind, nets: [d, g, s, b].map(String::from).to_vec(), parallel, series: 1 }
     }
+    pub fn mim(name: &str, top: &str, bottom: &str, parallel: u32) -> Device {
+        Device { name: name.into(), kind: Kind::Mim, nets: vec![top.into(), bottom.into()], parallel, series: 1 }
+    }
+    pub fn res(name: &str, a: &str, b: &str, body: &str, series: u32) -> Device {
+        Device { name: name.into(), kind: Kind::Res, nets: [a, b, body].map(String::from).to_vec(), parallel: 1, series }
+    }
     pub fn net(&self, terminal: &str) -> Option<&str> {
         self.kind.terminals().iter().position(|t| *t == terminal).map(|i| self.nets[i].as_str())
     }
@@ -55,6 +84,17 @@ pub enum Placement {
     /// The devices left to right in one row, inside a guard ring tied to `ring_net`
     /// (a p+ ring for a row of NMOS, an n+ ring in n-well for a row of PMOS).
     RingedRow { ring_net: String },
+    /// No layout yet: the cell has a netlist only.
+    Unplaced,
+}
+
+/// One instance of another of kedcol's cells; repeated instances stand for several, never `m=`.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    /// Net of each port of the instantiated cell, in its port order.
+    pub nets: Vec<String>,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -63,6 +103,7 @@ pub struct Cell {
     /// Ports in the order of the subcircuit.
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    pub instances: Vec<Instance>,
     pub placement: Placement,
     /// The unit every device counts in.
     pub unit: Unit,
@@ -72,17 +113,20 @@ impl Cell {
     /// Every net: ports first, then inner nets in order of appearance.
     pub fn nets(&self) -> Vec<String> {
         let mut nets = self.ports.clone();
-        for device in &self.devices {
-            for net in &device.nets {
-                if !nets.contains(net) {
-                    nets.push(net.clone());
-                }
+        for net in self.devices.iter().flat_map(|d| &d.nets).chain(self.instances.iter().flat_map(|i| &i.nets)) {
+            if !nets.contains(net) {
+                nets.push(net.clone());
             }
         }
         nets
     }
 
-    /// Faults of the description itself: a device on no net, a count of zero, a port no device uses.
+    /// The device of this name.
+    pub fn device(&self, name: &str) -> Option<&Device> {
+        self.devices.iter().find(|d| d.name == name)
+    }
+
+    /// Faults of the description itself: a device on no net, a count of zero, a port no device or instance uses.
     pub fn validate(&self) -> Result<(), String> {
         for device in &self.devices {
             if device.parallel == 0 || device.series == 0 {
@@ -93,7 +137,7 @@ impl Cell {
             }
         }
         for port in &self.ports {
-            if !self.devices.iter().any(|d| d.nets.contains(port)) {
+            if !self.devices.iter().any(|d| d.nets.contains(port)) && !self.instances.iter().any(|i| i.nets.contains(port)) {
                 return Err(format!("{}: port {port} reaches no device", self.name));
             }
         }
@@ -101,7 +145,25 @@ impl Cell {
     }
 }
 
-/// Every cell kedcol builds from a design, in build order.
-pub fn cells(unit: Unit) -> Vec<Cell> {
+/// The test cells of the unit transistors.
+pub fn unit_cells(unit: Unit) -> Vec<Cell> {
     vec![unit::unit_n(unit), unit::unit_p(unit)]
+}
+
+/// Every cell kedcol builds from a design and its sizing, in build order: a cell's subcells come before it.
+pub fn sized_cells(unit: Unit, sizing: &Sizing) -> Vec<Cell> {
+    let mut all = unit_cells(unit);
+    all.extend(amp::cells(unit, sizing));
+    all
+}
+
+/// Every cell of a design, sized from a square-law table and the specification.
+pub fn cells(design: &Design, fit: &crate::fit::Table) -> Result<Vec<Cell>, String> {
+    let sizing = crate::sizing::size(design, fit, &crate::spec::embedded()?)?;
+    Ok(sized_cells(design.unit, &sizing))
+}
+
+/// The cell of this name among `cells`.
+pub fn find<'a>(cells: &'a [Cell], name: &str) -> Result<&'a Cell, String> {
+    cells.iter().find(|c| c.name == name).ok_or_else(|| format!("no cell {name} in the description"))
 }

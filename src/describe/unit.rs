@@ -13,6 +13,7 @@ pub fn unit_n(unit: Unit) -> Cell {
             Device::fet("MA", Kind::Nfet, "DA", "GA", "VSS", "VSS", 3),
             Device::fet("MB", Kind::Nfet, "DB", "GB", "SB", "VSS", 1),
         ],
+        instances: Vec::new(),
         placement: Placement::RingedRow { ring_net: "VSS".into() },
         unit,
     }
@@ -27,6 +28,7 @@ pub fn unit_p(unit: Unit) -> Cell {
             Device::fet("MA", Kind::Pfet, "DA", "GA", "VDD", "VDD", 4),
             Device::fet("MB", Kind::Pfet, "DB", "GB", "SB", "VDD", 1),
         ],
+        instances: Vec::new(),
         placement: Placement::RingedRow { ring_net: "VDD".into() },
         unit,
     }

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use super::geometry::{snap_down, Drawing, Label, Placed, Rect};
 use super::primitives::{fet_row, guard_ring, FetRow};
-use crate::describe::{Cell, Placement};
+use crate::describe::{Cell, Kind, Placement};
 use crate::tech::{self, Rules};
 
 /// Every drawn structure of a cell, by name, with the cell's own as `top`.
@@ -16,6 +16,7 @@ pub struct Layout {
 pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
     match &cell.placement {
         Placement::RingedRow { ring_net } => ringed_row(r, cell, ring_net),
+        Placement::Unplaced => Err(format!("{}: no layout yet", cell.name)),
     }
 }
 
@@ -24,6 +25,9 @@ const ROW_LAYERS: [tech::Layer; 7] = [tech::DIFF, tech::POLY, tech::LICON, tech:
 
 fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> {
     let kind = cell.devices.first().map(|d| d.kind).ok_or_else(|| format!("{}: a ringed row with no device", cell.name))?;
+    if !matches!(kind, Kind::Nfet | Kind::Pfet) {
+        return Err(format!("{}: a ringed row holds transistors, not {:?}", cell.name, kind));
+    }
     if let Some(other) = cell.devices.iter().find(|d| d.kind != kind) {
         return Err(format!("{}: device {} is not of the row's kind; one ring holds one kind", cell.name, other.name));
     }

@@ -5,6 +5,9 @@ use crate::config::Unit;
 use crate::describe::Kind;
 use crate::tech::{self, Layer, Rules};
 
+/// The floorplan refuses any other device before it draws a row or a ring.
+const NOT_A_TRANSISTOR: &str = "a finger row or guard ring holds transistors only";
+
 /// A row of `fingers` parallel unit transistors sharing diffusion, with where its terminals come out on met1.
 #[derive(Clone, Debug)]
 pub struct FetRow {
@@ -22,6 +25,7 @@ pub struct FetRow {
 /// Name of the row's structure: one per kind, unit and finger count.
 pub fn fet_row_name(kind: Kind, unit: Unit, fingers: u32) -> String {
     let k = match kind {
+        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
         Kind::Nfet => "nfet",
         Kind::Pfet => "pfet",
     };
@@ -49,6 +53,7 @@ pub fn fet_row(r: &Rules, kind: Kind, unit: Unit, fingers: u32) -> FetRow {
     let cuts_y = cut_positions(r.diff_enc_licon, w - r.diff_enc_licon, c, pitch, r.grid);
     let (cut_lo, cut_hi) = (cuts_y[0], cuts_y[cuts_y.len() - 1] + c);
     let poly_licon_space = match kind {
+        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
         Kind::Nfet => r.poly_licon_diff_space,
         Kind::Pfet => r.poly_licon_pdiff_space,
     };
@@ -118,6 +123,7 @@ pub fn fet_row(r: &Rules, kind: Kind, unit: Unit, fingers: u32) -> FetRow {
 
     // Implants and markers of the thick-oxide device: its own implant, HVI, and for NMOS the HVNTM tip implant.
     match kind {
+        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
         Kind::Nfet => {
             d.rect(tech::NSDM, diff.grow(r.sdm_enc));
             d.rect(tech::HVNTM, diff.grow(r.hvntm_enc_ndiff));
@@ -166,6 +172,7 @@ pub fn ring_clearances(r: &Rules, kind: Kind) -> Vec<Clearance> {
 
 pub fn ring_name(kind: Kind, outer: Rect) -> String {
     let t = match kind {
+        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
         Kind::Nfet => "ptap",
         Kind::Pfet => "ntap",
     };
@@ -230,6 +237,7 @@ pub fn guard_ring(r: &Rules, kind: Kind, content: &[(Layer, Rect)]) -> GuardRing
     }
     // Implants: the tap's own, abutting the opposite implant that fills the inside.
     let (tap_sdm, inside_sdm) = match kind {
+        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
         Kind::Nfet => (tech::PSDM, tech::NSDM),
         Kind::Pfet => (tech::NSDM, tech::PSDM),
     };
@@ -239,6 +247,7 @@ pub fn guard_ring(r: &Rules, kind: Kind, content: &[(Layer, Rect)]) -> GuardRing
     }
     d.rect(inside_sdm, implant_inner);
     let marker = match kind {
+        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
         Kind::Nfet => outer.grow(r.hvi_enc_diff),
         Kind::Pfet => {
             let well = outer.grow(r.nwell_enc_mv_ntap);

@@ -1,4 +1,4 @@
-# The kit's widest g5v0d10v5 unit, W 100 um: must build.
+# The kit's widest g5v0d10v5 unit, W 100 um: must parse; the build stops, since the committed square-law fit is of another unit.
 columns = 8
 pitch_um = 50.0
 cload_pf = 2.0

@@ -1,0 +1,94 @@
+//! The amplifier's cells: the bias cell, the core and the amplifier that joins them, at the sizing's counts.
+
+use super::{Cell, Device, Instance, Kind, Placement};
+use crate::config::Unit;
+use crate::sizing::Sizing;
+
+pub const BIAS_PORTS: [&str; 6] = ["VDD", "VSS", "PD", "PDB", "NBIAS", "ZBIAS"];
+pub const CORE_PORTS: [&str; 9] = ["VDD", "VSS", "INP", "INN", "OUT", "PD", "PDB", "NBIAS", "ZBIAS"];
+pub const AMP_PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "PD"];
+
+fn ports(names: &[&str]) -> Vec<String> {
+    names.iter().map(|s| s.to_string()).collect()
+}
+
+/// MB1 to MB5, the PD inverter, the reference's switch and the pull-downs of the bias lines.
+pub fn bias(unit: Unit, sizing: &Sizing) -> Cell {
+    let c = &sizing.counts;
+    let sw = c.switch;
+    Cell {
+        name: "kedcol_bias".into(),
+        ports: ports(&BIAS_PORTS),
+        devices: vec![
+            // Reference branch: switch, resistor, diode
+            Device::fet("MREFSW", Kind::Pfet, "ref", "PD", "VDD", "VDD", sw),
+            Device::res("MB1", "ref", "NBIAS", "VSS", c.segments),
+            Device::fet("MB2", Kind::Nfet, "NBIAS", "NBIAS", "VSS", "VSS", c.reference),
+            // Mz's gate: replica of M6, Mz's diode, sink
+            Device::fet("MB3", Kind::Pfet, "replica", "replica", "VDD", "VDD", c.replica),
+            Device::fet("MB4", Kind::Pfet, "ZBIAS", "ZBIAS", "replica", "VDD", c.zdiode),
+            Device::fet("MB5", Kind::Nfet, "ZBIAS", "NBIAS", "VSS", "VSS", c.zsink),
+            // Power-down
+            Device::fet("MINVP", Kind::Pfet, "PDB", "PD", "VDD", "VDD", sw),
+            Device::fet("MINVN", Kind::Nfet, "PDB", "PD", "VSS", "VSS", sw),
+            Device::fet("MNBOFF", Kind::Nfet, "NBIAS", "PD", "VSS", "VSS", sw),
+            Device::fet("MZBOFF", Kind::Pfet, "ZBIAS", "PDB", "VDD", "VDD", sw),
+        ],
+        instances: Vec::new(),
+        placement: Placement::Unplaced,
+        unit,
+    }
+}
+
+/// M1 to M7, Mz and Cc, the pull-ups of the first-stage output and the load's gate line, and the output clamp.
+pub fn core(unit: Unit, sizing: &Sizing) -> Cell {
+    let c = &sizing.counts;
+    let sw = c.switch;
+    Cell {
+        name: "kedcol_core".into(),
+        ports: ports(&CORE_PORTS),
+        devices: vec![
+            // First stage
+            Device::fet("M1", Kind::Nfet, "load", "INN", "tail", "VSS", c.pair),
+            Device::fet("M2", Kind::Nfet, "stage1", "INP", "tail", "VSS", c.pair),
+            Device::fet("M3", Kind::Pfet, "load", "load", "VDD", "VDD", c.load),
+            Device::fet("M4", Kind::Pfet, "stage1", "load", "VDD", "VDD", c.load),
+            Device::fet("M5", Kind::Nfet, "tail", "NBIAS", "VSS", "VSS", c.tail),
+            // Second stage and compensation
+            Device::fet("M6", Kind::Pfet, "OUT", "stage1", "VDD", "VDD", c.second),
+            Device::fet("M7", Kind::Nfet, "OUT", "NBIAS", "VSS", "VSS", c.sink),
+            Device::fet("MZ", Kind::Pfet, "cz", "ZBIAS", "stage1", "VDD", c.nulling),
+            Device::mim("CC", "cz", "OUT", c.cc),
+            // Power-down
+            Device::fet("MXOFF", Kind::Pfet, "stage1", "PDB", "VDD", "VDD", sw),
+            Device::fet("MLOFF", Kind::Pfet, "load", "PDB", "VDD", "VDD", sw),
+            Device::fet("MOUTOFF", Kind::Nfet, "OUT", "PD", "VSS", "VSS", sw),
+        ],
+        instances: Vec::new(),
+        placement: Placement::Unplaced,
+        unit,
+    }
+}
+
+/// The single amplifier: one bias cell and one core.
+pub fn amp(unit: Unit) -> Cell {
+    Cell {
+        name: "kedcol_amp".into(),
+        ports: ports(&AMP_PORTS),
+        devices: Vec::new(),
+        instances: vec![
+            Instance { name: "XBIAS".into(), cell: "kedcol_bias".into(), nets: ports(&["VDD", "VSS", "PD", "pdb", "nbias", "zbias"]) },
+            Instance {
+                name: "XCORE".into(),
+                cell: "kedcol_core".into(),
+                nets: ports(&["VDD", "VSS", "INP", "INN", "OUT", "PD", "pdb", "nbias", "zbias"]),
+            },
+        ],
+        placement: Placement::Unplaced,
+        unit,
+    }
+}
+
+pub fn cells(unit: Unit, sizing: &Sizing) -> Vec<Cell> {
+    vec![bias(unit, sizing), core(unit, sizing), amp(unit)]
+}

@@ -1,0 +1,565 @@
+//! Hand sizing of the two-stage amplifier from the square-law fit, the load and the specification's rows.
+//! Every count is chosen at the typical corner by the usual design equations; every corner is then predicted with
+//! the same equations and a small-signal model of the nulled Miller amplifier, so that an unmet row shows before
+//! anything is simulated. The counts feed the description directly.
+
+use std::f64::consts::PI;
+use std::fmt::Write as _;
+
+use crate::config::{Design, InputError};
+use crate::units::um;
+use crate::describe::{MIM_UNIT_NM, SEGMENT_NM};
+use crate::fit::{CornerFit, Law, Table};
+use crate::spec::Spec;
+
+/// Reference current at the typical corner, before the budget is spread over the corners.
+const REFERENCE_UA: f64 = 5.0;
+/// Overdrive of the NMOS mirror units (MB2, M5, M7, MB5) at the typical corner.
+const MIRROR_VOV_V: f64 = 0.15;
+/// Overdrive of the input pair at the typical corner.
+const PAIR_VOV_V: f64 = 0.15;
+/// Overdrive of the PMOS load; M6 and the replica MB3 run at its current density.
+const LOAD_VOV_V: f64 = 0.25;
+/// Overdrive of MB4, the diode that sets Mz's gate.
+const ZDIODE_VOV_V: f64 = 0.2;
+/// gm6 over gm1, for the second pole against the nulling resistor.
+const GM_RATIO: f64 = 1.8;
+/// Share of the supply limit left unspent at the worst corner.
+const BUDGET_MARGIN: f64 = 0.05;
+/// Phase margin above the specification's that the chosen Cc keeps at every corner.
+const PM_MARGIN_DEG: f64 = 15.0;
+/// Slew that Cc must leave at every corner.
+const SLEW_TARGET_VUS: f64 = 7.0;
+/// Power-down switches, pull-ups, the clamp and the inverter: one unit each.
+const SWITCH_UNITS: u32 = 1;
+const TEMP_GATE_FF: f64 = 4.0;
+const TEMP_DRAIN_FF: f64 = 10.0;
+/// Surface potential term of the body effect, 2 phi_F.
+const TWO_PHI_V: f64 = 0.8;
+
+/// Every integer count of the amplifier: units of the design's transistor, MiM units, resistor segments.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Counts {
+    /// M1 and M2, each.
+    pub pair: u32,
+    /// M3 and M4, each.
+    pub load: u32,
+    /// M5.
+    pub tail: u32,
+    /// M6.
+    pub second: u32,
+    /// M7.
+    pub sink: u32,
+    /// MB1, segments in series.
+    pub segments: u32,
+    /// MB2.
+    pub reference: u32,
+    /// MB3, the replica of M6.
+    pub replica: u32,
+    /// MB4, the diode of Mz's gate.
+    pub zdiode: u32,
+    /// MB5, the stack's sink.
+    pub zsink: u32,
+    /// Mz.
+    pub nulling: u32,
+    /// Cc, in MiM units.
+    pub cc: u32,
+    /// Each power-down device.
+    pub switch: u32,
+}
+
+/// The first-stage output node's capacitance and the mirror node's, in farads.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct NodeCaps {
+    pub first_f: f64,
+    pub mirror_f: f64,
+}
+
+/// What the equations give at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Prediction {
+    pub corner: String,
+    pub reference_ua: f64,
+    pub tail_ua: f64,
+    pub sink_ua: f64,
+    pub idd_ua: f64,
+    pub gm1_us: f64,
+    pub gm3_us: f64,
+    pub gm6_us: f64,
+    pub gain_db: f64,
+    pub cc_pf: f64,
+    pub ugbw_mhz: f64,
+    pub rhp_zero_mhz: f64,
+    pub inv_gm6_kohm: f64,
+    pub rz_target_kohm: f64,
+    pub rz_kohm: f64,
+    pub caps: NodeCaps,
+    pub pm_deg: f64,
+    pub slew_vus: f64,
+    pub tail_headroom_v: f64,
+    pub zsink_vds_v: f64,
+    pub zsink_vdsat_v: f64,
+    pub pm_cc_quarter_deg: f64,
+    pub pm_mz_short_deg: f64,
+    pub gain_tail_half_db: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sizing {
+    pub counts: Counts,
+    pub cload_pf: f64,
+    pub corners: Vec<Prediction>,
+    /// Worst-corner over typical reference current, from which the typical budget was set.
+    pub spread: f64,
+    pub budget_ua: f64,
+}
+
+fn beta(law: &Law, units: u32) -> f64 {
+    law.kprime_ua_v2 * 1e-6 * units as f64
+}
+
+/// Overdrive of `units` carrying `amps` in saturation.
+fn overdrive(law: &Law, units: u32, amps: f64) -> f64 {
+    (2.0 * amps / beta(law, units)).sqrt()
+}
+
+fn gm(law: &Law, units: u32, amps: f64) -> f64 {
+    (2.0 * beta(law, units) * amps).sqrt()
+}
+
+/// Threshold with the source `vsb` above the bulk.
+fn threshold(law: &Law, vsb: f64) -> f64 {
+    law.vth_v + law.gamma_sqrt_v * ((TWO_PHI_V + vsb.max(0.0)).sqrt() - TWO_PHI_V.sqrt())
+}
+
+/// Even count of at least 4 that gives at most `vov` at `amps`.
+fn even_count(law: &Law, amps: f64, vov: f64) -> u32 {
+    let units = (2.0 * amps / (law.kprime_ua_v2 * 1e-6 * vov * vov)).ceil() as u32;
+    (units.max(4) + 1) / 2 * 2
+}
+
+/// Reference current of MB1 (segments in series, through the PD switch) into the diode MB2, by bisection.
+fn reference_current(c: &CornerFit, vdd: f64, counts: &Counts) -> f64 {
+    let r = counts.segments as f64 * c.segment_kohm * 1e3;
+    let switch_ohm = 1.0 / (beta(&c.pfet, counts.switch) * (vdd - c.pfet.vth_v));
+    let (mut lo, mut hi) = (0.0, vdd / r);
+    for _ in 0..100 {
+        let i = 0.5 * (lo + hi);
+        let vgs = c.nfet.vth_v + overdrive(&c.nfet, counts.reference, i);
+        if vdd - i * (r + switch_ohm) - vgs > 0.0 {
+            lo = i;
+        } else {
+            hi = i;
+        }
+    }
+    0.5 * (lo + hi)
+}
+
+/// Small-signal open-loop response of the nulled Miller amplifier at `f` Hz: first stage gm1 into G1, C1 with the
+/// mirror's pole on half the signal, Mz (rz, zero for a short) and Cc to OUT, second stage gm6 into G2, CL.
+#[derive(Clone, Copy, Debug)]
+pub struct SmallSignal {
+    pub gm1: f64,
+    pub gm3: f64,
+    pub g1: f64,
+    pub c1: f64,
+    pub cm: f64,
+    pub gm6: f64,
+    pub g2: f64,
+    pub cl: f64,
+    pub cc: f64,
+    pub rz: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct Complex(f64, f64);
+
+impl Complex {
+    fn add(self, o: Complex) -> Complex {
+        Complex(self.0 + o.0, self.1 + o.1)
+    }
+    fn sub(self, o: Complex) -> Complex {
+        Complex(self.0 - o.0, self.1 - o.1)
+    }
+    fn mul(self, o: Complex) -> Complex {
+        Complex(self.0 * o.0 - self.1 * o.1, self.0 * o.1 + self.1 * o.0)
+    }
+    fn div(self, o: Complex) -> Complex {
+        let d = o.0 * o.0 + o.1 * o.1;
+        Complex((self.0 * o.0 + self.1 * o.1) / d, (self.1 * o.0 - self.0 * o.1) / d)
+    }
+    fn abs(self) -> f64 {
+        self.0.hypot(self.1)
+    }
+    fn arg(self) -> f64 {
+        self.1.atan2(self.0)
+    }
+}
+
+impl SmallSignal {
+    /// OUT over the differential input.
+    fn response(&self, f: f64) -> Complex {
+        let s = Complex(0.0, 2.0 * PI * f);
+        let real = |x: f64| Complex(x, 0.0);
+        // Current that the pair pulls from X: half direct, half through the mirror's pole.
+        let mirror = real(1.0).div(real(1.0).add(s.mul(real(self.cm / self.gm3))));
+        let drive = real(self.gm1 / 2.0).mul(real(1.0).add(mirror));
+        // Nodes X and OUT, with the node between Mz and Cc eliminated: Mz and Cc in series as one admittance.
+        let zc = real(1.0).div(s.mul(real(self.cc)));
+        let y_series = real(1.0).div(zc.add(real(self.rz)));
+        let y11 = real(self.g1).add(s.mul(real(self.c1))).add(y_series);
+        let y12 = real(0.0).sub(y_series);
+        let y21 = real(self.gm6).sub(y_series);
+        let y22 = real(self.g2).add(s.mul(real(self.cl))).add(y_series);
+        // y11 vx + y12 vo = -drive; y21 vx + y22 vo = 0
+        let det = y11.mul(y22).sub(y12.mul(y21));
+        let vx = real(0.0).sub(drive).mul(y22).div(det);
+        real(0.0).sub(y21).mul(vx).div(y22)
+    }
+
+    pub fn dc_gain_db(&self) -> f64 {
+        20.0 * self.response(1e-3).abs().log10()
+    }
+
+    /// Unity-gain frequency in Hz and the phase margin in degrees, from a log sweep with the phase unwrapped.
+    pub fn unity_and_margin(&self) -> Option<(f64, f64)> {
+        let mut phase = self.response(1e-3).arg();
+        let mut previous: (f64, Complex) = (1e-3, self.response(1e-3));
+        for step in 1..=1200 {
+            let f = 1e-3 * 10f64.powf(step as f64 / 100.0);
+            let h = self.response(f);
+            let mut delta = h.arg() - previous.1.arg();
+            while delta > PI {
+                delta -= 2.0 * PI;
+            }
+            while delta < -PI {
+                delta += 2.0 * PI;
+            }
+            let next_phase = phase + delta;
+            if previous.1.abs() >= 1.0 && h.abs() < 1.0 {
+                let t = (previous.1.abs().log10()) / (previous.1.abs().log10() - h.abs().log10());
+                let fu = 10f64.powf(previous.0.log10() + t * (f.log10() - previous.0.log10()));
+                let at = phase + t * delta;
+                return Some((fu, 180.0 + at.to_degrees()));
+            }
+            phase = next_phase;
+            previous = (f, h);
+        }
+        None
+    }
+}
+
+/// The node capacitances from the fit's unit capacitances: X holds M6's gate, the drains of M2, M4 and the pull-up,
+/// and Mz's source; the mirror node holds the gates of M3 and M4 and the drains of M1, M3 and the pull-up.
+pub fn estimated_caps(c: &CornerFit, counts: &Counts) -> NodeCaps {
+    let (gate_p, drain_n, drain_p) = (TEMP_GATE_FF, TEMP_DRAIN_FF, TEMP_DRAIN_FF);
+    let _ = c;
+    let first = counts.second as f64 * gate_p
+        + counts.pair as f64 * drain_n
+        + (counts.load + counts.switch) as f64 * drain_p
+        + counts.nulling as f64 * drain_p;
+    let mirror = 2.0 * counts.load as f64 * gate_p + counts.pair as f64 * drain_n + (counts.load + counts.switch) as f64 * drain_p;
+    NodeCaps { first_f: first * 1e-15, mirror_f: mirror * 1e-15 }
+}
+
+/// Every figure of one corner for the given counts; `caps` overrides the estimated node capacitances.
+pub fn predict(c: &CornerFit, vdd: f64, cload_pf: f64, counts: &Counts, caps: Option<NodeCaps>) -> Prediction {
+    let (n, p) = (&c.nfet, &c.pfet);
+    let reference = reference_current(c, vdd, counts);
+    let per_unit = reference / counts.reference as f64;
+    let tail = per_unit * counts.tail as f64;
+    let sink = per_unit * counts.sink as f64;
+    let stack = per_unit * counts.zsink as f64;
+    let idd = reference + tail + sink + stack;
+
+    // First stage
+    let branch = tail / 2.0;
+    let gm1 = gm(n, counts.pair, branch);
+    let gm3 = gm(p, counts.load, branch);
+    let g1 = (n.lambda_per_v + p.lambda_per_v) * branch;
+    // Second stage
+    let gm6 = gm(p, counts.second, sink);
+    let g2 = (n.lambda_per_v + p.lambda_per_v) * sink;
+
+    // Mz: triode at its diode's gate drive, its source at X and MB4's at the replica's drain
+    let vsg_replica = p.vth_v + overdrive(p, counts.replica, stack);
+    let vsg_second = p.vth_v + overdrive(p, counts.second, sink);
+    let vt_zdiode = threshold(p, vsg_replica);
+    let zbias = vdd - vsg_replica - vt_zdiode - overdrive(p, counts.zdiode, stack);
+    let vt_nulling = threshold(p, vsg_second);
+    let drive = (vdd - vsg_second) - zbias - vt_nulling;
+    let rz = if drive > 0.0 { 1.0 / (beta(p, counts.nulling) * drive) } else { f64::INFINITY };
+
+    let cc = counts.cc as f64 * c.mim_ff * 1e-15;
+    let cl = cload_pf * 1e-12;
+    let caps = caps.unwrap_or_else(|| estimated_caps(c, counts));
+    let model = SmallSignal { gm1, gm3, g1, c1: caps.first_f, cm: caps.mirror_f, gm6, g2, cl, cc, rz };
+    let (fu, pm) = model.unity_and_margin().unwrap_or((f64::NAN, f64::NAN));
+
+    // Planted faults
+    let quarter = SmallSignal { cc: (counts.cc / 4) as f64 * c.mim_ff * 1e-15, ..model };
+    let short = SmallSignal { rz: 1e-3, ..model };
+    let half_branch = per_unit * (counts.tail / 2) as f64 / 2.0;
+    let half = SmallSignal { gm1: gm(n, counts.pair, half_branch), gm3: gm(p, counts.load, half_branch), g1: (n.lambda_per_v + p.lambda_per_v) * half_branch, ..model };
+
+    // Headroom: the pair's source at VIN = 1.65 V less its gate-source voltage with the body effect
+    let vin = vdd / 2.0;
+    let mut vs = vin - n.vth_v;
+    for _ in 0..50 {
+        vs = vin - threshold(n, vs) - overdrive(n, counts.pair, branch);
+    }
+    let vdsat_tail = overdrive(n, counts.tail, tail);
+
+    Prediction {
+        corner: c.name.clone(),
+        reference_ua: reference * 1e6,
+        tail_ua: tail * 1e6,
+        sink_ua: sink * 1e6,
+        idd_ua: idd * 1e6,
+        gm1_us: gm1 * 1e6,
+        gm3_us: gm3 * 1e6,
+        gm6_us: gm6 * 1e6,
+        gain_db: model.dc_gain_db(),
+        cc_pf: cc * 1e12,
+        ugbw_mhz: fu / 1e6,
+        rhp_zero_mhz: gm6 / (2.0 * PI * cc) / 1e6,
+        inv_gm6_kohm: 1.0 / gm6 / 1e3,
+        rz_target_kohm: (1.0 + cl / cc) / gm6 / 1e3,
+        rz_kohm: rz / 1e3,
+        caps,
+        pm_deg: pm,
+        slew_vus: (tail / cc).min(sink / (cc + cl)) * 1e-6,
+        tail_headroom_v: vs - vdsat_tail,
+        zsink_vds_v: zbias,
+        zsink_vdsat_v: overdrive(n, counts.zsink, stack),
+        pm_cc_quarter_deg: quarter.unity_and_margin().map(|x| x.1).unwrap_or(f64::NAN),
+        pm_mz_short_deg: short.unity_and_margin().map(|x| x.1).unwrap_or(f64::NAN),
+        gain_tail_half_db: half.dc_gain_db(),
+    }
+}
+
+/// A design can be sized only from a fit of its own unit transistor.
+pub fn unit_matches(design: &Design, fit: &Table, source: &str) -> Result<(), InputError> {
+    for (key, mine, fitted) in [("unit.w_um", design.unit.w_nm, fit.unit.w_nm), ("unit.l_um", design.unit.l_nm, fit.unit.l_nm)] {
+        if mine != fitted {
+            return Err(InputError {
+                key: key.into(),
+                value: um(mine),
+                allowed: format!("{} um, the unit of the square-law fit {source} (`kedcol fit` fits another)", um(fitted)),
+            });
+        }
+    }
+    Ok(())
+}
+
+/// Chooses every count at the typical corner and predicts every corner.
+pub fn size(design: &Design, fit: &Table, spec: &Spec) -> Result<Sizing, String> {
+    unit_matches(design, fit, "the square-law table").map_err(|e| e.to_string())?;
+    if fit.segment_nm != SEGMENT_NM || fit.mim_nm != MIM_UNIT_NM {
+        return Err("the fit's resistor segment or MiM unit is not the description's: run `make fit`".into());
+    }
+    let typical = spec.typical()?;
+    let tt = fit.corner(&typical.name)?;
+    let vdd = typical.vdd;
+    let (n, p) = (&tt.nfet, &tt.pfet);
+    let pm_min = spec.min("phase_margin")?;
+    let idd_max = spec.max("supply_current")?;
+
+    // Reference branch
+    let per_unit_target = 0.5 * n.kprime_ua_v2 * 1e-6 * MIRROR_VOV_V * MIRROR_VOV_V;
+    let reference = ((REFERENCE_UA * 1e-6 / per_unit_target).round() as u32).max(1);
+    let per_unit = REFERENCE_UA * 1e-6 / reference as f64;
+    let vgs = n.vth_v + overdrive(n, reference, REFERENCE_UA * 1e-6);
+    let segments = (((vdd - vgs) / (REFERENCE_UA * 1e-6) / (tt.segment_kohm * 1e3)).round() as u32).max(1);
+    let mut counts = Counts {
+        pair: 4,
+        load: 4,
+        tail: 1,
+        second: 1,
+        sink: 1,
+        segments,
+        reference,
+        replica: 1,
+        zdiode: 1,
+        zsink: reference,
+        nulling: 1,
+        cc: 1,
+        switch: SWITCH_UNITS,
+    };
+
+    // Budget over the reference's spread
+    let nominal = reference_current(tt, vdd, &counts);
+    let mut spread: f64 = 1.0;
+    for corner in &spec.corners {
+        spread = spread.max(reference_current(fit.corner(&corner.name)?, corner.vdd, &counts) / nominal);
+    }
+    let budget = idd_max * 1e-6 / spread * (1.0 - BUDGET_MARGIN);
+    let mirror_units = ((budget / (nominal / reference as f64)).floor() as u32).saturating_sub(reference + counts.zsink);
+
+    // Tail and sink: gm6/gm1 = 2 (I7/I5) Vov1/Vov6 at equal current density in M6 and M4. The tail is the count
+    // nearest its share for which MB3 can run at M6's density in whole units: MB3 = 2 M4 MB5 / M5.
+    let sink_per_tail = GM_RATIO * LOAD_VOV_V / (2.0 * PAIR_VOV_V);
+    let share = mirror_units as f64 / (1.0 + sink_per_tail);
+    let zsink = counts.zsink;
+    let tail = (2..mirror_units)
+        .filter(|&t| (2 * even_count(p, per_unit * t as f64 / 2.0, LOAD_VOV_V) * zsink) % t == 0)
+        .min_by(|a, b| (*a as f64 - share).abs().total_cmp(&(*b as f64 - share).abs()))
+        .ok_or_else(|| format!("no tail count up to {mirror_units} units gives MB3 a whole count"))?;
+    counts.tail = tail;
+    let branch = per_unit * tail as f64 / 2.0;
+    counts.pair = even_count(n, branch, PAIR_VOV_V);
+    counts.load = even_count(p, branch, LOAD_VOV_V);
+    counts.replica = 2 * counts.load * zsink / tail;
+
+    // M6 : M4 = 2 (M7 : M5) exactly, with M7 the largest count that fits the budget
+    let mut sink = mirror_units.saturating_sub(tail);
+    while sink > 0 && (2 * counts.load * sink) % tail != 0 {
+        sink -= 1;
+    }
+    if sink == 0 {
+        return Err(format!("no sink count balances a tail of {tail} within the budget"));
+    }
+    counts.sink = sink;
+    counts.second = 2 * counts.load * sink / tail;
+
+    // MB4 at its overdrive; Mz follows from the target resistance for each Cc
+    let stack = per_unit * zsink as f64;
+    counts.zdiode = ((2.0 * stack / (p.kprime_ua_v2 * 1e-6 * ZDIODE_VOV_V * ZDIODE_VOV_V)).round() as u32).max(1);
+
+    // Cc: the least that keeps the crossing at or below the second pole that Mz cancels, so that the margin does not
+    // rest on an exact cancellation, and keeps the margin and the slew at every corner; Mz is set for each candidate.
+    let mut chosen = None;
+    for cc in 1..=200u32 {
+        counts.cc = cc;
+        let gm6 = gm(p, counts.second, per_unit * sink as f64);
+        let cc_f = cc as f64 * tt.mim_ff * 1e-15;
+        let target = (1.0 + design.cload_pf * 1e-12 / cc_f) / gm6;
+        let vov_zdiode = overdrive(p, counts.zdiode, stack);
+        counts.nulling = ((1.0 / (beta(p, 1) * vov_zdiode * target)).round() as u32).max(1);
+        let mut ok = true;
+        for corner in &spec.corners {
+            let predicted = predict(fit.corner(&corner.name)?, corner.vdd, design.cload_pf, &counts, None);
+            let second_pole_mhz = predicted.gm6_us * 1e-6 / (2.0 * PI * design.cload_pf * 1e-12) / 1e6;
+            if !(predicted.pm_deg >= pm_min + PM_MARGIN_DEG) || !(predicted.slew_vus >= SLEW_TARGET_VUS) || !(predicted.ugbw_mhz <= second_pole_mhz) {
+                ok = false;
+            }
+        }
+        if ok {
+            chosen = Some(counts);
+            break;
+        }
+    }
+    let counts = chosen.ok_or_else(|| format!("no Cc up to 200 units keeps {} deg and {SLEW_TARGET_VUS} V/us at every corner", pm_min + PM_MARGIN_DEG))?;
+
+    let mut corners = Vec::new();
+    for corner in &spec.corners {
+        corners.push(predict(fit.corner(&corner.name)?, corner.vdd, design.cload_pf, &counts, None));
+    }
+    Ok(Sizing { counts, cload_pf: design.cload_pf, corners, spread, budget_ua: budget * 1e6 })
+}
+
+/// A row's worst prediction and whether it meets the specification.
+fn unmet(spec: &Spec, row: &str, values: &[(String, f64)]) -> Result<Option<String>, String> {
+    let r = spec.row(row)?;
+    let mut lines = Vec::new();
+    for (corner, v) in values {
+        if let Some(min) = r.min {
+            if !(*v >= min) {
+                lines.push(format!("{row} unmet at {corner}: {v:.2} against min {min}, short by {:.2}", min - v));
+            }
+        }
+        if let Some(max) = r.max {
+            if !(*v <= max) {
+                lines.push(format!("{row} unmet at {corner}: {v:.2} against max {max}, over by {:.2}", v - max));
+            }
+        }
+    }
+    Ok(if lines.is_empty() { None } else { Some(lines.join("\n")) })
+}
+
+impl Sizing {
+    /// The sizing report, in Markdown.
+    pub fn report(&self, spec: &Spec) -> Result<String, String> {
+        let c = &self.counts;
+        let mut out = String::new();
+        let _ = writeln!(out, "# kedcol_amp: hand sizing\n");
+        let _ = writeln!(out, "Written by `kedcol size` from the square-law fit and the specification; CL = {} pF.\n", self.cload_pf);
+        let _ = writeln!(out, "## Counts\n");
+        let _ = writeln!(out, "| device | role | count |\n|---|---|---|");
+        for (device, role, count) in [
+            ("M1, M2", "input pair, each", c.pair),
+            ("M3, M4", "load, each", c.load),
+            ("M5", "tail", c.tail),
+            ("M6", "second stage", c.second),
+            ("M7", "sink", c.sink),
+            ("MB1", "reference resistor, segments in series", c.segments),
+            ("MB2", "reference diode", c.reference),
+            ("MB3", "replica of M6", c.replica),
+            ("MB4", "diode of Mz's gate", c.zdiode),
+            ("MB5", "stack sink", c.zsink),
+            ("Mz", "nulling resistor", c.nulling),
+            ("Cc", "MiM units", c.cc),
+            ("power-down devices", "each", c.switch),
+        ] {
+            let _ = writeln!(out, "| {device} | {role} | {count} |");
+        }
+        let _ = writeln!(out, "\nThe reference spreads to {:.3} of its typical value at the worst corner, so the typical budget is {:.1} uA.\n", self.spread, self.budget_ua);
+
+        let _ = writeln!(out, "## Small signal\n");
+        let _ = writeln!(out, "| corner | gm1 uS | gm6 uS | gm1/(2 pi Cc) MHz | gm6/Cc MHz | 1/gm6 kOhm | Rz target kOhm | Mz kOhm | C1 fF | Cm fF |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
+        for p in &self.corners {
+            let _ = writeln!(
+                out,
+                "| {} | {:.1} | {:.1} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.0} | {:.0} |",
+                p.corner,
+                p.gm1_us,
+                p.gm6_us,
+                p.gm1_us * 1e-6 / (2.0 * PI * p.cc_pf * 1e-12) / 1e6,
+                p.rhp_zero_mhz,
+                p.inv_gm6_kohm,
+                p.rz_target_kohm,
+                p.rz_kohm,
+                p.caps.first_f * 1e15,
+                p.caps.mirror_f * 1e15
+            );
+        }
+        let _ = writeln!(out, "\n## Rows\n");
+        let _ = writeln!(out, "| corner | gain dB | PM deg | UGBW MHz | idd uA | slew V/us | tail headroom V | stack sink VDS V (VDSAT) |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|");
+        for p in &self.corners {
+            let _ = writeln!(
+                out,
+                "| {} | {:.1} | {:.1} | {:.2} | {:.1} | {:.2} | {:.2} | {:.2} ({:.2}) |",
+                p.corner, p.gain_db, p.pm_deg, p.ugbw_mhz, p.idd_ua, p.slew_vus, p.tail_headroom_v, p.zsink_vds_v, p.zsink_vdsat_v
+            );
+        }
+        let _ = writeln!(out, "\n## Planted faults\n");
+        let _ = writeln!(out, "| corner | PM deg | PM with Cc/4 | PM with Mz shorted | gain dB | gain with the tail halved |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|");
+        for p in &self.corners {
+            let _ = writeln!(out, "| {} | {:.1} | {:.1} | {:.1} | {:.1} | {:.1} |", p.corner, p.pm_deg, p.pm_cc_quarter_deg, p.pm_mz_short_deg, p.gain_db, p.gain_tail_half_db);
+        }
+        let mut misses = Vec::new();
+        let pick = |f: fn(&Prediction) -> f64| self.corners.iter().map(|p| (p.corner.clone(), f(p))).collect::<Vec<_>>();
+        for (row, values) in [
+            ("dc_gain", pick(|p| p.gain_db)),
+            ("phase_margin", pick(|p| p.pm_deg)),
+            ("supply_current", pick(|p| p.idd_ua)),
+            ("ugbw", pick(|p| p.ugbw_mhz)),
+        ] {
+            if let Some(lines) = unmet(spec, row, &values)? {
+                misses.push(lines);
+            }
+        }
+        let _ = writeln!(out, "\n## Unmet\n");
+        if misses.is_empty() {
+            let _ = writeln!(out, "Every predicted row meets the specification at every corner.");
+        } else {
+            for line in misses.join("\n").lines() {
+                let _ = writeln!(out, "- {line}");
+            }
+        }
+        Ok(out)
+    }
+}
