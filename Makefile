@@ -1,8 +1,9 @@
 # kedcol: `make` builds the tool and every view of every cell into build/; `make test` runs the tests and the layout check.
 KEDCOL := target/release/kedcol
-SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml data/square_law.toml \
+	signoff/kedcol.limits.toml $(wildcard benches/fit/*.sp)
 
-.PHONY: all views test check signoff clean
+.PHONY: all views test check ratios size signoff fit clean
 
 all: views
 
@@ -20,8 +21,21 @@ test: views
 check: views
 	$(KEDCOL) check build/gds/*.gds
 
+# The integer-ratio test: mirror counts against the sizing, the balance of the stages, a .op at tt.
+ratios: $(KEDCOL)
+	$(KEDCOL) ratios --run build/ratios
+
+# The hand-sizing report, build/sizing/kedcol_amp.md.
+size: $(KEDCOL)
+	$(KEDCOL) size --out build
+
 signoff: views
 	signoff run signoff/kedcol.toml
+
+# The square-law table of the unit transistors from ngspice at every corner; not part of all.
+fit:
+	cargo build --release --locked
+	$(KEDCOL) fit --out data/square_law.toml
 
 clean:
 	rm -rf build target

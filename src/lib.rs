@@ -7,6 +7,7 @@ pub mod describe;
 pub mod fit;
 pub mod layout;
 pub mod netlist;
+pub mod ngspice;
 pub mod ratio;
 pub mod sizing;
 pub mod spec;

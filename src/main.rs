@@ -1,6 +1,6 @@
 //! The kedcol command line.
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
@@ -19,6 +19,9 @@ enum Command {
     Build {
         /// The design file.
         design: Option<PathBuf>,
+        /// Another square-law table than the committed one.
+        #[arg(long)]
+        fit: Option<PathBuf>,
         /// The output folder.
         #[arg(long, default_value = "build")]
         out: PathBuf,
@@ -29,24 +32,50 @@ enum Command {
         #[arg(required = true)]
         files: Vec<PathBuf>,
     },
+    /// Size the amplifier by hand from the square-law fit; writes OUT/sizing/kedcol_amp.md and prints it.
+    Size {
+        /// The design file.
+        design: Option<PathBuf>,
+        /// Another square-law table than the committed one.
+        #[arg(long)]
+        fit: Option<PathBuf>,
+        /// The output folder.
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// The integer-ratio test: mirror counts against the sizing, the balance of the stages, and a `.op` at tt.
+    Ratios {
+        /// The design file.
+        design: Option<PathBuf>,
+        /// Another square-law table than the committed one.
+        #[arg(long)]
+        fit: Option<PathBuf>,
+        /// The folder of the `.op` run.
+        #[arg(long, default_value = "build/ratios")]
+        run: PathBuf,
+    },
+    /// Fit the square law of the unit transistors, and the passive units, at each corner of the specification.
+    Fit {
+        /// The design file, for the unit's W and L.
+        design: Option<PathBuf>,
+        /// The table to write.
+        #[arg(long)]
+        out: PathBuf,
+        /// The folder of the ngspice runs, one folder per corner.
+        #[arg(long, default_value = "build/fit")]
+        runs: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Command::Build { design, out } => {
-            let parsed = match &design {
-                Some(path) => config::load(path),
-                None => config::parse(config::DEFAULT, config::DEFAULT_NAME),
+        Command::Build { design, fit, out } => {
+            let (design, table) = match inputs(design.as_deref(), fit.as_deref()) {
+                Ok(both) => both,
+                Err(code) => return code,
             };
-            let design = match parsed {
-                Ok(design) => design,
-                Err(e) => {
-                    eprintln!("kedcol: {e}");
-                    return ExitCode::from(2);
-                }
-            };
-            match build::build(&design, &out) {
+            match build::build(&design, &table, &out) {
                 Ok(cells) => {
                     println!("kedcol: built {} into {}", cells.join(", "), out.display());
                     ExitCode::SUCCESS
@@ -58,6 +87,9 @@ fn main() -> ExitCode {
             }
         }
         Command::Check { files } => check_files(&files),
+        Command::Ratios { design, fit, run } => ratios(design.as_deref(), fit.as_deref(), &run),
+        Command::Size { design, fit, out } => size(design.as_deref(), fit.as_deref(), &out),
+        Command::Fit { design, out, runs } => fit(design.as_deref(), &out, &runs),
     }
 }
 
@@ -99,4 +131,133 @@ fn check_files(files: &[PathBuf]) -> ExitCode {
     }
     println!("kedcol check: {in_files}, {}, each inside a closed tap ring of its type", count(transistors, "transistor", "transistors"));
     ExitCode::SUCCESS
+}
+
+/// Exit 2 on a bad design, 1 when a corner cannot be fitted; the table is written only when every corner was.
+fn fit(design: Option<&Path>, out: &Path, runs: &Path) -> ExitCode {
+    let parsed = match design {
+        Some(path) => config::load(path),
+        None => config::parse(config::DEFAULT, config::DEFAULT_NAME),
+    };
+    let design = match parsed {
+        Ok(design) => design,
+        Err(e) => {
+            eprintln!("kedcol: {e}");
+            return ExitCode::from(2);
+        }
+    };
+    let written = kedcol::spec::embedded().and_then(|spec| kedcol::fit::fit(&design, &spec.corners, runs)).and_then(|table| {
+        let text = kedcol::fit::write(&table);
+        kedcol::fit::parse(&text, &out.display().to_string()).map_err(|e| format!("the table written does not read back: {e}"))?;
+        let temp = out.with_extension("toml.part");
+        std::fs::write(&temp, &text).and_then(|()| std::fs::rename(&temp, out)).map_err(|e| format!("cannot write {}: {e}", out.display()))?;
+        Ok(table)
+    });
+    match written {
+        Ok(table) => {
+            for c in &table.corners {
+                let law = |l: &kedcol::fit::Law| format!("k' {:.1} uA/V2, Vth {:.3} V, lambda {:.4}/V", l.kprime_ua_v2, l.vth_v, l.lambda_per_v);
+                println!("kedcol fit: {}: nfet {}; pfet {}; segment {:.2} kOhm, MIM {:.1} fF", c.name, law(&c.nfet), law(&c.pfet), c.segment_kohm, c.mim_ff);
+            }
+            println!("kedcol fit: wrote {} ({} corners, runs in {})", out.display(), table.corners.len(), runs.display());
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("kedcol fit: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+/// The design and the square-law table of its unit; on a bad one, its one line is printed and exit 2 returned.
+fn inputs(design: Option<&Path>, fit: Option<&Path>) -> Result<(config::Design, kedcol::fit::Table), ExitCode> {
+    let parsed = match design {
+        Some(path) => config::load(path),
+        None => config::parse(config::DEFAULT, config::DEFAULT_NAME),
+    };
+    let design = parsed.map_err(|e| {
+        eprintln!("kedcol: {e}");
+        ExitCode::from(2)
+    })?;
+    let table = match fit {
+        Some(path) => kedcol::fit::load(path),
+        None => kedcol::fit::embedded(),
+    };
+    let table = table.map_err(|e| {
+        eprintln!("kedcol: {e}");
+        ExitCode::from(2)
+    })?;
+    kedcol::sizing::unit_matches(&design, &table, fit.map(|p| p.display().to_string()).as_deref().unwrap_or(kedcol::fit::TABLE_NAME)).map_err(|e| {
+        eprintln!("kedcol: {e}");
+        ExitCode::from(2)
+    })?;
+    Ok((design, table))
+}
+
+/// Exit 2 on a bad design or table, 1 when the sizing or its report cannot be made.
+fn size(design: Option<&Path>, fit: Option<&Path>, out: &Path) -> ExitCode {
+    let (design, table) = match inputs(design, fit) {
+        Ok(both) => both,
+        Err(code) => return code,
+    };
+    let spec = match kedcol::spec::embedded() {
+        Ok(spec) => spec,
+        Err(e) => {
+            eprintln!("kedcol size: {e}");
+            return ExitCode::from(2);
+        }
+    };
+    let runs = out.join("sizing").join("op");
+    let report = kedcol::sizing::size(&design, &table, &spec).and_then(|sizing| {
+        let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, &runs)?;
+        sizing.with_caps(&spec, &table, &caps)?.report(&spec)
+    });
+    let report = match report {
+        Ok(report) => report,
+        Err(e) => {
+            eprintln!("kedcol size: {e}");
+            return ExitCode::FAILURE;
+        }
+    };
+    let folder = out.join("sizing");
+    let path = folder.join("kedcol_amp.md");
+    if let Err(e) = std::fs::create_dir_all(&folder).and_then(|()| std::fs::write(&path, &report)) {
+        eprintln!("kedcol size: cannot write {}: {e}", path.display());
+        return ExitCode::FAILURE;
+    }
+    print!("{report}");
+    ExitCode::SUCCESS
+}
+
+/// Exit 1 on any broken ratio, 2 when the test cannot run.
+fn ratios(design: Option<&Path>, fit: Option<&Path>, run: &Path) -> ExitCode {
+    let (design, table) = match inputs(design, fit) {
+        Ok(both) => both,
+        Err(code) => return code,
+    };
+    let checked = kedcol::spec::embedded()
+        .and_then(|spec| kedcol::sizing::size(&design, &table, &spec))
+        .and_then(|sizing| {
+            let cells = kedcol::describe::sized_cells(design.unit, &sizing);
+            let mut findings = kedcol::ratio::check_description(&cells, &sizing.counts)?;
+            let output = kedcol::ratio::run_op(&cells, run)?;
+            findings.extend(kedcol::ratio::check_op(&cells, &output)?);
+            Ok(findings)
+        });
+    match checked {
+        Ok(findings) if findings.is_empty() => {
+            println!("kedcol ratios: every mirror at the sizing's count ratio, the stages balanced, the .op within {:.0}%", kedcol::ratio::OP_TOLERANCE * 100.0);
+            ExitCode::SUCCESS
+        }
+        Ok(findings) => {
+            for finding in &findings {
+                println!("kedcol ratios: broken ratio: {finding}");
+            }
+            ExitCode::FAILURE
+        }
+        Err(e) => {
+            eprintln!("kedcol ratios: {e}");
+            ExitCode::from(2)
+        }
+    }
 }

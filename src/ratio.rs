@@ -3,10 +3,9 @@
 
 use std::fs;
 use std::path::Path;
-use std::process::{Command, Stdio};
 
 use crate::describe::{self, Cell, Kind};
-use crate::netlist;
+use crate::{netlist, ngspice};
 use crate::sizing::Counts;
 
 /// A mirror's current ratio may differ from its count ratio by this fraction in the `.op`.
@@ -85,22 +84,7 @@ pub fn check_description(cells: &[Cell], sized: &Counts) -> Result<Vec<String>, 
 
 /// The drain current of each device, in the `.op` print lines `NAME_id = value` that [`op_deck`] asks for.
 fn currents(output: &str, names: &[String]) -> Result<Vec<f64>, String> {
-    names
-        .iter()
-        .map(|name| {
-            let key = format!("{}_id", name.to_lowercase());
-            let line = output
-                .lines()
-                .map(str::trim)
-                .find(|l| l.split('=').next().map(str::trim) == Some(key.as_str()))
-                .ok_or_else(|| format!("the .op printed no {key}"))?;
-            let value: f64 = line.split('=').nth(1).unwrap_or("").trim().parse().map_err(|_| format!("garbled .op line {line:?}"))?;
-            if !value.is_finite() {
-                return Err(format!("garbled .op line {line:?}"));
-            }
-            Ok(value.abs())
-        })
-        .collect()
+    names.iter().map(|name| ngspice::value(output, &format!("{}_id", name.to_lowercase())).map(f64::abs)).collect()
 }
 
 /// The instance path of a device of kedcol_amp for ngspice.
@@ -174,22 +158,10 @@ pub fn check_op(cells: &[Cell], output: &str) -> Result<Vec<String>, String> {
 
 /// Runs the `.op` deck in `dir` and returns what ngspice printed.
 pub fn run_op(cells: &[Cell], dir: &Path) -> Result<String, String> {
-    let pdk_root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is unset: the .op needs the kit's models".to_string())?;
+    let pdk_root = ngspice::pdk_root()?;
     fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
     let amp = describe::find(cells, "kedcol_amp")?;
     let netlist_path = dir.join("kedcol_amp.spice");
     fs::write(&netlist_path, netlist::file(amp, cells)?).map_err(|e| format!("cannot write {}: {e}", netlist_path.display()))?;
-    let deck = dir.join("ratio_op.sp");
-    fs::write(&deck, op_deck(&pdk_root, Path::new("kedcol_amp.spice"))).map_err(|e| format!("cannot write {}: {e}", deck.display()))?;
-    let run = Command::new("ngspice")
-        .current_dir(dir)
-        .args(["-b", "ratio_op.sp"])
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|e| format!("cannot run ngspice: {e}"))?;
-    let stdout = String::from_utf8_lossy(&run.stdout).into_owned();
-    if !run.status.success() {
-        return Err(format!("ngspice failed on {} ({})", deck.display(), run.status));
-    }
-    Ok(stdout)
+    ngspice::run(dir, "ratio_op.sp", &op_deck(&pdk_root, Path::new("kedcol_amp.spice")))
 }

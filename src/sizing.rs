@@ -5,10 +5,13 @@
 
 use std::f64::consts::PI;
 use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
 
 use crate::config::{Design, InputError};
 use crate::units::um;
-use crate::describe::{MIM_UNIT_NM, SEGMENT_NM};
+use crate::describe::{self, Cell, Kind, MIM_UNIT_NM, SEGMENT_NM};
+use crate::{netlist, ngspice};
 use crate::fit::{CornerFit, Law, Table};
 use crate::spec::Spec;
 
@@ -32,8 +35,6 @@ const PM_MARGIN_DEG: f64 = 15.0;
 const SLEW_TARGET_VUS: f64 = 7.0;
 /// Power-down switches, pull-ups, the clamp and the inverter: one unit each.
 const SWITCH_UNITS: u32 = 1;
-const TEMP_GATE_FF: f64 = 4.0;
-const TEMP_DRAIN_FF: f64 = 10.0;
 /// Surface potential term of the body effect, 2 phi_F.
 const TWO_PHI_V: f64 = 0.8;
 
@@ -112,6 +113,8 @@ pub struct Sizing {
     /// Worst-corner over typical reference current, from which the typical budget was set.
     pub spread: f64,
     pub budget_ua: f64,
+    /// The node capacitances, estimated from the counts, that Cc was chosen with, corner by corner.
+    pub estimated: Vec<NodeCaps>,
 }
 
 fn beta(law: &Law, units: u32) -> f64 {
@@ -252,8 +255,7 @@ impl SmallSignal {
 /// The node capacitances from the fit's unit capacitances: X holds M6's gate, the drains of M2, M4 and the pull-up,
 /// and Mz's source; the mirror node holds the gates of M3 and M4 and the drains of M1, M3 and the pull-up.
 pub fn estimated_caps(c: &CornerFit, counts: &Counts) -> NodeCaps {
-    let (gate_p, drain_n, drain_p) = (TEMP_GATE_FF, TEMP_DRAIN_FF, TEMP_DRAIN_FF);
-    let _ = c;
+    let (gate_p, drain_n, drain_p) = (c.pfet.cgg_ff, c.nfet.cdrain_ff, c.pfet.cdrain_ff);
     let first = counts.second as f64 * gate_p
         + counts.pair as f64 * drain_n
         + (counts.load + counts.switch) as f64 * drain_p
@@ -350,6 +352,97 @@ pub fn unit_matches(design: &Design, fit: &Table, source: &str) -> Result<(), In
         }
     }
     Ok(())
+}
+
+/// The ngspice expression of the capacitance that `cell`'s devices put on `net` at the operating point: a gate's
+/// cgg, a drain's cdd and junction capbd, a source's css and capbs. The MiM and the resistor are left out, since
+/// Cc is a branch of the model and no resistor touches either node.
+fn node_expression(cell: &Cell, instance: &str, net: &str) -> String {
+    let mut terms = Vec::new();
+    for device in &cell.devices {
+        let model = match device.kind {
+            Kind::Nfet => "msky130_fd_pr__nfet_g5v0d10v5",
+            Kind::Pfet => "msky130_fd_pr__pfet_g5v0d10v5",
+            Kind::Mim | Kind::Res => continue,
+        };
+        let at = |p: &str| format!("@m.xdut.{instance}.x{}.{model}[{p}]", device.name.to_lowercase());
+        for (terminal, parameters) in [("g", &["cgg"][..]), ("d", &["cdd", "capbd"][..]), ("s", &["css", "capbs"][..])] {
+            if device.net(terminal) == Some(net) {
+                terms.extend(parameters.iter().map(|p| at(p)));
+            }
+        }
+    }
+    if terms.is_empty() {
+        "0".into()
+    } else {
+        terms.join(" + ")
+    }
+}
+
+/// A `.op` of kedcol_amp as a follower at mid-supply at one corner, printing the capacitance of the first-stage
+/// output and of the mirror node in fF.
+pub fn caps_deck(cells: &[Cell], models: &str, temp: f64, vdd: f64, cload_pf: f64) -> Result<String, String> {
+    let core = describe::find(cells, "kedcol_core")?;
+    let mut lines = vec![
+        "* node capacitances of kedcol_amp from .op, written by kedcol size".to_string(),
+        models.trim_end().to_string(),
+        ".include \"kedcol_amp.spice\"".into(),
+        format!(".temp {temp}"),
+        ".options reltol=1e-4".into(),
+        "Xdut vdd 0 inp out out pd kedcol_amp".into(),
+        format!("Vdd vdd 0 {vdd}"),
+        format!("Vinp inp 0 {}", vdd / 2.0),
+        "Vpd pd 0 0".into(),
+        format!("Cload out 0 {cload_pf}p"),
+        ".control".into(),
+        "set num_threads=1".into(),
+        "op".into(),
+    ];
+    for (name, net) in [("c1_ff", "stage1"), ("cm_ff", "load")] {
+        lines.push(format!("let {name} = ({}) * 1e15", node_expression(core, "xcore", net)));
+        lines.push(format!("print {name}"));
+    }
+    lines.extend([".endc".to_string(), ".end".to_string(), String::new()]);
+    Ok(lines.join("\n"))
+}
+
+/// The node capacitances of the sized amplifier from a `.op` at each corner, each run in its own folder under `runs`.
+pub fn measured_caps(sizing: &Sizing, unit: crate::config::Unit, spec: &Spec, fit: &Table, runs: &Path) -> Result<Vec<NodeCaps>, String> {
+    let root = ngspice::pdk_root()?;
+    let cells = describe::sized_cells(unit, sizing);
+    let amp = describe::find(&cells, "kedcol_amp")?;
+    let text = netlist::file(amp, &cells)?;
+    let mut caps = Vec::new();
+    for corner in &spec.corners {
+        let c = fit.corner(&corner.name)?;
+        let dir = runs.join(&corner.name);
+        fs::create_dir_all(&dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+        fs::write(dir.join("kedcol_amp.spice"), &text).map_err(|e| format!("cannot write the netlist into {}: {e}", dir.display()))?;
+        let models = ngspice::models(&root, &c.process, &c.res, &c.cap)?;
+        let output = ngspice::run(&dir, "caps.sp", &caps_deck(&cells, &models, corner.temp, corner.vdd, sizing.cload_pf)?)
+            .map_err(|e| format!("corner {}: {e}", corner.name))?;
+        let first = ngspice::value(&output, "c1_ff")?;
+        let mirror = ngspice::value(&output, "cm_ff")?;
+        if !(first > 0.0 && mirror > 0.0) {
+            return Err(format!("corner {}: the .op gave node capacitances of {first} and {mirror} fF", corner.name));
+        }
+        caps.push(NodeCaps { first_f: first * 1e-15, mirror_f: mirror * 1e-15 });
+    }
+    Ok(caps)
+}
+
+impl Sizing {
+    /// The same counts predicted again with the node capacitances from `.op`, corner by corner.
+    pub fn with_caps(&self, spec: &Spec, fit: &Table, caps: &[NodeCaps]) -> Result<Sizing, String> {
+        if caps.len() != spec.corners.len() {
+            return Err(format!("{} node capacitances for {} corners", caps.len(), spec.corners.len()));
+        }
+        let mut corners = Vec::new();
+        for (corner, c) in spec.corners.iter().zip(caps) {
+            corners.push(predict(fit.corner(&corner.name)?, corner.vdd, self.cload_pf, &self.counts, Some(*c)));
+        }
+        Ok(Sizing { corners, ..self.clone() })
+    }
 }
 
 /// Chooses every count at the typical corner and predicts every corner.
@@ -455,7 +548,8 @@ pub fn size(design: &Design, fit: &Table, spec: &Spec) -> Result<Sizing, String>
     for corner in &spec.corners {
         corners.push(predict(fit.corner(&corner.name)?, corner.vdd, design.cload_pf, &counts, None));
     }
-    Ok(Sizing { counts, cload_pf: design.cload_pf, corners, spread, budget_ua: budget * 1e6 })
+    let estimated = corners.iter().map(|p| p.caps).collect();
+    Ok(Sizing { counts, cload_pf: design.cload_pf, corners, spread, budget_ua: budget * 1e6, estimated })
 }
 
 /// A row's worst prediction and whether it meets the specification.
@@ -506,12 +600,13 @@ impl Sizing {
         let _ = writeln!(out, "\nThe reference spreads to {:.3} of its typical value at the worst corner, so the typical budget is {:.1} uA.\n", self.spread, self.budget_ua);
 
         let _ = writeln!(out, "## Small signal\n");
-        let _ = writeln!(out, "| corner | gm1 uS | gm6 uS | gm1/(2 pi Cc) MHz | gm6/Cc MHz | 1/gm6 kOhm | Rz target kOhm | Mz kOhm | C1 fF | Cm fF |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
-        for p in &self.corners {
+        let _ = writeln!(out, "Cc was chosen with the node capacitances estimated from the counts (est.); every prediction below uses those of the `.op` at each corner.\n");
+        let _ = writeln!(out, "| corner | gm1 uS | gm6 uS | gm1/(2 pi Cc) MHz | gm6/Cc MHz | 1/gm6 kOhm | Rz target kOhm | Mz kOhm | C1 est. fF | C1 fF | Cm fF |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
+        for (p, est) in self.corners.iter().zip(&self.estimated) {
             let _ = writeln!(
                 out,
-                "| {} | {:.1} | {:.1} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.0} | {:.0} |",
+                "| {} | {:.1} | {:.1} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.0} | {:.0} | {:.0} |",
                 p.corner,
                 p.gm1_us,
                 p.gm6_us,
@@ -520,6 +615,7 @@ impl Sizing {
                 p.inv_gm6_kohm,
                 p.rz_target_kohm,
                 p.rz_kohm,
+                est.first_f * 1e15,
                 p.caps.first_f * 1e15,
                 p.caps.mirror_f * 1e15
             );
@@ -561,5 +657,76 @@ impl Sizing {
             }
         }
         Ok(out)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{config, fit, spec};
+
+    fn default_sizing() -> (Sizing, Spec) {
+        let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
+        let spec = spec::embedded().expect("the specification reads");
+        (size(&design, &fit::embedded().expect("the committed fit reads"), &spec).expect("the default design sizes"), spec)
+    }
+
+    #[test]
+    fn counts_keep_the_pair_even_and_the_stages_balanced() {
+        let (sizing, _) = default_sizing();
+        let c = sizing.counts;
+        for n in [c.pair, c.load] {
+            assert!(n >= 4 && n % 2 == 0, "{c:?}");
+        }
+        assert_eq!(c.second * c.tail, 2 * c.sink * c.load, "{c:?}");
+        assert_eq!(c.replica * c.sink, c.zsink * c.second, "MB3 not at M6's current density: {c:?}");
+        assert_eq!(sizing.corners.len(), 7);
+    }
+
+    #[test]
+    fn report_names_every_corner_and_section() {
+        let (sizing, spec) = default_sizing();
+        let report = sizing.report(&spec).expect("the report is written");
+        for part in ["## Counts", "## Small signal", "## Rows", "## Planted faults", "## Unmet"] {
+            assert!(report.contains(part), "no {part}");
+        }
+        for corner in &spec.corners {
+            assert_eq!(report.matches(&format!("| {} |", corner.name)).count(), 3, "corner {} not in each table", corner.name);
+        }
+    }
+
+    #[test]
+    fn a_row_just_past_its_limit_is_unmet_with_corner_and_shortfall() {
+        let (_, spec) = default_sizing();
+        let gain = |a: f64, b: f64| vec![("tt".to_string(), a), ("ss_m40".to_string(), b)];
+        assert_eq!(unmet(&spec, "dc_gain", &gain(68.01, 75.0)), Ok(None));
+        let line = unmet(&spec, "dc_gain", &gain(75.0, 67.99)).unwrap().expect("67.99 dB is short of 68");
+        assert!(line.contains("ss_m40") && line.contains("short by 0.01"), "{line}");
+        let line = unmet(&spec, "dc_gain", &gain(67.99, 75.0)).unwrap().expect("either order");
+        assert!(line.contains("tt:") && !line.contains("ss_m40"), "{line}");
+        let idd = |a: f64| vec![("ff_85".to_string(), a)];
+        assert_eq!(unmet(&spec, "supply_current", &idd(99.99)), Ok(None));
+        let line = unmet(&spec, "supply_current", &idd(100.01)).unwrap().expect("100.01 uA is over 100");
+        assert!(line.contains("ff_85") && line.contains("over by 0.01"), "{line}");
+        assert!(unmet(&spec, "dc_gain", &gain(f64::NAN, 75.0)).unwrap().is_some(), "a figure that is not a number passed");
+        assert!(unmet(&spec, "no_such_row", &gain(1.0, 1.0)).is_err());
+    }
+
+    /// A hand calculation: with the second pole, the mirror and C1 far away, the crossing is gm1/(2 pi Cc) and the
+    /// gain gm1/g1 gm6/g2; with Mz shorted the right-half-plane zero at gm6/Cc takes atan(fu/fz) off 90 degrees.
+    #[test]
+    fn small_signal_model_agrees_with_a_hand_calculation() {
+        let model = SmallSignal { gm1: 100e-6, gm3: 1.0, g1: 1e-6, c1: 1e-18, cm: 1e-18, gm6: 1.0, g2: 1e-4, cl: 1e-15, cc: 1e-12, rz: 1e-3 };
+        let gain = 20.0 * (100.0f64 * 1e4).log10();
+        assert!((model.dc_gain_db() - gain).abs() < 0.01, "{} against {gain}", model.dc_gain_db());
+        let (fu, pm) = model.unity_and_margin().expect("a crossing");
+        let hand = 100e-6 / (2.0 * PI * 1e-12);
+        assert!((fu / hand - 1.0).abs() < 0.02, "fu {fu} against {hand}");
+        assert!((pm - 90.0).abs() < 1.0, "pm {pm}");
+        let slow = SmallSignal { gm6: 400e-6, g2: 4e-6, ..model };
+        let (fu, pm) = slow.unity_and_margin().expect("a crossing");
+        let zero = 400e-6 / (2.0 * PI * 1e-12);
+        let hand = 90.0 - (fu / zero).atan().to_degrees();
+        assert!((pm - hand).abs() < 1.0, "pm {pm} against {hand} with the zero at {zero} Hz");
     }
 }

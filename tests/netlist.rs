@@ -62,6 +62,21 @@ fn netlist_unit_p_matches_expected() {
     netlist_matches_expected("kedcol_unit_p");
 }
 
+#[test]
+fn netlist_bias_matches_expected() {
+    netlist_matches_expected("kedcol_bias");
+}
+
+#[test]
+fn netlist_core_matches_expected() {
+    netlist_matches_expected("kedcol_core");
+}
+
+#[test]
+fn netlist_amp_matches_expected() {
+    netlist_matches_expected("kedcol_amp");
+}
+
 /// The value of each `name = value` line printed for `names`. A named line that does not read as `name = number`,
 /// a name printed twice and a name not printed are each an error naming it.
 fn measurements(output: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, String> {

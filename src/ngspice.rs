@@ -1,0 +1,106 @@
+//! Running a deck in ngspice in a run folder of its own, and the kit's model lines for a corner.
+
+use std::fs::{self, File};
+use std::io::ErrorKind;
+use std::path::Path;
+use std::process::{Command, Stdio};
+
+/// Writes `deck` as `dir/name`, runs `ngspice -b -n` on it there and returns what it printed on stdout. A missing
+/// ngspice, a non-zero exit and an error line each fail, naming the deck.
+pub fn run(dir: &Path, name: &str, deck: &str) -> Result<String, String> {
+    fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+    fs::write(dir.join(name), deck).map_err(|e| format!("cannot write {}: {e}", dir.join(name).display()))?;
+    let stem = name.trim_end_matches(".sp");
+    let (out_path, err_path) = (dir.join(format!("{stem}.out")), dir.join(format!("{stem}.err")));
+    let file = |p: &Path| File::create(p).map_err(|e| format!("cannot make {}: {e}", p.display()));
+    let status = Command::new("ngspice")
+        .current_dir(dir)
+        .args(["-b", "-n", name])
+        .stdin(Stdio::null())
+        .stdout(file(&out_path)?)
+        .stderr(file(&err_path)?)
+        .status()
+        .map_err(|e| match e.kind() {
+            ErrorKind::NotFound => "ngspice is not on PATH".to_string(),
+            _ => format!("cannot start ngspice: {e}"),
+        })?;
+    let read = |p: &Path| fs::read_to_string(p).map_err(|e| format!("cannot read {}: {e}", p.display()));
+    let (stdout, stderr) = (read(&out_path)?, read(&err_path)?);
+    // ngspice can report a failed analysis and still exit 0 in batch mode.
+    let error = stderr.lines().chain(stdout.lines()).find(|l| l.contains("Error") || l.contains("error:"));
+    if !status.success() || error.is_some() {
+        return Err(format!("ngspice -b -n {name} in {} failed ({status}): {}", dir.display(), error.unwrap_or("see the .err file").trim()));
+    }
+    Ok(stdout)
+}
+
+/// The kit's parameter file of a passive corner: typ is the nominal file.
+pub fn passive_file(key: &str, value: &str) -> Result<&'static str, String> {
+    match value {
+        "typ" => Ok("nom"),
+        "high" => Ok("high"),
+        "low" => Ok("low"),
+        other => Err(format!("{key} = {other:?}: allowed typ, high or low")),
+    }
+}
+
+/// PDK_ROOT, which every deck's models come from.
+pub fn pdk_root() -> Result<String, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is unset: the kit's models come from $PDK_ROOT/sky130A".to_string())?;
+    let lib = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !lib.is_file() {
+        return Err(format!("the kit's model library {} is missing", lib.display()));
+    }
+    Ok(root)
+}
+
+/// The lines that load the kit's models at a corner: the process's section, then the passive corner's parameters,
+/// which replace the nominal ones because ngspice keeps the last .param.
+pub fn models(pdk_root: &str, process: &str, res: &str, cap: &str) -> Result<String, String> {
+    let combined = format!("{pdk_root}/sky130A/libs.tech/combined");
+    Ok(format!(
+        ".lib \"{combined}/sky130.lib.spice\" {process}\n.include \"{combined}/continuous/parameters_res_{}.spice\"\n.include \"{combined}/continuous/parameters_cap_{}.spice\"\n",
+        passive_file("res", res)?,
+        passive_file("cap", cap)?
+    ))
+}
+
+/// The value of the line `name = number` in an ngspice output; absent, twice or garbled is an error naming it.
+pub fn value(output: &str, name: &str) -> Result<f64, String> {
+    let mut found = None;
+    for line in output.lines().map(str::trim) {
+        let Some(rest) = line.strip_prefix(name) else { continue };
+        let Some(number) = rest.trim_start().strip_prefix('=') else { continue };
+        if !rest.starts_with([' ', '\t', '=']) {
+            continue;
+        }
+        let v: f64 = number.trim().parse().map_err(|_| format!("garbled ngspice line {line:?}"))?;
+        if !v.is_finite() {
+            return Err(format!("garbled ngspice line {line:?}"));
+        }
+        if found.replace(v).is_some() {
+            return Err(format!("{name} printed more than once"));
+        }
+    }
+    found.ok_or_else(|| format!("{name} missing from the ngspice output"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn value_reads_one_line_and_refuses_the_rest() {
+        assert_eq!(value("x\nc1_ff = 9.1e+01\n", "c1_ff"), Ok(91.0));
+        assert!(value("c1_ffx = 1\n", "c1_ff").is_err());
+        assert!(value("c1_ff = 1\nc1_ff = 2\n", "c1_ff").is_err());
+        assert!(value("c1_ff = 9.1x\n", "c1_ff").unwrap_err().contains("garbled"));
+        assert!(value("c1_ff = nan\n", "c1_ff").unwrap_err().contains("garbled"));
+    }
+
+    #[test]
+    fn unknown_passive_corner_fails() {
+        assert!(models("/x", "tt", "wide", "typ").is_err());
+        assert!(models("/x", "ss", "high", "high").unwrap().contains("parameters_res_high.spice"));
+    }
+}
