@@ -70,11 +70,13 @@ pub fn value(output: &str, name: &str) -> Result<f64, String> {
     let mut found = None;
     for line in output.lines().map(str::trim) {
         let Some(rest) = line.strip_prefix(name) else { continue };
-        let Some(number) = rest.trim_start().strip_prefix('=') else { continue };
-        if !rest.starts_with([' ', '\t', '=']) {
+        // A longer name that begins with this one is another figure.
+        if !(rest.is_empty() || rest.starts_with([' ', '\t', '='])) {
             continue;
         }
-        let v: f64 = number.trim().parse().map_err(|_| format!("garbled ngspice line {line:?}"))?;
+        let garbled = || format!("garbled ngspice line {line:?}");
+        let number = rest.trim_start().strip_prefix('=').ok_or_else(garbled)?;
+        let v: f64 = number.trim().parse().map_err(|_| garbled())?;
         if !v.is_finite() {
             return Err(format!("garbled ngspice line {line:?}"));
         }
@@ -96,6 +98,7 @@ mod tests {
         assert!(value("c1_ff = 1\nc1_ff = 2\n", "c1_ff").is_err());
         assert!(value("c1_ff = 9.1x\n", "c1_ff").unwrap_err().contains("garbled"));
         assert!(value("c1_ff = nan\n", "c1_ff").unwrap_err().contains("garbled"));
+        assert!(value("c1_ff 91\n", "c1_ff").unwrap_err().contains("garbled"));
     }
 
     #[test]

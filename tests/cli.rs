@@ -191,3 +191,40 @@ fn kit_unit_range_parses() {
         assert_eq!((design.unit.w_nm, design.unit.l_nm), (w_nm, l_nm), "{file}");
     }
 }
+
+/// `kedcol size` on another table: a missing or garbled one stops with one line, exit 2, and writes nothing.
+#[test]
+fn size_refuses_a_missing_or_garbled_table() {
+    let scratch = Scratch::new("size_refuses");
+    let good = kedcol::fit::TABLE;
+    let garbled = scratch.file("garbled.toml");
+    fs::write(&garbled, good.replacen("kprime_ua_v2 = ", "kprime_ua_v2 = x", 1)).expect("a scratch file");
+    let negative = scratch.file("negative.toml");
+    fs::write(&negative, good.replacen("kprime_ua_v2 = ", "kprime_ua_v2 = -", 1)).expect("a scratch file");
+    let cut = scratch.file("cut.toml");
+    fs::write(&cut, &good[..good.len() / 2]).expect("a scratch file");
+    for (table, names) in [(scratch.file("absent.toml"), "absent.toml"), (garbled, "garbled.toml"), (negative, "kprime_ua_v2"), (cut, "cut.toml")] {
+        let out = scratch.0.join("out");
+        let run = kedcol(&scratch.0, &[OsStr::new("size"), OsStr::new("--fit"), table.as_os_str(), OsStr::new("--out"), out.as_os_str()]);
+        let stderr = text(&run.stderr);
+        assert_eq!(run.status.code(), Some(2), "{}: exit {:?}, stderr {stderr}", table.display(), run.status);
+        assert_eq!(stderr.lines().count(), 1, "{}: stderr is not one line: {stderr:?}", table.display());
+        assert!(stderr.contains(names), "{}: stderr {stderr:?} does not name {names}", table.display());
+        assert!(run.stdout.is_empty() && !out.exists(), "{}: a refused sizing wrote something", table.display());
+    }
+}
+
+/// `kedcol size` prints its report and writes it; every corner is in it and no row is unmet on the default design.
+#[test]
+fn size_prints_and_writes_its_report() {
+    let scratch = Scratch::new("size_report");
+    let run = kedcol(&scratch.0, &["size", "--out", "out"]);
+    let stdout = text(&run.stdout);
+    assert!(run.status.success(), "exit {:?}, stderr {}", run.status, text(&run.stderr));
+    let written = fs::read_to_string(scratch.0.join("out/sizing/kedcol_amp.md")).expect("the report is written");
+    assert_eq!(stdout, written, "the printed report differs from the written one");
+    for corner in ["tt", "tt_m40", "tt_85", "ss_m40", "ss_85", "ff_m40", "ff_85"] {
+        assert!(written.contains(&format!("| {corner} |")), "no row for {corner}");
+    }
+    assert!(written.contains("Every predicted row meets the specification at every corner."), "{written}");
+}

@@ -5,15 +5,14 @@
 use std::collections::BTreeMap;
 use std::fs::{self, File};
 use std::io::ErrorKind;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::{Command, Stdio};
 
 use kedcol::{config, describe};
 
 mod common;
-use common::{case, read, Scratch};
+use common::{built_netlist, case, read, Scratch};
 
-const KEDCOL: &str = env!("CARGO_BIN_EXE_kedcol");
 
 /// Drain current of one 2/1 um g5v0d10v5 unit at |VGS| = |VDS| = 1.65 V, tt, 27 C, in uA, as (low, high).
 // From op_kedcol_unit_*.sp on ngspice-45 with the kit's tt models (MB: NMOS 69.27 uA, PMOS 18.45 uA), ~30% either side.
@@ -21,21 +20,6 @@ const UNIT_N_UA: (f64, f64) = (50.0, 95.0);
 const UNIT_P_UA: (f64, f64) = (13.0, 25.0);
 
 
-
-/// Builds the default design with the binary into `scratch` and returns the path of `cell`'s netlist.
-fn built_netlist(scratch: &Scratch, cell: &str) -> PathBuf {
-    let out = scratch.0.join("build");
-    let run = Command::new(KEDCOL)
-        .current_dir(&scratch.0)
-        .args(["build", "--out"])
-        .arg(&out)
-        .output()
-        .unwrap_or_else(|e| panic!("cannot run {KEDCOL}: {e}"));
-    assert!(run.status.success(), "kedcol build failed ({:?}): {}", run.status, String::from_utf8_lossy(&run.stderr));
-    let netlist = out.join("spice").join(format!("{cell}.spice"));
-    assert!(netlist.is_file(), "kedcol build wrote no netlist {}", netlist.display());
-    netlist
-}
 
 fn netlist_matches_expected(cell: &str) {
     let scratch = Scratch::new(&format!("expected-{cell}"));
@@ -77,34 +61,9 @@ fn netlist_amp_matches_expected() {
     netlist_matches_expected("kedcol_amp");
 }
 
-/// The value of each `name = value` line printed for `names`. A named line that does not read as `name = number`,
-/// a name printed twice and a name not printed are each an error naming it.
+/// The value of each `name = value` line printed for `names`; a garbled, doubled or missing one is an error.
 fn measurements(output: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, String> {
-    let mut found = BTreeMap::new();
-    for line in output.lines().map(str::trim) {
-        for name in names {
-            let Some(rest) = line.strip_prefix(name) else { continue };
-            // A longer name that begins with this one is another measurement.
-            if !(rest.is_empty() || rest.starts_with([' ', '\t', '='])) {
-                continue;
-            }
-            let garbled = || format!("garbled line for {name}: {line:?}");
-            let value = rest.trim_start().strip_prefix('=').ok_or_else(garbled)?.trim();
-            let number: f64 = value.parse().map_err(|_| garbled())?;
-            if !number.is_finite() {
-                return Err(garbled());
-            }
-            if found.insert(name.to_string(), number).is_some() {
-                return Err(format!("{name} printed more than once"));
-            }
-        }
-    }
-    for name in names {
-        if !found.contains_key(*name) {
-            return Err(format!("{name} missing from the output"));
-        }
-    }
-    Ok(found)
+    kedcol::fit::measurements(output, names)
 }
 
 /// Fills the committed deck `deck_name` with $PDK_ROOT and `slots`, runs `ngspice -b -n` on it in `run` and returns

@@ -3,6 +3,7 @@
 
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 /// A fresh folder per case, removed when the case ends, so no case sees another's output and each run has its own.
@@ -36,4 +37,20 @@ pub fn case(name: &str) -> PathBuf {
 
 pub fn read(path: &Path) -> String {
     fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()))
+}
+
+/// Builds the default design with the binary into `scratch` and returns the path of `cell`'s netlist.
+pub fn built_netlist(scratch: &Scratch, cell: &str) -> PathBuf {
+    let kedcol = env!("CARGO_BIN_EXE_kedcol");
+    let out = scratch.0.join("build");
+    let run = Command::new(kedcol)
+        .current_dir(&scratch.0)
+        .args(["build", "--out"])
+        .arg(&out)
+        .output()
+        .unwrap_or_else(|e| panic!("cannot run {kedcol}: {e}"));
+    assert!(run.status.success(), "kedcol build failed ({:?}): {}", run.status, String::from_utf8_lossy(&run.stderr));
+    let netlist = out.join("spice").join(format!("{cell}.spice"));
+    assert!(netlist.is_file(), "kedcol build wrote no netlist {}", netlist.display());
+    netlist
 }

@@ -1,17 +1,22 @@
 # kedcol: the design review's findings and where each is tested
 
-One row per finding of "kedcol: design review of the plan" (D1 to D10). A finding whose part is not built yet names
+One row per finding of "kedcol: design review of the plan" (D1 to D15). A finding whose part is not built yet names
 the open row of `signoff/pending` that will bring its test.
 
 | finding | what it asks | covered by |
 |---|---|---|
-| D1 power-down leaves M6 on in a follower | PDB pull-ups on the first-stage output and the load's gate line; pd bench as a follower; wake prints OUT at t0 | not built: `unbuilt:cell:kedcol_core`, `unbuilt:bench:pd`, `unbuilt:bench:wake` |
-| D2 planted faults the sizing cannot catch | Mz nulling, gm6 about 1.5 to 2 gm1; the sizing report predicts each fault; tail_half listed as a miss, tail_half_ratio caught by the ratio test | not built: `unbuilt:part:sizing`, `unbuilt:fault:cc_quarter`, `unbuilt:fault:mz_short`, `unbuilt:fault:tail_half`, `unbuilt:fault:tail_half_ratio` |
-| D3 the ac bench's loop break | 1 TH with 1 F, gain at 0.1 Hz, flat within 0.5 dB to 1 Hz | not built: `unbuilt:bench:ac` |
+| D1 power-down leaves M6 on in a follower | PDB pull-ups on the first-stage output and the load's gate line; pd bench as a follower; wake prints OUT at t0 | the pull-ups MXOFF and MLOFF and the clamp MOUTOFF in kedcol_core; signoff's pd_current/schematic and wake_time/schematic items at every corner (the pd and wake benches, both followers); the wake bench prints vout_t0_v |
+| D2 planted faults the sizing cannot catch | Mz nulling, gm6 about 1.5 to 2 gm1; the sizing report predicts each fault; tail_half listed as a miss, tail_half_ratio caught by the ratio test | `kedcol size` predicts the phase margin with Cc/4 and with Mz shorted and the gain with the tail halved at every corner; signoff's faults check runs cc_quarter, mz_short, tail_half and tail_half_ratio; tail_half stands in `signoff/pending` with both figures |
+| D3 the ac bench's loop break | 1 TH with 1 F, gain at 0.1 Hz, flat within 0.5 dB to 1 Hz | the ac bench fails its run past 0.5 dB (`ac_flatness_just_past_fails`, `ac_flatness_just_inside_passes_with_known_figures` in tests/benches.rs); gain_db against the slope of a DC sweep (`ac_gain_against_dc_sweep_slope`); f_p1_hz against UGBW over the gain (`ac_f_p1_against_ugbw_over_gain`) |
 | D4 transmission gates without complementary drive | two unit inverters per column; 2-unit halves with 1-unit dummies | not built: `unbuilt:primitive:tg_switch`, `unbuilt:cell:kedcol_col` |
-| D5 the reference branch and the budget | MB1 as series segments of xhigh_po; series counts in the description; tt budget over the worst-corner ratio | in part: the description carries series counts and the netlister writes a series count as a chain (unit test `series_units_chain` in the netlister); the rest not built: `unbuilt:cell:kedcol_bias`, `unbuilt:part:sizing` |
-| D6 the part-1 test against features Mz removes | gm1/(2 pi Cc) against UGBW, gm6/Cc against the mz_short copy's `.pz`, 1/gm6 and Rz against `.op` | not built: `unbuilt:part:sizing` |
+| D5 the reference branch and the budget | MB1 as series segments of xhigh_po; series counts in the description; tt budget over the worst-corner ratio | MB1 is xhigh_po segments in series in kedcol_bias; `kedcol size` sets the typical budget from the fitted worst-corner spread of the reference and predicts the supply current at every corner; signoff's supply_current/schematic item at every corner |
+| D6 the part-1 test against features Mz removes | gm1/(2 pi Cc) against UGBW, gm6/Cc against the mz_short copy's `.pz`, 1/gm6 and Rz against `.op` | not built: `unbuilt:part:sizing` (the 1.5x test); the sizing report prints the four figures at every corner |
 | D7 CI time | a time table, banks 4, 8 and 16 only, a bounded ios, `cargo test --release` | `.ci/run` prints each step's time; doc/ci-time.md records a run; `make test` runs `cargo test --release` on the release build |
 | D8 the first work item too large | the first issue stops at unit transistors, rings, the ring check, two faults and CI | this stage: drc, lvs and pex of kedcol_unit_n and kedcol_unit_p and the faults ring_gap and spacing_cut in `signoff run`; the pair, mirror, MiM array and dummy check stay open as `unbuilt:primitive:abba_pair`, `unbuilt:primitive:ratioed_mirror`, `unbuilt:primitive:mim_array`, `unbuilt:check:layout` |
 | D9 the comparator study bench cannot reach M1's gate | the cmp bench builds the offset-storage network around kedcol_amp in the deck | not built: `unbuilt:bench:cmp` |
 | D10 wake-up of a full bank is unmeasured | a bankwake study bench on the 16-column bank | not built: `unbuilt:bench:bankwake` |
+| D11 an uncaught planted fault needs its locked row | a planted fault that is not caught keeps its `kedcol:faults:NAME` row with the predicted and simulated figures | tail_half is planted and not caught on the schematic; its locked row stands in `signoff/pending` with the sizing's prediction and signoff's figure, beside a `misses:` row, and `.ci/run` stays green with it |
+| D12 cc_quarter is caught only where the design puts it | the sizing predicts the margin at Cc/4 and with Mz shorted, with the first-stage node's capacitance from `.op` | `kedcol size` reads C1 and the mirror node's capacitance from a `.op` of the sized amplifier at every corner and prints both fault predictions; signoff's runs of cc_quarter and mz_short on the schematic stand beside them; after extraction: `unbuilt:cell:kedcol_amp` |
+| D13 the common-centroid test cannot pass at every count | even counts of at least 4 for M1/M2 and M3/M4 | the sizing rounds both to even counts of at least 4; the integer-ratio test fails a count of 2 or 3 (`pair_of_two_or_three_fails` in tests/ratio.rs); the pair's layout test: `unbuilt:primitive:abba_pair` |
+| D14 the mirror row spans two cells | M5 and M7 in one row in kedcol_core, MB2 and the stack's sink in one row in kedcol_bias; `.op` ratios within 10% | the integer-ratio test's `.op` at tt (`kedcol ratios`, `make ratios`, fault tail_half_ratio); the rows: `unbuilt:primitive:ratioed_mirror` |
+| D15 `.pz` through the loop break finds a right-half-plane pole | `.pz` open loop with INN at the DC value that puts OUT at 1.65 V; mz_short joins Mz's source and drain nets | the mz_short patch joins the nets (tests/faults/mz_short.patch); the pz bench: `unbuilt:bench:pz` |
