@@ -9,11 +9,11 @@ use std::fs;
 use std::path::Path;
 
 use crate::config::{Design, InputError};
-use crate::units::um;
 use crate::describe::{self, Cell, Kind, MIM_UNIT_NM, SEGMENT_NM};
-use crate::{netlist, ngspice};
-use crate::fit::{CornerFit, Law, Table};
+use crate::fit::{CornerFit, Law, Table, SURFACE_POTENTIAL_V};
 use crate::spec::Spec;
+use crate::units::um;
+use crate::{netlist, ngspice};
 
 /// Reference current at the typical corner, before the budget is spread over the corners.
 const REFERENCE_UA: f64 = 5.0;
@@ -35,8 +35,6 @@ const PM_MARGIN_DEG: f64 = 15.0;
 const SLEW_TARGET_VUS: f64 = 7.0;
 /// Power-down switches, pull-ups, the clamp and the inverter: one unit each.
 const SWITCH_UNITS: u32 = 1;
-/// Surface potential term of the body effect, 2 phi_F.
-const TWO_PHI_V: f64 = 0.8;
 
 /// Every integer count of the amplifier: units of the design's transistor, MiM units, resistor segments.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -132,7 +130,7 @@ fn gm(law: &Law, units: u32, amps: f64) -> f64 {
 
 /// Threshold with the source `vsb` above the bulk.
 fn threshold(law: &Law, vsb: f64) -> f64 {
-    law.vth_v + law.gamma_sqrt_v * ((TWO_PHI_V + vsb.max(0.0)).sqrt() - TWO_PHI_V.sqrt())
+    law.vth_v + law.gamma_sqrt_v * ((SURFACE_POTENTIAL_V + vsb.max(0.0)).sqrt() - SURFACE_POTENTIAL_V.sqrt())
 }
 
 /// Even count of at least 4 that gives at most `vov` at `amps`.
@@ -450,6 +448,9 @@ pub fn size(design: &Design, fit: &Table, spec: &Spec) -> Result<Sizing, String>
     unit_matches(design, fit, "the square-law table").map_err(|e| e.to_string())?;
     if fit.segment_nm != SEGMENT_NM || fit.mim_nm != MIM_UNIT_NM {
         return Err("the fit's resistor segment or MiM unit is not the description's: run `make fit`".into());
+    }
+    if fit.surface_potential_v != SURFACE_POTENTIAL_V {
+        return Err(format!("the fit's gamma goes with 2 phi_F = {} V, the sizing's body effect with {SURFACE_POTENTIAL_V} V", fit.surface_potential_v));
     }
     let typical = spec.typical()?;
     let tt = fit.corner(&typical.name)?;

@@ -5,14 +5,11 @@
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
-use std::fs::{self, File};
-use std::io::ErrorKind;
+use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 
 mod common;
 use common::{built_netlist, case, read, Scratch};
-
 
 /// The parameters that every row of the specification sets, as signoff writes them after the deck.
 const ROW_PARAMS: &str = ".param vdd=3.3 cload=2p";
@@ -96,21 +93,8 @@ fn run_deck(deck: &Path, cells: &Path, run: &Path) -> Run {
     fs::create_dir_all(run).unwrap_or_else(|e| panic!("cannot make {}: {e}", run.display()));
     fs::write(run.join(&name), whole).unwrap_or_else(|e| panic!("cannot write the deck into {}: {e}", run.display()));
 
-    let (out_path, err_path) = (run.join("ngspice.out"), run.join("ngspice.err"));
-    let file = |p: &Path| File::create(p).unwrap_or_else(|e| panic!("cannot make {}: {e}", p.display()));
-    let mut child = Command::new("ngspice")
-        .current_dir(run)
-        .args(["-b", "-n", &name])
-        .stdin(Stdio::null())
-        .stdout(file(&out_path))
-        .stderr(file(&err_path))
-        .spawn()
-        .unwrap_or_else(|e| match e.kind() {
-            ErrorKind::NotFound => panic!("ngspice is not on PATH: {name} cannot run"),
-            _ => panic!("cannot start ngspice: {e}"),
-        });
-    let status = child.wait().unwrap_or_else(|e| panic!("cannot wait for ngspice: {e}"));
-    let done = Run { deck: name, stdout: read(&out_path), stderr: read(&err_path) };
+    let (status, stdout, stderr) = common::ngspice(run, &name);
+    let done = Run { deck: name, stdout, stderr };
     assert!(status.success(), "ngspice -b -n {} exited with {status}\n{done}", done.deck);
     done
 }

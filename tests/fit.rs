@@ -4,10 +4,8 @@
 //! A check that cannot run fails: no skip for a missing tool, kit or line.
 
 use std::collections::BTreeMap;
-use std::fs::{self, File};
-use std::io::ErrorKind;
+use std::fs;
 use std::path::Path;
-use std::process::{Command, Stdio};
 
 use kedcol::fit::{self, CornerFit, Law, Table};
 use kedcol::{config, spec, units};
@@ -78,20 +76,7 @@ fn ngspice(deck_name: &str, slots: &[(String, String)], run: &Path) -> String {
     fs::create_dir_all(run).unwrap_or_else(|e| panic!("cannot make {}: {e}", run.display()));
     fs::write(run.join(deck_name), deck).unwrap_or_else(|e| panic!("cannot write the deck into {}: {e}", run.display()));
 
-    let (out_path, err_path) = (run.join("ngspice.out"), run.join("ngspice.err"));
-    let file = |p: &Path| File::create(p).unwrap_or_else(|e| panic!("cannot make {}: {e}", p.display()));
-    let status = Command::new("ngspice")
-        .current_dir(run)
-        .args(["-b", "-n", deck_name])
-        .stdin(Stdio::null())
-        .stdout(file(&out_path))
-        .stderr(file(&err_path))
-        .status()
-        .unwrap_or_else(|e| match e.kind() {
-            ErrorKind::NotFound => panic!("ngspice is not on PATH: {deck_name} cannot run"),
-            _ => panic!("cannot start ngspice: {e}"),
-        });
-    let (stdout, stderr) = (read(&out_path), read(&err_path));
+    let (status, stdout, stderr) = common::ngspice(run, deck_name);
     assert!(status.success(), "ngspice -b -n {deck_name} exited with {status}\nstdout:\n{stdout}\nstderr:\n{stderr}");
     stdout
 }

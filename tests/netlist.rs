@@ -3,23 +3,18 @@
 //! ratio of their parallel counts. A check that cannot run fails: no skip for a missing tool, kit or line.
 
 use std::collections::BTreeMap;
-use std::fs::{self, File};
-use std::io::ErrorKind;
+use std::fs;
 use std::path::Path;
-use std::process::{Command, Stdio};
 
 use kedcol::{config, describe};
 
 mod common;
 use common::{built_netlist, case, read, Scratch};
 
-
 /// Drain current of one 2/1 um g5v0d10v5 unit at |VGS| = |VDS| = 1.65 V, tt, 27 C, in uA, as (low, high).
 // From op_kedcol_unit_*.sp on ngspice-45 with the kit's tt models (MB: NMOS 69.27 uA, PMOS 18.45 uA), ~30% either side.
 const UNIT_N_UA: (f64, f64) = (50.0, 95.0);
 const UNIT_P_UA: (f64, f64) = (13.0, 25.0);
-
-
 
 fn netlist_matches_expected(cell: &str) {
     let scratch = Scratch::new(&format!("expected-{cell}"));
@@ -81,21 +76,7 @@ fn ngspice_op(deck_name: &str, slots: &[(&str, String)], run: &Path) -> String {
     fs::create_dir_all(run).unwrap_or_else(|e| panic!("cannot make {}: {e}", run.display()));
     fs::write(run.join(deck_name), deck).unwrap_or_else(|e| panic!("cannot write the deck into {}: {e}", run.display()));
 
-    let (out_path, err_path) = (run.join("ngspice.out"), run.join("ngspice.err"));
-    let file = |p: &Path| File::create(p).unwrap_or_else(|e| panic!("cannot make {}: {e}", p.display()));
-    let mut child = Command::new("ngspice")
-        .current_dir(run)
-        .args(["-b", "-n", deck_name])
-        .stdin(Stdio::null())
-        .stdout(file(&out_path))
-        .stderr(file(&err_path))
-        .spawn()
-        .unwrap_or_else(|e| match e.kind() {
-            ErrorKind::NotFound => panic!("ngspice is not on PATH: {deck_name} cannot run"),
-            _ => panic!("cannot start ngspice: {e}"),
-        });
-    let status = child.wait().unwrap_or_else(|e| panic!("cannot wait for ngspice: {e}"));
-    let (stdout, stderr) = (read(&out_path), read(&err_path));
+    let (status, stdout, stderr) = common::ngspice(run, deck_name);
     assert!(status.success(), "ngspice -b -n {deck_name} exited with {status}\nstdout:\n{stdout}\nstderr:\n{stderr}");
     stdout
 }

@@ -3,7 +3,9 @@
 
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::fs::File;
+use std::io::ErrorKind;
+use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 /// A fresh folder per case, removed when the case ends, so no case sees another's output and each run has its own.
@@ -53,4 +55,23 @@ pub fn built_netlist(scratch: &Scratch, cell: &str) -> PathBuf {
     let netlist = out.join("spice").join(format!("{cell}.spice"));
     assert!(netlist.is_file(), "kedcol build wrote no netlist {}", netlist.display());
     netlist
+}
+
+/// Runs `ngspice -b -n` on the deck `deck_name` already written in `run`, with its output in files there; returns the
+/// exit status, stdout and stderr. Panics, naming the cause, when ngspice cannot be started.
+pub fn ngspice(run: &Path, deck_name: &str) -> (ExitStatus, String, String) {
+    let (out_path, err_path) = (run.join("ngspice.out"), run.join("ngspice.err"));
+    let file = |p: &Path| File::create(p).unwrap_or_else(|e| panic!("cannot make {}: {e}", p.display()));
+    let status = Command::new("ngspice")
+        .current_dir(run)
+        .args(["-b", "-n", deck_name])
+        .stdin(Stdio::null())
+        .stdout(file(&out_path))
+        .stderr(file(&err_path))
+        .status()
+        .unwrap_or_else(|e| match e.kind() {
+            ErrorKind::NotFound => panic!("ngspice is not on PATH: {deck_name} cannot run"),
+            _ => panic!("cannot start ngspice: {e}"),
+        });
+    (status, read(&out_path), read(&err_path))
 }
