@@ -99,6 +99,7 @@ mod tests {
         assert!(value("c1_ff = 9.1x\n", "c1_ff").unwrap_err().contains("garbled"));
         assert!(value("c1_ff = nan\n", "c1_ff").unwrap_err().contains("garbled"));
         assert!(value("c1_ff 91\n", "c1_ff").unwrap_err().contains("garbled"));
+        assert!(value("c1_ff = 9.1e+01,0.0e+00\n", "c1_ff").unwrap_err().contains("garbled"), "a complex value was read");
     }
 
     #[test]

@@ -297,35 +297,6 @@ fn wake_with_overshoot_is_the_last_exit() {
 // Reading the output
 
 #[test]
-fn figures_read_good_lines() {
-    let got = figures("Note: x\ngain_db = 7.903758e+01\n pm_deg = 9.047943e+01\n", &["gain_db", "pm_deg"]);
-    assert_eq!(got, Ok(BTreeMap::from([("gain_db".to_string(), 79.03758), ("pm_deg".to_string(), 90.47943)])));
-}
-
-#[test]
-fn figures_fail_on_garbled_line() {
-    for garbled in ["gain_db = 7.9x+01", "gain_db 7.903758e+01", "gain_db =", "gain_db = nan", "gain_db = 7.9e+01,0.0e+00"] {
-        let got = figures(&format!("{garbled}\npm_deg = 9.047943e+01\n"), &["gain_db", "pm_deg"]);
-        let err = got.expect_err(&format!("{garbled:?} was read as a value"));
-        assert!(err.contains("garbled") && err.contains("gain_db"), "error {err:?} does not name the garbled gain_db line");
-    }
-}
-
-#[test]
-fn figures_fail_on_missing_name() {
-    let got = figures("gain_db = 7.903758e+01\npm_degx = 1\n", &["gain_db", "pm_deg"]);
-    let err = got.expect_err("a missing pm_deg was not noticed");
-    assert!(err.contains("pm_deg") && err.contains("missing"), "error {err:?} does not name the missing pm_deg");
-}
-
-#[test]
-fn figures_fail_on_name_printed_twice() {
-    let got = figures("f_p1_hz = 2.19e+03\nf_p1_hz = 2.190018e+03\n", &["f_p1_hz"]);
-    let err = got.expect_err("f_p1_hz printed twice was read");
-    assert!(err.contains("f_p1_hz") && err.contains("more than once"), "error {err:?} does not name f_p1_hz printed twice");
-}
-
-#[test]
 fn faults_find_errors_and_unknown_vectors() {
     let text = "gain_db = 7.9e+01\n  Error: the open-loop gain moves\nWarning from checkvalid: vector x is not available\nerror_db = 1\n";
     assert_eq!(faults(text), vec!["Error: the open-loop gain moves", "Warning from checkvalid: vector x is not available"]);

@@ -127,25 +127,3 @@ fn op_unit_n_currents() {
 fn op_unit_p_currents() {
     op_currents("kedcol_unit_p", UNIT_P_UA);
 }
-
-#[test]
-fn measurements_read_good_lines() {
-    let got = measurements("Note: x\nid_ma_ua = 2.078211e+02\n id_mb_ua = 6.927371e+01\n", &["id_ma_ua", "id_mb_ua"]);
-    assert_eq!(got, Ok(BTreeMap::from([("id_ma_ua".to_string(), 207.8211), ("id_mb_ua".to_string(), 69.27371)])));
-}
-
-#[test]
-fn measurements_fail_on_garbled_line() {
-    for garbled in ["id_ma_ua = 2.07x+02", "id_ma_ua 2.078211e+02", "id_ma_ua =", "id_ma_ua = nan"] {
-        let got = measurements(&format!("{garbled}\nid_mb_ua = 6.927371e+01\n"), &["id_ma_ua", "id_mb_ua"]);
-        let err = got.expect_err(&format!("{garbled:?} was read as a value"));
-        assert!(err.contains("garbled") && err.contains("id_ma_ua"), "error {err:?} does not name the garbled id_ma_ua line");
-    }
-}
-
-#[test]
-fn measurements_fail_on_missing_name() {
-    let got = measurements("id_ma_ua = 2.078211e+02\nid_mb_uax = 1\n", &["id_ma_ua", "id_mb_ua"]);
-    let err = got.expect_err("a missing id_mb_ua was not noticed");
-    assert!(err.contains("id_mb_ua") && err.contains("missing"), "error {err:?} does not name the missing id_mb_ua");
-}
