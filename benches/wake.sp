@@ -19,8 +19,11 @@ let out = v(out)
 let points = length(out)
 let index = vector(points)
 
-* OUT at t0, held by the output clamp
+* OUT at t0, held by the output clamp. An OUT that is not near 0 V at t0 would read a short wake time, so the run fails.
 let vout_t0_v = out[vecmax(index * (time le t0))]
+if vout_t0_v gt 0.1
+  echo "Error: OUT is $&vout_t0_v V at t0, not held below 0.1 V in power-down, so the wake time would read short"
+end
 
 * final value, OUT 20 us after t0
 let final = out[points - 1]

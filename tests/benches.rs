@@ -265,10 +265,24 @@ const WAKE_TOLERANCE: f64 = 0.001;
 #[test]
 fn wake_without_overshoot() {
     let (r, c): (f64, f64) = (50e3, 10e-12);
-    let (t_wake_us, vout_t0_v) = wake_on("bench_wake_rc.spice", &[("@R@", format!("{r:e}")), ("@C@", format!("{c:e}"))]);
+    let (t_wake_us, vout_t0_v) = wake_on("bench_wake_rc.spice", &[("@R@", format!("{r:e}")), ("@C@", format!("{c:e}")), ("@HOLD@", "0".into())]);
     let want = r * c * 100f64.ln() * 1e6;
     assert!((t_wake_us / want - 1.0).abs() <= WAKE_TOLERANCE, "t_wake_us = {t_wake_us}, RC ln 100 = {want} us");
     assert!(vout_t0_v.abs() < 1e-6, "vout_t0_v = {vout_t0_v} V, the stand-in holds OUT at 0 V");
+}
+
+/// OUT held at 0.09 V in power-down passes and reads 0.09 V at t0; at 0.11 V the run fails, since a wake from
+/// near the final value would read short (design review D1).
+#[test]
+fn wake_fails_unless_out_starts_below_a_tenth_of_a_volt() {
+    let slots = |hold: &str| [("@R@", "50e3".to_string()), ("@C@", "10e-12".to_string()), ("@HOLD@", hold.to_string())];
+    let (_, vout_t0_v) = wake_on("bench_wake_rc.spice", &slots("0.09"));
+    assert!((vout_t0_v - 0.09).abs() < 1e-4, "vout_t0_v = {vout_t0_v} V with OUT held at 0.09 V");
+    let scratch = Scratch::new("wake-hold-0.11");
+    let cells = filled_case("bench_wake_rc.spice", &slots("0.11"), &scratch.0);
+    let run = run_deck(&bench("wake"), &cells, &scratch.0.join("run"));
+    let faults = run.faults();
+    assert!(faults.len() == 1 && faults[0].starts_with("Error: OUT is 0.11"), "OUT at 0.11 V in power-down gave no Error line: {faults:?}\n{run}");
 }
 
 /// Overshoot: OUT rings through R, L and C, enters the band early and leaves it again, so the wake time is the last
