@@ -711,11 +711,7 @@ const WORKERS: usize = 2;
 
 /// Fits every corner of `corners` for the design's unit, each in `runs`/CORNER, and returns the table.
 pub fn fit(design: &Design, corners: &[Corner], runs: &Path) -> Result<Table, String> {
-    let pdk_root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is unset: the decks load the kit's models from $PDK_ROOT/sky130A".to_string())?;
-    let lib = Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    if !lib.is_file() {
-        return Err(format!("the kit's model library {} is missing (PDK_ROOT={pdk_root})", lib.display()));
-    }
+    let pdk_root = crate::ngspice::pdk_root()?;
     if corners.is_empty() {
         return Err("no corner to fit".into());
     }

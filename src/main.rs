@@ -135,16 +135,9 @@ fn check_files(files: &[PathBuf]) -> ExitCode {
 
 /// Exit 2 on a bad design, 1 when a corner cannot be fitted; the table is written only when every corner was.
 fn fit(design: Option<&Path>, out: &Path, runs: &Path) -> ExitCode {
-    let parsed = match design {
-        Some(path) => config::load(path),
-        None => config::parse(config::DEFAULT, config::DEFAULT_NAME),
-    };
-    let design = match parsed {
+    let design = match load_design(design) {
         Ok(design) => design,
-        Err(e) => {
-            eprintln!("kedcol: {e}");
-            return ExitCode::from(2);
-        }
+        Err(code) => return code,
     };
     let written = kedcol::spec::embedded().and_then(|spec| kedcol::fit::fit(&design, &spec.corners, runs)).and_then(|table| {
         let text = kedcol::fit::write(&table);
@@ -169,16 +162,21 @@ fn fit(design: Option<&Path>, out: &Path, runs: &Path) -> ExitCode {
     }
 }
 
-/// The design and the square-law table of its unit; on a bad one, its one line is printed and exit 2 returned.
-fn inputs(design: Option<&Path>, fit: Option<&Path>) -> Result<(config::Design, kedcol::fit::Table), ExitCode> {
+/// The design file, or the embedded default; on a bad one, its one line is printed and exit 2 returned.
+fn load_design(design: Option<&Path>) -> Result<config::Design, ExitCode> {
     let parsed = match design {
         Some(path) => config::load(path),
         None => config::parse(config::DEFAULT, config::DEFAULT_NAME),
     };
-    let design = parsed.map_err(|e| {
+    parsed.map_err(|e| {
         eprintln!("kedcol: {e}");
         ExitCode::from(2)
-    })?;
+    })
+}
+
+/// The design and the square-law table of its unit; on a bad one, its one line is printed and exit 2 returned.
+fn inputs(design: Option<&Path>, fit: Option<&Path>) -> Result<(config::Design, kedcol::fit::Table), ExitCode> {
+    let design = load_design(design)?;
     let table = match fit {
         Some(path) => kedcol::fit::load(path),
         None => kedcol::fit::embedded(),
