@@ -3,7 +3,7 @@ KEDCOL := target/release/kedcol
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml data/square_law.toml \
 	signoff/kedcol.limits.toml $(wildcard benches/fit/*.sp)
 
-.PHONY: all views test check ratios size signoff fit clean
+.PHONY: all views test check ratios size sizing-check patched signoff fit clean
 
 all: views
 
@@ -28,6 +28,20 @@ ratios: $(KEDCOL)
 # The hand-sizing report, build/sizing/kedcol_amp.md.
 size: $(KEDCOL)
 	$(KEDCOL) size --out build
+
+# The 1.5x test of the hand sizing at tt; its gm6/Cc twin comes from a copy with Mz shorted.
+sizing-check: $(KEDCOL)
+	$(MAKE) patched FAULT=mz_short COPY=build/mz_short
+	$(KEDCOL) sizing-check --shorted build/mz_short/build/spice/kedcol_amp.spice --run build/sizing-check
+
+# A copy of the project with a fault's patch applied and its views built by its own kedcol, which starts from a copy
+# of the release build so that only kedcol itself is compiled again: make patched FAULT=mz_short COPY=build/mz_short
+patched:
+	test -n "$(FAULT)" && test -n "$(COPY)" && test -f tests/faults/$(FAULT).patch && test -d target/release
+	rm -rf $(COPY) && mkdir -p $(COPY)/target
+	tar -c --exclude=./build --exclude=./target --exclude=./.git . | tar -x -C $(COPY)
+	cp -a target/release $(COPY)/target/
+	cd $(COPY) && patch -s -p1 < tests/faults/$(FAULT).patch && $(MAKE) -s views
 
 signoff: views
 	signoff run signoff/kedcol.toml

@@ -3,14 +3,17 @@
 pub mod bench;
 pub mod build;
 pub mod check;
+pub mod complex;
 pub mod config;
 pub mod describe;
 pub mod fit;
 pub mod layout;
 pub mod netlist;
 pub mod ngspice;
+pub mod pz;
 pub mod ratio;
 pub mod sizing;
+pub mod sizing_check;
 pub mod spec;
 pub mod tech;
 pub mod units;

@@ -65,6 +65,28 @@ enum Command {
         #[arg(long, default_value = "build/fit")]
         runs: PathBuf,
     },
+    /// The 1.5x test of the hand sizing at tt, against `.op`, the ac bench and `.pz` of a copy with Mz shorted.
+    SizingCheck {
+        /// The design file.
+        design: Option<PathBuf>,
+        /// Another square-law table than the committed one.
+        #[arg(long)]
+        fit: Option<PathBuf>,
+        /// kedcol_amp's netlist from a copy of the project with the mz_short patch applied.
+        #[arg(long)]
+        shorted: PathBuf,
+        /// The folder of the bench decks.
+        #[arg(long, default_value = "benches")]
+        benches: PathBuf,
+        /// The folder of the runs; the report is written there as sizing_check.md.
+        #[arg(long, default_value = "build/sizing-check")]
+        run: PathBuf,
+    },
+    /// Print the pz bench's figures from the roots that its `.pz` wrote; fails on a right-half-plane pole.
+    Roots {
+        /// The roots file, `pole(k) = re,im` and `zero(k) = re,im` in rad/s.
+        file: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -90,6 +112,75 @@ fn main() -> ExitCode {
         Command::Ratios { design, fit, run } => ratios(design.as_deref(), fit.as_deref(), &run),
         Command::Size { design, fit, out } => size(design.as_deref(), fit.as_deref(), &out),
         Command::Fit { design, out, runs } => fit(design.as_deref(), &out, &runs),
+        Command::Roots { file } => roots(&file),
+        Command::SizingCheck { design, fit, shorted, benches, run } => sizing_check(design.as_deref(), fit.as_deref(), &shorted, &benches, &run),
+    }
+}
+
+/// Exit 1 when a figure lies outside the factor, 2 when the test cannot run.
+fn sizing_check(design: Option<&Path>, fit: Option<&Path>, shorted: &Path, benches: &Path, run: &Path) -> ExitCode {
+    use kedcol::sizing_check as check;
+    let (design, table) = match inputs(design, fit) {
+        Ok(both) => both,
+        Err(code) => return code,
+    };
+    let done = kedcol::spec::embedded().and_then(|spec| {
+        let sizing = kedcol::sizing::size(&design, &table, &spec)?;
+        let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, &run.join("caps"))?;
+        let sizing = sizing.with_caps(&spec, &table, &caps)?;
+        let corner = spec.typical()?.clone();
+        let prediction = sizing.corners.iter().find(|p| p.corner == corner.name).ok_or("the sizing has no typical corner")?;
+        let cells = kedcol::describe::sized_cells(design.unit, &sizing);
+        let (ac, op, roots) = check::simulate(&cells, &corner, sizing.cload_pf, benches, shorted, run)?;
+        let comparisons = check::compare(prediction, &check::Simulated { ac: &ac, op: &op, roots: &roots })?;
+        let report = check::report(&corner, &comparisons);
+        let path = run.join("sizing_check.md");
+        std::fs::write(&path, &report).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+        Ok((comparisons, report))
+    });
+    match done {
+        Ok((comparisons, report)) => {
+            print!("{report}");
+            let misses: Vec<_> = comparisons.iter().filter(|c| !c.holds()).collect();
+            for c in &misses {
+                println!("kedcol sizing-check: {} is {:.3} {} by the sizing against {:.3} {} by {}, outside a factor of {}", c.figure, c.predicted, c.unit, c.simulated, c.unit, c.simulated_by, check::FACTOR);
+            }
+            if misses.is_empty() {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::FAILURE
+            }
+        }
+        Err(e) => {
+            eprintln!("kedcol sizing-check: {e}");
+            ExitCode::from(2)
+        }
+    }
+}
+
+/// Exit 1 on a right-half-plane pole and 2 on a missing or garbled file, each with an `Error:` line that signoff sees.
+fn roots(file: &Path) -> ExitCode {
+    let roots = std::fs::read_to_string(file)
+        .map_err(|e| format!("cannot read the roots {}: {e}", file.display()))
+        .and_then(|text| kedcol::pz::parse(&text, &file.display().to_string()));
+    let roots = match roots {
+        Ok(roots) => roots,
+        Err(e) => {
+            println!("Error: {e}");
+            return ExitCode::from(2);
+        }
+    };
+    match roots.figures() {
+        Ok(figures) => {
+            for (name, value) in figures {
+                println!("{name} = {value:.6e}");
+            }
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            println!("Error: {e}");
+            ExitCode::FAILURE
+        }
     }
 }
 

@@ -5,7 +5,7 @@ use std::fs;
 use std::path::Path;
 
 use crate::describe::{self, Cell, Kind};
-use crate::{netlist, ngspice};
+use crate::{netlist, ngspice, sizing};
 use crate::sizing::Counts;
 
 /// A mirror's current ratio may differ from its count ratio by this fraction in the `.op`.
@@ -90,8 +90,7 @@ fn currents(output: &str, names: &[String]) -> Result<Vec<f64>, String> {
 /// The instance path of a device of kedcol_amp for ngspice.
 fn probe(m: &Member) -> String {
     let instance = if m.cell == "kedcol_bias" { "xbias" } else { "xcore" };
-    let model = if m.kind == Kind::Pfet { "msky130_fd_pr__pfet_g5v0d10v5" } else { "msky130_fd_pr__nfet_g5v0d10v5" };
-    format!("@m.xdut.{instance}.x{}.{model}[id]", m.device.to_lowercase())
+    sizing::device_vector(instance, m.device, m.kind, "id").expect("a probed device is a transistor")
 }
 
 /// The current mirrors that the `.op` checks, as (device, against): Mz carries no DC current and is left out; MB3
@@ -115,29 +114,12 @@ fn probed() -> Vec<&'static Member> {
     all
 }
 
-/// An ngspice deck: kedcol_amp as a follower at mid-supply, `.op`, each probed device's current.
-pub fn op_deck(pdk_root: &str, netlist: &Path) -> String {
-    let mut lines = vec![
-        "* integer-ratio test: .op of kedcol_amp as a follower at mid-supply, written by kedcol ratios".to_string(),
-        format!(".lib \"{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice\" tt"),
-        format!(".include \"{}\"", netlist.display()),
-        ".temp 27".into(),
-        ".options reltol=1e-4".into(),
-        "Xdut vdd 0 inp out out pd kedcol_amp".into(),
-        "Vdd vdd 0 3.3".into(),
-        "Vinp inp 0 1.65".into(),
-        "Vpd pd 0 0".into(),
-        "Cload out 0 2p".into(),
-        ".control".into(),
-        "set num_threads=1".into(),
-        "op".into(),
-    ];
-    for m in probed() {
-        lines.push(format!("let {}_id = {}", m.device.to_lowercase(), probe(m)));
-        lines.push(format!("print {}_id", m.device.to_lowercase()));
-    }
-    lines.extend([".endc".to_string(), ".end".to_string(), String::new()]);
-    lines.join("\n")
+/// An ngspice deck: kedcol_amp as a follower at mid-supply at tt, `.op`, each probed device's current.
+pub fn op_deck(pdk_root: &str, netlist: &Path) -> Result<String, String> {
+    let figures: Vec<(String, String)> = probed().iter().map(|m| (format!("{}_id", m.device.to_lowercase()), probe(m))).collect();
+    let figures: Vec<(&str, String)> = figures.iter().map(|(name, vector)| (name.as_str(), vector.clone())).collect();
+    let models = ngspice::models(pdk_root, "tt", "typ", "typ")?;
+    Ok(sizing::follower_op_deck("integer-ratio test: .op of kedcol_amp as a follower at mid-supply, written by kedcol ratios", &models, netlist, 27.0, 3.3, 2.0, &figures))
 }
 
 /// Findings of the `.op` currents against the counts of the description.
@@ -163,5 +145,5 @@ pub fn run_op(cells: &[Cell], dir: &Path) -> Result<String, String> {
     let amp = describe::find(cells, "kedcol_amp")?;
     let netlist_path = dir.join("kedcol_amp.spice");
     fs::write(&netlist_path, netlist::file(amp, cells)?).map_err(|e| format!("cannot write {}: {e}", netlist_path.display()))?;
-    ngspice::run(dir, "ratio_op.sp", &op_deck(&pdk_root, Path::new("kedcol_amp.spice")))
+    ngspice::run(dir, "ratio_op.sp", &op_deck(&pdk_root, Path::new("kedcol_amp.spice"))?)
 }

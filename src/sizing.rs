@@ -8,6 +8,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::Path;
 
+use crate::complex::Complex;
 use crate::config::{Design, InputError};
 use crate::describe::{self, Cell, Kind, MIM_UNIT_NM, SEGMENT_NM};
 use crate::fit::{CornerFit, Law, Table, SURFACE_POTENTIAL_V};
@@ -172,31 +173,6 @@ pub struct SmallSignal {
     pub rz: f64,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq)]
-struct Complex(f64, f64);
-
-impl Complex {
-    fn add(self, o: Complex) -> Complex {
-        Complex(self.0 + o.0, self.1 + o.1)
-    }
-    fn sub(self, o: Complex) -> Complex {
-        Complex(self.0 - o.0, self.1 - o.1)
-    }
-    fn mul(self, o: Complex) -> Complex {
-        Complex(self.0 * o.0 - self.1 * o.1, self.0 * o.1 + self.1 * o.0)
-    }
-    fn div(self, o: Complex) -> Complex {
-        let d = o.0 * o.0 + o.1 * o.1;
-        Complex((self.0 * o.0 + self.1 * o.1) / d, (self.1 * o.0 - self.0 * o.1) / d)
-    }
-    fn abs(self) -> f64 {
-        self.0.hypot(self.1)
-    }
-    fn arg(self) -> f64 {
-        self.1.atan2(self.0)
-    }
-}
-
 impl SmallSignal {
     /// OUT over the differential input.
     fn response(&self, f: f64) -> Complex {
@@ -352,21 +328,26 @@ pub fn unit_matches(design: &Design, fit: &Table, source: &str) -> Result<(), In
     Ok(())
 }
 
+/// The ngspice vector of `parameter` of the transistor `device` in the instance `instance` of kedcol_amp (xbias or
+/// xcore), at the operating point; none for a MiM or a resistor.
+pub fn device_vector(instance: &str, device: &str, kind: Kind, parameter: &str) -> Option<String> {
+    let model = match kind {
+        Kind::Nfet => "msky130_fd_pr__nfet_g5v0d10v5",
+        Kind::Pfet => "msky130_fd_pr__pfet_g5v0d10v5",
+        Kind::Mim | Kind::Res => return None,
+    };
+    Some(format!("@m.xdut.{instance}.x{}.{model}[{parameter}]", device.to_lowercase()))
+}
+
 /// The ngspice expression of the capacitance that `cell`'s devices put on `net` at the operating point: a gate's
 /// cgg, a drain's cdd and junction capbd, a source's css and capbs. The MiM and the resistor are left out, since
 /// Cc is a branch of the model and no resistor touches either node.
 fn node_expression(cell: &Cell, instance: &str, net: &str) -> String {
     let mut terms = Vec::new();
     for device in &cell.devices {
-        let model = match device.kind {
-            Kind::Nfet => "msky130_fd_pr__nfet_g5v0d10v5",
-            Kind::Pfet => "msky130_fd_pr__pfet_g5v0d10v5",
-            Kind::Mim | Kind::Res => continue,
-        };
-        let at = |p: &str| format!("@m.xdut.{instance}.x{}.{model}[{p}]", device.name.to_lowercase());
         for (terminal, parameters) in [("g", &["cgg"][..]), ("d", &["cdd", "capbd"][..]), ("s", &["css", "capbs"][..])] {
             if device.net(terminal) == Some(net) {
-                terms.extend(parameters.iter().map(|p| at(p)));
+                terms.extend(parameters.iter().filter_map(|p| device_vector(instance, &device.name, device.kind, p)));
             }
         }
     }
@@ -377,14 +358,13 @@ fn node_expression(cell: &Cell, instance: &str, net: &str) -> String {
     }
 }
 
-/// A `.op` of kedcol_amp as a follower at mid-supply at one corner, printing the capacitance of the first-stage
-/// output and of the mirror node in fF.
-pub fn caps_deck(cells: &[Cell], models: &str, temp: f64, vdd: f64, cload_pf: f64) -> Result<String, String> {
-    let core = describe::find(cells, "kedcol_core")?;
+/// A `.op` of kedcol_amp (the netlist `netlist`) as a follower at mid-supply at one corner, printing each
+/// `name = expression` of `figures`.
+pub fn follower_op_deck(title: &str, models: &str, netlist: &Path, temp: f64, vdd: f64, cload_pf: f64, figures: &[(&str, String)]) -> String {
     let mut lines = vec![
-        "* node capacitances of kedcol_amp from .op, written by kedcol size".to_string(),
+        format!("* {title}"),
         models.trim_end().to_string(),
-        ".include \"kedcol_amp.spice\"".into(),
+        format!(".include \"{}\"", netlist.display()),
         format!(".temp {temp}"),
         ".options reltol=1e-4".into(),
         "Xdut vdd 0 inp out out pd kedcol_amp".into(),
@@ -396,12 +376,22 @@ pub fn caps_deck(cells: &[Cell], models: &str, temp: f64, vdd: f64, cload_pf: f6
         "set num_threads=1".into(),
         "op".into(),
     ];
-    for (name, net) in [("c1_ff", "stage1"), ("cm_ff", "load")] {
-        lines.push(format!("let {name} = ({}) * 1e15", node_expression(core, "xcore", net)));
+    for (name, expression) in figures {
+        lines.push(format!("let {name} = {expression}"));
         lines.push(format!("print {name}"));
     }
     lines.extend([".endc".to_string(), ".end".to_string(), String::new()]);
-    Ok(lines.join("\n"))
+    lines.join("\n")
+}
+
+/// The `.op` deck that prints the capacitance of the first-stage output and of the mirror node in fF.
+pub fn caps_deck(cells: &[Cell], models: &str, temp: f64, vdd: f64, cload_pf: f64) -> Result<String, String> {
+    let core = describe::find(cells, "kedcol_core")?;
+    let figures: Vec<(&str, String)> = [("c1_ff", "stage1"), ("cm_ff", "load")]
+        .iter()
+        .map(|(name, net)| (*name, format!("({}) * 1e15", node_expression(core, "xcore", net))))
+        .collect();
+    Ok(follower_op_deck("node capacitances of kedcol_amp from .op, written by kedcol size", models, Path::new("kedcol_amp.spice"), temp, vdd, cload_pf, &figures))
 }
 
 /// The node capacitances of the sized amplifier from a `.op` at each corner, each run in its own folder under `runs`.

@@ -10,7 +10,7 @@ the open row of `signoff/pending` that will bring its test.
 | D3 the ac bench's loop break | 1 TH with 1 F, gain at 0.1 Hz, flat within 0.5 dB to 1 Hz | the ac bench fails its run past 0.5 dB (`ac_flatness_just_past_fails`, `ac_flatness_just_inside_passes_with_known_figures` in tests/benches.rs); gain_db against the slope of a DC sweep (`ac_gain_against_dc_sweep_slope`); f_p1_hz against UGBW over the gain (`ac_f_p1_against_ugbw_over_gain`) |
 | D4 transmission gates without complementary drive | two unit inverters per column; 2-unit halves with 1-unit dummies | not built: `unbuilt:primitive:tg_switch`, `unbuilt:cell:kedcol_col` |
 | D5 the reference branch and the budget | MB1 as series segments of xhigh_po; series counts in the description; tt budget over the worst-corner ratio | MB1 is xhigh_po segments in series in kedcol_bias; `kedcol size` sets the typical budget from the fitted worst-corner spread of the reference and predicts the supply current at every corner; signoff's supply_current/schematic item at every corner |
-| D6 the part-1 test against features Mz removes | gm1/(2 pi Cc) against UGBW, gm6/Cc against the mz_short copy's `.pz`, 1/gm6 and Rz against `.op` | not built: `unbuilt:part:sizing` (the 1.5x test); the sizing report prints the four figures at every corner |
+| D6 the part-1 test against features Mz removes | gm1/(2 pi Cc) against UGBW, gm6/Cc against the mz_short copy's `.pz`, 1/gm6 and Rz against `.op` | `kedcol sizing-check` (`make sizing-check`, and `sizing_holds_within_a_factor_of_one_and_a_half` in tests/sizing_check.rs) holds the four figures at tt within a factor of 1.5, the gm6/Cc twin from `.pz` of a copy with the mz_short patch applied; a right-half-plane pole there fails the analysis; the factor's edges and missing or garbled outputs in src/sizing_check.rs's unit tests |
 | D7 CI time | a time table, banks 4, 8 and 16 only, a bounded ios, `cargo test --release` | `.ci/run` prints each step's time; doc/ci-time.md records a run; `make test` runs `cargo test --release` on the release build |
 | D8 the first work item too large | the first issue stops at unit transistors, rings, the ring check, two faults and CI | this stage: drc, lvs and pex of kedcol_unit_n and kedcol_unit_p and the faults ring_gap and spacing_cut in `signoff run`; the pair, mirror, MiM array and dummy check stay open as `unbuilt:primitive:abba_pair`, `unbuilt:primitive:ratioed_mirror`, `unbuilt:primitive:mim_array`, `unbuilt:check:layout` |
 | D9 the comparator study bench cannot reach M1's gate | the cmp bench builds the offset-storage network around kedcol_amp in the deck | not built: `unbuilt:bench:cmp` |
@@ -19,4 +19,4 @@ the open row of `signoff/pending` that will bring its test.
 | D12 cc_quarter is caught only where the design puts it | the sizing predicts the margin at Cc/4 and with Mz shorted, with the first-stage node's capacitance from `.op` | `kedcol size` reads C1 and the mirror node's capacitance from a `.op` of the sized amplifier at every corner and prints both fault predictions; signoff's runs of cc_quarter and mz_short on the schematic stand beside them; after extraction: `unbuilt:cell:kedcol_amp` |
 | D13 the common-centroid test cannot pass at every count | even counts of at least 4 for M1/M2 and M3/M4 | the sizing rounds both to even counts of at least 4; the integer-ratio test fails a count of 2 or 3 (`pair_of_two_or_three_fails` in tests/ratio.rs); the pair's layout test: `unbuilt:primitive:abba_pair` |
 | D14 the mirror row spans two cells | M5 and M7 in one row in kedcol_core, MB2 and the stack's sink in one row in kedcol_bias; `.op` ratios within 10% | the integer-ratio test's `.op` at tt (`kedcol ratios`, `make ratios`, fault tail_half_ratio); the rows: `unbuilt:primitive:ratioed_mirror` |
-| D15 `.pz` through the loop break finds a right-half-plane pole | `.pz` open loop with INN at the DC value that puts OUT at 1.65 V; mz_short joins Mz's source and drain nets | the mz_short patch joins the nets (tests/faults/mz_short.patch); the pz bench: `unbuilt:bench:pz` |
+| D15 `.pz` through the loop break finds a right-half-plane pole | `.pz` open loop with INN at the DC value that puts OUT at 1.65 V; mz_short joins Mz's source and drain nets | the mz_short patch joins the nets (tests/faults/mz_short.patch); the pz bench runs open loop with INN found by a DC sweep and fails on a right-half-plane pole (`kedcol roots`, its post in signoff); `no_right_half_plane_pole_at_any_corner` in tests/pz.rs runs it at the seven corners |
