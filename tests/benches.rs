@@ -1,7 +1,8 @@
-//! The amplifier's benches under benches/, each run as signoff runs it but without its start-up file: the deck's body
-//! after the kit's tt models, 27 C and the cells, with vdd = 3.3 V and cload = 2 pF set last. On the real kedcol_amp
-//! their figures parse and agree with a second simulation or a hand calculation, and on the linear stand-ins in
-//! tests/cases they equal the known answers. A check that cannot run fails: no skip for a missing tool, kit or line.
+//! The amplifier's benches under benches/, each run as signoff runs it but without its start-up file (kedcol::bench):
+//! the deck's body after the kit's tt models, 27 C and the cells, with vdd = 3.3 V and cload = 2 pF set last. On the
+//! real kedcol_amp their figures parse and agree with a second simulation or a hand calculation, and on the linear
+//! stand-ins in tests/cases they equal the known answers. A check that cannot run fails: no skip for a missing tool,
+//! kit or line.
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
@@ -10,9 +11,6 @@ use std::path::{Path, PathBuf};
 
 mod common;
 use common::{built_netlist, case, read, Scratch};
-
-/// The parameters that every row of the specification sets, as signoff writes them after the deck.
-const ROW_PARAMS: &str = ".param vdd=3.3 cload=2p";
 
 /// A committed bench deck.
 fn bench(name: &str) -> PathBuf {
@@ -71,25 +69,14 @@ fn figures(output: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, String
     kedcol::fit::measurements(output, names)
 }
 
-/// Runs `deck` on the cells in `cells` in the folder `run` as signoff does, and returns what ngspice printed.
+/// Runs `deck` on the cells in `cells` in the folder `run` as signoff does at tt, and returns what ngspice printed.
 /// Panics, naming the cause, if the deck, the kit or ngspice is missing or ngspice exits with an error.
 fn run_deck(deck: &Path, cells: &Path, run: &Path) -> Run {
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| panic!("PDK_ROOT is unset: the benches need the kit's models from $PDK_ROOT/sky130A"));
-    let lib = Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    assert!(lib.is_file(), "the kit's model library {} is missing (PDK_ROOT={pdk_root})", lib.display());
-    let text = read(deck);
-    let (title, body) = text.split_once('\n').unwrap_or_else(|| panic!("{} has no line after its title", deck.display()));
-    assert!(title.starts_with('*'), "{}: first line {title:?} is not a title", deck.display());
-    let body: Vec<&str> = body.lines().filter(|line| !line.trim().eq_ignore_ascii_case(".end")).collect();
-
-    // Header, cells, the deck's body and the row's parameters last, so that they win over the deck's defaults
+    let pdk_root = kedcol::ngspice::pdk_root().unwrap_or_else(|e| panic!("{e}"));
+    let spec = kedcol::spec::embedded().unwrap_or_else(|e| panic!("{e}"));
+    let tt = spec.typical().unwrap_or_else(|e| panic!("{e}"));
     let name = deck.file_name().unwrap().to_string_lossy().to_string();
-    let whole = format!(
-        "{title} (at tt, 27 C)\n.lib \"{}\" tt\n.temp 27\n.include \"{}\"\n{}\n{ROW_PARAMS}\n.end\n",
-        lib.display(),
-        cells.display(),
-        body.join("\n")
-    );
+    let whole = kedcol::bench::deck(&name, &read(deck), cells, tt, &pdk_root).unwrap_or_else(|e| panic!("{e}"));
     fs::create_dir_all(run).unwrap_or_else(|e| panic!("cannot make {}: {e}", run.display()));
     fs::write(run.join(&name), whole).unwrap_or_else(|e| panic!("cannot write the deck into {}: {e}", run.display()));
 
