@@ -5,31 +5,37 @@ use std::io::ErrorKind;
 use std::path::Path;
 use std::process::{Command, Stdio};
 
-/// Writes `deck` as `dir/name`, runs `ngspice -b -n` on it there and returns what it printed on stdout. A missing
-/// ngspice, a non-zero exit and an error line each fail, naming the deck.
-pub fn run(dir: &Path, name: &str, deck: &str) -> Result<String, String> {
+/// `ngspice -b name` to run in `dir`, with the kit's start-up file there as the user's. It sets the compatibility
+/// mode that the kit's models need (ngbehavior=hsa), as signoff's runs do; with `-n`, or with a developer's own
+/// ~/.spiceinit, the gain of kedcol_amp read 0.1 dB off signoff's at ss_m40.
+pub fn command(dir: &Path, name: &str) -> Result<Command, String> {
+    let spinit = Path::new(&pdk_root()?).join("sky130A/libs.tech/ngspice/spinit");
+    let init = fs::read_to_string(&spinit).map_err(|e| format!("cannot read the kit's start-up file {}: {e}", spinit.display()))?;
     fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+    fs::write(dir.join(".spiceinit"), init).map_err(|e| format!("cannot write {}: {e}", dir.join(".spiceinit").display()))?;
+    let mut command = Command::new("ngspice");
+    command.current_dir(dir).env("SPICE_USERINIT_DIR", dir).args(["-b", name]).stdin(Stdio::null());
+    Ok(command)
+}
+
+/// Writes `deck` as `dir/name`, runs it in ngspice there and returns what it printed on stdout. A missing ngspice, a
+/// non-zero exit and an error line each fail, naming the deck.
+pub fn run(dir: &Path, name: &str, deck: &str) -> Result<String, String> {
+    let mut command = command(dir, name)?;
     fs::write(dir.join(name), deck).map_err(|e| format!("cannot write {}: {e}", dir.join(name).display()))?;
     let stem = name.trim_end_matches(".sp");
     let (out_path, err_path) = (dir.join(format!("{stem}.out")), dir.join(format!("{stem}.err")));
     let file = |p: &Path| File::create(p).map_err(|e| format!("cannot make {}: {e}", p.display()));
-    let status = Command::new("ngspice")
-        .current_dir(dir)
-        .args(["-b", "-n", name])
-        .stdin(Stdio::null())
-        .stdout(file(&out_path)?)
-        .stderr(file(&err_path)?)
-        .status()
-        .map_err(|e| match e.kind() {
-            ErrorKind::NotFound => "ngspice is not on PATH".to_string(),
-            _ => format!("cannot start ngspice: {e}"),
-        })?;
+    let status = command.stdout(file(&out_path)?).stderr(file(&err_path)?).status().map_err(|e| match e.kind() {
+        ErrorKind::NotFound => "ngspice is not on PATH".to_string(),
+        _ => format!("cannot start ngspice: {e}"),
+    })?;
     let read = |p: &Path| fs::read_to_string(p).map_err(|e| format!("cannot read {}: {e}", p.display()));
     let (stdout, stderr) = (read(&out_path)?, read(&err_path)?);
     // ngspice can report a failed analysis and still exit 0 in batch mode.
     let error = stderr.lines().chain(stdout.lines()).find(|l| l.contains("Error") || l.contains("error:"));
     if !status.success() || error.is_some() {
-        return Err(format!("ngspice -b -n {name} in {} failed ({status}): {}", dir.display(), error.unwrap_or("see the .err file").trim()));
+        return Err(format!("ngspice -b {name} in {} failed ({status}): {}", dir.display(), error.unwrap_or("see the .err file").trim()));
     }
     Ok(stdout)
 }

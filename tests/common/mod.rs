@@ -57,21 +57,15 @@ pub fn built_netlist(scratch: &Scratch, cell: &str) -> PathBuf {
     netlist
 }
 
-/// Runs `ngspice -b -n` on the deck `deck_name` already written in `run`, with its output in files there; returns the
-/// exit status, stdout and stderr. Panics, naming the cause, when ngspice cannot be started.
+/// Runs ngspice on the deck `deck_name` already written in `run`, as kedcol's runner does, with its output in files
+/// there; returns the exit status, stdout and stderr. Panics, naming the cause, when ngspice cannot be started.
 pub fn ngspice(run: &Path, deck_name: &str) -> (ExitStatus, String, String) {
     let (out_path, err_path) = (run.join("ngspice.out"), run.join("ngspice.err"));
     let file = |p: &Path| File::create(p).unwrap_or_else(|e| panic!("cannot make {}: {e}", p.display()));
-    let status = Command::new("ngspice")
-        .current_dir(run)
-        .args(["-b", "-n", deck_name])
-        .stdin(Stdio::null())
-        .stdout(file(&out_path))
-        .stderr(file(&err_path))
-        .status()
-        .unwrap_or_else(|e| match e.kind() {
-            ErrorKind::NotFound => panic!("ngspice is not on PATH: {deck_name} cannot run"),
-            _ => panic!("cannot start ngspice: {e}"),
-        });
+    let mut command = kedcol::ngspice::command(run, deck_name).unwrap_or_else(|e| panic!("{e}"));
+    let status = command.stdout(file(&out_path)).stderr(file(&err_path)).status().unwrap_or_else(|e| match e.kind() {
+        ErrorKind::NotFound => panic!("ngspice is not on PATH: {deck_name} cannot run"),
+        _ => panic!("cannot start ngspice: {e}"),
+    });
     (status, read(&out_path), read(&err_path))
 }
