@@ -3,7 +3,7 @@ KEDCOL := target/release/kedcol
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml data/square_law.toml \
 	signoff/kedcol.limits.toml $(wildcard benches/fit/*.sp)
 
-.PHONY: all views test check ratios size signoff fit clean
+.PHONY: all views test check ratios size signoff fit crossings clean
 
 all: views
 
@@ -36,6 +36,10 @@ signoff: views
 fit:
 	cargo build --release --locked
 	$(KEDCOL) fit --out data/square_law.toml
+
+# The amplifier's benches at the ten crossings of the corners, into data/crossings.toml; not part of all.
+crossings: views
+	$(KEDCOL) crossings
 
 clean:
 	rm -rf build target

@@ -4,6 +4,7 @@ pub mod bench;
 pub mod build;
 pub mod check;
 pub mod config;
+pub mod crossings;
 pub mod describe;
 pub mod fit;
 pub mod layout;

@@ -65,6 +65,18 @@ enum Command {
         #[arg(long, default_value = "build/fit")]
         runs: PathBuf,
     },
+    /// Run the amplifier's benches at the crossings of the corners and judge its binding rows; writes the study.
+    Crossings {
+        /// The amplifier's schematic.
+        #[arg(long, default_value = "build/spice/kedcol_amp.spice")]
+        netlist: PathBuf,
+        /// The study to write.
+        #[arg(long, default_value = "data/crossings.toml")]
+        out: PathBuf,
+        /// The folder of the ngspice runs, one folder per crossing and bench.
+        #[arg(long, default_value = "build/crossings")]
+        runs: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -90,6 +102,7 @@ fn main() -> ExitCode {
         Command::Ratios { design, fit, run } => ratios(design.as_deref(), fit.as_deref(), &run),
         Command::Size { design, fit, out } => size(design.as_deref(), fit.as_deref(), &out),
         Command::Fit { design, out, runs } => fit(design.as_deref(), &out, &runs),
+        Command::Crossings { netlist, out, runs } => crossings(&netlist, &out, &runs),
     }
 }
 
@@ -257,5 +270,32 @@ fn ratios(design: Option<&Path>, fit: Option<&Path>, run: &Path) -> ExitCode {
             eprintln!("kedcol ratios: {e}");
             ExitCode::from(2)
         }
+    }
+}
+
+/// Exit 2 when the study cannot run, 1 when a crossing misses a binding row or a bench fails there; the study is
+/// written in both of the last cases.
+fn crossings(netlist: &Path, out: &Path, runs: &Path) -> ExitCode {
+    let done = kedcol::crossings::study(netlist, Path::new("benches"), runs).and_then(|study| {
+        kedcol::crossings::save(&study, out)?;
+        Ok((kedcol::crossings::table(&study)?, study))
+    });
+    let (table, study) = match done {
+        Ok(both) => both,
+        Err(e) => {
+            eprintln!("kedcol crossings: {e}");
+            return ExitCode::from(2);
+        }
+    };
+    println!("kedcol crossings: {}'s schematic at commit {}, cload {}, runs in {}", kedcol::crossings::CELL, study.commit, study.cload, runs.display());
+    print!("{table}");
+    let short = study.crossings.iter().filter(|c| !c.misses.is_empty() || !c.failed.is_empty()).count();
+    let all = study.crossings.len();
+    if short == 0 {
+        println!("kedcol crossings: every binding row held at all {all} crossings; wrote {}", out.display());
+        ExitCode::SUCCESS
+    } else {
+        println!("kedcol crossings: {short} of {all} crossings miss a binding row or fail a bench; wrote {}", out.display());
+        ExitCode::FAILURE
     }
 }

@@ -29,6 +29,9 @@ pub struct Row {
     pub figure: String,
     pub min: Option<f64>,
     pub max: Option<f64>,
+    pub unit: String,
+    /// The cell whose bench gives the figure.
+    pub cell: String,
     #[serde(default)]
     pub stretch: bool,
 }
@@ -94,6 +97,7 @@ mod tests {
         assert_eq!(spec.corners.len(), 7);
         assert_eq!(spec.min("dc_gain"), Ok(68.0));
         assert_eq!(spec.max("supply_current"), Ok(100.0));
+        assert_eq!(spec.row("supply_current").map(|r| (r.unit.as_str(), r.cell.as_str())), Ok(("uA", "kedcol_amp")));
         assert_eq!(spec.typical().map(|c| c.name.as_str()), Ok("tt"));
     }
 
