@@ -1,4 +1,4 @@
-//! One crossing of the study through the bench runner on the built netlist.
+//! One crossing of the study through the bench runner on the built netlist, and the runner against signoff.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -34,6 +34,35 @@ fn sf_85_runs_and_its_figures_parse() {
     }
     let study = crossings::Study { commit: "x".into(), cload: kedcol::bench::CLOAD.into(), crossings: vec![crossing] };
     assert_eq!(crossings::parse(&crossings::write(&study), "x.toml"), Ok(study));
+}
+
+/// The runner's ac and op at the locked corner ss_m40 against signoff's figures there, from signoff's run of
+/// commit 6c3a942's parent c727942, whose netlist is this one. Signoff loads the kit's models by another route.
+#[test]
+fn runner_agrees_with_signoff_at_ss_m40() {
+    const SIGNOFF_GAIN_DB: f64 = 82.776424472;
+    const SIGNOFF_PM_DEG: f64 = 86.371584246;
+    const SIGNOFF_IDD_UA: f64 = 62.024812073;
+
+    let scratch = Scratch::new("runner-ss_m40");
+    let netlist = built_netlist(&scratch, "kedcol_amp");
+    let spec = spec::embedded().expect("the specification parses");
+    let corner = spec.corners.iter().find(|c| c.name == "ss_m40").expect("ss_m40 is a corner of the specification");
+    let run = |bench: &str| kedcol::bench::run(&deck(bench), &netlist, corner, &scratch.0.join(bench)).unwrap_or_else(|e| panic!("{e}"));
+    let value = |output: &str, name: &str| kedcol::ngspice::value(output, name).unwrap_or_else(|e| panic!("{e}"));
+    let (ac, op) = (run("ac"), run("op"));
+    let got = [
+        ("gain_db", value(&ac, "gain_db"), SIGNOFF_GAIN_DB, 0.05),
+        ("pm_deg", value(&ac, "pm_deg"), SIGNOFF_PM_DEG, 0.1),
+        ("idd_ua", value(&op, "idd_ua"), SIGNOFF_IDD_UA, 0.1),
+    ];
+    let apart: Vec<String> = got
+        .iter()
+        .filter(|(_, runner, signoff, tolerance)| !((runner - signoff).abs() <= *tolerance))
+        .map(|(name, runner, signoff, tolerance)| format!("{name}: the runner gives {runner}, signoff {signoff}, more than {tolerance} apart"))
+        .collect();
+    println!("ss_m40: {got:?}");
+    assert!(apart.is_empty(), "at ss_m40 {}", apart.join("; "));
 }
 
 #[test]
