@@ -5,6 +5,7 @@ pub mod build;
 pub mod check;
 pub mod complex;
 pub mod config;
+pub mod crossings;
 pub mod describe;
 pub mod fit;
 pub mod layout;
