@@ -37,7 +37,7 @@ fn sf_85_runs_and_its_figures_parse() {
 }
 
 /// The runner's ac and op at the locked corner ss_m40 against signoff's figures there, from signoff's run of
-/// commit 6c3a942's parent c727942, whose netlist is this one. Signoff loads the kit's models by another route.
+/// commit c727942, whose netlist is this one. Signoff loads the kit's models by another route.
 #[test]
 fn runner_agrees_with_signoff_at_ss_m40() {
     const SIGNOFF_GAIN_DB: f64 = 82.776424472;
