@@ -521,6 +521,21 @@ mod tests {
     }
 
     #[test]
+    fn worst_row_is_the_least_margin_whichever_row_holds_it() {
+        let spec = spec::embedded().unwrap();
+        let rows = rows(&spec).unwrap();
+        // 80 dB clears 68 dB by 17.6%; 90 and 70 uA leave 10% and 30% of 100 uA
+        for (idd_ua, want) in [(90.0, "supply_current"), (70.0, "dc_gain")] {
+            let mut figures = passing();
+            figures.insert("idd_ua".into(), idd_ua);
+            figures.insert("pm_deg".into(), 80.0);
+            figures.insert("ipd_na".into(), 1.0);
+            figures.insert("t_wake_us".into(), 1.0);
+            assert_eq!(worst(&rows, &figures).map(|(row, _)| row.name.as_str()), Some(want), "idd {idd_ua} uA");
+        }
+    }
+
+    #[test]
     fn nan_or_absent_figure_fails_its_row() {
         assert_eq!(misses_with("pm_deg", f64::NAN), ["phase_margin: NaN deg against min 45"]);
         let spec = spec::embedded().unwrap();

@@ -124,6 +124,14 @@ mod tests {
     }
 
     #[test]
+    fn lowest_zero_of_each_half_plane_whatever_the_order() {
+        for zeros in ["zero(1) = 30,0\nzero(2) = 20,0\nzero(3) = -40,0\nzero(4) = -10,0\n", "zero(1) = -10,0\nzero(2) = -40,0\nzero(3) = 20,0\nzero(4) = 30,0\n"] {
+            let roots = parse(&format!("pole(1) = -1,0\npole(2) = -2,0\n{zeros}"), "t").unwrap();
+            assert_eq!((roots.rhp_zero(), roots.lhp_zero()), (Some(Complex(20.0, 0.0)), Some(Complex(-10.0, 0.0))), "{zeros}");
+        }
+    }
+
+    #[test]
     fn a_right_half_plane_pole_fails() {
         let roots = parse("pole(1) = -1e4,0\npole(2) = 1e-4,0\npole(3) = -1e8,0\n", "t").unwrap();
         assert!(roots.stable().unwrap_err().contains("right-half-plane pole"));
