@@ -3,7 +3,7 @@ KEDCOL := target/release/kedcol
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml data/square_law.toml \
 	signoff/kedcol.limits.toml $(wildcard benches/fit/*.sp)
 
-.PHONY: all views test check ratios size signoff fit clean
+.PHONY: all views test check ratios size signoff results fit clean
 
 all: views
 
@@ -31,6 +31,10 @@ size: $(KEDCOL)
 
 signoff: views
 	signoff run signoff/kedcol.toml
+
+# doc/results.md from the report of the last `make signoff`, which this target does not run. The tree must be committed.
+results: $(KEDCOL)
+	$(KEDCOL) results --report build/signoff/kedcol/report.json --out doc/results.md
 
 # The square-law table of the unit transistors from ngspice at every corner; not part of all.
 fit:

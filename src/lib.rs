@@ -10,6 +10,7 @@ pub mod layout;
 pub mod netlist;
 pub mod ngspice;
 pub mod ratio;
+pub mod results;
 pub mod sizing;
 pub mod spec;
 pub mod tech;

@@ -65,6 +65,18 @@ enum Command {
         #[arg(long, default_value = "build/fit")]
         runs: PathBuf,
     },
+    /// Write the project's results (doc/results.md) from signoff's report, beside the sizing's prediction.
+    Results {
+        /// Signoff's report.json; its spec/values.csv is read beside it.
+        #[arg(long)]
+        report: PathBuf,
+        /// The results file to write.
+        #[arg(long)]
+        out: PathBuf,
+        /// The folder of the sizing's `.op` runs.
+        #[arg(long, default_value = "build/results/op")]
+        runs: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -90,6 +102,7 @@ fn main() -> ExitCode {
         Command::Ratios { design, fit, run } => ratios(design.as_deref(), fit.as_deref(), &run),
         Command::Size { design, fit, out } => size(design.as_deref(), fit.as_deref(), &out),
         Command::Fit { design, out, runs } => fit(design.as_deref(), &out, &runs),
+        Command::Results { report, out, runs } => results(&report, &out, &runs),
     }
 }
 
@@ -256,6 +269,34 @@ fn ratios(design: Option<&Path>, fit: Option<&Path>, run: &Path) -> ExitCode {
         Err(e) => {
             eprintln!("kedcol ratios: {e}");
             ExitCode::from(2)
+        }
+    }
+}
+
+/// Exit 1 when the results cannot be made from the report; nothing is written then.
+fn results(report: &Path, out: &Path, runs: &Path) -> ExitCode {
+    let (design, table) = match inputs(None, None) {
+        Ok(both) => both,
+        Err(code) => return code,
+    };
+    let written = kedcol::spec::embedded().and_then(|spec| {
+        let signoff = kedcol::results::Signoff::read(report, &spec)?;
+        signoff.check_inputs(Path::new("."))?;
+        let commit = kedcol::results::commit(Path::new("."), out)?;
+        let sizing = kedcol::sizing::size(&design, &table, &spec)?;
+        let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, runs)?;
+        let sizing = sizing.with_caps(&spec, &table, &caps)?;
+        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners)?)?;
+        Ok(commit)
+    });
+    match written {
+        Ok(commit) => {
+            println!("kedcol results: wrote {} from signoff's report of commit {commit}", out.display());
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("kedcol results: {e}");
+            ExitCode::FAILURE
         }
     }
 }
