@@ -179,7 +179,6 @@ pub fn parse_values(text: &str, source: &str, spec: &Spec) -> Result<Vec<Value>,
         let [row, at, value, unit, netlist] = fields[..] else {
             return Err(at_line(format!("{} columns, not 5", fields.len())));
         };
-        spec.row(row).map_err(at_line)?;
         let corner = at.split_whitespace().next().unwrap_or("");
         if !spec.corners.iter().any(|c| c.name == corner) {
             return Err(at_line(format!("corner {corner:?} is not one of the specification's")));
@@ -191,8 +190,9 @@ pub fn parse_values(text: &str, source: &str, spec: &Spec) -> Result<Vec<Value>,
         if !NETLISTS.contains(&netlist) {
             return Err(at_line(format!("netlist {netlist:?} is neither {}", NETLISTS.join(" nor "))));
         }
-        if let Some(other) = values.iter().find(|v| v.row == row && v.netlist == netlist && v.unit != unit) {
-            return Err(at_line(format!("{row} in {unit:?} here and in {:?} at {}", other.unit, other.at)));
+        let expected = &spec.row(row).map_err(at_line)?.unit;
+        if !expected.is_empty() && unit != expected {
+            return Err(at_line(format!("{row} in {unit:?}, the specification's in {expected:?}")));
         }
         if values.iter().any(|v| v.row == row && v.at == at && v.netlist == netlist) {
             return Err(at_line(format!("a second value of {row} at {at} on the {netlist}")));
@@ -418,20 +418,21 @@ impl Signoff {
             let limit = |l: Option<f64>| l.map(|x| x.to_string()).unwrap_or_default();
             let stretch = if row.stretch { "yes" } else { "no" };
             let sizing = predicted(&row.name, typical).unwrap_or_else(|| "not predicted".into());
-            let (at, value, margin, unit) = match measured {
+            let (at, value, margin) = match measured {
                 Measured::Worst(by_netlist) => match by_netlist.get(SCHEMATIC) {
-                    Some(w) => (w.value.at.clone(), significant(w.value.value), significant(w.margin), w.value.unit.clone()),
-                    None => ("not measured on the schematic".into(), String::new(), String::new(), by_netlist.values().next().map(|w| w.value.unit.clone()).unwrap_or_default()),
+                    Some(w) => (w.value.at.clone(), significant(w.value.value), significant(w.margin)),
+                    None => ("not measured on the schematic".into(), String::new(), String::new()),
                 },
-                Measured::Not(reason) => (format!("not measured: {reason}"), String::new(), String::new(), String::new()),
+                Measured::Not(reason) => (format!("not measured: {reason}"), String::new(), String::new()),
             };
             let _ = writeln!(
                 out,
-                "| {} | `{}` | {} | {} | {stretch} | {at} | {value} | {margin} | {sizing} | {unit} |",
+                "| {} | `{}` | {} | {} | {stretch} | {at} | {value} | {margin} | {sizing} | {} |",
                 row.name,
                 row.figure,
                 limit(row.min),
-                limit(row.max)
+                limit(row.max),
+                row.unit
             );
         }
 
@@ -459,7 +460,7 @@ impl Signoff {
                 }
             };
             let mut sizing = String::new();
-            if let Some((_, row, field, unit, with)) = FAULT_PREDICTIONS.iter().find(|f| f.0 == fault.name) {
+            if let Some((_, row, field, with)) = FAULT_PREDICTIONS.iter().find(|f| f.0 == fault.name) {
                 let corner = match &fault.caught {
                     Caught::Spec { at, .. } => at.split_whitespace().next().unwrap_or("").to_string(),
                     _ => {
@@ -468,7 +469,7 @@ impl Signoff {
                         w.value.corner().to_string()
                     }
                 };
-                sizing = format!("{:.1} {unit} {with}", field(at_corner(&corner)?));
+                sizing = format!("{:.1} {} {with}", field(at_corner(&corner)?), spec.row(row)?.unit);
             }
             let _ = writeln!(out, "| {} | {status} | {by} | {figure} | {at} | {sizing} |", fault.name);
         }
@@ -504,11 +505,11 @@ impl Signoff {
     }
 }
 
-/// The faults that the sizing predicts: the fault, the row it aims at, the prediction, its unit, what it changes.
-const FAULT_PREDICTIONS: [(&str, &str, fn(&Prediction) -> f64, &str, &str); 3] = [
-    ("cc_quarter", "phase_margin", |p| p.pm_cc_quarter_deg, "deg", "with Cc/4"),
-    ("mz_short", "phase_margin", |p| p.pm_mz_short_deg, "deg", "with Mz shorted"),
-    ("tail_half", "dc_gain", |p| p.gain_tail_half_db, "dB", "with the tail halved"),
+/// The faults that the sizing predicts: the fault, the row it aims at, the prediction, and what it changes.
+const FAULT_PREDICTIONS: [(&str, &str, fn(&Prediction) -> f64, &str); 3] = [
+    ("cc_quarter", "phase_margin", |p| p.pm_cc_quarter_deg, "with Cc/4"),
+    ("mz_short", "phase_margin", |p| p.pm_mz_short_deg, "with Mz shorted"),
+    ("tail_half", "dc_gain", |p| p.gain_tail_half_db, "with the tail halved"),
 ];
 
 /// The sizing's prediction of a row, to the decimals of the sizing report.

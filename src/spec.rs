@@ -30,6 +30,8 @@ pub struct Row {
     pub min: Option<f64>,
     pub max: Option<f64>,
     #[serde(default)]
+    pub unit: String,
+    #[serde(default)]
     pub stretch: bool,
 }
 
