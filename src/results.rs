@@ -493,7 +493,7 @@ impl Signoff {
         }
         if !cells.is_empty() {
             let _ = writeln!(out, "\n## Cells\n");
-            let _ = writeln!(out, "The figures that signoff recorded of each laid-out cell.\n");
+            let _ = writeln!(out, "The figures that signoff gives of each laid-out cell.\n");
             let _ = writeln!(out, "| cell | {} |", names.join(" | "));
             let _ = writeln!(out, "|---|{}", "---|".repeat(names.len()));
             for (cell, figures) in &cells {
