@@ -325,7 +325,9 @@ impl Signoff {
         if fault_check.items.is_empty() {
             return Err(format!("{source}: the faults check has no items"));
         }
-        let faults = fault_check.items.iter().map(|item| parse_fault(item, spec)).collect::<Result<Vec<_>, _>>()?;
+        // Signoff lists the faults as their runs end, so they are sorted by name to keep the results steady.
+        let mut faults = fault_check.items.iter().map(|item| parse_fault(item, spec)).collect::<Result<Vec<_>, _>>()?;
+        faults.sort_by(|a, b| a.name.cmp(&b.name));
         Ok(Signoff { report, values, rows, faults })
     }
 
