@@ -3,7 +3,7 @@ KEDCOL := target/release/kedcol
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml data/square_law.toml \
 	signoff/kedcol.limits.toml $(wildcard benches/fit/*.sp)
 
-.PHONY: all views test check ratios size sizing-check patched signoff fit crossings clean
+.PHONY: all views test check ratios size sizing-check patched signoff results fit crossings clean
 
 all: views
 
@@ -45,6 +45,10 @@ patched:
 
 signoff: views
 	signoff run signoff/kedcol.toml
+
+# doc/results.md from the report of the last `make signoff`, which this target does not run. The tree must be committed.
+results: $(KEDCOL)
+	$(KEDCOL) results --report build/signoff/kedcol/report.json --out doc/results.md
 
 # The square-law table of the unit transistors from ngspice at every corner; not part of all.
 fit:

@@ -13,6 +13,7 @@ pub mod netlist;
 pub mod ngspice;
 pub mod pz;
 pub mod ratio;
+pub mod results;
 pub mod sizing;
 pub mod sizing_check;
 pub mod spec;

@@ -99,6 +99,18 @@ enum Command {
         #[arg(long, default_value = "build/crossings")]
         runs: PathBuf,
     },
+    /// Write the project's results (doc/results.md) from signoff's report, beside the sizing's prediction.
+    Results {
+        /// Signoff's report.json; its spec/values.csv is read beside it.
+        #[arg(long)]
+        report: PathBuf,
+        /// The results file to write.
+        #[arg(long)]
+        out: PathBuf,
+        /// The folder of the sizing's `.op` runs.
+        #[arg(long, default_value = "build/results/op")]
+        runs: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -127,6 +139,7 @@ fn main() -> ExitCode {
         Command::Roots { file } => roots(&file),
         Command::SizingCheck { design, fit, shorted, benches, run } => sizing_check(design.as_deref(), fit.as_deref(), &shorted, &benches, &run),
         Command::Crossings { netlist, out, runs } => crossings(&netlist, &out, &runs),
+        Command::Results { report, out, runs } => results(&report, &out, &runs),
     }
 }
 
@@ -388,5 +401,33 @@ fn crossings(netlist: &Path, out: &Path, runs: &Path) -> ExitCode {
     } else {
         println!("kedcol crossings: {short} of {all} crossings miss a binding row or fail a bench; wrote {}", out.display());
         ExitCode::FAILURE
+    }
+}
+
+/// Exit 1 when the results cannot be made from the report; nothing is written then.
+fn results(report: &Path, out: &Path, runs: &Path) -> ExitCode {
+    let (design, table) = match inputs(None, None) {
+        Ok(both) => both,
+        Err(code) => return code,
+    };
+    let written = kedcol::spec::embedded().and_then(|spec| {
+        let signoff = kedcol::results::Signoff::read(report, &spec)?;
+        signoff.check_inputs(Path::new("."))?;
+        let commit = kedcol::results::commit(Path::new("."), out)?;
+        let sizing = kedcol::sizing::size(&design, &table, &spec)?;
+        let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, runs)?;
+        let sizing = sizing.with_caps(&spec, &table, &caps)?;
+        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners)?)?;
+        Ok(commit)
+    });
+    match written {
+        Ok(commit) => {
+            println!("kedcol results: wrote {} from signoff's report of commit {commit}", out.display());
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("kedcol results: {e}");
+            ExitCode::FAILURE
+        }
     }
 }
