@@ -409,7 +409,7 @@ pub fn save(study: &Study, path: &Path) -> Result<(), String> {
     fs::write(&part, &text).and_then(|()| fs::rename(&part, path)).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
 
-// The table on stdout
+// Tables
 
 /// Four significant figures.
 fn significant(value: f64) -> String {
@@ -420,13 +420,34 @@ fn significant(value: f64) -> String {
     format!("{value:.decimals$}")
 }
 
-/// The study as a table of each crossing's figures under the rows, its worst binding row and that row's margin,
-/// followed by a line for each miss and each failed bench.
-pub fn table(study: &Study) -> Result<String, String> {
-    let spec = spec::embedded()?;
-    let rows = rows(&spec)?;
+/// The study's rows as columns, binding rows first.
+fn columns(rows: &[&'static Row]) -> Vec<&'static Row> {
     let mut columns: Vec<&Row> = rows.iter().copied().filter(|r| !r.stretch).collect();
     columns.extend(rows.iter().copied().filter(|r| r.stretch));
+    columns
+}
+
+/// The figure of `row` at `crossing` in four significant figures, `-` where its bench failed.
+fn cell(crossing: &Crossing, row: &Row) -> String {
+    crossing.figures.get(figure(row)).map_or("-".into(), |&v| significant(v))
+}
+
+/// The worst binding row of a crossing and its margin as a share of the limit.
+fn worst_cells(rows: &[&Row], crossing: &Crossing) -> (String, String) {
+    let (row, margin) = worst(rows, &crossing.figures).map_or(("-", f64::NAN), |(row, m)| (row.name.as_str(), m));
+    (row.to_string(), if margin.is_nan() { "no figure".into() } else { format!("{:.1}%", margin * 100.0) })
+}
+
+fn embedded_rows() -> Result<Vec<&'static Row>, String> {
+    static SPEC: std::sync::OnceLock<Result<spec::Spec, String>> = std::sync::OnceLock::new();
+    let spec = SPEC.get_or_init(spec::embedded).as_ref().map_err(String::clone)?;
+    rows(spec)
+}
+
+/// The study as a table for the terminal, each miss and failure after it.
+pub fn table(study: &Study) -> Result<String, String> {
+    let rows = embedded_rows()?;
+    let columns = columns(&rows);
     let width = study.crossings.iter().map(|c| c.corner.name.len()).max().unwrap_or(0).max("crossing".len());
     let mut out = format!("{:width$}", "crossing");
     for row in &columns {
@@ -436,19 +457,52 @@ pub fn table(study: &Study) -> Result<String, String> {
     for crossing in &study.crossings {
         out += &format!("{:width$}", crossing.corner.name);
         for row in &columns {
-            out += &format!("  {:>10}", crossing.figures.get(figure(row)).map_or("-".into(), |&v| significant(v)));
+            out += &format!("  {:>10}", cell(crossing, row));
         }
-        let (row, margin) = worst(&rows, &crossing.figures).map_or(("-", f64::NAN), |(row, m)| (row.name.as_str(), m));
-        let margin = if margin.is_nan() { "no figure".into() } else { format!("{:.1}%", margin * 100.0) };
+        let (row, margin) = worst_cells(&rows, crossing);
         out += &format!("  {row:16}  {margin:>9}\n");
     }
+    out += &failures(study, "");
+    Ok(out)
+}
+
+/// Each miss and failed bench of the study, one line each.
+fn failures(study: &Study, bullet: &str) -> String {
+    let mut out = String::new();
     for crossing in &study.crossings {
         for miss in &crossing.misses {
-            out += &format!("{} misses {miss}\n", crossing.corner.name);
+            out += &format!("{bullet}{} misses {miss}\n", crossing.corner.name);
         }
         for failure in &crossing.failed {
-            out += &format!("{} failed {failure}\n", crossing.corner.name);
+            out += &format!("{bullet}{} failed {failure}\n", crossing.corner.name);
         }
+    }
+    out
+}
+
+/// The study as a Markdown table with each crossing's conditions, each miss and failure listed below it.
+pub fn markdown(study: &Study) -> Result<String, String> {
+    let rows = embedded_rows()?;
+    let columns = columns(&rows);
+    let mut out = String::from("| crossing | process | temp C | VDD V | R, C |");
+    for row in &columns {
+        out += &format!(" {} {} |", figure(row).rsplit_once('_').map_or(figure(row), |(name, _)| name), row.unit);
+    }
+    out += " worst row | margin |\n|---|---|---|---|---|";
+    out += &"---|".repeat(columns.len() + 2);
+    out += "\n";
+    for crossing in &study.crossings {
+        let c = &crossing.corner;
+        out += &format!("| {} | {} | {} | {} | {}, {} |", c.name, c.process, c.temp, c.vdd, c.res, c.cap);
+        for row in &columns {
+            out += &format!(" {} |", cell(crossing, row));
+        }
+        let (row, margin) = worst_cells(&rows, crossing);
+        out += &format!(" {row} | {margin} |\n");
+    }
+    let failures = failures(study, "- ");
+    if !failures.is_empty() {
+        out += &format!("\n{failures}");
     }
     Ok(out)
 }
@@ -518,6 +572,17 @@ mod tests {
         }
         assert_eq!(misses_with("gain_db", 67.996), ["dc_gain: 67.996 dB against min 68"]);
         assert!(misses_with("ugbw_mhz", 0.1).is_empty(), "a stretch row was judged");
+    }
+
+    #[test]
+    fn markdown_has_the_conditions_the_figures_and_the_failures() {
+        let text = markdown(&study()).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert!(lines[0].starts_with("| crossing | process | temp C | VDD V | R, C | gain dB | pm deg | idd uA | ipd nA | t_wake us |"), "{text}");
+        assert!(lines[2].starts_with("| ss_m40_3v0 | ss | -40 | 3 | high, high | 80.00 |"), "{text}");
+        assert!(lines[3].starts_with("| sf_85 | sf | 85 | 3.3 | typ, typ |") && lines[3].contains(" - |"), "the failed wake bench shows no dash: {text}");
+        assert!(text.contains("\n- sf_85 failed wake: "), "{text}");
+        assert_eq!(lines[1].matches('|').count(), lines[0].matches('|').count(), "{text}");
     }
 
     #[test]

@@ -104,6 +104,12 @@ enum Command {
         /// Signoff's report.json; its spec/values.csv is read beside it.
         #[arg(long)]
         report: PathBuf,
+        /// The crossings study.
+        #[arg(long, default_value = "data/crossings.toml")]
+        crossings: PathBuf,
+        /// The project's signoff configuration, for its study rows.
+        #[arg(long, default_value = "signoff/kedcol.toml")]
+        config: PathBuf,
         /// The results file to write.
         #[arg(long)]
         out: PathBuf,
@@ -139,7 +145,7 @@ fn main() -> ExitCode {
         Command::Roots { file } => roots(&file),
         Command::SizingCheck { design, fit, shorted, benches, run } => sizing_check(design.as_deref(), fit.as_deref(), &shorted, &benches, &run),
         Command::Crossings { netlist, out, runs } => crossings(&netlist, &out, &runs),
-        Command::Results { report, out, runs } => results(&report, &out, &runs),
+        Command::Results { report, crossings, config, out, runs } => results(&report, &crossings, &config, &out, &runs),
     }
 }
 
@@ -405,19 +411,22 @@ fn crossings(netlist: &Path, out: &Path, runs: &Path) -> ExitCode {
 }
 
 /// Exit 1 when the results cannot be made from the report; nothing is written then.
-fn results(report: &Path, out: &Path, runs: &Path) -> ExitCode {
+fn results(report: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Path) -> ExitCode {
     let (design, table) = match inputs(None, None) {
         Ok(both) => both,
         Err(code) => return code,
     };
-    let written = kedcol::spec::embedded().and_then(|spec| {
+    let written = kedcol::spec::embedded().and_then(|mut spec| {
+        let text = std::fs::read_to_string(config).map_err(|e| format!("cannot read {}: {e}", config.display()))?;
+        spec.rows.extend(kedcol::spec::studies(&text, &config.display().to_string())?);
+        let crossings = kedcol::crossings::load(crossings)?;
         let signoff = kedcol::results::Signoff::read(report, &spec)?;
         signoff.check_inputs(Path::new("."))?;
         let commit = kedcol::results::commit(Path::new("."), out)?;
         let sizing = kedcol::sizing::size(&design, &table, &spec)?;
         let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, runs)?;
         let sizing = sizing.with_caps(&spec, &table, &caps)?;
-        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners)?)?;
+        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings)?)?;
         Ok(commit)
     });
     match written {

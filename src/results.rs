@@ -11,6 +11,7 @@ use std::process::Command;
 
 use serde::Deserialize;
 
+use crate::crossings;
 use crate::sizing::Prediction;
 use crate::spec::{Row, Spec};
 
@@ -118,6 +119,8 @@ pub enum Measured {
     Worst(BTreeMap<String, Worst>),
     /// Signoff's reason for not measuring it.
     Not(String),
+    /// A study row with no limit: its least and greatest value on the schematic.
+    Study { least: Value, greatest: Value },
 }
 
 /// Everything signoff's run gives the results, read and checked.
@@ -257,6 +260,27 @@ fn same_figure(a: f64, b: f64) -> bool {
     (a - b).abs() <= FIGURE_TOLERANCE * a.abs().max(b.abs())
 }
 
+/// A study row's range on the schematic; signoff's figure of it, which is one corner's value, must be among them.
+fn study(row: &Row, values: &[Value], report: &Report, spec_check: &Check, source: &str) -> Result<Measured, String> {
+    let of_row: Vec<&Value> = values.iter().filter(|v| v.row == row.name && v.netlist == SCHEMATIC).collect();
+    let key = format!("spec.{}.{SCHEMATIC}", row.name);
+    let (Some(least), Some(greatest)) = (
+        of_row.iter().copied().min_by(|a, b| a.value.total_cmp(&b.value)),
+        of_row.iter().copied().min_by(|a, b| b.value.total_cmp(&a.value)),
+    ) else {
+        if report.figures.contains_key(&key) {
+            return Err(format!("{source}: figure {key} has no value of {} on the schematic in values.csv", row.name));
+        }
+        let reason = not_measured(spec_check, row).ok_or_else(|| format!("{source}: signoff measured no {} and gave no reason", row.name))?;
+        return Ok(Measured::Not(reason));
+    };
+    match report.figures.get(&key) {
+        Some(&figure) if of_row.iter().any(|v| same_figure(v.value, figure)) => Ok(Measured::Study { least: least.clone(), greatest: greatest.clone() }),
+        Some(&figure) => Err(format!("{source}: the report's {key} = {figure} is none of the values of {} in values.csv", row.name)),
+        None => Err(format!("{source}: no figure {key} for the values of {} in values.csv", row.name)),
+    }
+}
+
 impl Signoff {
     /// The report, values.csv beside it in spec/, each row's worst value against signoff's figure, and the faults.
     pub fn read(report_path: &Path, spec: &Spec) -> Result<Signoff, String> {
@@ -286,7 +310,11 @@ impl Signoff {
         let mut rows = Vec::new();
         for row in &spec.rows {
             if row.min.is_none() && row.max.is_none() {
-                return Err(format!("row {} of the specification has neither min nor max", row.name));
+                if !row.stretch {
+                    return Err(format!("row {} of the specification has neither min nor max", row.name));
+                }
+                rows.push((row.clone(), study(row, &values, &report, spec_check, source)?));
+                continue;
             }
             let mut worst_of = BTreeMap::new();
             for netlist in NETLISTS {
@@ -371,12 +399,12 @@ impl Signoff {
     fn worst_on_schematic(&self, row: &str) -> Option<&Worst> {
         self.rows.iter().find(|(r, _)| r.name == row).and_then(|(_, m)| match m {
             Measured::Worst(by_netlist) => by_netlist.get(SCHEMATIC),
-            Measured::Not(_) => None,
+            Measured::Not(_) | Measured::Study { .. } => None,
         })
     }
 
     /// doc/results.md, with `commit` the run's and `predictions` the sizing's at every corner.
-    pub fn render(&self, commit: &str, spec: &Spec, predictions: &[Prediction]) -> Result<String, String> {
+    pub fn render(&self, commit: &str, spec: &Spec, predictions: &[Prediction], crossings: &crossings::Study) -> Result<String, String> {
         let at_corner = |corner: &str| predictions.iter().find(|p| p.corner == corner).ok_or_else(|| format!("the sizing has no prediction at {corner}"));
         let typical = at_corner(&spec.typical()?.name)?;
         let mut out = String::new();
@@ -416,7 +444,7 @@ impl Signoff {
         }
         let _ = writeln!(out, "\n| row | figure | min | max | stretch | worst corner | worst | margin | sizing at {} | unit |", typical.corner);
         let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
-        for (row, measured) in &self.rows {
+        for (row, measured) in self.rows.iter().filter(|(_, m)| !matches!(m, Measured::Study { .. })) {
             let limit = |l: Option<f64>| l.map(|x| x.to_string()).unwrap_or_default();
             let stretch = if row.stretch { "yes" } else { "no" };
             let sizing = predicted(&row.name, typical).unwrap_or_else(|| "not predicted".into());
@@ -426,6 +454,7 @@ impl Signoff {
                     None => ("not measured on the schematic".into(), String::new(), String::new()),
                 },
                 Measured::Not(reason) => (format!("not measured: {reason}"), String::new(), String::new()),
+                Measured::Study { .. } => unreachable!("study rows are left out of this table"),
             };
             let _ = writeln!(
                 out,
@@ -436,6 +465,24 @@ impl Signoff {
                 limit(row.max),
                 row.unit
             );
+        }
+
+        // Studies
+        let studies: Vec<(&Row, &Value, &Value)> = self
+            .rows
+            .iter()
+            .filter_map(|(row, m)| match m {
+                Measured::Study { least, greatest } => Some((row, least, greatest)),
+                _ => None,
+            })
+            .collect();
+        if !studies.is_empty() {
+            let _ = writeln!(out, "\n## Studies\n");
+            let _ = writeln!(out, "Rows of the project's own, with no limit, so that signoff runs a study bench at every corner.\n");
+            let _ = writeln!(out, "| row | figure | least | at | greatest | at | unit |\n|---|---|---|---|---|---|---|");
+            for (row, least, greatest) in studies {
+                let _ = writeln!(out, "| {} | `{}` | {} | {} | {} | {} | {} |", row.name, row.figure, significant(least.value), least.at, significant(greatest.value), greatest.at, row.unit);
+            }
         }
 
         // Faults
@@ -482,6 +529,19 @@ impl Signoff {
             }
             .ok();
         }
+
+        // Crossings
+        let _ = writeln!(out, "\n## Crossings\n");
+        let _ = writeln!(
+            out,
+            "`make crossings` ran the ac, op, pd and wake benches of {}'s schematic once at each crossing of the corners, \
+             on commit {}, with CL = {}F. The worst row is the binding row that the crossing comes nearest to missing, and \
+             its margin is the share of the limit by which it is met.\n",
+            crossings::CELL,
+            crossings.commit,
+            crossings.cload
+        );
+        out += &crossings::markdown(crossings)?;
 
         // Cells
         let mut cells: BTreeMap<&str, BTreeMap<&str, f64>> = BTreeMap::new();

@@ -82,6 +82,26 @@ pub fn parse(text: &str, source: &str) -> Result<Spec, String> {
     Ok(Spec { corners: file.corners, rows: file.rows })
 }
 
+/// The project's configuration as far as its own rows go; its other keys are signoff's.
+#[derive(Deserialize)]
+struct Project {
+    #[serde(default, rename = "spec")]
+    rows: Vec<Row>,
+}
+
+/// The study rows of the project's signoff configuration (`text`, from `source`): stretch rows with no limit, which
+/// only make signoff run a study bench at every corner. A row there with a limit is refused, since every limit is
+/// the specification's.
+pub fn studies(text: &str, source: &str) -> Result<Vec<Row>, String> {
+    let project: Project = toml::from_str(text).map_err(|e| format!("{source}: not a signoff configuration ({})", e.message().lines().next().unwrap_or("unreadable")))?;
+    for row in &project.rows {
+        if row.min.is_some() || row.max.is_some() || !row.stretch {
+            return Err(format!("{source}: row {} is not a study (a stretch row with no limit); limits are the specification's", row.name));
+        }
+    }
+    Ok(project.rows)
+}
+
 /// The embedded specification.
 pub fn embedded() -> Result<Spec, String> {
     parse(LIMITS, LIMITS_NAME)
@@ -99,6 +119,16 @@ mod tests {
         assert_eq!(spec.max("supply_current"), Ok(100.0));
         assert_eq!(spec.row("supply_current").map(|r| (r.unit.as_str(), r.cell.as_str())), Ok(("uA", "kedcol_amp")));
         assert_eq!(spec.typical().map(|c| c.name.as_str()), Ok("tt"));
+    }
+
+    #[test]
+    fn studies_are_stretch_rows_without_limits() {
+        let row = |extra: &str| format!("include = \"x\"\n[[spec]]\nname = \"pz_p1\"\nfigure = \"pz.p1_hz\"\nunit = \"Hz\"\ncell = \"kedcol_amp\"\n{extra}");
+        assert_eq!(studies(&row("stretch = true\n"), "x").map(|rows| rows.len()), Ok(1));
+        assert!(studies(&row("stretch = true\nmin = 1\n"), "x").unwrap_err().contains("not a study"));
+        assert!(studies(&row(""), "x").unwrap_err().contains("not a study"));
+        assert!(studies("[[spec]\n", "x").is_err());
+        assert_eq!(studies("include = \"x\"\n", "x"), Ok(vec![]));
     }
 
     #[test]
