@@ -11,8 +11,14 @@ use crate::spec::Corner;
 /// The load of every row of the specification.
 pub const CLOAD: &str = "2p";
 
-/// Lines that void a run for signoff besides ngspice's own errors: a fatal stop and an unknown vector.
-const VOIDING: [&str; 3] = ["Fatal", "FATAL", "Warning from checkvalid"];
+/// Lines that void a run besides ngspice's own errors: a fatal stop, an unknown vector, an aborted analysis, an
+/// undefined parameter and a file that cannot be opened.
+const VOIDING: [&str; 7] = ["Fatal", "FATAL", "Warning from checkvalid", "Timestep too small", "simulation(s) aborted", "Undefined parameter", "Unable to open"];
+
+/// The first line of `output` that voids the run.
+pub fn voided(output: &str) -> Option<&str> {
+    output.lines().map(str::trim).find(|line| VOIDING.iter().any(|word| line.contains(word)))
+}
 
 /// The whole deck of `bench` (its text `text`) on the cells in `cells` at `corner`.
 pub fn deck(bench: &str, text: &str, cells: &Path, corner: &Corner, pdk_root: &str) -> Result<String, String> {
@@ -45,7 +51,7 @@ pub fn run(bench_path: &Path, cells: &Path, corner: &Corner, dir: &Path) -> Resu
     let cells = fs::canonicalize(cells).map_err(|e| format!("cannot find the cells {}: {e}", cells.display()))?;
     let whole = deck(&name, &text, &cells, corner, &ngspice::pdk_root()?)?;
     let output = ngspice::run(dir, &format!("{name}.sp"), &whole).map_err(|e| format!("bench {name} at {}: {e}", corner.name))?;
-    if let Some(line) = output.lines().map(str::trim).find(|line| VOIDING.iter().any(|word| line.starts_with(word))) {
+    if let Some(line) = voided(&output) {
         return Err(format!("bench {name} at {}: the run is void: {line}", corner.name));
     }
     Ok(output)
@@ -73,6 +79,14 @@ mod tests {
         assert!(set > own, "the corner's supply comes before the deck's default and loses:\n{whole}");
         assert_eq!(whole.matches(".end\n").count(), 1, "{whole}");
         assert!(whole.ends_with(".end\n"));
+    }
+
+    #[test]
+    fn voiding_lines_are_found() {
+        assert_eq!(voided("gain_db = 80\ndoAnalyses: TRAN:  Timestep too small; time = 1e-07\n"), Some("doAnalyses: TRAN:  Timestep too small; time = 1e-07"));
+        assert!(voided("Warning from checkvalid: vector x is not available\n").is_some());
+        assert!(voided("run simulation(s) aborted\n").is_some());
+        assert_eq!(voided("gain_db = 80\nNote: Simulation executed from .control section\nWarning: Pole-zero iteration limit reached; giving up after 814 trials\n"), None);
     }
 
     #[test]
