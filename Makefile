@@ -43,10 +43,14 @@ patched:
 	cp -a target/release $(COPY)/target/
 	cd $(COPY) && patch -s -p1 < tests/faults/$(FAULT).patch && $(MAKE) -s views
 
+# The commit that signoff runs on, and any change to it, for the results to name.
 signoff: views
+	git rev-parse --short HEAD > build/signoff.commit
+	git status --porcelain --untracked-files=all >> build/signoff.commit
 	signoff run signoff/kedcol.toml
 
-# doc/results.md from the report of the last `make signoff`, which this target does not run. The tree must be committed.
+# doc/results.md from the report of the last `make signoff`, which this target does not run. The tree must be committed
+# and at the commit that signoff ran on.
 results: $(KEDCOL)
 	$(KEDCOL) results --report build/signoff/kedcol/report.json --out doc/results.md
 

@@ -423,6 +423,9 @@ fn results(report: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Pa
         let signoff = kedcol::results::Signoff::read(report, &spec)?;
         signoff.check_inputs(Path::new("."))?;
         let commit = kedcol::results::commit(Path::new("."), out)?;
+        let recorded = Path::new("build/signoff.commit");
+        let text = std::fs::read_to_string(recorded).map_err(|e| format!("cannot read {} ({e}): run make signoff", recorded.display()))?;
+        kedcol::results::ran_on(&text, &commit)?;
         let sizing = kedcol::sizing::size(&design, &table, &spec)?;
         let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, runs)?;
         let sizing = sizing.with_caps(&spec, &table, &caps)?;

@@ -535,7 +535,7 @@ impl Signoff {
         let _ = writeln!(
             out,
             "`make crossings` ran the ac, op, pd and wake benches of {}'s schematic once at each crossing of the corners, \
-             on commit {}, with CL = {}F. The worst row is the binding row that the crossing comes nearest to missing, and \
+             on commit {}, with cload = {}. The worst row is the binding row that the crossing comes nearest to missing, and \
              its margin is the share of the limit by which it is met.\n",
             crossings::CELL,
             crossings.commit,
@@ -626,6 +626,20 @@ pub fn commit(root: &Path, out: &Path) -> Result<String, String> {
         return Err(format!("the tree has changes besides {out} ({first}{more}), so the report belongs to no commit: commit them and run make signoff"));
     }
     Ok(git(&["rev-parse", "--short", "HEAD"])?.trim().to_string())
+}
+
+/// The commit that `make signoff` recorded (`text`, its first line, then `git status --porcelain`), which must be
+/// `head` with nothing changed, since the report of any other tree would be named as this commit's.
+pub fn ran_on(text: &str, head: &str) -> Result<(), String> {
+    let mut lines = text.lines();
+    let recorded = lines.next().map(str::trim).filter(|c| !c.is_empty()).ok_or("build/signoff.commit names no commit: run make signoff")?;
+    if let Some(change) = lines.map(str::trim).find(|l| !l.is_empty()) {
+        return Err(format!("signoff ran on {recorded} with changes ({change}): commit them and run make signoff"));
+    }
+    if recorded != head {
+        return Err(format!("signoff ran on {recorded}, and the tree is at {head}: run make signoff"));
+    }
+    Ok(())
 }
 
 /// Writes `text` to a temporary file beside `out` and renames it into place.

@@ -164,6 +164,14 @@ fn git_commit_is_refused_with_other_changes() {
     assert!(results::commit(&scratch.0, out).unwrap_err().contains("notes.txt"));
 }
 
+#[test]
+fn signoff_must_have_run_on_this_commit_unchanged() {
+    assert_eq!(results::ran_on("b8a1133\n", "b8a1133"), Ok(()));
+    assert!(results::ran_on("b8a1133\n", "4c6d715").unwrap_err().contains("signoff ran on b8a1133, and the tree is at 4c6d715"));
+    assert!(results::ran_on("b8a1133\n M src/bench.rs\n", "b8a1133").unwrap_err().contains("with changes (M src/bench.rs)"));
+    assert!(results::ran_on("", "b8a1133").unwrap_err().contains("names no commit"));
+}
+
 /// The fixture copied into `scratch/signoff/`, with its report and values changed as given; returns the report's path.
 fn planted(scratch: &Scratch, report: impl FnOnce(&mut serde_json::Value), values: impl FnOnce(&mut String)) -> PathBuf {
     let dir = scratch.file("signoff");
