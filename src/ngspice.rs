@@ -6,8 +6,8 @@ use std::path::Path;
 use std::process::{Command, Stdio};
 
 /// `ngspice -b name` to run in `dir`, with the kit's start-up file there as the user's. It sets the compatibility
-/// mode that the kit's models need (ngbehavior=hsa), as signoff's runs do; with `-n`, or with a developer's own
-/// ~/.spiceinit, the gain of kedcol_amp read 0.1 dB off signoff's at ss_m40.
+/// mode that the kit's models need (ngbehavior=hsa), as signoff's runs do; with `-n`, which skips it, the gain of
+/// kedcol_amp read 0.1 dB above signoff's at ss_m40.
 pub fn command(dir: &Path, name: &str) -> Result<Command, String> {
     let spinit = Path::new(&pdk_root()?).join("sky130A/libs.tech/ngspice/spinit");
     let init = fs::read_to_string(&spinit).map_err(|e| format!("cannot read the kit's start-up file {}: {e}", spinit.display()))?;
