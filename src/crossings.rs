@@ -8,8 +8,6 @@ use std::fs;
 use std::io::ErrorKind;
 use std::path::Path;
 use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use serde::Deserialize;
 
@@ -230,28 +228,8 @@ pub fn commit() -> Result<String, String> {
 /// each run in `runs`/CROSSING/BENCH, and judges each crossing against `rows`.
 pub fn run(cells: &Path, benches: &Path, crossings: &[Corner], runs: &Path, rows: &[&Row]) -> Vec<Crossing> {
     let work: Vec<(&Corner, &str)> = crossings.iter().flat_map(|c| BENCHES.iter().map(move |(bench, _)| (c, *bench))).collect();
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<String, String>>>> = Mutex::new(vec![None; work.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..WORKERS.min(work.len()) {
-            scope.spawn(|| loop {
-                let i = next.fetch_add(1, Ordering::SeqCst);
-                let Some(&(corner, name)) = work.get(i) else { break };
-                let deck = benches.join(format!("{name}.sp"));
-                let result = bench::run(&deck, cells, corner, &runs.join(&corner.name).join(name));
-                results.lock().unwrap_or_else(|e| e.into_inner())[i] = Some(result);
-            });
-        }
-    });
-    let results = results.into_inner().unwrap_or_else(|e| e.into_inner());
-    crossings
-        .iter()
-        .zip(results.chunks(BENCHES.len()))
-        .map(|(corner, given)| {
-            let given: Vec<Result<String, String>> = given.iter().map(|r| r.clone().unwrap_or_else(|| Err("the run was not made".into()))).collect();
-            gather(corner, &given, rows)
-        })
-        .collect()
+    let results = ngspice::side_by_side(&work, WORKERS, |&(corner, name)| bench::run(&benches.join(format!("{name}.sp")), cells, corner, &runs.join(&corner.name).join(name)));
+    crossings.iter().zip(results.chunks(BENCHES.len())).map(|(corner, given)| gather(corner, given, rows)).collect()
 }
 
 /// The whole study of the netlist `netlist`, the decks taken from `benches` and the runs made in `runs`. An error

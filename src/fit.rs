@@ -6,8 +6,6 @@ use std::collections::BTreeMap;
 use std::fmt;
 use std::fs;
 use std::path::Path;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use crate::config::{Design, Unit};
 use crate::spec::{self, Corner};
@@ -715,28 +713,16 @@ pub fn fit(design: &Design, corners: &[Corner], runs: &Path) -> Result<Table, St
     if corners.is_empty() {
         return Err("no corner to fit".into());
     }
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<CornerFit, String>>>> = Mutex::new(vec![None; corners.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..WORKERS.min(corners.len()) {
-            scope.spawn(|| loop {
-                let i = next.fetch_add(1, Ordering::SeqCst);
-                let Some(corner) = corners.get(i) else { break };
-                let result = fit_corner(design, corner, &pdk_root, &runs.join(&corner.name));
-                results.lock().unwrap_or_else(|e| e.into_inner())[i] = Some(result);
-            });
-        }
-    });
-    let mut fitted = Vec::new();
-    for result in results.into_inner().unwrap_or_else(|e| e.into_inner()) {
-        fitted.push(result.ok_or("a corner was not run")??);
-    }
+    let fitted = crate::ngspice::side_by_side(corners, WORKERS, |corner| fit_corner(design, corner, &pdk_root, &runs.join(&corner.name)))
+        .into_iter()
+        .collect::<Result<Vec<_>, _>>()?;
     Ok(Table { unit: design.unit, segment_nm: SEGMENT_NM, mim_nm: MIM_NM, tolerance: TOLERANCE, surface_potential_v: SURFACE_POTENTIAL_V, corners: fitted })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::sync::atomic::{AtomicUsize, Ordering};
     use std::path::PathBuf;
 
     // Synthetic tables

@@ -4,6 +4,8 @@ use std::fs::{self, File};
 use std::io::ErrorKind;
 use std::path::Path;
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 
 /// `ngspice -b name` to run in `dir`, with the kit's start-up file there as the user's. It sets the compatibility
 /// mode that the kit's models need (ngbehavior=hsa), as signoff's runs do; with `-n`, which skips it, the gain of
@@ -38,6 +40,25 @@ pub fn run(dir: &Path, name: &str, deck: &str) -> Result<String, String> {
         return Err(format!("ngspice -b {name} in {} failed ({status}): {}", dir.display(), error.unwrap_or("see the .err file").trim()));
     }
     Ok(stdout)
+}
+
+/// `run` on each of `work`, `workers` at a time from a fixed list, each ngspice run on one thread; the results come
+/// back in the order of `work`.
+pub fn side_by_side<T: Sync, R: Send>(work: &[T], workers: usize, run: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<R>>> = Mutex::new((0..work.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1).min(work.len()) {
+            scope.spawn(|| loop {
+                let i = next.fetch_add(1, Ordering::SeqCst);
+                let Some(item) = work.get(i) else { break };
+                let result = run(item);
+                results.lock().unwrap_or_else(|e| e.into_inner())[i] = Some(result);
+            });
+        }
+    });
+    // A worker that panicked has passed its panic on at the end of the scope, so every slot is filled here.
+    results.into_inner().unwrap_or_else(|e| e.into_inner()).into_iter().map(|r| r.expect("every item was run")).collect()
 }
 
 /// The kit's parameter file of a passive corner: typ is the nominal file.
@@ -106,6 +127,14 @@ mod tests {
         assert!(value("c1_ff = nan\n", "c1_ff").unwrap_err().contains("garbled"));
         assert!(value("c1_ff 91\n", "c1_ff").unwrap_err().contains("garbled"));
         assert!(value("c1_ff = 9.1e+01,0.0e+00\n", "c1_ff").unwrap_err().contains("garbled"), "a complex value was read");
+    }
+
+    #[test]
+    fn side_by_side_keeps_the_order_of_the_work() {
+        let work: Vec<u32> = (0..9).collect();
+        assert_eq!(side_by_side(&work, 2, |x| x * 10), (0..9).map(|x| x * 10).collect::<Vec<_>>());
+        assert_eq!(side_by_side(&work, 0, |x| *x), work, "no workers still runs one");
+        assert!(side_by_side(&[] as &[u32], 2, |x| *x).is_empty());
     }
 
     #[test]
