@@ -157,9 +157,7 @@ fn sizing_check(design: Option<&Path>, fit: Option<&Path>, shorted: &Path, bench
         Err(code) => return code,
     };
     let done = kedcol::spec::embedded().and_then(|spec| {
-        let sizing = kedcol::sizing::size(&design, &table, &spec)?;
-        let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, &run.join("caps"))?;
-        let sizing = sizing.with_caps(&spec, &table, &caps)?;
+        let sizing = kedcol::sizing::size_with_op_caps(&design, &table, &spec, &run.join("caps"))?;
         let corner = spec.typical()?.clone();
         let prediction = sizing.corners.iter().find(|p| p.corner == corner.name).ok_or("the sizing has no typical corner")?;
         let cells = kedcol::describe::sized_cells(design.unit, &sizing);
@@ -329,10 +327,7 @@ fn size(design: Option<&Path>, fit: Option<&Path>, out: &Path) -> ExitCode {
         }
     };
     let runs = out.join("sizing").join("op");
-    let report = kedcol::sizing::size(&design, &table, &spec).and_then(|sizing| {
-        let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, &runs)?;
-        sizing.with_caps(&spec, &table, &caps)?.report(&spec)
-    });
+    let report = kedcol::sizing::size_with_op_caps(&design, &table, &spec, &runs).and_then(|sizing| sizing.report(&spec));
     let report = match report {
         Ok(report) => report,
         Err(e) => {
@@ -426,9 +421,7 @@ fn results(report: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Pa
         let recorded = Path::new("build/signoff.commit");
         let text = std::fs::read_to_string(recorded).map_err(|e| format!("cannot read {} ({e}): run make signoff", recorded.display()))?;
         kedcol::results::ran_on(&text, &commit)?;
-        let sizing = kedcol::sizing::size(&design, &table, &spec)?;
-        let caps = kedcol::sizing::measured_caps(&sizing, design.unit, &spec, &table, runs)?;
-        let sizing = sizing.with_caps(&spec, &table, &caps)?;
+        let sizing = kedcol::sizing::size_with_op_caps(&design, &table, &spec, runs)?;
         kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings)?)?;
         Ok(commit)
     });

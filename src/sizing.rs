@@ -433,6 +433,13 @@ impl Sizing {
     }
 }
 
+/// The sizing with every corner predicted again from the node capacitances of a `.op`, run in folders under `runs`.
+pub fn size_with_op_caps(design: &Design, fit: &Table, spec: &Spec, runs: &Path) -> Result<Sizing, String> {
+    let sizing = size(design, fit, spec)?;
+    let caps = measured_caps(&sizing, design.unit, spec, fit, runs)?;
+    sizing.with_caps(spec, fit, &caps)
+}
+
 /// Chooses every count at the typical corner and predicts every corner.
 pub fn size(design: &Design, fit: &Table, spec: &Spec) -> Result<Sizing, String> {
     unit_matches(design, fit, "the square-law table").map_err(|e| e.to_string())?;
