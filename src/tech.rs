@@ -20,6 +20,11 @@ pub const MCON: Layer = Layer { name: "mcon", gds: (67, 44) };
 pub const MET1: Layer = Layer { name: "met1", gds: (68, 20) };
 pub const VIA: Layer = Layer { name: "via", gds: (68, 44) };
 pub const MET2: Layer = Layer { name: "met2", gds: (69, 20) };
+pub const VIA2: Layer = Layer { name: "via2", gds: (69, 44) };
+pub const MET3: Layer = Layer { name: "met3", gds: (70, 20) };
+pub const VIA3: Layer = Layer { name: "via3", gds: (70, 44) };
+pub const MET4: Layer = Layer { name: "met4", gds: (71, 20) };
+pub const CAPM: Layer = Layer { name: "capm", gds: (89, 44) };
 pub const NSDM: Layer = Layer { name: "nsdm", gds: (93, 44) };
 pub const PSDM: Layer = Layer { name: "psdm", gds: (94, 20) };
 pub const HVI: Layer = Layer { name: "hvi", gds: (75, 20) };
@@ -31,7 +36,8 @@ pub const LABEL_DATATYPE: i16 = 5;
 pub const PIN_DATATYPE: i16 = 16;
 
 /// Every layer the generator may draw, for readers that map GDS numbers back to layers.
-pub const LAYERS: [Layer; 15] = [NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, HVI, HVNTM];
+pub const LAYERS: [Layer; 20] =
+    [NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, CAPM, NSDM, PSDM, HVI, HVNTM];
 
 pub fn layer_of(gds: (i16, i16)) -> Option<Layer> {
     LAYERS.iter().copied().find(|layer| layer.gds == gds)
@@ -106,6 +112,80 @@ pub struct Rules {
     pub met1_enc_mcon_dir: i64,
     /// m1.6: met1 area (nm^2).
     pub met1_area: i64,
+    /// via.1a: via size (square).
+    pub via_size: i64,
+    /// via.2: via spacing.
+    pub via_space: i64,
+    /// via.4a: met1 enclosure of via.
+    pub met1_enc_via: i64,
+    /// via.5a: met1 enclosure of via on two adjacent edges.
+    pub met1_enc_via_dir: i64,
+    /// m2.1: met2 width.
+    pub met2_width: i64,
+    /// m2.2: met2 spacing.
+    pub met2_space: i64,
+    /// m2.4: met2 enclosure of via.
+    pub met2_enc_via: i64,
+    /// m2.5: met2 enclosure of via on two adjacent edges.
+    pub met2_enc_via_dir: i64,
+    /// m2.6: met2 area (nm^2).
+    pub met2_area: i64,
+    /// via2.1a: via2 size (square).
+    pub via2_size: i64,
+    /// via2.2: via2 spacing.
+    pub via2_space: i64,
+    /// via2.4: met2 enclosure of via2.
+    pub met2_enc_via2: i64,
+    /// via2.5: enclosure of via2 on two adjacent edges.
+    pub met2_enc_via2_dir: i64,
+    /// m3.4: met3 enclosure of via2.
+    pub met3_enc_via2: i64,
+    /// m3.1: met3 width.
+    pub met3_width: i64,
+    /// m3.2: met3 spacing.
+    pub met3_space: i64,
+    /// m3.3cd: met3 spacing where either side is wider than 3 um.
+    pub met3_wide_space: i64,
+    /// m3.6: met3 area (nm^2).
+    pub met3_area: i64,
+    /// via3.1_a: via3 size (square).
+    pub via3_size: i64,
+    /// via3.2: via3 spacing.
+    pub via3_space: i64,
+    /// via3.4: met3 enclosure of via3.
+    pub met3_enc_via3: i64,
+    /// via3.5: met3 enclosure of via3 on two adjacent edges.
+    pub met3_enc_via3_dir: i64,
+    /// m4.1: met4 width.
+    pub met4_width: i64,
+    /// m4.2: met4 spacing.
+    pub met4_space: i64,
+    /// m4.5ab: met4 spacing where either side is wider than 3 um.
+    pub met4_wide_space: i64,
+    /// m4.3: met4 enclosure of via3.
+    pub met4_enc_via3: i64,
+    /// m4.4a: met4 area (nm^2).
+    pub met4_area: i64,
+    /// capm.1: capm width.
+    pub capm_width: i64,
+    /// capm.2a: capm spacing.
+    pub capm_space: i64,
+    /// capm.2b: spacing between bottom plates (met3 under capm, grown by capm.3).
+    pub bottom_plate_space: i64,
+    /// capm.3: met3 enclosure of capm.
+    pub met3_enc_capm: i64,
+    /// capm.4: capm enclosure of via3.
+    pub capm_enc_via3: i64,
+    /// capm.5: capm spacing to via3.
+    pub capm_via3_space: i64,
+    /// capm.11: capm to met3 that does not overlap capm.
+    pub capm_met3_space: i64,
+    /// hvi.2a: HVI spacing.
+    pub hvi_space: i64,
+    /// hvntm.2: HVNTM spacing.
+    pub hvntm_space: i64,
+    /// nwell.2a: n-well spacing.
+    pub nwell_space: i64,
 }
 
 /// SKY130's rules as the kit's decks state them.
@@ -144,6 +224,43 @@ pub fn sky130() -> Rules {
         met1_enc_mcon: 30,
         met1_enc_mcon_dir: 60,
         met1_area: 83_000,
+        via_size: 150,
+        via_space: 170,
+        met1_enc_via: 55,
+        met1_enc_via_dir: 85,
+        met2_width: 140,
+        met2_space: 140,
+        met2_enc_via: 55,
+        met2_enc_via_dir: 85,
+        met2_area: 67_600,
+        via2_size: 200,
+        via2_space: 200,
+        met2_enc_via2: 40,
+        met2_enc_via2_dir: 85,
+        met3_enc_via2: 65,
+        met3_width: 300,
+        met3_space: 300,
+        met3_wide_space: 400,
+        met3_area: 240_000,
+        via3_size: 200,
+        via3_space: 200,
+        met3_enc_via3: 60,
+        met3_enc_via3_dir: 90,
+        met4_width: 300,
+        met4_space: 300,
+        met4_wide_space: 400,
+        met4_enc_via3: 65,
+        met4_area: 240_000,
+        capm_width: 1_000,
+        capm_space: 840,
+        bottom_plate_space: 1_200,
+        met3_enc_capm: 140,
+        capm_enc_via3: 140,
+        capm_via3_space: 140,
+        capm_met3_space: 500,
+        hvi_space: 700,
+        hvntm_space: 700,
+        nwell_space: 1_270,
     }
 }
 

@@ -2,6 +2,7 @@
 //! integer counts of its unit in parallel and in series; nothing is sized by a float outside the unit.
 
 pub mod amp;
+pub mod prims;
 pub mod unit;
 
 use crate::config::{Design, Unit};
@@ -84,8 +85,20 @@ pub enum Placement {
     /// The devices left to right in one row, inside a guard ring tied to `ring_net`
     /// (a p+ ring for a row of NMOS, an n+ ring in n-well for a row of PMOS).
     RingedRow { ring_net: String },
+    /// The fingers of two devices of one kind in one row, a dummy finger at each end (gate, source and drain on
+    /// `ring_net`), inside a guard ring tied to `ring_net`. `row` names the row for the layout check.
+    MatchedRow { row: String, ring_net: String, order: Order },
     /// No layout yet: the cell has a netlist only.
     Unplaced,
+}
+
+/// How a matched row orders its fingers.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Order {
+    /// Two devices of equal count, common-centroid (A B B A B A A B for four fingers each).
+    CommonCentroid,
+    /// Two devices interleaved at their count ratio, symmetric about the row's middle.
+    Ratioed,
 }
 
 /// One instance of another of kedcol's cells; repeated instances stand for several, never `m=`.
@@ -153,6 +166,7 @@ pub fn unit_cells(unit: Unit) -> Vec<Cell> {
 /// Every cell kedcol builds from a design and its sizing, in build order: a cell's subcells come before it.
 pub fn sized_cells(unit: Unit, sizing: &Sizing) -> Vec<Cell> {
     let mut all = unit_cells(unit);
+    all.extend(prims::cells(unit, &sizing.counts));
     all.extend(amp::cells(unit, sizing));
     all
 }

@@ -3,8 +3,9 @@
 use std::collections::BTreeMap;
 
 use super::geometry::{snap_down, Drawing, Label, Placed, Rect};
-use super::primitives::{fet_row, guard_ring, FetRow};
-use crate::describe::{Cell, Kind, Placement};
+use super::primitives::{fet_row, guard_ring, FetRow, GuardRing};
+use super::row::{self, BusedRow};
+use crate::describe::{Cell, Kind, Order, Placement};
 use crate::tech::{self, Rules};
 
 /// Every drawn structure of a cell, by name, with the cell's own as `top`.
@@ -16,6 +17,7 @@ pub struct Layout {
 pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
     match &cell.placement {
         Placement::RingedRow { ring_net } => ringed_row(r, cell, ring_net),
+        Placement::MatchedRow { row, ring_net, order } => matched_row(r, cell, row, ring_net, *order),
         Placement::Unplaced => Err(format!("{}: no layout yet", cell.name)),
     }
 }
@@ -23,7 +25,8 @@ pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
 /// The layers whose extent sets how far apart two rows stand.
 const ROW_LAYERS: [tech::Layer; 7] = [tech::DIFF, tech::POLY, tech::LICON, tech::NPC, tech::LI, tech::MCON, tech::MET1];
 
-fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> {
+/// The one transistor kind of a row's devices.
+fn row_kind(cell: &Cell) -> Result<Kind, String> {
     let kind = cell.devices.first().map(|d| d.kind).ok_or_else(|| format!("{}: a ringed row with no device", cell.name))?;
     if !matches!(kind, Kind::Nfet | Kind::Pfet) {
         return Err(format!("{}: a ringed row holds transistors, not {:?}", cell.name, kind));
@@ -31,6 +34,59 @@ fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> 
     if let Some(other) = cell.devices.iter().find(|d| d.kind != kind) {
         return Err(format!("{}: device {} is not of the row's kind; one ring holds one kind", cell.name, other.name));
     }
+    Ok(kind)
+}
+
+fn label(r: &Rules, top: &mut Drawing, layer: tech::Layer, text: &str, at: Rect) {
+    let (x, y) = at.center();
+    top.labels.push(Label { layer, text: text.to_string(), x: snap_down(x, r.grid), y: snap_down(y, r.grid) });
+}
+
+/// A matched row in its guard ring, labelled: each bus with its net and the strap with the ring's.
+fn matched_row(r: &Rules, cell: &Cell, row_name: &str, ring_net: &str, order: Order) -> Result<Layout, String> {
+    let kind = row_kind(cell)?;
+    for device in &cell.devices {
+        if device.series != 1 {
+            return Err(format!("{}: device {} has {} units in series; a matched row draws parallel units only", cell.name, device.name, device.series));
+        }
+        if device.net("b") != Some(ring_net) {
+            return Err(format!("{}: bulk of {} must be the ring's net {ring_net}", cell.name, device.name));
+        }
+    }
+    let fingers = row::matched_fingers(&cell.devices, order, ring_net).map_err(|e| format!("{}: {e}", cell.name))?;
+    let name = format!("{}{row_name}", row::MATCHED_PREFIX);
+    let drawn = row::bused_row(r, kind, cell.unit, &name, &fingers, ring_net, &[])?;
+    let mut cells = BTreeMap::new();
+    let mut top = Drawing::new(cell.name.clone());
+    let ring = ring_row(r, kind, &drawn, &mut top, &mut cells);
+    label(r, &mut top, tech::MET1, ring_net, ring.strap[0]);
+    for (net, bus) in &drawn.buses {
+        label(r, &mut top, tech::MET2, net, *bus);
+    }
+    cells.insert(cell.name.clone(), top);
+    Ok(Layout { top: cell.name.clone(), cells })
+}
+
+/// Places a bused row and a guard ring around it in `top`, and joins the row's rail columns down to the ring's
+/// bottom strap and its rail gates up to the top strap.
+pub fn ring_row(r: &Rules, kind: Kind, row: &BusedRow, top: &mut Drawing, cells: &mut BTreeMap<String, Drawing>) -> GuardRing {
+    let ring = guard_ring(r, kind, &row.drawing.shapes);
+    let [strap_bottom, strap_top, _, _] = ring.strap;
+    for column in &row.rail_columns {
+        top.rect(tech::MET1, Rect::new(column.x0, strap_bottom.y1, column.x1, column.y0));
+    }
+    for gate in &row.rail_gates {
+        top.rect(tech::MET1, Rect::new(gate.x0, gate.y1, gate.x1, strap_top.y0));
+    }
+    top.placed.push(Placed { cell: row.drawing.name.clone(), dx: 0, dy: 0 });
+    top.placed.push(Placed { cell: ring.drawing.name.clone(), dx: 0, dy: 0 });
+    cells.insert(row.drawing.name.clone(), row.drawing.clone());
+    cells.insert(ring.drawing.name.clone(), ring.drawing.clone());
+    ring
+}
+
+fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> {
+    let kind = row_kind(cell)?;
     // Each net other than the ring's comes out at one terminal: the row has no routing channel yet.
     let mut seen: BTreeMap<&str, String> = BTreeMap::new();
     for device in &cell.devices {

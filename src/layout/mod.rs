@@ -4,3 +4,4 @@ pub mod floorplan;
 pub mod gds;
 pub mod geometry;
 pub mod primitives;
+pub mod row;

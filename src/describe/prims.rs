@@ -1,0 +1,66 @@
+//! The test cells of the matched primitives, each drawn and signed off on its own at the sizing's counts.
+//! Their nets carry the names of the core's and the bias cell's nets that the same rows will join there.
+
+use super::{Cell, Device, Kind, Order, Placement};
+use crate::config::Unit;
+use crate::sizing::Counts;
+
+/// The transmission gate's halves and its charge-injection dummies, in units.
+pub const SWITCH_HALF_UNITS: u32 = 2;
+pub const SWITCH_DUMMY_UNITS: u32 = 1;
+
+fn ports(names: &[&str]) -> Vec<String> {
+    names.iter().map(|s| s.to_string()).collect()
+}
+
+fn matched(name: &str, row: &str, ring_net: &str, order: Order, port_names: &[&str], devices: Vec<Device>, unit: Unit) -> Cell {
+    Cell {
+        name: name.into(),
+        ports: ports(port_names),
+        devices,
+        instances: Vec::new(),
+        placement: Placement::MatchedRow { row: row.into(), ring_net: ring_net.into(), order },
+        unit,
+    }
+}
+
+/// The input pair M1/M2, common-centroid in one row.
+pub fn pair_n(unit: Unit, counts: &Counts) -> Cell {
+    let devices = vec![
+        Device::fet("M1", Kind::Nfet, "LOAD", "INN", "TAIL", "VSS", counts.pair),
+        Device::fet("M2", Kind::Nfet, "STAGE1", "INP", "TAIL", "VSS", counts.pair),
+    ];
+    matched("kedcol_pair_n", "pair", "VSS", Order::CommonCentroid, &["VSS", "TAIL", "INN", "INP", "LOAD", "STAGE1"], devices, unit)
+}
+
+/// The load M3/M4, common-centroid in one row.
+pub fn pair_p(unit: Unit, counts: &Counts) -> Cell {
+    let devices = vec![
+        Device::fet("M3", Kind::Pfet, "LOAD", "LOAD", "VDD", "VDD", counts.load),
+        Device::fet("M4", Kind::Pfet, "STAGE1", "LOAD", "VDD", "VDD", counts.load),
+    ];
+    matched("kedcol_pair_p", "load", "VDD", Order::CommonCentroid, &["VDD", "LOAD", "STAGE1"], devices, unit)
+}
+
+/// The core's mirror row: tail M5 and sink M7 interleaved at their count ratio.
+pub fn mirror(unit: Unit, counts: &Counts) -> Cell {
+    let devices = vec![
+        Device::fet("M5", Kind::Nfet, "TAIL", "NBIAS", "VSS", "VSS", counts.tail),
+        Device::fet("M7", Kind::Nfet, "OUT", "NBIAS", "VSS", "VSS", counts.sink),
+    ];
+    matched("kedcol_mirror", "mirror", "VSS", Order::Ratioed, &["VSS", "NBIAS", "TAIL", "OUT"], devices, unit)
+}
+
+/// The bias cell's row: the reference diode MB2 and the Mz stack's sink MB5 interleaved at their count ratio.
+pub fn bias_row(unit: Unit, counts: &Counts) -> Cell {
+    let devices = vec![
+        Device::fet("MB2", Kind::Nfet, "NBIAS", "NBIAS", "VSS", "VSS", counts.reference),
+        Device::fet("MB5", Kind::Nfet, "ZBIAS", "NBIAS", "VSS", "VSS", counts.zsink),
+    ];
+    matched("kedcol_bias_row", "bias", "VSS", Order::Ratioed, &["VSS", "NBIAS", "ZBIAS"], devices, unit)
+}
+
+/// Every primitive test cell that has a layout.
+pub fn cells(unit: Unit, counts: &Counts) -> Vec<Cell> {
+    vec![pair_n(unit, counts), pair_p(unit, counts), mirror(unit, counts), bias_row(unit, counts)]
+}
