@@ -115,9 +115,44 @@ struct Island {
 }
 
 /// Orients each finger so that it shares a column with the one before it, breaking the diffusion where it can't.
+/// A dummy at either end joins the devices' diffusion only where their end column is on its rail, so that the
+/// dummies never turn the devices' fingers.
 fn islands(fingers: &[Finger]) -> Vec<Island> {
+    let is_dummy = |f: &Finger| f.device.is_none();
+    let first = fingers.iter().position(|f| !is_dummy(f));
+    let last = fingers.iter().rposition(|f| !is_dummy(f));
+    let (Some(first), Some(last)) = (first, last) else {
+        return fingers.iter().enumerate().map(|(k, f)| Island { columns: vec![f.source.clone(), f.drain.clone()], fingers: vec![k] }).collect();
+    };
+    let mut out = oriented(fingers, first, last);
+    for k in (0..first).rev() {
+        let f = &fingers[k];
+        match out.first_mut() {
+            Some(island) if island.columns[0] == f.drain && f.source == f.drain => {
+                island.columns.insert(0, f.source.clone());
+                island.fingers.insert(0, k);
+            }
+            _ => out.insert(0, Island { columns: vec![f.source.clone(), f.drain.clone()], fingers: vec![k] }),
+        }
+    }
+    for k in last + 1..fingers.len() {
+        let f = &fingers[k];
+        match out.last_mut() {
+            Some(island) if island.columns.last() == Some(&f.source) && f.source == f.drain => {
+                island.columns.push(f.drain.clone());
+                island.fingers.push(k);
+            }
+            _ => out.push(Island { columns: vec![f.source.clone(), f.drain.clone()], fingers: vec![k] }),
+        }
+    }
+    out
+}
+
+/// The greedy orientation of fingers `first..=end`.
+fn oriented(fingers: &[Finger], first: usize, end: usize) -> Vec<Island> {
     let mut out: Vec<Island> = Vec::new();
-    for (k, finger) in fingers.iter().enumerate() {
+    for k in first..=end {
+        let finger = &fingers[k];
         let last = out.last().and_then(|island| island.columns.last()).cloned();
         match last {
             Some(net) if finger.has(&net) => {
@@ -128,7 +163,7 @@ fn islands(fingers: &[Finger]) -> Vec<Island> {
             }
             _ => {
                 // A new piece: face the net shared with the next finger, the drain where both or neither are.
-                let next = fingers.get(k + 1);
+                let next = if k < end { fingers.get(k + 1) } else { None };
                 let right = match next {
                     Some(n) if n.has(&finger.source) && !n.has(&finger.drain) => finger.source.clone(),
                     _ => finger.drain.clone(),
