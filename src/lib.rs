@@ -11,6 +11,7 @@ pub mod fit;
 pub mod layout;
 pub mod netlist;
 pub mod ngspice;
+pub mod parasitics;
 pub mod pz;
 pub mod ratio;
 pub mod results;

@@ -405,6 +405,9 @@ fn crossings(netlist: &Path, out: &Path, runs: &Path) -> ExitCode {
     }
 }
 
+/// The cells whose drains' extracted wiring capacitance the results show.
+const PAIR_STUDY: [&str; 2] = ["kedcol_pair_n", "kedcol_pair_p"];
+
 /// Exit 1 when the results cannot be made from the report; nothing is written then.
 fn results(report: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Path) -> ExitCode {
     let (design, table) = match inputs(None, None) {
@@ -422,7 +425,18 @@ fn results(report: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Pa
         let text = std::fs::read_to_string(recorded).map_err(|e| format!("cannot read {} ({e}): run make signoff", recorded.display()))?;
         kedcol::results::ran_on(&text, &commit)?;
         let sizing = kedcol::sizing::size_with_op_caps(&design, &table, &spec, runs)?;
-        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings)?)?;
+        let cells = kedcol::describe::sized_cells(design.unit, &sizing);
+        let mut extracted = Vec::new();
+        for name in PAIR_STUDY {
+            let path = signoff.pex_netlist(name)?;
+            let text = std::fs::read_to_string(&path).map_err(|e| format!("cannot read {} ({e}): run make signoff", path.display()))?;
+            let wiring = kedcol::parasitics::Wiring::parse(&text, name, &path.display().to_string())?;
+            let figure = format!("{name}.wiring_fF");
+            let recorded = signoff.report.figures.get(&figure).ok_or_else(|| format!("the report has no figure {figure}"))?;
+            kedcol::parasitics::agrees_with(&wiring, *recorded)?;
+            extracted.push((name.to_string(), kedcol::parasitics::drain_table(kedcol::describe::find(&cells, name)?, &wiring)?));
+        }
+        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings, &extracted)?)?;
         Ok(commit)
     });
     match written {

@@ -6,7 +6,7 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use serde::Deserialize;
@@ -379,6 +379,17 @@ impl Signoff {
         Ok(())
     }
 
+    /// The netlist that signoff's pex wrote for `cell`, as its item in the report names it.
+    pub fn pex_netlist(&self, cell: &str) -> Result<PathBuf, String> {
+        let pex = self.report.check("pex").ok_or("the report has no pex check")?;
+        let item = pex.items.iter().find(|i| i.name == cell).ok_or_else(|| format!("the pex check has no item {cell}"))?;
+        if item.status != "pass" {
+            return Err(format!("pex of {cell} is {}: {}", item.status, item.text));
+        }
+        let path = item.text.rsplit_once(" in ").map(|(_, p)| p.trim()).filter(|p| p.ends_with(".spice"));
+        path.map(PathBuf::from).ok_or_else(|| format!("pex of {cell} names no netlist: {}", item.text))
+    }
+
     /// The corners in the order values.csv first names them, and the conditions they were run at.
     fn corners(&self) -> (Vec<&str>, Vec<&str>) {
         let (mut corners, mut conditions) = (Vec::new(), Vec::new());
@@ -404,7 +415,15 @@ impl Signoff {
     }
 
     /// doc/results.md, with `commit` the run's and `predictions` the sizing's at every corner.
-    pub fn render(&self, commit: &str, spec: &Spec, predictions: &[Prediction], crossings: &crossings::Study) -> Result<String, String> {
+    /// `extracted` holds a table of the drains' wiring capacitance for each cell of the pair study.
+    pub fn render(
+        &self,
+        commit: &str,
+        spec: &Spec,
+        predictions: &[Prediction],
+        crossings: &crossings::Study,
+        extracted: &[(String, String)],
+    ) -> Result<String, String> {
         let at_corner = |corner: &str| predictions.iter().find(|p| p.corner == corner).ok_or_else(|| format!("the sizing has no prediction at {corner}"));
         let typical = at_corner(&spec.typical()?.name)?;
         let mut out = String::new();
@@ -542,6 +561,21 @@ impl Signoff {
             crossings.cload
         );
         out += &crossings::markdown(crossings)?;
+
+        // Extracted pair
+        if !extracted.is_empty() {
+            let _ = writeln!(out, "\n## Extracted pair\n");
+            let _ = writeln!(
+                out,
+                "Magic's extraction of each cell on its own, in signoff's pex of commit {commit}, gives this wiring \
+                 capacitance in fF on the drains of the input pair and of the load, with its share to each port. The \
+                 devices' own junction and gate capacitance is not in it."
+            );
+            for (cell, table) in extracted {
+                let _ = writeln!(out, "\n### {cell}\n");
+                out += table;
+            }
+        }
 
         // Cells
         let mut cells: BTreeMap<&str, BTreeMap<&str, f64>> = BTreeMap::new();

@@ -55,7 +55,13 @@ fn matched_row(r: &Rules, cell: &Cell, row_name: &str, ring_net: &str, order: Or
     }
     let fingers = row::matched_fingers(&cell.devices, order, ring_net).map_err(|e| format!("{}: {e}", cell.name))?;
     let name = format!("{}{row_name}", row::MATCHED_PREFIX);
-    let drawn = row::bused_row(r, kind, cell.unit, &name, &fingers, ring_net, &[])?;
+    // Buses from the bottom: A's gate, A's drain, the shared source, B's drain, B's gate, so that each drain has
+    // its own device's gate and the shared source for neighbours
+    let mut bus_order: Vec<&str> = Vec::new();
+    for (device, terminals) in cell.devices.iter().zip([["g", "d", "s"], ["s", "d", "g"]]) {
+        bus_order.extend(terminals.iter().filter_map(|t| device.net(t)));
+    }
+    let drawn = row::bused_row(r, kind, cell.unit, &name, &fingers, ring_net, &bus_order)?;
     let mut cells = BTreeMap::new();
     let mut top = Drawing::new(cell.name.clone());
     let ring = ring_row(r, kind, &drawn, &mut top, &mut cells);

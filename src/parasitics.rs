@@ -1,0 +1,136 @@
+//! Wiring capacitance by net from a netlist that Magic extracted, and the study of the pair's drains.
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+use crate::describe::Cell;
+
+/// The capacitors between each two nets of one extracted cell, in farads.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Wiring {
+    pub cell: String,
+    pub between: BTreeMap<(String, String), f64>,
+}
+
+/// A SPICE number with an optional scale suffix (f, p, n, u, m, a).
+fn value(text: &str) -> Option<f64> {
+    let lower = text.to_ascii_lowercase();
+    let scales = [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("a", 1e-18)];
+    for (suffix, scale) in scales {
+        if let Some(number) = lower.strip_suffix(suffix) {
+            return number.parse::<f64>().ok().map(|v| v * scale);
+        }
+    }
+    lower.parse::<f64>().ok()
+}
+
+impl Wiring {
+    /// Reads the `C` lines of the subcircuit `cell`. A capacitor line that does not read, a missing subcircuit or
+    /// one with no capacitor is an error.
+    pub fn parse(text: &str, cell: &str, source: &str) -> Result<Wiring, String> {
+        let mut inside = false;
+        let mut seen = false;
+        let mut between: BTreeMap<(String, String), f64> = BTreeMap::new();
+        for (number, line) in text.lines().enumerate() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.first().map(|w| w.to_ascii_lowercase()) {
+                Some(w) if w == ".subckt" => {
+                    inside = words.get(1) == Some(&cell);
+                    seen |= inside;
+                }
+                Some(w) if w == ".ends" => inside = false,
+                Some(w) if inside && w.starts_with('c') => {
+                    let bad = || format!("{source}:{}: a capacitor that does not read: {line}", number + 1);
+                    let [_, a, b, v] = words[..] else { return Err(bad()) };
+                    let farads = value(v).filter(|f| f.is_finite() && *f >= 0.0).ok_or_else(bad)?;
+                    let key = if a <= b { (a.to_string(), b.to_string()) } else { (b.to_string(), a.to_string()) };
+                    *between.entry(key).or_insert(0.0) += farads;
+                }
+                _ => {}
+            }
+        }
+        if !seen {
+            return Err(format!("{source}: no subcircuit {cell}"));
+        }
+        if between.is_empty() {
+            return Err(format!("{source}: subcircuit {cell} has no wiring capacitance"));
+        }
+        Ok(Wiring { cell: cell.to_string(), between })
+    }
+
+    /// Every capacitance on `net`, to any other net.
+    pub fn total(&self, net: &str) -> f64 {
+        self.between.iter().filter(|((a, b), _)| a == net || b == net).map(|(_, f)| f).sum()
+    }
+
+    /// The capacitance between `a` and `b`.
+    pub fn between(&self, a: &str, b: &str) -> f64 {
+        let key = if a <= b { (a.to_string(), b.to_string()) } else { (b.to_string(), a.to_string()) };
+        self.between.get(&key).copied().unwrap_or(0.0)
+    }
+}
+
+/// Signoff's own figure of a cell's wiring and the sum of the capacitors read here agree within 0.1%.
+pub fn agrees_with(wiring: &Wiring, figure_ff: f64) -> Result<(), String> {
+    let read_ff: f64 = wiring.between.values().sum::<f64>() * 1e15;
+    if !figure_ff.is_finite() || (read_ff - figure_ff).abs() > 1e-3 * figure_ff.abs() {
+        return Err(format!("{}: the capacitors read sum to {read_ff:.4} fF against signoff's wiring_fF of {figure_ff}", wiring.cell));
+    }
+    Ok(())
+}
+
+/// A table of the wiring capacitance on each device's drain in `cell`, in fF: the total and its share to each of
+/// the cell's ports. Every port of the cell must appear in the extracted netlist.
+pub fn drain_table(cell: &Cell, wiring: &Wiring) -> Result<String, String> {
+    let nets: Vec<&str> = cell.ports.iter().map(String::as_str).collect();
+    for net in &nets {
+        if !wiring.between.keys().any(|(a, b)| a == net || b == net) {
+            return Err(format!("{}: port {net} has no capacitance in the extracted netlist", cell.name));
+        }
+    }
+    let mut out = String::new();
+    let _ = writeln!(out, "| device | drain | total | {} |", nets.iter().map(|n| format!("to {n}")).collect::<Vec<_>>().join(" | "));
+    let _ = writeln!(out, "|---|---|---|{}", "---|".repeat(nets.len()));
+    for device in &cell.devices {
+        let drain = device.net("d").ok_or_else(|| format!("{}: {} has no drain", cell.name, device.name))?;
+        let shares: Vec<String> =
+            nets.iter().map(|n| if *n == drain { String::new() } else { format!("{:.3}", wiring.between(drain, n) * 1e15) }).collect();
+        let _ = writeln!(out, "| {} | {drain} | {:.3} | {} |", device.name, wiring.total(drain) * 1e15, shares.join(" | "));
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const NETLIST: &str = "* t\n.subckt t A B G\nX0 A G B B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1\nCw0 A B 1e-15\nCw1 B A 0.5f\nCw2 G A 2e-15\n.ends t\n";
+
+    #[test]
+    fn capacitors_between_the_same_nets_add_up_in_either_order() {
+        let wiring = Wiring::parse(NETLIST, "t", "t.spice").unwrap();
+        assert!((wiring.between("A", "B") - 1.5e-15).abs() < 1e-24);
+        assert!((wiring.between("B", "A") - 1.5e-15).abs() < 1e-24);
+        assert!((wiring.total("A") - 3.5e-15).abs() < 1e-24);
+    }
+
+    #[test]
+    fn the_sum_agrees_within_a_thousandth_either_way() {
+        let wiring = Wiring::parse(NETLIST, "t", "t.spice").unwrap();
+        assert!(agrees_with(&wiring, 3.5).is_ok());
+        assert!(agrees_with(&wiring, 3.5 * 1.0009).is_ok());
+        assert!(agrees_with(&wiring, 3.5 * 0.9991).is_ok());
+        assert!(agrees_with(&wiring, 3.5 * 1.0011).is_err());
+        assert!(agrees_with(&wiring, 3.5 * 0.9989).is_err());
+        assert!(agrees_with(&wiring, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn a_garbled_capacitor_a_missing_cell_or_no_capacitor_fail() {
+        assert!(Wiring::parse(&NETLIST.replace("0.5f", "half"), "t", "t.spice").unwrap_err().contains("does not read"));
+        assert!(Wiring::parse(&NETLIST.replace("Cw1 B A 0.5f", "Cw1 B A"), "t", "t.spice").is_err());
+        assert!(Wiring::parse(NETLIST, "other", "t.spice").unwrap_err().contains("no subcircuit other"));
+        let bare = "* t\n.subckt t A B\nX0 A A B B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1\n.ends t\n";
+        assert!(Wiring::parse(bare, "t", "t.spice").unwrap_err().contains("no wiring capacitance"));
+    }
+}
