@@ -56,6 +56,13 @@ fn netlist_amp_matches_expected() {
     netlist_matches_expected("kedcol_amp");
 }
 
+#[test]
+fn netlists_of_the_matched_rows_match_expected() {
+    for cell in ["kedcol_pair_n", "kedcol_pair_p", "kedcol_mirror", "kedcol_bias_row"] {
+        netlist_matches_expected(cell);
+    }
+}
+
 /// The value of each `name = value` line printed for `names`; a garbled, doubled or missing one is an error.
 fn measurements(output: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, String> {
     kedcol::fit::measurements(output, names)

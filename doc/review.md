@@ -17,6 +17,6 @@ the open row of `signoff/pending` that will bring its test.
 | D10 wake-up of a full bank is unmeasured | a bankwake study bench on the 16-column bank | not built: `unbuilt:bench:bankwake` |
 | D11 an uncaught planted fault needs its locked row | a planted fault that is not caught keeps its `kedcol:faults:NAME` row with the predicted and simulated figures | tail_half is planted and not caught on the schematic; its locked row stands in `signoff/pending` with the sizing's prediction and signoff's figure, beside a `misses:` row, and `.ci/run` stays green with it |
 | D12 cc_quarter is caught only where the design puts it | the sizing predicts the margin at Cc/4 and with Mz shorted, with the first-stage node's capacitance from `.op` | `kedcol size` reads C1 and the mirror node's capacitance from a `.op` of the sized amplifier at every corner and prints both fault predictions; signoff's runs of cc_quarter and mz_short on the schematic stand beside them; after extraction: `unbuilt:cell:kedcol_amp` |
-| D13 the common-centroid test cannot pass at every count | even counts of at least 4 for M1/M2 and M3/M4 | the sizing rounds both to even counts of at least 4; the integer-ratio test fails a count of 2 or 3 (`pair_of_two_or_three_fails` in tests/ratio.rs); the pair's layout test: `unbuilt:primitive:abba_pair` |
-| D14 the mirror row spans two cells | M5 and M7 in one row in kedcol_core, MB2 and the stack's sink in one row in kedcol_bias; `.op` ratios within 10% | the integer-ratio test's `.op` at tt (`kedcol ratios`, `make ratios`, fault tail_half_ratio); the rows: `unbuilt:primitive:ratioed_mirror` |
+| D13 the common-centroid test cannot pass at every count | even counts of at least 4 for M1/M2 and M3/M4 | the sizing rounds both to even counts of at least 4; the integer-ratio test fails a count of 2 or 3 (`pair_of_two_or_three_fails` in tests/ratio.rs); the pair's layout test: kedcol_pair_n and kedcol_pair_p at the sized count of 6 pass the centroid test, counts of 4 and 8 pass, and 2 and 3 fail it (tests/matched_rows.rs); the dummy check on the drawn pair and load |
+| D14 the mirror row spans two cells | M5 and M7 in one row in kedcol_core, MB2 and the stack's sink in one row in kedcol_bias; `.op` ratios within 10% | the integer-ratio test's `.op` at tt (`kedcol ratios`, `make ratios`, fault tail_half_ratio); the rows kedcol_mirror (M5 and M7) and kedcol_bias_row (MB2 and MB5), each device drawn at its count (`mirror_rows_draw_each_device_at_its_count` in tests/matched_rows.rs) and held by the dummy check; their place in kedcol_core and kedcol_bias: `unbuilt:cell:kedcol_core`, `unbuilt:cell:kedcol_bias` |
 | D15 `.pz` through the loop break finds a right-half-plane pole | `.pz` open loop with INN at the DC value that puts OUT at 1.65 V; mz_short joins Mz's source and drain nets | the mz_short patch joins the nets (tests/faults/mz_short.patch); the pz bench runs open loop with INN found by a DC sweep and fails on a right-half-plane pole (`kedcol roots`, its post in signoff); `no_right_half_plane_pole_at_any_corner` in tests/pz.rs runs it at the seven corners |
