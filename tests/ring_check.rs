@@ -148,14 +148,74 @@ fn hand_made_closed_ring_passes() {
     write_one(d, &path);
     assert_eq!(findings(&path), Vec::<String>::new());
 
+    // One n-well under the ring and the PMOS, so that the ring ties the PMOS's own well.
     let mut d = Drawing::new("ringed_p");
     pmos(&mut d, DIFF_BOX);
-    n_ring(&mut d, RING_BOX);
+    tap_ring(&mut d, RING_BOX, tech::NSDM, |sides| sides.to_vec());
+    d.rect(tech::NWELL, RING_BOX.grow(330));
     let path = tmp.file("ringed_p.gds");
     write_one(d, &path);
     let report = check::check_file(&path).expect("the file is checked");
     assert!(report.passed(), "{:?}", report.findings);
     assert_eq!(report.transistors[0].mos, Mos::Pmos);
+
+    // The ring's n-well is not the PMOS's own, which that ring leaves untied.
+    let mut d = Drawing::new("apart_p");
+    pmos(&mut d, DIFF_BOX);
+    n_ring(&mut d, RING_BOX);
+    let path = tmp.file("apart_p.gds");
+    write_one(d, &path);
+    assert_eq!(
+        findings(&path),
+        vec!["apart_p: PMOS diffusion at (0.000, 0.000)-(2.000, 1.000) um is not inside a closed n+ tap ring; an n+ tap ring in another n-well surrounds it".to_string()]
+    );
+}
+
+#[test]
+fn pmos_well_joined_to_the_ring_well_passes() {
+    let tmp = Scratch::new("bridge");
+    let mut d = Drawing::new("bridged_p");
+    pmos(&mut d, DIFF_BOX);
+    n_ring(&mut d, RING_BOX);
+    // The PMOS's well runs to -330 and the ring's well from -760 inward: a strip of n-well joins them.
+    d.rect(tech::NWELL, Rect::new(-800, 400, -300, 600));
+    let path = tmp.file("bridged_p.gds");
+    write_one(d, &path);
+    assert_eq!(findings(&path), Vec::<String>::new());
+}
+
+#[test]
+fn pmos_partly_outside_n_well_fails() {
+    let tmp = Scratch::new("half-well");
+    let mut d = Drawing::new("half_p");
+    d.rect(tech::DIFF, DIFF_BOX);
+    d.rect(tech::POLY, Rect::new(750, -130, 1250, 1130));
+    d.rect(tech::PSDM, DIFF_BOX.grow(125));
+    n_ring(&mut d, RING_BOX);
+    // One well with the ring's, over the left half of the diffusion only.
+    d.rect(tech::NWELL, Rect::new(-800, -330, 1000, 1330));
+    let path = tmp.file("half_p.gds");
+    write_one(d, &path);
+    assert_eq!(
+        findings(&path),
+        vec!["half_p: PMOS diffusion at (0.000, 0.000)-(2.000, 1.000) um is not inside a closed n+ tap ring; it does not lie in one n-well".to_string()]
+    );
+}
+
+#[test]
+fn ring_tap_over_the_diffusion_under_both_implants_fails() {
+    let tmp = Scratch::new("overlap");
+    let mut d = Drawing::new("overlap_n");
+    nmos(&mut d, DIFF_BOX);
+    // The left side of the tap reaches 110 nm into the diffusion, where the diffusion's n+ implant meets the
+    // tap's p+ implant; the tap's outer 175 nm stays p+ and keeps the ring closed.
+    p_ring(&mut d, Rect::new(-300, RING_BOX.y0, RING_BOX.x1, RING_BOX.y1));
+    let path = tmp.file("overlap_n.gds");
+    write_one(d, &path);
+    assert_eq!(
+        findings(&path),
+        vec!["overlap_n: NMOS diffusion at (0.000, 0.000)-(2.000, 1.000) um is not inside a closed p+ tap ring; it overlaps tap of neither type".to_string()]
+    );
 }
 
 #[test]
