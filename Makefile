@@ -17,7 +17,7 @@ test: views
 	cargo test --release --locked
 	$(MAKE) check
 
-# The ring check on every built GDS.
+# The ring check and the dummy check on every built GDS.
 check: views
 	$(KEDCOL) check build/gds/*.gds
 

@@ -8,6 +8,7 @@
 //! coordinate. A file that cannot be read, or holds anything the check does not understand on the layers it reads,
 //! is an error and never a pass.
 
+use std::borrow::Borrow;
 use std::cell::OnceCell;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
@@ -250,6 +251,21 @@ impl<'a> Index<'a> {
         stack.pop();
         done.insert(name);
         Ok(())
+    }
+
+    /// True when `name` is a matched row or places one, at any depth.
+    pub fn holds_matched_row(&self, name: &str) -> bool {
+        let mut seen = BTreeSet::new();
+        let mut stack = vec![name];
+        while let Some(n) = stack.pop() {
+            if n.starts_with(MATCHED_PREFIX) {
+                return true;
+            }
+            if seen.insert(n) {
+                stack.extend(references(self.structs[n]));
+            }
+        }
+        false
     }
 }
 
@@ -512,9 +528,9 @@ pub(crate) struct Cells {
 impl Grid {
     /// The grid of `polygons`, or of their parts inside `clip`; the edges of each of `marks` are grid lines too.
     /// Without `clip`, one empty cell all round, so that a flood starts outside every shape.
-    pub fn new(polygons: &[Polygon], clip: Option<[i64; 4]>, marks: &[[i64; 4]], max_cells: usize) -> Result<Grid, String> {
-        let mut xs: Vec<i64> = polygons.iter().flat_map(|p| p.points.iter().map(|q| q.0)).chain(marks.iter().flat_map(|m| [m[0], m[2]])).collect();
-        let mut ys: Vec<i64> = polygons.iter().flat_map(|p| p.points.iter().map(|q| q.1)).chain(marks.iter().flat_map(|m| [m[1], m[3]])).collect();
+    pub fn new<P: Borrow<Polygon>>(polygons: &[P], clip: Option<[i64; 4]>, marks: &[[i64; 4]], max_cells: usize) -> Result<Grid, String> {
+        let mut xs: Vec<i64> = polygons.iter().flat_map(|p| p.borrow().points.iter().map(|q| q.0)).chain(marks.iter().flat_map(|m| [m[0], m[2]])).collect();
+        let mut ys: Vec<i64> = polygons.iter().flat_map(|p| p.borrow().points.iter().map(|q| q.1)).chain(marks.iter().flat_map(|m| [m[1], m[3]])).collect();
         for (v, bounds) in [(&mut xs, clip.map(|c| (c[0], c[2]))), (&mut ys, clip.map(|c| (c[1], c[3])))] {
             match bounds {
                 Some((lo, hi)) => {
@@ -539,17 +555,9 @@ impl Grid {
         }
         let mut grid = Grid { xs, ys, nx, ny, cover: vec![0; nx * ny] };
         for polygon in polygons {
-            grid.fill(polygon);
+            grid.fill(polygon.borrow());
         }
         Ok(grid)
-    }
-
-    fn ix(&self, x: i64) -> usize {
-        self.xs.binary_search(&x).expect("every vertex x is a grid line")
-    }
-
-    fn iy(&self, y: i64) -> usize {
-        self.ys.binary_search(&y).expect("every vertex y is a grid line")
     }
 
     /// Scanline fill by non-zero winding, one grid row at a time, of the polygon's part on the grid.
@@ -581,6 +589,16 @@ impl Grid {
                 }
             }
         }
+    }
+
+    /// The index of the grid line at x.
+    pub fn ix(&self, x: i64) -> usize {
+        self.xs.binary_search(&x).expect("every vertex x is a grid line")
+    }
+
+    /// The index of the grid line at y.
+    pub fn iy(&self, y: i64) -> usize {
+        self.ys.binary_search(&y).expect("every vertex y is a grid line")
     }
 
     pub fn all(&self) -> Cells {

@@ -7,6 +7,7 @@ pub mod complex;
 pub mod config;
 pub mod crossings;
 pub mod describe;
+pub mod dummy_check;
 pub mod fit;
 pub mod layout;
 pub mod netlist;

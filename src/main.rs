@@ -1,10 +1,11 @@
 //! The kedcol command line.
 
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
-use kedcol::{build, check, config};
+use kedcol::{build, check, config, dummy_check};
 
 #[derive(Parser)]
 #[command(name = "kedcol", version, about = "Column readout of an image sensor on SKY130, from kedcol's own layout primitives")]
@@ -26,7 +27,8 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
-    /// Check that every transistor in each GDS file lies inside a closed tap ring of its type.
+    /// Check that every transistor in each GDS file lies inside a closed tap ring of its type, and that every matched
+    /// row has a dummy at both ends.
     Check {
         /// The GDS files.
         #[arg(required = true)]
@@ -218,27 +220,56 @@ fn count(n: usize, one: &str, many: &str) -> String {
     format!("{n} {}", if n == 1 { one } else { many })
 }
 
-/// Exit 1 on any finding; exit 2 when a file could not be checked or held no transistor, since a check of
-/// nothing must not pass.
+/// Both layout checks on each file: the ring check and the dummy check. Exit 1 on any finding; exit 2 when a file
+/// could not be checked or held no transistor, since a check of nothing must not pass.
 fn check_files(files: &[PathBuf]) -> ExitCode {
     let (mut transistors, mut findings, mut unchecked) = (0, 0, 0);
+    let (mut rows, mut short_rows) = (0, 0);
     for path in files {
-        match check::check_file(path) {
+        let lib = match check::load(path) {
+            Ok(lib) => lib,
+            Err(e) => {
+                eprintln!("kedcol check: {e}");
+                unchecked += 1;
+                continue;
+            }
+        };
+        let mut errors = Vec::new();
+        match check::check_library(&lib, path) {
             Ok(report) => {
                 for finding in &report.findings {
                     println!("{finding}");
                 }
                 if report.transistors.is_empty() {
-                    eprintln!("kedcol check: {}: no transistor (diffusion under poly) found; nothing was checked", path.display());
-                    unchecked += 1;
+                    errors.push(format!("{}: no transistor (diffusion under poly) found; nothing was checked", path.display()));
                 }
                 transistors += report.transistors.len();
                 findings += report.findings.len();
             }
-            Err(e) => {
-                eprintln!("kedcol check: {e}");
-                unchecked += 1;
+            Err(e) => errors.push(format!("{}: {e}", path.display())),
+        }
+        match dummy_check::check_library(&lib, path) {
+            Ok(report) => {
+                for finding in &report.findings {
+                    println!("{finding}");
+                }
+                rows += report.rows.len();
+                let short: BTreeSet<(&str, &str)> = report.findings.iter().map(|f| (f.cell.as_str(), f.row.as_str())).collect();
+                short_rows += short.len();
             }
+            // A fault of the file's structure stops both checks alike; it is printed once.
+            Err(e) => {
+                let e = format!("{}: {e}", path.display());
+                if !errors.contains(&e) {
+                    errors.push(e);
+                }
+            }
+        }
+        for e in &errors {
+            eprintln!("kedcol check: {e}");
+        }
+        if !errors.is_empty() {
+            unchecked += 1;
         }
     }
     let in_files = count(files.len(), "file", "files");
@@ -246,12 +277,25 @@ fn check_files(files: &[PathBuf]) -> ExitCode {
         eprintln!("kedcol check: {unchecked} of {in_files} not checked");
         return ExitCode::from(2);
     }
+    let all = count(transistors, "transistor", "transistors");
     if findings > 0 {
-        println!("kedcol check: {in_files}, {findings} of {} not inside a closed tap ring of its type", count(transistors, "transistor", "transistors"));
-        return ExitCode::from(1);
+        println!("kedcol check: {in_files}, {findings} of {all} not inside a closed tap ring of its type");
+    } else {
+        println!("kedcol check: {in_files}, {all}, each inside a closed tap ring of its type");
     }
-    println!("kedcol check: {in_files}, {}, each inside a closed tap ring of its type", count(transistors, "transistor", "transistors"));
-    ExitCode::SUCCESS
+    let matched = count(rows, "matched row", "matched rows");
+    if rows == 0 {
+        println!("kedcol check: {in_files}, no matched row");
+    } else if short_rows > 0 {
+        println!("kedcol check: {in_files}, {short_rows} of {matched} without a dummy at both ends");
+    } else {
+        println!("kedcol check: {in_files}, {matched}, each with a dummy at both ends");
+    }
+    if findings > 0 || short_rows > 0 {
+        ExitCode::FAILURE
+    } else {
+        ExitCode::SUCCESS
+    }
 }
 
 /// Exit 2 on a bad design, 1 when a corner cannot be fitted; the table is written only when every corner was.

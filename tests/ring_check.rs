@@ -490,7 +490,7 @@ fn command_line_exit_codes() {
     let good_refs: Vec<&Path> = good.iter().map(PathBuf::as_path).collect();
     let (code, stdout, _) = run(&good_refs);
     assert_eq!(code, 0, "{stdout}");
-    assert_eq!(stdout.trim(), "kedcol check: 2 files, 4 transistors, each inside a closed tap ring of its type");
+    assert_eq!(stdout.lines().collect::<Vec<_>>(), ["kedcol check: 2 files, 4 transistors, each inside a closed tap ring of its type", "kedcol check: 2 files, no matched row"]);
 
     let mut d = Drawing::new("bare_n");
     nmos(&mut d, DIFF_BOX);
@@ -500,7 +500,7 @@ fn command_line_exit_codes() {
     assert_eq!(code, 1, "{stdout}");
     let lines: Vec<&str> = stdout.lines().collect();
     assert_eq!(lines[0], "bare_n: NMOS diffusion at (0.000, 0.000)-(2.000, 1.000) um is not inside a closed p+ tap ring");
-    assert_eq!(lines.len(), 2, "{stdout}");
+    assert_eq!(lines.len(), 3, "{stdout}");
 
     let missing = tmp.file("missing.gds");
     let (code, _, stderr) = run(&[&good[0], &missing]);
