@@ -12,7 +12,7 @@ the open row of `signoff/pending` that will bring its test.
 | D5 the reference branch and the budget | MB1 as series segments of xhigh_po; series counts in the description; tt budget over the worst-corner ratio | MB1 is xhigh_po segments in series in kedcol_bias; `kedcol size` sets the typical budget from the fitted worst-corner spread of the reference and predicts the supply current at every corner; signoff's supply_current/schematic item at every corner |
 | D6 the part-1 test against features Mz removes | gm1/(2 pi Cc) against UGBW, gm6/Cc against the mz_short copy's `.pz`, 1/gm6 and Rz against `.op` | `kedcol sizing-check` (`make sizing-check`, and `sizing_holds_within_a_factor_of_one_and_a_half` in tests/sizing_check.rs) holds the four figures at tt within a factor of 1.5, the gm6/Cc twin from `.pz` of a copy with the mz_short patch applied; a right-half-plane pole there fails the analysis; the factor's edges and missing or garbled outputs in src/sizing_check.rs's unit tests |
 | D7 CI time | a time table, banks 4, 8 and 16 only, a bounded ios, `cargo test --release` | `.ci/run` prints each step's time; doc/ci-time.md records a run; `make test` runs `cargo test --release` on the release build |
-| D8 the first work item too large | the first issue stops at unit transistors, rings, the ring check, two faults and CI | this stage: drc, lvs and pex of kedcol_unit_n and kedcol_unit_p and the faults ring_gap and spacing_cut in `signoff run`; the pair, mirror, MiM array and dummy check stay open as `unbuilt:primitive:abba_pair`, `unbuilt:primitive:ratioed_mirror`, `unbuilt:primitive:mim_array`, `unbuilt:check:layout` |
+| D8 the first work item too large | the first issue stops at unit transistors, rings, the ring check, two faults and CI | the first stage: drc, lvs and pex of kedcol_unit_n and kedcol_unit_p and the faults ring_gap and spacing_cut in `signoff run`; the pair, the mirror rows, the MiM array, the switch and the dummy check came in the second, each a test cell with its own drc, lvs and pex in `signoff run` |
 | D9 the comparator study bench cannot reach M1's gate | the cmp bench builds the offset-storage network around kedcol_amp in the deck | not built: `unbuilt:bench:cmp` |
 | D10 wake-up of a full bank is unmeasured | a bankwake study bench on the 16-column bank | not built: `unbuilt:bench:bankwake` |
 | D11 an uncaught planted fault needs its locked row | a planted fault that is not caught keeps its `kedcol:faults:NAME` row with the predicted and simulated figures | tail_half is planted and not caught on the schematic; its locked row stands in `signoff/pending` with the sizing's prediction and signoff's figure, beside a `misses:` row, and `.ci/run` stays green with it |
