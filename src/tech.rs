@@ -52,6 +52,10 @@ pub struct Rules {
     pub mv_diff_space: i64,
     /// difftap.15b: MV n+ diffusion to MV p+ tap (and, kept alike here, p+ diffusion to n+ tap).
     pub mv_diff_tap_space: i64,
+    /// difftap.20 (Magic, with difftap.17 and difftap.19): MV diffusion or n+ tap in n-well to p+ tap.
+    pub mv_well_diff_ptap_space: i64,
+    /// difftap.11 (Magic): p+ tap to n-well.
+    pub ptap_nwell_space: i64,
     /// difftap.17: n-well enclosure of MV p+ diffusion.
     pub nwell_enc_mv_pdiff: i64,
     /// difftap.19: n-well enclosure of MV n+ tap.
@@ -194,6 +198,8 @@ pub fn sky130() -> Rules {
         grid: 5,
         mv_diff_space: 300,
         mv_diff_tap_space: 370,
+        mv_well_diff_ptap_space: 760,
+        ptap_nwell_space: 130,
         nwell_enc_mv_pdiff: 330,
         nwell_enc_mv_ntap: 330,
         hvi_enc_diff: 185,
