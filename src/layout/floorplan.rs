@@ -37,7 +37,7 @@ fn row_kind(cell: &Cell) -> Result<Kind, String> {
     Ok(kind)
 }
 
-fn label(r: &Rules, top: &mut Drawing, layer: tech::Layer, text: &str, at: Rect) {
+pub(super) fn label(r: &Rules, top: &mut Drawing, layer: tech::Layer, text: &str, at: Rect) {
     let (x, y) = at.center();
     top.labels.push(Label { layer, text: text.to_string(), x: snap_down(x, r.grid), y: snap_down(y, r.grid) });
 }
@@ -71,18 +71,23 @@ fn matched_row(r: &Rules, cell: &Cell, row_name: &str, ring_net: &str, order: Or
 /// bottom strap and its rail gates up to the top strap.
 pub fn ring_row(r: &Rules, kind: Kind, row: &BusedRow, top: &mut Drawing, cells: &mut BTreeMap<String, Drawing>) -> GuardRing {
     let ring = guard_ring(r, kind, &row.drawing.shapes);
+    place_ringed(row, &ring, 0, top, cells);
+    ring
+}
+
+/// Places a bused row and its ring `ring` in `top`, both moved right by `dx`, with the rail joins of `ring_row`.
+pub fn place_ringed(row: &BusedRow, ring: &GuardRing, dx: i64, top: &mut Drawing, cells: &mut BTreeMap<String, Drawing>) {
     let [strap_bottom, strap_top, _, _] = ring.strap;
     for column in &row.rail_columns {
-        top.rect(tech::MET1, Rect::new(column.x0, strap_bottom.y1, column.x1, column.y0));
+        top.rect(tech::MET1, Rect::new(column.x0, strap_bottom.y1, column.x1, column.y0).shift(dx, 0));
     }
     for gate in &row.rail_gates {
-        top.rect(tech::MET1, Rect::new(gate.x0, gate.y1, gate.x1, strap_top.y0));
+        top.rect(tech::MET1, Rect::new(gate.x0, gate.y1, gate.x1, strap_top.y0).shift(dx, 0));
     }
-    top.placed.push(Placed { cell: row.drawing.name.clone(), dx: 0, dy: 0 });
-    top.placed.push(Placed { cell: ring.drawing.name.clone(), dx: 0, dy: 0 });
+    top.placed.push(Placed { cell: row.drawing.name.clone(), dx, dy: 0 });
+    top.placed.push(Placed { cell: ring.drawing.name.clone(), dx, dy: 0 });
     cells.insert(row.drawing.name.clone(), row.drawing.clone());
     cells.insert(ring.drawing.name.clone(), ring.drawing.clone());
-    ring
 }
 
 fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> {
