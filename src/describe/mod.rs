@@ -88,6 +88,10 @@ pub enum Placement {
     /// The fingers of two devices of one kind in one row, a dummy finger at each end (gate, source and drain on
     /// `ring_net`), inside a guard ring tied to `ring_net`. `row` names the row for the layout check.
     MatchedRow { row: String, ring_net: String, order: Order },
+    /// A transmission gate: the NMOS fingers in one bused row inside a p+ ring tied to `n_ring_net`, the PMOS fingers
+    /// in another inside an n+ ring tied to `p_ring_net` beside it, and each half's charge-injection dummies next to
+    /// it, one at each terminal. The two rows' buses lie at the same heights and are joined across the gap.
+    Switch { n_ring_net: String, p_ring_net: String },
     /// No layout yet: the cell has a netlist only.
     Unplaced,
 }

@@ -1,5 +1,5 @@
-//! The test cells of the matched primitives, each drawn and signed off on its own at the sizing's counts.
-//! Their nets carry the names of the core's and the bias cell's nets that the same rows will join there.
+//! The test cells of the primitives, each drawn and signed off on its own, the matched rows at the sizing's counts.
+//! The matched rows' nets carry the names of the core's and the bias cell's nets that the same rows will join there.
 
 use super::{Cell, Device, Kind, Order, Placement};
 use crate::config::Unit;
@@ -60,7 +60,29 @@ pub fn bias_row(unit: Unit, counts: &Counts) -> Cell {
     matched("kedcol_bias_row", "bias", "VSS", Order::Ratioed, &["VSS", "NBIAS", "ZBIAS"], devices, unit)
 }
 
+/// The transmission-gate switch from A to B: NMOS half MN on PH and PMOS half MP on PHB, each with a charge-injection
+/// dummy at A and at B (source tied to drain) driven by the complement of its half's phase.
+pub fn switch(unit: Unit) -> Cell {
+    let (half, dummy) = (SWITCH_HALF_UNITS, SWITCH_DUMMY_UNITS);
+    let devices = vec![
+        Device::fet("MN", Kind::Nfet, "B", "PH", "A", "VSS", half),
+        Device::fet("MP", Kind::Pfet, "B", "PHB", "A", "VDD", half),
+        Device::fet("MNDA", Kind::Nfet, "A", "PHB", "A", "VSS", dummy),
+        Device::fet("MNDB", Kind::Nfet, "B", "PHB", "B", "VSS", dummy),
+        Device::fet("MPDA", Kind::Pfet, "A", "PH", "A", "VDD", dummy),
+        Device::fet("MPDB", Kind::Pfet, "B", "PH", "B", "VDD", dummy),
+    ];
+    Cell {
+        name: "kedcol_tg".into(),
+        ports: ports(&["VDD", "VSS", "A", "B", "PH", "PHB"]),
+        devices,
+        instances: Vec::new(),
+        placement: Placement::Switch { n_ring_net: "VSS".into(), p_ring_net: "VDD".into() },
+        unit,
+    }
+}
+
 /// Every primitive test cell that has a layout.
 pub fn cells(unit: Unit, counts: &Counts) -> Vec<Cell> {
-    vec![pair_n(unit, counts), pair_p(unit, counts), mirror(unit, counts), bias_row(unit, counts)]
+    vec![pair_n(unit, counts), pair_p(unit, counts), mirror(unit, counts), bias_row(unit, counts), switch(unit)]
 }

@@ -18,6 +18,7 @@ pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
     match &cell.placement {
         Placement::RingedRow { ring_net } => ringed_row(r, cell, ring_net),
         Placement::MatchedRow { row, ring_net, order } => matched_row(r, cell, row, ring_net, *order),
+        Placement::Switch { n_ring_net, p_ring_net } => super::switch::switch(r, cell, n_ring_net, p_ring_net),
         Placement::Unplaced => Err(format!("{}: no layout yet", cell.name)),
     }
 }

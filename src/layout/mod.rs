@@ -5,3 +5,4 @@ pub mod gds;
 pub mod geometry;
 pub mod primitives;
 pub mod row;
+pub mod switch;
