@@ -53,12 +53,13 @@ fn halves_of_two_units_and_a_one_unit_dummy_at_each_terminal() {
     let cell = cell();
     assert_eq!(cell.ports, ["VDD", "VSS", "A", "B", "PH", "PHB"]);
     assert_eq!(cell.devices.len(), 6);
-    // (device, kind, phase of its half, terminal it sits at, bulk); a half goes from A to B
+    // Halves from A to B, each on its own phase
     for (name, kind, gate, bulk) in [("MN", Kind::Nfet, "PH", "VSS"), ("MP", Kind::Pfet, "PHB", "VDD")] {
         let half = device(&cell, name);
         assert_eq!((half.kind, half.parallel, half.series), (kind, 2, 1), "{name}");
         assert_eq!([half.net("d"), half.net("g"), half.net("s"), half.net("b")], [Some("B"), Some(gate), Some("A"), Some(bulk)], "{name}");
     }
+    // Dummies on the complement of their half's phase, source on drain at A or at B
     for (name, kind, gate, at, bulk) in [
         ("MNDA", Kind::Nfet, "PHB", "A", "VSS"),
         ("MNDB", Kind::Nfet, "PHB", "B", "VSS"),
@@ -68,6 +69,8 @@ fn halves_of_two_units_and_a_one_unit_dummy_at_each_terminal() {
         let dummy = device(&cell, name);
         assert_eq!((dummy.kind, dummy.parallel, dummy.series), (kind, 1, 1), "{name}");
         assert_eq!([dummy.net("d"), dummy.net("g"), dummy.net("s"), dummy.net("b")], [Some(at), Some(gate), Some(at), Some(bulk)], "{name}");
+        let half = cell.devices.iter().find(|d| d.kind == kind && d.net("s") != d.net("d")).expect("a half of the dummy's kind");
+        assert_ne!(dummy.net("g"), half.net("g"), "{name} on its half's phase");
     }
     assert_eq!(cell.validate(), Ok(()));
 }
