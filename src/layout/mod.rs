@@ -3,5 +3,6 @@
 pub mod floorplan;
 pub mod gds;
 pub mod geometry;
+pub mod mim;
 pub mod primitives;
 pub mod row;
