@@ -64,6 +64,8 @@ pub struct Counts {
     pub nulling: u32,
     /// Cc, in MiM units.
     pub cc: u32,
+    /// Cs, the sampling capacitor, in MiM units.
+    pub cs: u32,
     /// Each power-down device.
     pub switch: u32,
 }
@@ -475,6 +477,7 @@ pub fn size(design: &Design, fit: &Table, spec: &Spec) -> Result<Sizing, String>
         zsink: reference,
         nulling: 1,
         cc: 1,
+        cs: ((describe::prims::CS_PF * 1e3 / tt.mim_ff).round() as u32).max(1),
         switch: SWITCH_UNITS,
     };
 

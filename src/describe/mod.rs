@@ -88,6 +88,9 @@ pub enum Placement {
     /// The fingers of two devices of one kind in one row, a dummy finger at each end (gate, source and drain on
     /// `ring_net`), inside a guard ring tied to `ring_net`. `row` names the row for the layout check.
     MatchedRow { row: String, ring_net: String, order: Order },
+    /// The units of one MiM device in a grid on one met3 bottom plate, their top plates joined on met4. With
+    /// `dummy_ring`, a ring of dummy units surrounds them, each with both plates on the bottom plate's net.
+    MimArray { dummy_ring: bool },
     /// No layout yet: the cell has a netlist only.
     Unplaced,
 }

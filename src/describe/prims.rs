@@ -1,5 +1,5 @@
 //! The test cells of the matched primitives, each drawn and signed off on its own at the sizing's counts.
-//! Their nets carry the names of the core's and the bias cell's nets that the same rows will join there.
+//! The rows' nets carry the names of the core's and the bias cell's nets that the same rows will join there.
 
 use super::{Cell, Device, Kind, Order, Placement};
 use crate::config::Unit;
@@ -8,6 +8,8 @@ use crate::sizing::Counts;
 /// The transmission gate's halves and its charge-injection dummies, in units.
 pub const SWITCH_HALF_UNITS: u32 = 2;
 pub const SWITCH_DUMMY_UNITS: u32 = 1;
+/// The sampling capacitor Cs, drawn as the whole number of MiM units nearest to it at the typical corner.
+pub const CS_PF: f64 = 1.0;
 
 fn ports(names: &[&str]) -> Vec<String> {
     names.iter().map(|s| s.to_string()).collect()
@@ -60,7 +62,29 @@ pub fn bias_row(unit: Unit, counts: &Counts) -> Cell {
     matched("kedcol_bias_row", "bias", "VSS", Order::Ratioed, &["VSS", "NBIAS", "ZBIAS"], devices, unit)
 }
 
+fn mim_array(name: &str, device: &str, count: u32, dummy_ring: bool, unit: Unit) -> Cell {
+    Cell {
+        name: name.into(),
+        ports: ports(&["TOP", "BOTTOM"]),
+        devices: vec![Device::mim(device, "TOP", "BOTTOM", count)],
+        instances: Vec::new(),
+        placement: Placement::MimArray { dummy_ring },
+        unit,
+    }
+}
+
+/// The compensation capacitor Cc at its sized count.
+pub fn mim_cc(unit: Unit, counts: &Counts) -> Cell {
+    mim_array("kedcol_mim_cc", "CC", counts.cc, false, unit)
+}
+
+/// The sampling capacitor Cs in its ring of dummy units, which are layout-only: LVS drops a MiM with both plates
+/// on one net.
+pub fn mim_cs(unit: Unit, counts: &Counts) -> Cell {
+    mim_array("kedcol_mim_cs", "CS", counts.cs, true, unit)
+}
+
 /// Every primitive test cell that has a layout.
 pub fn cells(unit: Unit, counts: &Counts) -> Vec<Cell> {
-    vec![pair_n(unit, counts), pair_p(unit, counts), mirror(unit, counts), bias_row(unit, counts)]
+    vec![pair_n(unit, counts), pair_p(unit, counts), mirror(unit, counts), bias_row(unit, counts), mim_cc(unit, counts), mim_cs(unit, counts)]
 }

@@ -3,6 +3,7 @@
 use std::collections::BTreeMap;
 
 use super::geometry::{snap_down, Drawing, Label, Placed, Rect};
+use super::mim;
 use super::primitives::{fet_row, guard_ring, FetRow, GuardRing};
 use super::row::{self, BusedRow};
 use crate::describe::{Cell, Kind, Order, Placement};
@@ -18,6 +19,7 @@ pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
     match &cell.placement {
         Placement::RingedRow { ring_net } => ringed_row(r, cell, ring_net),
         Placement::MatchedRow { row, ring_net, order } => matched_row(r, cell, row, ring_net, *order),
+        Placement::MimArray { dummy_ring } => mim_array(r, cell, *dummy_ring),
         Placement::Unplaced => Err(format!("{}: no layout yet", cell.name)),
     }
 }
@@ -64,6 +66,32 @@ fn matched_row(r: &Rules, cell: &Cell, row_name: &str, ring_net: &str, order: Or
         label(r, &mut top, tech::MET2, net, *bus);
     }
     cells.insert(cell.name.clone(), top);
+    Ok(Layout { top: cell.name.clone(), cells })
+}
+
+/// A MiM array, labelled: the top plate's net on the met4 sheet, the bottom plate's on met3 in a corner of the
+/// plate, where no capm lies over it.
+fn mim_array(r: &Rules, cell: &Cell, dummy_ring: bool) -> Result<Layout, String> {
+    let [device] = &cell.devices[..] else {
+        return Err(format!("{}: a MiM array holds one device, not {}", cell.name, cell.devices.len()));
+    };
+    if device.kind != Kind::Mim || device.series != 1 {
+        return Err(format!("{}: a MiM array draws parallel MiM units, and {} is not one", cell.name, device.name));
+    }
+    let (top, bottom) = (device.net("top").unwrap_or_default(), device.net("bottom").unwrap_or_default());
+    if top == bottom {
+        return Err(format!("{}: both plates of {} are on {top}", cell.name, device.name));
+    }
+    let array = mim::mim_array(r, device.kind.unit_nm(cell.unit), device.parallel, dummy_ring).map_err(|e| format!("{}: {e}", cell.name))?;
+    let mut cells = BTreeMap::new();
+    let mut drawing = Drawing::new(cell.name.clone());
+    drawing.placed.push(Placed { cell: array.drawing.name.clone(), dx: 0, dy: 0 });
+    let first = array.units[0];
+    label(r, &mut drawing, tech::MET4, top, Rect::new(first.x0, first.y0, first.x0 + r.capm_enc_via3, first.y1));
+    label(r, &mut drawing, tech::MET3, bottom, array.corner);
+    cells.insert(array.unit.name.clone(), array.unit.clone());
+    cells.insert(array.drawing.name.clone(), array.drawing);
+    cells.insert(cell.name.clone(), drawing);
     Ok(Layout { top: cell.name.clone(), cells })
 }
 
