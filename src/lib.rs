@@ -2,6 +2,7 @@
 
 pub mod bench;
 pub mod build;
+pub mod capacitance;
 pub mod check;
 pub mod complex;
 pub mod config;
