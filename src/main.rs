@@ -222,7 +222,27 @@ fn count(n: usize, one: &str, many: &str) -> String {
 
 /// Both layout checks on each file: the ring check and the dummy check. Exit 1 on any finding; exit 2 when a file
 /// could not be checked or held no transistor, since a check of nothing must not pass.
+/// The cells whose description holds no transistor, at any depth of its instances.
+fn cells_without_transistors() -> Result<BTreeSet<String>, String> {
+    let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).map_err(|e| e.to_string())?;
+    let cells = kedcol::describe::cells(&design, &kedcol::fit::embedded()?)?;
+    fn holds(cells: &[kedcol::describe::Cell], name: &str) -> bool {
+        let Ok(cell) = kedcol::describe::find(cells, name) else { return false };
+        cell.devices.iter().any(|d| matches!(d.kind, kedcol::describe::Kind::Nfet | kedcol::describe::Kind::Pfet))
+            || cell.instances.iter().any(|i| holds(cells, &i.cell))
+    }
+    Ok(cells.iter().filter(|c| !holds(&cells, &c.name)).map(|c| c.name.clone()).collect())
+}
+
 fn check_files(files: &[PathBuf]) -> ExitCode {
+    // A file with no transistor passes the ring check only where the description of each of its tops holds none.
+    let without = match cells_without_transistors() {
+        Ok(cells) => cells,
+        Err(e) => {
+            eprintln!("kedcol check: cannot read the description: {e}");
+            return ExitCode::from(2);
+        }
+    };
     let (mut transistors, mut findings, mut unchecked) = (0, 0, 0);
     let (mut rows, mut short_rows) = (0, 0);
     for path in files {
@@ -241,7 +261,11 @@ fn check_files(files: &[PathBuf]) -> ExitCode {
                     println!("{finding}");
                 }
                 if report.transistors.is_empty() {
-                    errors.push(format!("{}: no transistor (diffusion under poly) found; nothing was checked", path.display()));
+                    if !report.cells.is_empty() && report.cells.iter().all(|c| without.contains(c)) {
+                        println!("kedcol check: {}: no transistor, as the description of {} holds none", path.display(), report.cells.join(", "));
+                    } else {
+                        errors.push(format!("{}: no transistor (diffusion under poly) found; nothing was checked", path.display()));
+                    }
                 }
                 transistors += report.transistors.len();
                 findings += report.findings.len();

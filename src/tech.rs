@@ -182,7 +182,7 @@ pub struct Rules {
     pub capm_enc_via3: i64,
     /// capm.5: capm spacing to via3.
     pub capm_via3_space: i64,
-    /// capm.11: capm to met3 that does not overlap capm.
+    /// capm.11: capm to met3 that does not overlap capm, as Magic's full rules hold it (the KLayout deck asks 0.5 um).
     pub capm_met3_space: i64,
     /// hvi.2a: HVI spacing.
     pub hvi_space: i64,
@@ -263,7 +263,7 @@ pub fn sky130() -> Rules {
         met3_enc_capm: 140,
         capm_enc_via3: 140,
         capm_via3_space: 140,
-        capm_met3_space: 500,
+        capm_met3_space: 1_340,
         hvi_space: 700,
         hvntm_space: 700,
         nwell_space: 1_270,

@@ -522,6 +522,24 @@ fn command_line_exit_codes() {
     assert_eq!(code, 2);
     assert!(stderr.contains("no transistor"), "{stderr}");
 
+    // A cell whose description holds transistors, drawn with none, fails in the same way.
+    let mut d = Drawing::new("kedcol_unit_n");
+    p_ring(&mut d, RING_BOX);
+    let bare = tmp.file("kedcol_unit_n.gds");
+    write_one(d, &bare);
+    let (code, _, stderr) = run(&[&bare]);
+    assert_eq!(code, 2);
+    assert!(stderr.contains("no transistor"), "{stderr}");
+
+    // The MiM cells' description holds no transistor, so their files pass with none.
+    let mut d = Drawing::new("kedcol_mim_cc");
+    d.rect(tech::MET3, Rect::new(0, 0, 8000, 8000));
+    let capacitor = tmp.file("kedcol_mim_cc.gds");
+    write_one(d, &capacitor);
+    let (code, stdout, stderr) = run(&[&capacitor]);
+    assert_eq!(code, 0, "{stdout}{stderr}");
+    assert!(stdout.contains("no transistor, as the description of kedcol_mim_cc holds none"), "{stdout}");
+
     let (code, _, _) = run(&[]);
     assert_ne!(code, 0, "no file is not a pass");
 }

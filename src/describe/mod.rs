@@ -92,6 +92,9 @@ pub enum Placement {
     /// in another inside an n+ ring tied to `p_ring_net` beside it, and each half's charge-injection dummies next to
     /// it, one at each terminal. The two rows' buses lie at the same heights and are joined across the gap.
     Switch { n_ring_net: String, p_ring_net: String },
+    /// The units of one MiM device in a grid on one met3 bottom plate, their top plates joined on met4. With
+    /// `dummy_ring`, a ring of dummy units surrounds them, each with both plates on the bottom plate's net.
+    MimArray { dummy_ring: bool },
     /// No layout yet: the cell has a netlist only.
     Unplaced,
 }

@@ -3,6 +3,7 @@
 pub mod floorplan;
 pub mod gds;
 pub mod geometry;
+pub mod mim;
 pub mod primitives;
 pub mod row;
 pub mod switch;
