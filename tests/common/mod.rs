@@ -5,7 +5,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::fs::File;
 use std::io::ErrorKind;
-use std::process::{Command, ExitStatus, Stdio};
+use std::process::{Command, ExitStatus};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 /// A fresh folder per case, removed when the case ends, so no case sees another's output and each run has its own.

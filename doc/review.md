@@ -8,7 +8,7 @@ the open row of `signoff/pending` that will bring its test.
 | D1 power-down leaves M6 on in a follower | PDB pull-ups on the first-stage output and the load's gate line; pd bench as a follower; wake prints OUT at t0 | the pull-ups MXOFF and MLOFF and the clamp MOUTOFF in kedcol_core; signoff's pd_current/schematic and wake_time/schematic items at every corner (the pd and wake benches, both followers); the wake bench prints vout_t0_v and fails its run when OUT is not below 0.1 V at t0 (`wake_fails_unless_out_starts_below_a_tenth_of_a_volt` in tests/benches.rs) |
 | D2 planted faults the sizing cannot catch | Mz nulling, gm6 about 1.5 to 2 gm1; the sizing report predicts each fault; tail_half listed as a miss, tail_half_ratio caught by the ratio test | `kedcol size` predicts the phase margin with Cc/4 and with Mz shorted and the gain with the tail halved at every corner; signoff's faults check runs cc_quarter, mz_short, tail_half and tail_half_ratio; tail_half stands in `signoff/pending` with both figures |
 | D3 the ac bench's loop break | 1 TH with 1 F, gain at 0.1 Hz, flat within 0.5 dB to 1 Hz | the ac bench fails its run past 0.5 dB (`ac_flatness_just_past_fails`, `ac_flatness_just_inside_passes_with_known_figures` in tests/benches.rs); gain_db against the slope of a DC sweep (`ac_gain_against_dc_sweep_slope`); f_p1_hz against UGBW over the gain (`ac_f_p1_against_ugbw_over_gain`) |
-| D4 transmission gates without complementary drive | two unit inverters per column; 2-unit halves with 1-unit dummies | not built: `unbuilt:primitive:tg_switch`, `unbuilt:cell:kedcol_col` |
+| D4 transmission gates without complementary drive | two unit inverters per column; 2-unit halves with 1-unit dummies | the switch kedcol_tg: NMOS half MN on PH and PMOS half MP on PHB, 2 units each, with a 1-unit dummy at A and at B of each driven by the complement (tests/switch.rs), clean in drc, lvs and pex; the inverters, the column and the gap's transient: `unbuilt:cell:kedcol_col` |
 | D5 the reference branch and the budget | MB1 as series segments of xhigh_po; series counts in the description; tt budget over the worst-corner ratio | MB1 is xhigh_po segments in series in kedcol_bias; `kedcol size` sets the typical budget from the fitted worst-corner spread of the reference and predicts the supply current at every corner; signoff's supply_current/schematic item at every corner |
 | D6 the part-1 test against features Mz removes | gm1/(2 pi Cc) against UGBW, gm6/Cc against the mz_short copy's `.pz`, 1/gm6 and Rz against `.op` | `kedcol sizing-check` (`make sizing-check`, and `sizing_holds_within_a_factor_of_one_and_a_half` in tests/sizing_check.rs) holds the four figures at tt within a factor of 1.5, the gm6/Cc twin from `.pz` of a copy with the mz_short patch applied; a right-half-plane pole there fails the analysis; the factor's edges and missing or garbled outputs in src/sizing_check.rs's unit tests |
 | D7 CI time | a time table, banks 4, 8 and 16 only, a bounded ios, `cargo test --release` | `.ci/run` prints each step's time; doc/ci-time.md records a run; `make test` runs `cargo test --release` on the release build |
