@@ -1,11 +1,7 @@
-//! The dummy check: every matched row in a GDS must end in a dummy finger at each end, a finger whose gate and
-//! diffusion on both sides are on the rail, the net of a tap of the finger's ring type.
-//!
-//! The rows are the placements of structures named kedcol_matched_*, found as the ring check flattens a top. A
-//! finger is a piece of poly over diffusion inside the row's placed box, and the fingers are ordered along the
-//! box's long side. Each row is judged on the exact grid of a window, the row's box grown by a margin that holds its
-//! guard ring, where diff outside poly, tap, poly, li1, met1 and met2 are joined by licon, mcon and via where they
-//! overlap. A file that cannot be read, a row with no finger, or anything the check cannot decide is an error.
+//! The dummy check: each placed kedcol_matched_* structure must end in a dummy finger at both ends, one whose gate
+//! and diffusion on both sides are on the net of a tap of its ring type. The fingers are the pieces of poly over
+//! diffusion in the row's box, ordered along its long side. Nets are traced on the exact grid of a window around
+//! the row, through diff, tap, poly, li1, met1 and met2 joined by licon, mcon and via.
 
 use std::collections::BTreeSet;
 use std::fmt;
