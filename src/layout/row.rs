@@ -238,9 +238,10 @@ pub fn bused_row(r: &Rules, kind: Kind, unit: Unit, name: &str, fingers: &[Finge
     let stripe = |d: &mut Drawing, vias: &mut BTreeMap<String, Vec<i64>>, net: &str, x: i64, y0: i64| {
         let x0 = x - stripe_w / 2;
         let by = bus_y(net);
-        d.rect(tech::MET1, Rect::new(x0, y0, x0 + stripe_w, by + bus_h));
+        let via_y = by + r.met2_enc_via_dir;
+        d.rect(tech::MET1, Rect::new(x0, y0, x0 + stripe_w, via_y + v + r.met1_enc_via_dir));
         let vx = x - v / 2;
-        d.rect(tech::VIA, Rect::new(vx, by + r.met2_enc_via_dir, vx + v, by + r.met2_enc_via_dir + v));
+        d.rect(tech::VIA, Rect::new(vx, via_y, vx + v, via_y + v));
         vias.entry(net.to_string()).or_default().push(x);
     };
 
