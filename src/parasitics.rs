@@ -97,6 +97,12 @@ pub fn drain_table(cell: &Cell, wiring: &Wiring) -> Result<String, String> {
             nets.iter().map(|n| if *n == drain { String::new() } else { format!("{:.3}", wiring.between(drain, n) * 1e15) }).collect();
         let _ = writeln!(out, "| {} | {drain} | {:.3} | {} |", device.name, wiring.total(drain) * 1e15, shares.join(" | "));
     }
+    if let [a, b] = &cell.devices[..] {
+        let (da, db) = (a.net("d").unwrap_or_default(), b.net("d").unwrap_or_default());
+        let (ca, cb) = (wiring.total(da), wiring.total(db));
+        let (more, less, by) = if cb >= ca { (b, a, cb / ca - 1.0) } else { (a, b, ca / cb - 1.0) };
+        let _ = writeln!(out, "\n{}'s drain carries {:.1}% more than {}'s.", more.name, 100.0 * by, less.name);
+    }
     Ok(out)
 }
 
@@ -112,6 +118,28 @@ mod tests {
         assert!((wiring.between("A", "B") - 1.5e-15).abs() < 1e-24);
         assert!((wiring.between("B", "A") - 1.5e-15).abs() < 1e-24);
         assert!((wiring.total("A") - 3.5e-15).abs() < 1e-24);
+    }
+
+    fn pair() -> Cell {
+        use crate::describe::{Device, Kind, Placement};
+        Cell {
+            name: "t".into(),
+            ports: vec!["A".into(), "B".into(), "G".into()],
+            devices: vec![Device::fet("MA", Kind::Nfet, "A", "G", "G", "G", 1), Device::fet("MB", Kind::Nfet, "B", "G", "G", "G", 1)],
+            instances: Vec::new(),
+            placement: Placement::Unplaced,
+            unit: crate::config::Unit { w_nm: 2000, l_nm: 1000 },
+        }
+    }
+
+    #[test]
+    fn the_drain_that_carries_more_is_named_in_either_order() {
+        let more_on_a = "* t\n.subckt t A B G\nCw0 A G 3e-15\nCw1 B G 2e-15\n.ends t\n";
+        let table = drain_table(&pair(), &Wiring::parse(more_on_a, "t", "t.spice").unwrap()).unwrap();
+        assert!(table.contains("MA's drain carries 50.0% more than MB's."), "{table}");
+        let more_on_b = "* t\n.subckt t A B G\nCw0 A G 2e-15\nCw1 B G 3e-15\n.ends t\n";
+        let table = drain_table(&pair(), &Wiring::parse(more_on_b, "t", "t.spice").unwrap()).unwrap();
+        assert!(table.contains("MB's drain carries 50.0% more than MA's."), "{table}");
     }
 
     #[test]

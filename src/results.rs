@@ -569,7 +569,8 @@ impl Signoff {
                 out,
                 "Magic's extraction of each cell on its own, in signoff's pex of commit {commit}, gives this wiring \
                  capacitance in fF on the drains of the input pair and of the load, with its share to each port. The \
-                 devices' own junction and gate capacitance is not in it."
+                 total also holds the share to nets that are no port, such as the substrate outside the load's n-well. \
+                 The devices' own junction and gate capacitance is not in it."
             );
             for (cell, table) in extracted {
                 let _ = writeln!(out, "\n### {cell}\n");

@@ -327,6 +327,7 @@ fn the_pair_study_renders_each_drain_with_its_shares() {
     assert!(text.contains("## Extracted pair"), "{text}");
     assert!(text.contains("| M1 | LOAD | 3.000 | 1.000 | 0.000 | 2.000 | 0.000 |  | 0.000 |"), "{text}");
     assert!(text.contains("| M2 | STAGE1 | 3.000 | 0.000 | 0.000 | 0.000 | 3.000 | 0.000 |  |"), "{text}");
+    assert!(text.contains("M1's drain carries 0.0% more than M2's.") || text.contains("M2's drain carries 0.0% more than M1's."), "{text}");
 }
 
 #[test]
