@@ -53,19 +53,7 @@ fn one_structure_per_cell_with_references_and_port_labels() {
 fn every_vertex_is_on_the_grid() {
     let grid = tech::sky130().grid as i32;
     for cell in describe::unit_cells(default_unit()) {
-        for s in library_of(&cell).structs {
-            for e in s.elems {
-                let points = match e {
-                    GdsElement::GdsBoundary(b) => b.xy,
-                    GdsElement::GdsStructRef(r) => vec![r.xy],
-                    GdsElement::GdsTextElem(t) => vec![t.xy],
-                    _ => vec![],
-                };
-                for p in points {
-                    assert!(p.x % grid == 0 && p.y % grid == 0, "{}: vertex ({}, {}) off the grid", s.name, p.x, p.y);
-                }
-            }
-        }
+        common::assert_on_grid(&library_of(&cell), grid);
     }
 }
 

@@ -10,6 +10,8 @@ use kedcol::layout::{floorplan, gds};
 use kedcol::sizing::{self, Counts};
 use kedcol::{fit, spec, tech};
 
+mod common;
+
 fn design_unit() -> Unit {
     config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses").unit
 }
@@ -139,19 +141,7 @@ fn every_primitive_vertex_is_on_the_grid_with_ports_labelled() {
     for cell in prims::cells(design_unit(), &counts()) {
         let layout = floorplan::draw(&tech::sky130(), &cell).expect("the cell draws");
         let lib = gds::library(&layout.top, &layout.cells).expect("the library is complete");
-        for s in &lib.structs {
-            for e in &s.elems {
-                let points = match e {
-                    GdsElement::GdsBoundary(b) => b.xy.clone(),
-                    GdsElement::GdsStructRef(r) => vec![r.xy.clone()],
-                    GdsElement::GdsTextElem(t) => vec![t.xy.clone()],
-                    _ => vec![],
-                };
-                for p in points {
-                    assert!(p.x % grid == 0 && p.y % grid == 0, "{}: vertex ({}, {}) off the grid", s.name, p.x, p.y);
-                }
-            }
-        }
+        common::assert_on_grid(&lib, grid);
         let top = lib.structs.last().expect("a top structure");
         let mut labels: Vec<String> = top.elems.iter().filter_map(|e| if let GdsElement::GdsTextElem(t) = e { Some(t.string.clone()) } else { None }).collect();
         labels.sort();

@@ -5,7 +5,6 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use gds21::GdsElement;
 use kedcol::describe::{self, Cell, Kind};
 use kedcol::layout::geometry::Rect;
 use kedcol::layout::{floorplan, gds, mim};
@@ -86,19 +85,7 @@ fn every_vertex_is_on_the_grid() {
     let grid = rules.grid as i32;
     for name in CELLS {
         let layout = floorplan::draw(&rules, &cell(name)).expect("the cell draws");
-        for s in gds::library(&layout.top, &layout.cells).expect("the library is complete").structs {
-            for e in s.elems {
-                let points = match e {
-                    GdsElement::GdsBoundary(b) => b.xy,
-                    GdsElement::GdsStructRef(r) => vec![r.xy],
-                    GdsElement::GdsTextElem(t) => vec![t.xy],
-                    other => panic!("{}: unexpected element {other:?}", s.name),
-                };
-                for p in points {
-                    assert!(p.x % grid == 0 && p.y % grid == 0, "{}: vertex ({}, {}) off the grid", s.name, p.x, p.y);
-                }
-            }
-        }
+        common::assert_on_grid(&gds::library(&layout.top, &layout.cells).expect("the library is complete"), grid);
     }
 }
 

@@ -10,6 +10,8 @@ use kedcol::layout::{floorplan, gds, row};
 use kedcol::tech::{self, Layer};
 use kedcol::netlist;
 
+mod common;
+
 fn design_unit() -> Unit {
     config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses").unit
 }
@@ -163,19 +165,7 @@ fn every_vertex_on_the_grid_and_ports_labelled_on_their_metal() {
     let cell = cell();
     let layout = floorplan::draw(&tech::sky130(), &cell).expect("the switch draws");
     let lib = gds::library(&layout.top, &layout.cells).expect("the library is complete");
-    for s in &lib.structs {
-        for e in &s.elems {
-            let points = match e {
-                GdsElement::GdsBoundary(b) => b.xy.clone(),
-                GdsElement::GdsStructRef(r) => vec![r.xy.clone()],
-                GdsElement::GdsTextElem(t) => vec![t.xy.clone()],
-                _ => vec![],
-            };
-            for p in points {
-                assert!(p.x % grid == 0 && p.y % grid == 0, "{}: vertex ({}, {}) off the grid", s.name, p.x, p.y);
-            }
-        }
-    }
+    common::assert_on_grid(&lib, grid);
     let top = lib.structs.iter().find(|s| s.name == "kedcol_tg").expect("the top structure");
     let mut labels: Vec<(String, i16)> =
         top.elems.iter().filter_map(|e| if let GdsElement::GdsTextElem(t) = e { Some((t.string.clone(), t.layer)) } else { None }).collect();

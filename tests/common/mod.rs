@@ -69,3 +69,20 @@ pub fn ngspice(run: &Path, deck_name: &str) -> (ExitStatus, String, String) {
     });
     (status, read(&out_path), read(&err_path))
 }
+
+/// Every vertex, reference and label of `lib` on the manufacturing grid; any other element fails.
+pub fn assert_on_grid(lib: &gds21::GdsLibrary, grid: i32) {
+    for s in &lib.structs {
+        for e in &s.elems {
+            let points = match e {
+                gds21::GdsElement::GdsBoundary(b) => b.xy.clone(),
+                gds21::GdsElement::GdsStructRef(r) => vec![r.xy.clone()],
+                gds21::GdsElement::GdsTextElem(t) => vec![t.xy.clone()],
+                other => panic!("{}: unexpected element {other:?}", s.name),
+            };
+            for p in points {
+                assert!(p.x % grid == 0 && p.y % grid == 0, "{}: vertex ({}, {}) off the grid", s.name, p.x, p.y);
+            }
+        }
+    }
+}
