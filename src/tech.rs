@@ -29,6 +29,8 @@ pub const NSDM: Layer = Layer { name: "nsdm", gds: (93, 44) };
 pub const PSDM: Layer = Layer { name: "psdm", gds: (94, 20) };
 pub const HVI: Layer = Layer { name: "hvi", gds: (75, 20) };
 pub const HVNTM: Layer = Layer { name: "hvntm", gds: (125, 20) };
+pub const POLY_RES: Layer = Layer { name: "poly.res", gds: (66, 13) };
+pub const URPM: Layer = Layer { name: "urpm", gds: (79, 20) };
 
 /// Text (label) datatypes: a label names the net of the drawing it sits on.
 pub const LABEL_DATATYPE: i16 = 5;
@@ -36,8 +38,8 @@ pub const LABEL_DATATYPE: i16 = 5;
 pub const PIN_DATATYPE: i16 = 16;
 
 /// Every layer the generator may draw, for readers that map GDS numbers back to layers.
-pub const LAYERS: [Layer; 20] =
-    [NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, CAPM, NSDM, PSDM, HVI, HVNTM];
+pub const LAYERS: [Layer; 22] =
+    [NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, CAPM, NSDM, PSDM, HVI, HVNTM, POLY_RES, URPM];
 
 pub fn layer_of(gds: (i16, i16)) -> Option<Layer> {
     LAYERS.iter().copied().find(|layer| layer.gds == gds)
@@ -190,6 +192,21 @@ pub struct Rules {
     pub hvntm_space: i64,
     /// nwell.2a: n-well spacing.
     pub nwell_space: i64,
+    /// poly.9 (Magic): a precision poly resistor or its contact head to diffusion or tap.
+    pub res_diff_space: i64,
+    /// licon.1b: width of a precision resistor's contact slot.
+    pub res_licon_width: i64,
+    /// licon.1c: length of a precision resistor's contact slot.
+    pub res_licon_length: i64,
+    /// licon.1c + li.5 (Magic): a precision resistor's contact head beyond its body, which Magic measures from
+    /// poly.res's end less licon.8a.
+    pub res_head_length: i64,
+    /// urpm.1a: URPM width.
+    pub urpm_width: i64,
+    /// rpm.3: URPM enclosure of a precision resistor and its heads, as the kit's Magic technology grows URPM.
+    pub urpm_enc_res: i64,
+    /// NPC enclosure of a precision resistor and its heads, as the kit's Magic technology grows NPC.
+    pub npc_enc_res: i64,
 }
 
 /// SKY130's rules as the kit's decks state them.
@@ -267,6 +284,13 @@ pub fn sky130() -> Rules {
         hvi_space: 700,
         hvntm_space: 700,
         nwell_space: 1_270,
+        res_diff_space: 480,
+        res_licon_width: 190,
+        res_licon_length: 2_000,
+        res_head_length: 2_160,
+        urpm_width: 1_270,
+        urpm_enc_res: 200,
+        npc_enc_res: 95,
     }
 }
 
@@ -274,6 +298,11 @@ pub fn sky130() -> Rules {
 /// (sky130_fd_pr__nfet_g5v0d10v5 and __pfet_g5v0d10v5: W from 0.42 um, L from 0.5 um, each to 100 um).
 pub const G5V0D10V5_W_NM: (i64, i64) = (420, 100_000);
 pub const G5V0D10V5_L_NM: (i64, i64) = (500, 100_000);
+
+/// The widths of sky130_fd_pr__res_xhigh_po that the kit models (its _0p35 .. _5p73 subcircuits), the narrowest
+/// being Magic's P+ poly.1a, and the shortest body its device generator draws (lmin in sky130A.tcl).
+pub const XHIGH_PO_W_NM: [i64; 5] = [350, 690, 1_410, 2_850, 5_730];
+pub const XHIGH_PO_L_MIN_NM: i64 = 500;
 
 /// The only kit kedcol draws for.
 pub const KIT: &str = "sky130";
