@@ -6,7 +6,8 @@ use crate::describe::Kind;
 use crate::tech::{self, Layer, Rules};
 
 /// The floorplan refuses any other device before it draws a row or a ring.
-const NOT_A_TRANSISTOR: &str = "a finger row or guard ring holds transistors only";
+const NOT_A_TRANSISTOR: &str = "a finger row holds transistors only";
+const NO_RING: &str = "a guard ring holds transistors or a resistor, not a MiM array";
 
 /// A row of `fingers` parallel unit transistors sharing diffusion, with where its terminals come out on met1.
 #[derive(Clone, Debug)]
@@ -154,14 +155,15 @@ pub struct Clearance {
     pub space: i64,
 }
 
-/// The clearances of a tap ring around thick-oxide devices of `kind`.
+/// The clearances of a tap ring around thick-oxide devices of `kind`, or around a precision poly resistor.
 pub fn ring_clearances(r: &Rules, kind: Kind) -> Vec<Clearance> {
     // The met1 strap reaches inward to its spacing from the content's met1; the tap needs its mcons covered.
     let strap_reach = r.tap_enc_licon_dir - r.met1_enc_mcon;
+    let poly_space = if kind == Kind::Res { r.res_diff_space } else { r.poly_licon_diff_space };
     let mut out = vec![
         Clearance { layer: tech::DIFF, space: r.mv_diff_tap_space },
         Clearance { layer: tech::LI, space: r.li_space },
-        Clearance { layer: tech::POLY, space: r.poly_licon_diff_space },
+        Clearance { layer: tech::POLY, space: poly_space },
         Clearance { layer: tech::MET1, space: r.met1_space - strap_reach },
     ];
     if kind == Kind::Nfet {
@@ -172,14 +174,16 @@ pub fn ring_clearances(r: &Rules, kind: Kind) -> Vec<Clearance> {
 
 pub fn ring_name(kind: Kind, outer: Rect) -> String {
     let t = match kind {
-        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
+        Kind::Mim => unreachable!("{}", NO_RING),
         Kind::Nfet => "ptap",
         Kind::Pfet => "ntap",
+        Kind::Res => "ptap_res",
     };
     format!("kedcol_ring_{t}_{}x{}", outer.width(), outer.height())
 }
 
-/// The guard ring around devices of `kind`: a p+ tap ring around NMOS, an n+ tap ring in n-well around PMOS.
+/// The guard ring around devices of `kind`: a p+ tap ring around NMOS or a resistor, an n+ tap ring in n-well
+/// around PMOS.
 /// `content` lists the ringed shapes; the ring's tap keeps every clearance, and its met1 strap reaches inward
 /// to exactly one met1 spacing from the content's met1 on each side.
 pub fn guard_ring(r: &Rules, kind: Kind, content: &[(Layer, Rect)]) -> GuardRing {
@@ -236,10 +240,12 @@ pub fn guard_ring(r: &Rules, kind: Kind, content: &[(Layer, Rect)]) -> GuardRing
         d.rect(tech::MET1, side);
     }
     // Implants: the tap's own, abutting the opposite implant that fills the inside.
+    // A resistor's inside takes p+ as well, as the kit's Magic technology puts it over the resistor's poly.
     let (tap_sdm, inside_sdm) = match kind {
-        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
+        Kind::Mim => unreachable!("{}", NO_RING),
         Kind::Nfet => (tech::PSDM, tech::NSDM),
         Kind::Pfet => (tech::NSDM, tech::PSDM),
+        Kind::Res => (tech::PSDM, tech::PSDM),
     };
     let implant_inner = inner.grow(-r.sdm_enc);
     for side in ring(outer.grow(r.sdm_enc), r.sdm_enc * 2 + tap_w) {
@@ -247,15 +253,16 @@ pub fn guard_ring(r: &Rules, kind: Kind, content: &[(Layer, Rect)]) -> GuardRing
     }
     d.rect(inside_sdm, implant_inner);
     let marker = match kind {
-        Kind::Mim | Kind::Res => unreachable!("{}", NOT_A_TRANSISTOR),
-        Kind::Nfet => outer.grow(r.hvi_enc_diff),
+        Kind::Mim => unreachable!("{}", NO_RING),
+        Kind::Nfet | Kind::Res => outer.grow(r.hvi_enc_diff),
         Kind::Pfet => {
             let well = outer.grow(r.nwell_enc_mv_ntap);
             d.rect(tech::NWELL, well);
             well
         }
     };
-    // HVI over the whole ring and its inside (for PMOS, over the whole n-well: nwell.9).
+    // HVI over the whole ring and its inside (for PMOS, over the whole n-well: nwell.9). A resistor's ring takes it
+    // too, so that its tap is thick-oxide like the NMOS rings it will stand beside.
     d.rect(tech::HVI, marker);
     GuardRing { drawing: d, outer, strap }
 }
