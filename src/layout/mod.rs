@@ -5,5 +5,6 @@ pub mod gds;
 pub mod geometry;
 pub mod mim;
 pub mod primitives;
+pub mod resistor;
 pub mod row;
 pub mod switch;
