@@ -58,7 +58,7 @@ fn netlist_amp_matches_expected() {
 
 #[test]
 fn netlists_of_the_primitives_match_expected() {
-    for cell in ["kedcol_pair_n", "kedcol_pair_p", "kedcol_mirror", "kedcol_bias_row", "kedcol_tg", "kedcol_mim_cc", "kedcol_mim_cs"] {
+    for cell in ["kedcol_pair_n", "kedcol_pair_p", "kedcol_mirror", "kedcol_bias_row", "kedcol_tg", "kedcol_mim_cc", "kedcol_mim_cs", "kedcol_res"] {
         netlist_matches_expected(cell);
     }
 }

@@ -95,6 +95,9 @@ pub enum Placement {
     /// The units of one MiM device in a grid on one met3 bottom plate, their top plates joined on met4. With
     /// `dummy_ring`, a ring of dummy units surrounds them, each with both plates on the bottom plate's net.
     MimArray { dummy_ring: bool },
+    /// The segments of one resistor side by side, joined in series, inside a p+ guard ring tied to `ring_net`,
+    /// which must be the resistor's body.
+    Resistor { ring_net: String },
     /// No layout yet: the cell has a netlist only.
     Unplaced,
 }

@@ -106,7 +106,28 @@ pub fn mim_cs(unit: Unit, counts: &Counts) -> Cell {
     mim_array("kedcol_mim_cs", "CS", counts.cs, true, unit)
 }
 
+/// The reference resistor MB1 at its sized count of segments, its body on the ring's net.
+pub fn resistor(unit: Unit, counts: &Counts) -> Cell {
+    Cell {
+        name: "kedcol_res".into(),
+        ports: ports(&["A", "B", "VSS"]),
+        devices: vec![Device::res("MB1", "A", "B", "VSS", counts.segments)],
+        instances: Vec::new(),
+        placement: Placement::Resistor { ring_net: "VSS".into() },
+        unit,
+    }
+}
+
 /// Every primitive test cell that has a layout.
 pub fn cells(unit: Unit, counts: &Counts) -> Vec<Cell> {
-    vec![pair_n(unit, counts), pair_p(unit, counts), mirror(unit, counts), bias_row(unit, counts), switch(unit), mim_cc(unit, counts), mim_cs(unit, counts)]
+    vec![
+        pair_n(unit, counts),
+        pair_p(unit, counts),
+        mirror(unit, counts),
+        bias_row(unit, counts),
+        switch(unit),
+        mim_cc(unit, counts),
+        mim_cs(unit, counts),
+        resistor(unit, counts),
+    ]
 }

@@ -5,6 +5,7 @@ use std::collections::BTreeMap;
 use super::geometry::{snap_down, Drawing, Label, Placed, Rect};
 use super::mim;
 use super::primitives::{fet_row, guard_ring, FetRow, GuardRing};
+use super::resistor::resistor_chain;
 use super::row::{self, BusedRow};
 use crate::describe::{Cell, Kind, Order, Placement};
 use crate::tech::{self, Rules};
@@ -41,6 +42,7 @@ pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
         Placement::MatchedRow { row, ring_net, order } => matched_row(r, cell, row, ring_net, *order),
         Placement::Switch { n_ring_net, p_ring_net } => super::switch::switch(r, cell, n_ring_net, p_ring_net),
         Placement::MimArray { dummy_ring } => mim_array(r, cell, *dummy_ring),
+        Placement::Resistor { ring_net } => resistor(r, cell, ring_net),
         Placement::Unplaced => Err(format!("{}: no layout yet", cell.name)),
     }
 }
@@ -119,6 +121,33 @@ fn mim_array(r: &Rules, cell: &Cell, dummy_ring: bool) -> Result<Layout, String>
     cells.insert(array.unit.name.clone(), array.unit.clone());
     cells.insert(array.drawing.name.clone(), array.drawing);
     cells.insert(cell.name.clone(), drawing);
+    Ok(Layout { top: cell.name.clone(), cells })
+}
+
+/// A resistor chain in its ring, labelled: each end pad with its terminal's net and the strap with the ring's.
+fn resistor(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> {
+    let [device] = &cell.devices[..] else {
+        return Err(format!("{}: a resistor chain holds one device, not {}", cell.name, cell.devices.len()));
+    };
+    if device.kind != Kind::Res || device.parallel != 1 {
+        return Err(format!("{}: a resistor chain draws resistor segments in series, and {} is not one", cell.name, device.name));
+    }
+    if device.net("body") != Some(ring_net) {
+        return Err(format!("{}: body of {} must be the ring's net {ring_net}", cell.name, device.name));
+    }
+    let (a, b) = (device.net("a").unwrap_or_default(), device.net("b").unwrap_or_default());
+    if a == b || a == ring_net || b == ring_net {
+        return Err(format!("{}: the ends of {} and its ring need three nets", cell.name, device.name));
+    }
+    let name = format!("kedcol_chain_{}", device.name);
+    let chain = resistor_chain(r, device.kind.unit_nm(cell.unit), device.series, &name).map_err(|e| format!("{}: {e}", cell.name))?;
+    let mut top = Drawing::new(cell.name.clone());
+    top.placed.push(Placed { cell: chain.top.clone(), dx: 0, dy: 0 });
+    label(r, &mut top, tech::MET1, a, chain.ends[0]);
+    label(r, &mut top, tech::MET1, b, chain.ends[1]);
+    label(r, &mut top, tech::MET1, ring_net, chain.strap[0]);
+    let mut cells = chain.cells;
+    cells.insert(cell.name.clone(), top);
     Ok(Layout { top: cell.name.clone(), cells })
 }
 

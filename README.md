@@ -8,13 +8,12 @@ netlist, the GDS and the checks.
 
 What is built so far: the design input, the description, the netlister, the technology table, the GDS writer, the
 thick-oxide unit-transistor rows (n and p) and their guard rings, the test cells `kedcol_unit_n` and `kedcol_unit_p`,
-the ring check, the matched rows (`kedcol_pair_n`, `kedcol_pair_p`, `kedcol_mirror`, `kedcol_bias_row`) and the
-dummy check, the transmission-gate switch `kedcol_tg`, the MiM arrays `kedcol_mim_cc` and `kedcol_mim_cs`, the
-square-law fit of the unit transistors, the hand sizing, and the amplifier's schematic
-(`kedcol_bias`, `kedcol_core`, `kedcol_amp`) with its benches op, ac, pd, wake and pz, the integer-ratio test, the
-1.5x test of the hand sizing and the crossings study. The
-amplifier has no layout yet, so signoff holds its rows to the schematic. `signoff/pending` lists everything that is not
-built or not met yet.
+the ring check, the matched rows (`kedcol_pair_n`, `kedcol_pair_p`, `kedcol_mirror`, `kedcol_bias_row`) and the dummy
+check, the transmission-gate switch `kedcol_tg`, the MiM arrays `kedcol_mim_cc` and `kedcol_mim_cs`, the reference
+resistor MB1 as a chain of xhigh_po segments in `kedcol_res`, the square-law fit of the unit transistors, the hand
+sizing, and the amplifier's schematic (`kedcol_bias`, `kedcol_core`, `kedcol_amp`) with its benches op, ac, pd, wake
+and pz, the integer-ratio test, the 1.5x test of the hand sizing and the crossings study. The amplifier has no layout
+yet, so signoff holds its rows to the schematic. `signoff/pending` lists everything that is not built or not met yet.
 
 ## Set-up
 
