@@ -16,6 +16,7 @@ pub mod ngspice;
 pub mod parasitics;
 pub mod pz;
 pub mod ratio;
+pub mod resistance;
 pub mod results;
 pub mod sizing;
 pub mod sizing_check;

@@ -2,8 +2,6 @@
 //! between the plates from signoff's extraction at tt against the hand figure.
 
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use kedcol::describe::{self, Cell, Kind};
 use kedcol::layout::geometry::Rect;
@@ -89,32 +87,13 @@ fn every_vertex_is_on_the_grid() {
     }
 }
 
-/// The views built into `scratch`, and signoff's extraction of `cell` from them with the project's configuration.
-fn extracted(scratch: &Scratch, cell: &str) -> PathBuf {
-    common::built_netlist(scratch, cell);
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    fs::create_dir_all(scratch.0.join("signoff")).expect("a scratch signoff folder");
-    for file in ["signoff/kedcol.toml", "signoff/kedcol.limits.toml"] {
-        fs::copy(root.join(file), scratch.0.join(file)).unwrap_or_else(|e| panic!("cannot copy {file}: {e}"));
-    }
-    let run = Command::new("signoff")
-        .current_dir(&scratch.0)
-        .args(["extract", "signoff/kedcol.toml", cell])
-        .output()
-        .unwrap_or_else(|e| panic!("cannot run signoff extract: {e}"));
-    assert!(run.status.success(), "signoff extract {cell} failed ({:?}): {}", run.status, String::from_utf8_lossy(&run.stderr));
-    let netlist = scratch.0.join("build/extracted").join(format!("{cell}.spice"));
-    assert!(netlist.is_file(), "signoff extract wrote no {}", netlist.display());
-    netlist
-}
-
 fn typical() -> spec::Corner {
     spec::embedded().and_then(|s| s.typical().cloned()).expect("a typical corner")
 }
 
 fn matches_the_hand_figure(name: &str) {
     let scratch = Scratch::new(name);
-    let netlist = extracted(&scratch, name);
+    let netlist = common::extracted(&scratch, name);
     let cell = cell(name);
     let device = &cell.devices[0];
     let hand = capacitance::hand_ff(device.parallel, device.kind.unit_nm(cell.unit));

@@ -57,6 +57,25 @@ pub fn built_netlist(scratch: &Scratch, cell: &str) -> PathBuf {
     netlist
 }
 
+/// The views built into `scratch`, and signoff's extraction of `cell` from them with the project's configuration.
+pub fn extracted(scratch: &Scratch, cell: &str) -> PathBuf {
+    built_netlist(scratch, cell);
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    fs::create_dir_all(scratch.0.join("signoff")).expect("a scratch signoff folder");
+    for file in ["signoff/kedcol.toml", "signoff/kedcol.limits.toml"] {
+        fs::copy(root.join(file), scratch.0.join(file)).unwrap_or_else(|e| panic!("cannot copy {file}: {e}"));
+    }
+    let run = Command::new("signoff")
+        .current_dir(&scratch.0)
+        .args(["extract", "signoff/kedcol.toml", cell])
+        .output()
+        .unwrap_or_else(|e| panic!("cannot run signoff extract: {e}"));
+    assert!(run.status.success(), "signoff extract {cell} failed ({:?}): {}", run.status, String::from_utf8_lossy(&run.stderr));
+    let netlist = scratch.0.join("build/extracted").join(format!("{cell}.spice"));
+    assert!(netlist.is_file(), "signoff extract wrote no {}", netlist.display());
+    netlist
+}
+
 /// Runs ngspice on the deck `deck_name` already written in `run`, as kedcol's runner does, with its output in files
 /// there; returns the exit status, stdout and stderr. Panics, naming the cause, when ngspice cannot be started.
 pub fn ngspice(run: &Path, deck_name: &str) -> (ExitStatus, String, String) {
