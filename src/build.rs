@@ -25,7 +25,7 @@ fn write_views(design: &Design, fit: &Table, dir: &Path) -> Result<Vec<String>, 
         let spice = dir.join("spice").join(format!("{}.spice", cell.name));
         fs::write(&spice, netlist::file(cell, &cells)?).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
         if cell.placement != Placement::Unplaced {
-            let layout = floorplan::draw(&rules, cell)?;
+            let layout = floorplan::draw_in(&rules, cell, &cells)?;
             gds::write(&layout.top, &layout.cells, &dir.join("gds").join(format!("{}.gds", cell.name)))?;
         }
         built.push(cell.name.clone());

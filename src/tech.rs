@@ -207,6 +207,8 @@ pub struct Rules {
     pub urpm_enc_res: i64,
     /// NPC enclosure of a precision resistor and its heads, as the kit's Magic technology grows NPC.
     pub npc_enc_res: i64,
+    /// nwell.8 (Magic): spacing of two n-wells that hold thick-oxide devices.
+    pub hv_nwell_space: i64,
 }
 
 /// SKY130's rules as the kit's decks state them.
@@ -291,6 +293,7 @@ pub fn sky130() -> Rules {
         urpm_width: 1_270,
         urpm_enc_res: 200,
         npc_enc_res: 95,
+        hv_nwell_space: 2_000,
     }
 }
 

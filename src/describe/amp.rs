@@ -1,6 +1,6 @@
 //! The amplifier's cells: the bias cell, the core and the amplifier that joins them, at the sizing's counts.
 
-use super::{Cell, Device, Instance, Kind, Placement};
+use super::{Cell, Device, Instance, Kind, Order, Part, Placement};
 use crate::config::Unit;
 use crate::sizing::Sizing;
 
@@ -8,8 +8,19 @@ pub const BIAS_PORTS: [&str; 6] = ["VDD", "VSS", "PD", "PDB", "NBIAS", "ZBIAS"];
 pub const CORE_PORTS: [&str; 9] = ["VDD", "VSS", "INP", "INN", "OUT", "PD", "PDB", "NBIAS", "ZBIAS"];
 pub const AMP_PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "PD"];
 
+/// The lines at the foot of the bias cell and the core, bottom to top, which a bank shares.
+pub const LINES: [&str; 6] = ["VSS", "VDD", "NBIAS", "ZBIAS", "PD", "PDB"];
+
 fn ports(names: &[&str]) -> Vec<String> {
     names.iter().map(|s| s.to_string()).collect()
+}
+
+fn matched(row: &str, a: &str, b: &str, order: Order) -> Part {
+    Part::Matched { row: row.into(), devices: [a.into(), b.into()], order }
+}
+
+fn row(row: &str, devices: &[&str]) -> Part {
+    Part::Row { row: row.into(), devices: ports(devices) }
 }
 
 /// MB1 to MB5, the PD inverter, the reference's switch and the pull-downs of the bias lines.
@@ -35,7 +46,14 @@ pub fn bias(unit: Unit, sizing: &Sizing) -> Cell {
             Device::fet("MZBOFF", Kind::Pfet, "ZBIAS", "PDB", "VDD", "VDD", sw),
         ],
         instances: Vec::new(),
-        placement: Placement::Unplaced,
+        placement: Placement::Rows {
+            rows: vec![
+                vec![matched("bias", "MB2", "MB5", Order::Ratioed), row("off", &["MINVN", "MNBOFF"])],
+                vec![row("stack", &["MB3", "MB4"]), row("switches", &["MREFSW", "MINVP", "MZBOFF"])],
+                vec![Part::Resistor { device: "MB1".into() }],
+            ],
+            lines: ports(&LINES),
+        },
         unit,
     }
 }
@@ -65,7 +83,16 @@ pub fn core(unit: Unit, sizing: &Sizing) -> Cell {
             Device::fet("MOUTOFF", Kind::Nfet, "OUT", "PD", "VSS", "VSS", sw),
         ],
         instances: Vec::new(),
-        placement: Placement::Unplaced,
+        placement: Placement::Rows {
+            rows: vec![
+                vec![matched("mirror", "M5", "M7", Order::Ratioed)],
+                vec![matched("pair", "M1", "M2", Order::CommonCentroid), row("clamp", &["MOUTOFF"])],
+                vec![matched("load", "M3", "M4", Order::CommonCentroid), row("pullups", &["MXOFF", "MLOFF"])],
+                vec![row("second", &["M6"])],
+                vec![row("nulling", &["MZ"]), Part::Mim { device: "CC".into() }],
+            ],
+            lines: ports(&LINES),
+        },
         unit,
     }
 }
@@ -84,7 +111,7 @@ pub fn amp(unit: Unit) -> Cell {
                 nets: ports(&["VDD", "VSS", "INP", "INN", "OUT", "PD", "pdb", "nbias", "zbias"]),
             },
         ],
-        placement: Placement::Unplaced,
+        placement: Placement::Beside { lines: ports(&LINES) },
         unit,
     }
 }

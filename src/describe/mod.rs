@@ -98,8 +98,27 @@ pub enum Placement {
     /// The segments of one resistor side by side, joined in series, inside a p+ guard ring tied to `ring_net`,
     /// which must be the resistor's body.
     Resistor { ring_net: String },
+    /// Rows of parts from the bottom up, each part in its own ring, joined by kedcol's router in channels between the
+    /// rows. `lines` are the nets that run across the whole cell at its foot on met3 and met4, bottom to top, for a
+    /// neighbour or a bank to share.
+    Rows { rows: Vec<Vec<Part>>, lines: Vec<String> },
+    /// The instances left to right, their lines at the foot joined across the gaps.
+    Beside { lines: Vec<String> },
     /// No layout yet: the cell has a netlist only.
     Unplaced,
+}
+
+/// One part of a floorplan: devices of the cell drawn as one primitive.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Part {
+    /// Two devices' fingers in one row with a dummy at each end.
+    Matched { row: String, devices: [String; 2], order: Order },
+    /// Devices of one kind in one bused row, in the order given.
+    Row { row: String, devices: Vec<String> },
+    /// The units of one MiM device in a grid.
+    Mim { device: String },
+    /// The series segments of one resistor.
+    Resistor { device: String },
 }
 
 /// How a matched row orders its fingers.

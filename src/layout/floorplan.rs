@@ -7,7 +7,9 @@ use super::mim;
 use super::primitives::{fet_row, guard_ring, FetRow, GuardRing};
 use super::resistor::resistor_chain;
 use super::row::{self, BusedRow};
-use crate::describe::{Cell, Kind, Order, Placement};
+use super::block::{self, mim_block, ringed_block, Block};
+use super::router::{self, Routed};
+use crate::describe::{Cell, Device, Kind, Order, Part, Placement};
 use crate::tech::{self, Rules};
 
 /// Every drawn structure of a cell, by name, with the cell's own as `top`.
@@ -37,7 +39,14 @@ impl Layout {
 }
 
 pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
+    draw_in(r, cell, &[])
+}
+
+/// Draws `cell`; a cell that places instances finds their cells in `cells`.
+pub fn draw_in(r: &Rules, cell: &Cell, cells: &[Cell]) -> Result<Layout, String> {
     match &cell.placement {
+        Placement::Rows { rows, lines } => rows_layout(r, cell, rows, lines).map(|routed| Layout { top: cell.name.clone(), cells: routed.cells }),
+        Placement::Beside { lines } => beside(r, cell, cells, lines),
         Placement::RingedRow { ring_net } => ringed_row(r, cell, ring_net),
         Placement::MatchedRow { row, ring_net, order } => matched_row(r, cell, row, ring_net, *order),
         Placement::Switch { n_ring_net, p_ring_net } => super::switch::switch(r, cell, n_ring_net, p_ring_net),
@@ -67,10 +76,10 @@ pub(super) fn label(r: &Rules, top: &mut Drawing, layer: tech::Layer, text: &str
     top.labels.push(Label { layer, text: text.to_string(), x: snap_down(x, r.grid), y: snap_down(y, r.grid) });
 }
 
-/// A matched row in its guard ring, labelled: each bus with its net and the strap with the ring's.
-fn matched_row(r: &Rules, cell: &Cell, row_name: &str, ring_net: &str, order: Order) -> Result<Layout, String> {
-    let kind = row_kind(cell)?;
-    for device in &cell.devices {
+/// The bused row of a matched pair of devices with a dummy at each end, named for the dummy check.
+fn matched_bused_row(r: &Rules, cell: &Cell, devices: &[Device], row_name: &str, ring_net: &str, order: Order) -> Result<BusedRow, String> {
+    let kind = kind_of(cell, devices)?;
+    for device in devices {
         if device.series != 1 {
             return Err(format!("{}: device {} has {} units in series; a matched row draws parallel units only", cell.name, device.name, device.series));
         }
@@ -78,15 +87,21 @@ fn matched_row(r: &Rules, cell: &Cell, row_name: &str, ring_net: &str, order: Or
             return Err(format!("{}: bulk of {} must be the ring's net {ring_net}", cell.name, device.name));
         }
     }
-    let fingers = row::matched_fingers(&cell.devices, order, ring_net).map_err(|e| format!("{}: {e}", cell.name))?;
+    let fingers = row::matched_fingers(devices, order, ring_net).map_err(|e| format!("{}: {e}", cell.name))?;
     let name = format!("{}{row_name}", row::MATCHED_PREFIX);
     // Buses from the bottom: A's gate, A's drain, the shared source, B's drain, B's gate, so that each drain has
     // its own device's gate and the shared source for neighbours
     let mut bus_order: Vec<&str> = Vec::new();
-    for (device, terminals) in cell.devices.iter().zip([["g", "d", "s"], ["s", "d", "g"]]) {
+    for (device, terminals) in devices.iter().zip([["g", "d", "s"], ["s", "d", "g"]]) {
         bus_order.extend(terminals.iter().filter_map(|t| device.net(t)));
     }
-    let drawn = row::bused_row(r, kind, cell.unit, &name, &fingers, ring_net, &bus_order)?;
+    row::bused_row(r, kind, cell.unit, &name, &fingers, ring_net, &bus_order)
+}
+
+/// A matched row in its guard ring, labelled: each bus with its net and the strap with the ring's.
+fn matched_row(r: &Rules, cell: &Cell, row_name: &str, ring_net: &str, order: Order) -> Result<Layout, String> {
+    let kind = row_kind(cell)?;
+    let drawn = matched_bused_row(r, cell, &cell.devices, row_name, ring_net, order)?;
     let mut cells = BTreeMap::new();
     let mut top = Drawing::new(cell.name.clone());
     let ring = ring_row(r, kind, &drawn, &mut top, &mut cells);
@@ -243,4 +258,157 @@ fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> 
     }
     cells.insert(cell.name.clone(), top);
     Ok(Layout { top: cell.name.clone(), cells })
+}
+
+/// The one transistor kind of `devices`.
+fn kind_of(cell: &Cell, devices: &[Device]) -> Result<Kind, String> {
+    let kind = devices.first().map(|d| d.kind).ok_or_else(|| format!("{}: a row with no device", cell.name))?;
+    if !matches!(kind, Kind::Nfet | Kind::Pfet) {
+        return Err(format!("{}: a finger row holds transistors, not {:?}", cell.name, kind));
+    }
+    if let Some(other) = devices.iter().find(|d| d.kind != kind) {
+        return Err(format!("{}: device {} is not of its row's kind; one ring holds one kind", cell.name, other.name));
+    }
+    Ok(kind)
+}
+
+/// The devices a part names, each once and each a device of the cell.
+fn part_devices(cell: &Cell, names: &[String]) -> Result<Vec<Device>, String> {
+    names.iter().map(|n| cell.device(n).cloned().ok_or_else(|| format!("{}: the floorplan names {n}, which is no device of the cell", cell.name))).collect()
+}
+
+/// The ring net of a row of transistors: the bulk they share.
+fn bulk_of(cell: &Cell, devices: &[Device]) -> Result<String, String> {
+    let bulk = devices[0].net("b").unwrap_or_default().to_string();
+    if let Some(other) = devices.iter().find(|d| d.net("b") != Some(bulk.as_str())) {
+        return Err(format!("{}: bulk of {} must be its row's ring net {bulk}", cell.name, other.name));
+    }
+    Ok(bulk)
+}
+
+/// One part of a floorplan as a block with its pins.
+fn part_block(r: &Rules, cell: &Cell, part: &Part) -> Result<Block, String> {
+    let prefix = cell.name.clone();
+    match part {
+        Part::Matched { row: row_name, devices, order } => {
+            let devices = part_devices(cell, devices)?;
+            let kind = kind_of(cell, &devices)?;
+            let ring_net = bulk_of(cell, &devices)?;
+            let drawn = matched_bused_row(r, cell, &devices, row_name, &ring_net, *order)?;
+            ringed_block(r, &format!("{prefix}_{row_name}"), kind, &drawn, &ring_net)
+        }
+        Part::Row { row: row_name, devices } => {
+            let devices = part_devices(cell, devices)?;
+            let kind = kind_of(cell, &devices)?;
+            let ring_net = bulk_of(cell, &devices)?;
+            let mut fingers = Vec::new();
+            for device in &devices {
+                if device.series != 1 {
+                    return Err(format!("{}: device {} has {} units in series; a finger row draws parallel units only", cell.name, device.name, device.series));
+                }
+                fingers.extend(std::iter::repeat(row::Finger::of(device)).take(device.parallel as usize));
+            }
+            let drawn = row::bused_row(r, kind, cell.unit, &format!("{prefix}_{row_name}_fingers"), &fingers, &ring_net, &[])?;
+            ringed_block(r, &format!("{prefix}_{row_name}"), kind, &drawn, &ring_net)
+        }
+        Part::Mim { device } => {
+            let [device] = &part_devices(cell, std::slice::from_ref(device))?[..] else { unreachable!("one name gives one device") };
+            if device.kind != Kind::Mim || device.series != 1 {
+                return Err(format!("{}: {} is no MiM device of parallel units", cell.name, device.name));
+            }
+            let (top, bottom) = (device.net("top").unwrap_or_default(), device.net("bottom").unwrap_or_default());
+            mim_block(r, &format!("{prefix}_{}", device.name.to_lowercase()), device.kind.unit_nm(cell.unit), device.parallel, top, bottom)
+        }
+        Part::Resistor { device } => {
+            let [device] = &part_devices(cell, std::slice::from_ref(device))?[..] else { unreachable!("one name gives one device") };
+            if device.kind != Kind::Res || device.parallel != 1 {
+                return Err(format!("{}: {} is no resistor of series segments", cell.name, device.name));
+            }
+            let name = format!("{prefix}_{}", device.name.to_lowercase());
+            let chain = resistor_chain(r, device.kind.unit_nm(cell.unit), device.series, &format!("{name}_chain")).map_err(|e| format!("{}: {e}", cell.name))?;
+            let net = |t: &str| device.net(t).unwrap_or_default();
+            block::resistor_block(r, &name, &chain, [net("a"), net("b")], net("body"))
+        }
+    }
+}
+
+/// Each line's net, and whether it is a supply: the ring net of some part.
+fn line_nets(cell: &Cell, lines: &[String]) -> Vec<(String, bool)> {
+    lines.iter().map(|net| (net.clone(), cell.devices.iter().any(|d| matches!(d.kind, Kind::Nfet | Kind::Pfet) && d.net("b") == Some(net.as_str())))).collect()
+}
+
+/// A cell of rows of parts, routed, with every device of the cell drawn exactly once.
+pub fn rows_layout(r: &Rules, cell: &Cell, rows: &[Vec<Part>], lines: &[String]) -> Result<Routed, String> {
+    let mut named: Vec<&str> = Vec::new();
+    for part in rows.iter().flatten() {
+        let names: Vec<&str> = match part {
+            Part::Matched { devices, .. } => devices.iter().map(String::as_str).collect(),
+            Part::Row { devices, .. } => devices.iter().map(String::as_str).collect(),
+            Part::Mim { device } | Part::Resistor { device } => vec![device.as_str()],
+        };
+        for name in names {
+            if named.contains(&name) {
+                return Err(format!("{}: the floorplan places {name} twice", cell.name));
+            }
+            named.push(name);
+        }
+    }
+    if let Some(device) = cell.devices.iter().find(|d| !named.contains(&d.name.as_str())) {
+        return Err(format!("{}: the floorplan leaves out {}", cell.name, device.name));
+    }
+    let blocks = rows.iter().map(|row| row.iter().map(|part| part_block(r, cell, part)).collect::<Result<Vec<_>, _>>()).collect::<Result<Vec<_>, _>>()?;
+    router::route(r, &cell.name, blocks, &line_nets(cell, lines), &cell.ports)
+}
+
+/// The instances left to right at the gap between blocks, their lines joined across each gap, and each port labelled
+/// on a patch of its own over the instance's metal.
+fn beside(r: &Rules, cell: &Cell, cells: &[Cell], lines: &[String]) -> Result<Layout, String> {
+    let mut all = BTreeMap::new();
+    let mut top = Drawing::new(cell.name.clone());
+    let gap = router::block_gap(r);
+    let mut x = 0;
+    let mut previous: Option<Vec<router::Line>> = None;
+    for instance in &cell.instances {
+        let sub = crate::describe::find(cells, &instance.cell)?;
+        let Placement::Rows { rows, lines: sub_lines } = &sub.placement else {
+            return Err(format!("{}: instance {} of {} has no floorplan of rows", cell.name, instance.name, sub.name));
+        };
+        if sub_lines != lines {
+            return Err(format!("{}: the lines of {} ({}) differ from the cell's ({}); they cannot meet", cell.name, sub.name, sub_lines.join(" "), lines.join(" ")));
+        }
+        let routed = rows_layout(r, sub, rows, sub_lines)?;
+        let dx = x - routed.extent.x0;
+        top.placed.push(Placed { cell: sub.name.clone(), dx, dy: 0 });
+        for (key, drawing) in routed.cells {
+            if let Some(old) = all.get(&key) {
+                if *old != drawing {
+                    return Err(format!("{}: two different structures are named {key}", cell.name));
+                }
+            }
+            all.insert(key, drawing);
+        }
+        let moved: Vec<router::Line> = routed.lines.iter().map(|l| router::Line { net: l.net.clone(), layer: l.layer, rect: l.rect.shift(dx, 0) }).collect();
+        if let Some(before) = &previous {
+            for (left, right) in before.iter().zip(&moved) {
+                top.rect(left.layer, Rect::new(left.rect.x1 - left.rect.height(), left.rect.y0, right.rect.x0 + right.rect.height(), left.rect.y1));
+            }
+        }
+        // Ports of the cell on this instance's metal
+        for (port, net) in sub.ports.iter().zip(&instance.nets) {
+            if !cell.ports.contains(net) || top.labels.iter().any(|l| &l.text == net) {
+                continue;
+            }
+            let (layer, at) = routed.ports.get(port).ok_or_else(|| format!("{}: {} has no labelled port {port}", cell.name, sub.name))?;
+            let at = at.shift(dx, 0);
+            top.rect(*layer, at);
+            label(r, &mut top, *layer, net, at);
+        }
+        x = dx + routed.extent.x1 + gap;
+        previous = Some(moved);
+    }
+    if let Some(port) = cell.ports.iter().find(|p| !top.labels.iter().any(|l| &l.text == *p)) {
+        return Err(format!("{}: port {port} reaches no instance's port", cell.name));
+    }
+    all.insert(cell.name.clone(), top);
+    Ok(Layout { top: cell.name.clone(), cells: all })
 }

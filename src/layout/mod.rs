@@ -1,10 +1,12 @@
 //! Layout: integer geometry, the primitives, floorplans and the GDS writer.
 
+pub mod block;
 pub mod floorplan;
 pub mod gds;
 pub mod geometry;
 pub mod mim;
 pub mod primitives;
 pub mod resistor;
+pub mod router;
 pub mod row;
 pub mod switch;

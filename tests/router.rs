@@ -1,0 +1,134 @@
+//! The router and the floorplans of rows: tracks, spines, lines, and the nets it refuses.
+
+use std::collections::BTreeMap;
+
+use kedcol::config;
+use kedcol::describe::{self, Cell, Part, Placement};
+use kedcol::layout::block::{self, Block, Pin};
+use kedcol::layout::geometry::{Drawing, Rect};
+use kedcol::layout::router::{self, Routed};
+use kedcol::layout::{floorplan, gds};
+use kedcol::{fit, tech};
+
+fn cells() -> Vec<Cell> {
+    let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
+    describe::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes")
+}
+
+fn routed(name: &str) -> Routed {
+    let all = cells();
+    let cell = describe::find(&all, name).expect("the cell is described");
+    let Placement::Rows { rows, lines } = &cell.placement else { panic!("{name} has no rows") };
+    floorplan::rows_layout(&tech::sky130(), cell, rows, lines).expect("the cell routes")
+}
+
+/// A block of one met2 stub per pin, 2 um tall.
+fn stubs(name: &str, pins: &[(&str, i64)]) -> Block {
+    let r = tech::sky130();
+    let mut top = Drawing::new(name);
+    for (_, x) in pins {
+        block::stub(&mut top, &r, *x, 0, 2_000);
+    }
+    let mut cells = BTreeMap::new();
+    cells.insert(name.to_string(), top);
+    let extent = block::extent(&cells, name).expect("the block has shapes");
+    Block { name: name.into(), cells, extent, pins: pins.iter().map(|(net, x)| Pin { net: net.to_string(), x: *x }).collect() }
+}
+
+#[test]
+fn each_net_has_a_track_of_its_own_in_each_channel() {
+    let core = routed("kedcol_core");
+    let mut all: Vec<(&String, &Rect)> = core.tracks.iter().flat_map(|(net, rects)| rects.iter().map(move |r| (net, r))).collect();
+    all.sort_by_key(|(_, r)| (r.y0, r.x0));
+    for (k, (net, a)) in all.iter().enumerate() {
+        for (other, b) in &all[k + 1..] {
+            assert!(net == other || !a.grow(tech::sky130().met1_space - 1).overlaps(b), "tracks of {net} and {other} touch: {a:?} {b:?}");
+        }
+    }
+    for net in ["stage1", "load", "tail", "OUT", "INP", "INN", "cz"] {
+        assert!(core.tracks.contains_key(net), "no track for {net}");
+    }
+}
+
+#[test]
+fn the_lines_at_the_foot_are_the_described_nets_on_met4_and_met3() {
+    let core = routed("kedcol_core");
+    let lines: Vec<(&str, &str)> = core.lines.iter().map(|l| (l.net.as_str(), l.layer.name)).collect();
+    assert_eq!(lines, [("VSS", "met4"), ("VDD", "met4"), ("NBIAS", "met3"), ("ZBIAS", "met3"), ("PD", "met3"), ("PDB", "met3")]);
+    for line in &core.lines {
+        assert_eq!((line.rect.x0, line.rect.x1), (core.extent.x0, core.extent.x1), "line {} does not span the cell", line.net);
+    }
+}
+
+#[test]
+fn every_port_is_labelled_on_metal_in_the_top_cell() {
+    let all = cells();
+    for name in ["kedcol_core"] {
+        let cell = describe::find(&all, name).unwrap();
+        let core = routed(name);
+        let labels: Vec<&str> = core.top.labels.iter().map(|l| l.text.as_str()).collect();
+        for port in &cell.ports {
+            assert!(labels.contains(&port.as_str()), "{name}: port {port} is not labelled");
+            let label = core.top.labels.iter().find(|l| &l.text == port).unwrap();
+            assert!(["met1", "met3", "met4"].contains(&label.layer.name), "{name}: {port} labelled on {}", label.layer.name);
+        }
+        let layout = floorplan::draw_in(&tech::sky130(), cell, &all).expect("the cell draws");
+        gds::library(&layout.top, &layout.cells).expect("the library is complete");
+    }
+}
+
+#[test]
+fn pins_of_two_nets_too_close_stop_the_route_naming_the_net() {
+    let r = tech::sky130();
+    let pitch = block::wires(&r).met2_pitch;
+    let apart = stubs("apart", &[("A", 1_000), ("B", 1_000 + pitch)]);
+    router::route(&r, "fits", vec![vec![apart]], &[], &["A".into(), "B".into()]).expect("pins one pitch apart route");
+    let close = stubs("close", &[("A", 1_000), ("B", 1_000 + pitch - r.grid)]);
+    let error = router::route(&r, "crowded", vec![vec![close]], &[], &[]).err().expect("crowded pins routed");
+    assert!(error.contains("net B cannot be routed"), "{error}");
+}
+
+#[test]
+fn a_line_or_port_without_a_pin_stops_the_route_naming_the_net() {
+    let r = tech::sky130();
+    let error = router::route(&r, "lonely", vec![vec![stubs("one", &[("A", 1_000)])]], &[("VDD".into(), true)], &[]).err().expect("a line with no pin routed");
+    assert!(error.contains("net VDD cannot be routed"), "{error}");
+    let error = router::route(&r, "lonely", vec![vec![stubs("one", &[("A", 1_000)])]], &[], &["Q".into()]).err().expect("a port with no pin routed");
+    assert!(error.contains("port Q cannot be routed"), "{error}");
+    let error = router::route(&r, "empty", vec![vec![]], &[], &[]).err().expect("an empty row routed");
+    assert!(error.contains("row 0 holds no block"), "{error}");
+}
+
+#[test]
+fn a_net_in_two_rows_gets_a_spine_and_a_net_in_one_does_not() {
+    let r = tech::sky130();
+    let rows = vec![vec![stubs("low", &[("A", 1_000), ("B", 2_000)])], vec![stubs("high", &[("A", 1_000), ("C", 2_000)])]];
+    let routed = router::route(&r, "two", rows, &[], &[]).expect("two rows route");
+    assert_eq!(routed.tracks["A"].len(), 2);
+    let right = routed.tracks["A"].iter().map(|t| t.x1).min().unwrap();
+    assert!(right > routed.tracks["B"][0].x1 && right > routed.tracks["C"][0].x1, "A's tracks do not reach a spine right of the rows");
+    assert_eq!(routed.tracks["B"].len(), 1);
+}
+
+#[test]
+fn the_floorplan_places_every_device_once() {
+    let all = cells();
+    let core = describe::find(&all, "kedcol_core").unwrap().clone();
+    let Placement::Rows { rows, lines } = core.placement.clone() else { panic!("the core has no rows") };
+    let r = tech::sky130();
+
+    let mut missing = rows.clone();
+    missing[1].pop();
+    let error = floorplan::rows_layout(&r, &core, &missing, &lines).err().expect("a device left out drew");
+    assert!(error.contains("leaves out MOUTOFF"), "{error}");
+
+    let mut twice = rows.clone();
+    twice[0].push(Part::Row { row: "again".into(), devices: vec!["M6".into()] });
+    let error = floorplan::rows_layout(&r, &core, &twice, &lines).err().expect("a device drawn twice drew");
+    assert!(error.contains("places M6 twice"), "{error}");
+
+    let mut stranger = rows;
+    stranger[3] = vec![Part::Row { row: "second".into(), devices: vec!["M6".into(), "M99".into()] }];
+    let error = floorplan::rows_layout(&r, &core, &stranger, &lines).err().expect("an unknown device drew");
+    assert!(error.contains("M99, which is no device"), "{error}");
+}
