@@ -3,7 +3,7 @@ KEDCOL := target/release/kedcol
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml data/square_law.toml \
 	signoff/kedcol.limits.toml $(wildcard benches/fit/*.sp)
 
-.PHONY: all views test check ratios size sizing-check patched signoff results fit crossings clean
+.PHONY: all views test check ratios size sizing-check patched signoff results fit crossings picture clean
 
 all: views
 
@@ -62,6 +62,11 @@ fit:
 # The amplifier's benches at the ten crossings of the corners, into data/crossings.toml; not part of all.
 crossings: views
 	$(KEDCOL) crossings
+
+# A picture of a built cell's layout with KLayout, build/picture/CELL.png: make picture CELL=kedcol_core
+CELL ?= kedcol_amp
+picture: views
+	klayout -zz -r doc/picture.py -rd gds=build/gds/$(CELL).gds -rd png=build/picture/$(CELL).png
 
 clean:
 	rm -rf build target
