@@ -106,6 +106,12 @@ enum Command {
         /// Signoff's report.json; its spec/values.csv is read beside it.
         #[arg(long)]
         report: PathBuf,
+        /// The values.csv of `signoff sim --schematic`, for the schematic's figures of rows held after extraction.
+        #[arg(long)]
+        schematic: Option<PathBuf>,
+        /// The floorplan's text, shown under Layout when the file exists.
+        #[arg(long, default_value = "doc/floorplan.md")]
+        floorplan: PathBuf,
         /// The crossings study.
         #[arg(long, default_value = "data/crossings.toml")]
         crossings: PathBuf,
@@ -147,7 +153,9 @@ fn main() -> ExitCode {
         Command::Roots { file } => roots(&file),
         Command::SizingCheck { design, fit, shorted, benches, run } => sizing_check(design.as_deref(), fit.as_deref(), &shorted, &benches, &run),
         Command::Crossings { netlist, out, runs } => crossings(&netlist, &out, &runs),
-        Command::Results { report, crossings, config, out, runs } => results(&report, &crossings, &config, &out, &runs),
+        Command::Results { report, schematic, floorplan, crossings, config, out, runs } => {
+            results(&report, schematic.as_deref(), &floorplan, &crossings, &config, &out, &runs)
+        }
     }
 }
 
@@ -477,7 +485,7 @@ fn crossings(netlist: &Path, out: &Path, runs: &Path) -> ExitCode {
 const PAIR_STUDY: [&str; 2] = ["kedcol_pair_n", "kedcol_pair_p"];
 
 /// Exit 1 when the results cannot be made from the report; nothing is written then.
-fn results(report: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Path) -> ExitCode {
+fn results(report: &Path, schematic: Option<&Path>, floorplan: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Path) -> ExitCode {
     let (design, table) = match inputs(None, None) {
         Ok(both) => both,
         Err(code) => return code,
@@ -486,7 +494,8 @@ fn results(report: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Pa
         let text = std::fs::read_to_string(config).map_err(|e| format!("cannot read {}: {e}", config.display()))?;
         spec.rows.extend(kedcol::spec::studies(&text, &config.display().to_string())?);
         let crossings = kedcol::crossings::load(crossings)?;
-        let signoff = kedcol::results::Signoff::read(report, &spec)?;
+        let signoff = kedcol::results::Signoff::read(report, schematic, &spec)?;
+        let floorplan = kedcol::results::floorplan(floorplan)?;
         signoff.check_inputs(Path::new("."))?;
         let commit = kedcol::results::commit(Path::new("."), out)?;
         let recorded = Path::new("build/signoff.commit");
@@ -504,7 +513,7 @@ fn results(report: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Pa
             kedcol::parasitics::agrees_with(&wiring, *recorded)?;
             extracted.push((name.to_string(), kedcol::parasitics::drain_table(kedcol::describe::find(&cells, name)?, &wiring)?));
         }
-        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings, &extracted)?)?;
+        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings, &extracted, floorplan.as_deref())?)?;
         Ok(commit)
     });
     match written {

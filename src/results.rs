@@ -1,6 +1,8 @@
-//! doc/results.md from signoff's report: the run, the specification's rows at their worst corners beside the hand
-//! sizing's prediction, the planted faults with the figure that caught each, and the cells' figures. Every input is
-//! read whole and checked against the others before anything is written, and the file is written beside its place
+//! doc/results.md from signoff's report: the run, the specification's rows at their worst corners on the schematic
+//! and after extraction beside the hand sizing's prediction, the planted faults with the figure that caught each, and
+//! the layout. Signoff holds each row to one netlist in a run, the extracted one once every cell of its bench is laid
+//! out, so the schematic's figures of such a row come from `signoff sim --schematic` on the same commit. Every input
+//! is read whole and checked against the others before anything is written, and the file is written beside its place
 //! and renamed, so a bad input leaves the last results as they were.
 
 use std::collections::BTreeMap;
@@ -18,9 +20,32 @@ use crate::spec::{Row, Spec};
 /// Relative difference allowed between the worst value chosen here and signoff's figure of the row.
 pub const FIGURE_TOLERANCE: f64 = 1e-6;
 
-/// The netlist that every row is held to until the layouts exist.
+/// values.csv's netlist of a row whose bench holds a cell with no layout.
 pub const SCHEMATIC: &str = "schematic";
-const NETLISTS: [&str; 2] = [SCHEMATIC, "extracted"];
+/// values.csv's netlist of a row simulated on the extracted layouts.
+pub const LAYOUT: &str = "layout";
+const NETLISTS: [&str; 2] = [SCHEMATIC, LAYOUT];
+
+/// The amplifier's cells, first in the layout's table.
+pub const AMPLIFIER: [&str; 3] = ["kedcol_bias", "kedcol_core", "kedcol_amp"];
+
+/// The netlist in the results' words.
+pub fn netlist_words(netlist: &str) -> &str {
+    if netlist == LAYOUT {
+        "extracted"
+    } else {
+        netlist
+    }
+}
+
+/// The report's figure of a row's worst value on a netlist: spec.ROW.schematic, or spec.ROW after extraction.
+pub fn figure_key(row: &str, netlist: &str) -> String {
+    if netlist == SCHEMATIC {
+        format!("spec.{row}.{SCHEMATIC}")
+    } else {
+        format!("spec.{row}")
+    }
+}
 
 #[derive(Clone, Debug, Deserialize)]
 pub struct Report {
@@ -89,14 +114,25 @@ impl Value {
     }
 }
 
+/// A row's worst value in a spec item's text, on the netlist that the item's name gives.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Judged {
+    pub row: String,
+    pub netlist: String,
+    pub value: f64,
+    pub unit: String,
+    pub at: String,
+}
+
 /// What caught a planted fault, or why nothing did.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Caught {
-    Spec { row: String, netlist: String, value: f64, unit: String, at: String },
+    Spec(Judged),
     Drc { cell: String, rule: String },
     Command { exit: i32, printed: String },
-    /// Not caught: signoff's text, and the pending list's reason when the fault stands there.
-    Not { text: String, pending: Option<String> },
+    /// Not caught: signoff's text, the pending list's reason when the fault stands there, and the figures of the
+    /// fault's own run of its row.
+    Not { text: String, pending: Option<String>, under: Vec<Judged> },
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -119,17 +155,30 @@ pub enum Measured {
     Worst(BTreeMap<String, Worst>),
     /// Signoff's reason for not measuring it.
     Not(String),
-    /// A study row with no limit: its least and greatest value on the schematic.
+    /// A study row with no limit: its least and greatest value on the netlist that signoff held it to.
     Study { least: Value, greatest: Value },
+}
+
+impl Measured {
+    /// The worst value on a netlist.
+    pub fn worst_on(&self, netlist: &str) -> Option<&Worst> {
+        match self {
+            Measured::Worst(by_netlist) => by_netlist.get(netlist),
+            Measured::Not(_) | Measured::Study { .. } => None,
+        }
+    }
 }
 
 /// Everything signoff's run gives the results, read and checked.
 #[derive(Clone, Debug)]
 pub struct Signoff {
     pub report: Report,
+    /// The run's values, then those of the schematic's simulation of rows that the run held after extraction.
     pub values: Vec<Value>,
     pub rows: Vec<(Row, Measured)>,
     pub faults: Vec<Fault>,
+    /// Whether the schematic's simulation was read.
+    pub simulated: bool,
 }
 
 /// The margin of a value to the row's limits, positive when the row is met; for a row with both, to the nearer.
@@ -205,27 +254,69 @@ pub fn parse_values(text: &str, source: &str, spec: &Spec) -> Result<Vec<Value>,
     Ok(values)
 }
 
-/// The figure that caught a fault, from the text of its item in the faults check.
-pub fn parse_fault(item: &Item, spec: &Spec) -> Result<Fault, String> {
+/// The figure in a spec item's text, "29.48699 deg (at least 45) at ff_m40 cload=2p; 7 values from ...", of `row`
+/// on `netlist`.
+pub fn parse_judged(text: &str, row: &str, netlist: &str, spec: &Spec) -> Option<Judged> {
+    let (figure, rest) = text.split_once(" (")?;
+    let [value, unit] = figure.split_whitespace().collect::<Vec<_>>()[..] else { return None };
+    let value: f64 = value.parse().ok().filter(|v: &f64| v.is_finite())?;
+    let (_, rest) = rest.split_once(") at ")?;
+    let at = rest.split(';').next().unwrap_or("").trim();
+    let corner = at.split_whitespace().next().unwrap_or("");
+    if !spec.corners.iter().any(|c| c.name == corner) {
+        return None;
+    }
+    Some(Judged { row: row.into(), netlist: netlist.into(), value, unit: unit.into(), at: at.into() })
+}
+
+/// A spec item's name, ROW or ROW/schematic, as the row and its netlist.
+fn item_target(name: &str) -> Option<(&str, &str)> {
+    match name.split_once('/') {
+        Some((row, SCHEMATIC)) => Some((row, SCHEMATIC)),
+        Some(_) => None,
+        None => Some((name, LAYOUT)),
+    }
+}
+
+/// The figures of a fault's own run (its report.json, `text`): its spec items that hold a figure of a row.
+pub fn parse_fault_run(text: &str, source: &str, spec: &Spec) -> Result<Vec<Judged>, String> {
+    #[derive(Deserialize)]
+    struct Run {
+        checks: BTreeMap<String, Check>,
+    }
+    let run: Run = serde_json::from_str(text).map_err(|e| format!("{source}: not signoff's report of a fault's run ({e})"))?;
+    let Some(spec_check) = run.checks.get("spec") else { return Ok(Vec::new()) };
+    let mut figures = Vec::new();
+    for item in &spec_check.items {
+        let Some((row, netlist)) = item_target(&item.name) else { continue };
+        if spec.row(row).is_err() || netlist == LAYOUT && item.text.contains(" has no layout yet") {
+            continue;
+        }
+        figures.push(parse_judged(&item.text, row, netlist, spec).ok_or_else(|| format!("{source}: cannot read the figure of {} from {:?}", item.name, item.text))?);
+    }
+    Ok(figures)
+}
+
+/// The figure that caught a fault, from the text of its item in the faults check; for a fault that was not caught,
+/// the figures of its own run's report (`run`) when it has one.
+pub fn parse_fault(item: &Item, spec: &Spec, run: Option<(&str, &str)>) -> Result<Fault, String> {
     let unread = || format!("fault {}: cannot read the figure from {:?}", item.name, item.text);
     let caught = match item.status.as_str() {
-        "fail" => Caught::Not { text: item.text.clone(), pending: item.pending.clone() },
+        "fail" => {
+            let under = match run {
+                Some((text, source)) => parse_fault_run(text, source, spec).map_err(|e| format!("fault {}: {e}", item.name))?,
+                None => Vec::new(),
+            };
+            Caught::Not { text: item.text.clone(), pending: item.pending.clone(), under }
+        }
         "pass" => {
             if let Some(rest) = item.text.strip_prefix("caught by spec:") {
                 // phase_margin/schematic: 29.48699 deg (at least 45) at ff_m40 cload=2p; 7 values from ...
+                // or, after extraction, phase_margin: 29.48699 deg ...
                 let (target, rest) = rest.split_once(": ").ok_or_else(unread)?;
-                let (row, netlist) = target.split_once('/').ok_or_else(unread)?;
+                let (row, netlist) = item_target(target).ok_or_else(unread)?;
                 spec.row(row).map_err(|e| format!("fault {}: {e}", item.name))?;
-                let (figure, rest) = rest.split_once(" (").ok_or_else(unread)?;
-                let [value, unit] = figure.split_whitespace().collect::<Vec<_>>()[..] else { return Err(unread()) };
-                let value: f64 = value.parse().ok().filter(|v: &f64| v.is_finite()).ok_or_else(unread)?;
-                let (_, rest) = rest.split_once(") at ").ok_or_else(unread)?;
-                let at = rest.split(';').next().unwrap_or("").trim();
-                let corner = at.split_whitespace().next().unwrap_or("");
-                if !spec.corners.iter().any(|c| c.name == corner) {
-                    return Err(unread());
-                }
-                Caught::Spec { row: row.into(), netlist: netlist.into(), value, unit: unit.into(), at: at.into() }
+                Caught::Spec(parse_judged(rest, row, netlist, spec).ok_or_else(unread)?)
             } else if let Some(rest) = item.text.strip_prefix("caught by drc:") {
                 // kedcol_unit_n/m1.2: KLayout: 6 of 'm1.2 : min. m1 spacing : 0.14um' at ...
                 let (target, _) = rest.split_once(": ").ok_or_else(unread)?;
@@ -260,16 +351,24 @@ fn same_figure(a: f64, b: f64) -> bool {
     (a - b).abs() <= FIGURE_TOLERANCE * a.abs().max(b.abs())
 }
 
-/// A study row's range on the schematic; signoff's figure of it, which is one corner's value, must be among them.
+/// A study row's range after extraction, or on the schematic when signoff held it there; signoff's figure of it, which is one corner's value,
+/// must be among them.
 fn study(row: &Row, values: &[Value], report: &Report, spec_check: &Check, source: &str) -> Result<Measured, String> {
-    let of_row: Vec<&Value> = values.iter().filter(|v| v.row == row.name && v.netlist == SCHEMATIC).collect();
-    let key = format!("spec.{}.{SCHEMATIC}", row.name);
+    let held = |netlist: &str| values.iter().filter(|v| v.row == row.name && v.netlist == netlist).collect::<Vec<&Value>>();
+    let (netlist, of_row) = match (held(SCHEMATIC), held(LAYOUT)) {
+        (schematic, layout) if layout.is_empty() => (SCHEMATIC, schematic),
+        (_, layout) => (LAYOUT, layout),
+    };
+    let key = figure_key(&row.name, netlist);
     let (Some(least), Some(greatest)) = (
         of_row.iter().copied().min_by(|a, b| a.value.total_cmp(&b.value)),
         of_row.iter().copied().min_by(|a, b| b.value.total_cmp(&a.value)),
     ) else {
-        if report.figures.contains_key(&key) {
-            return Err(format!("{source}: figure {key} has no value of {} on the schematic in values.csv", row.name));
+        for netlist in NETLISTS {
+            let key = figure_key(&row.name, netlist);
+            if report.figures.contains_key(&key) {
+                return Err(format!("{source}: figure {key} has no value of {} in values.csv", row.name));
+            }
         }
         let reason = not_measured(spec_check, row).ok_or_else(|| format!("{source}: signoff measured no {} and gave no reason", row.name))?;
         return Ok(Measured::Not(reason));
@@ -281,29 +380,72 @@ fn study(row: &Row, values: &[Value], report: &Report, spec_check: &Check, sourc
     }
 }
 
+/// The report's path and the files beside it: spec/values.csv, and faults/NAME/run/report.json of a fault's run.
+fn beside(report_path: &Path, parts: &[&str]) -> PathBuf {
+    parts.iter().fold(report_path.parent().unwrap_or(Path::new(".")).to_path_buf(), |path, part| path.join(part))
+}
+
 impl Signoff {
-    /// The report, values.csv beside it in spec/, each row's worst value against signoff's figure, and the faults.
-    pub fn read(report_path: &Path, spec: &Spec) -> Result<Signoff, String> {
+    /// The report, values.csv beside it in spec/, each row's worst value against signoff's figure, and the faults
+    /// with their own runs' reports. `schematic` is the values.csv of `signoff sim --schematic`, when it was run.
+    pub fn read(report_path: &Path, schematic: Option<&Path>, spec: &Spec) -> Result<Signoff, String> {
         let source = report_path.display().to_string();
         let text = fs::read_to_string(report_path).map_err(|e| format!("cannot read {source} ({e}): run make signoff"))?;
         let report = parse_report(&text, &source)?;
-        let values_path = report_path.parent().unwrap_or(Path::new(".")).join("spec").join("values.csv");
-        let values_source = values_path.display().to_string();
-        let text = fs::read_to_string(&values_path).map_err(|e| format!("cannot read {values_source} ({e}): run make signoff"))?;
-        let values = parse_values(&text, &values_source, spec)?;
-        Signoff::from_parts(report, values, spec, &source)
+        let read_values = |path: &Path| {
+            let values_source = path.display().to_string();
+            let text = fs::read_to_string(path).map_err(|e| format!("cannot read {values_source} ({e}): run make signoff"))?;
+            parse_values(&text, &values_source, spec)
+        };
+        let values = read_values(&beside(report_path, &["spec", "values.csv"]))?;
+        let simulated = schematic.map(read_values).transpose()?;
+        if let (Some(values), Some(path)) = (&simulated, schematic) {
+            if let Some(v) = values.iter().find(|v| v.netlist != SCHEMATIC) {
+                return Err(format!("{}: {} at {} is on the {}, not the schematic: run signoff sim with --schematic", path.display(), v.row, v.at, v.netlist));
+            }
+        }
+
+        // The own run of each fault that was not caught
+        let mut runs = BTreeMap::new();
+        if let Some(faults) = report.check("faults") {
+            for item in faults.items.iter().filter(|i| i.status == "fail") {
+                let path = beside(report_path, &["faults", &item.name, "run", "report.json"]);
+                match fs::read_to_string(&path) {
+                    Ok(text) => drop(runs.insert(item.name.clone(), (text, path.display().to_string()))),
+                    Err(e) if e.kind() == std::io::ErrorKind::NotFound => {}
+                    Err(e) => return Err(format!("cannot read {} ({e})", path.display())),
+                }
+            }
+        }
+        Signoff::from_parts(report, values, simulated, &runs, spec, &source)
     }
 
-    /// Checks a report and its values against each other and the specification.
-    pub fn from_parts(report: Report, values: Vec<Value>, spec: &Spec, source: &str) -> Result<Signoff, String> {
+    /// Checks a report and its values against each other and the specification. `simulated` holds the schematic's
+    /// values of `signoff sim --schematic`, and `runs` the report and its path of each fault's own run.
+    pub fn from_parts(
+        report: Report,
+        mut values: Vec<Value>,
+        simulated: Option<Vec<Value>>,
+        runs: &BTreeMap<String, (String, String)>,
+        spec: &Spec,
+        source: &str,
+    ) -> Result<Signoff, String> {
         let spec_check = report.check("spec").ok_or_else(|| format!("{source}: the report has no spec check"))?;
 
         // Figures of rows the specification does not have
         for name in report.figures.keys() {
             if let Some(rest) = name.strip_prefix("spec.") {
-                let row = rest.rsplit_once('.').map(|(row, _)| row).unwrap_or(rest);
+                let row = rest.strip_suffix(".schematic").unwrap_or(rest);
                 spec.row(row).map_err(|e| format!("{source}: figure {name}: {e}"))?;
             }
+        }
+
+        // The schematic's values of rows that the run held after extraction; a row the run held on the schematic
+        // keeps the run's own values.
+        let simulated_given = simulated.is_some();
+        if let Some(simulated) = simulated {
+            let on_schematic: Vec<String> = values.iter().filter(|v| v.netlist == SCHEMATIC).map(|v| v.row.clone()).collect();
+            values.extend(simulated.into_iter().filter(|v| !on_schematic.contains(&v.row)));
         }
 
         // Each row's worst value on each netlist
@@ -316,25 +458,32 @@ impl Signoff {
                 rows.push((row.clone(), study(row, &values, &report, spec_check, source)?));
                 continue;
             }
+            let run_holds = |netlist: &str| values.iter().any(|v| v.row == row.name && v.netlist == netlist && report.figures.contains_key(&figure_key(&row.name, netlist)));
             let mut worst_of = BTreeMap::new();
             for netlist in NETLISTS {
                 let of_row: Vec<&Value> = values.iter().filter(|v| v.row == row.name && v.netlist == netlist).collect();
-                let key = format!("spec.{}.{netlist}", row.name);
+                let key = figure_key(&row.name, netlist);
                 let figure = report.figures.get(&key);
                 let Some(chosen) = worst(row, &of_row) else {
                     if figure.is_some() {
-                        return Err(format!("{source}: figure {key} has no value of {} on the {netlist} in values.csv", row.name));
+                        return Err(format!("{source}: figure {key} has no value of {} {} in values.csv", row.name, on_netlist(netlist)));
                     }
                     continue;
                 };
+                // The schematic's simulation of a row held after extraction has no figure in the report.
+                let from_simulation = netlist == SCHEMATIC && run_holds(LAYOUT);
                 match figure {
                     Some(&figure) if !same_figure(chosen.value, figure) => {
                         return Err(format!(
-                            "the worst {} on the {netlist} in values.csv, {} {} at {}, is not the report's {key} = {figure}",
-                            row.name, chosen.value, chosen.unit, chosen.at
+                            "the worst {} {} in values.csv, {} {} at {}, is not the report's {key} = {figure}",
+                            row.name,
+                            on_netlist(netlist),
+                            chosen.value,
+                            chosen.unit,
+                            chosen.at
                         ));
                     }
-                    None if netlist == SCHEMATIC => return Err(format!("{source}: no figure {key} for the values of {} in values.csv", row.name)),
+                    None if !from_simulation => return Err(format!("{source}: no figure {key} for the values of {} in values.csv", row.name)),
                     _ => {}
                 }
                 worst_of.insert(netlist.to_string(), Worst { value: chosen.clone(), margin: margin(row, chosen.value) });
@@ -354,9 +503,13 @@ impl Signoff {
             return Err(format!("{source}: the faults check has no items"));
         }
         // Signoff lists the faults as their runs end, so they are sorted by name to keep the results steady.
-        let mut faults = fault_check.items.iter().map(|item| parse_fault(item, spec)).collect::<Result<Vec<_>, _>>()?;
+        let mut faults = fault_check
+            .items
+            .iter()
+            .map(|item| parse_fault(item, spec, runs.get(&item.name).map(|(text, path)| (text.as_str(), path.as_str()))))
+            .collect::<Result<Vec<_>, _>>()?;
         faults.sort_by(|a, b| a.name.cmp(&b.name));
-        Ok(Signoff { report, values, rows, faults })
+        Ok(Signoff { report, values, rows, faults, simulated: simulated_given })
     }
 
     /// Every file the report was made from still has the sha256 it recorded; paths are relative to `root`.
@@ -406,16 +559,75 @@ impl Signoff {
         (corners, conditions)
     }
 
-    /// The row's worst value on the schematic.
-    fn worst_on_schematic(&self, row: &str) -> Option<&Worst> {
-        self.rows.iter().find(|(r, _)| r.name == row).and_then(|(_, m)| match m {
-            Measured::Worst(by_netlist) => by_netlist.get(SCHEMATIC),
-            Measured::Not(_) | Measured::Study { .. } => None,
-        })
+    /// A row's measurement.
+    fn measured(&self, row: &str) -> Option<&Measured> {
+        self.rows.iter().find(|(r, _)| r.name == row).map(|(_, m)| m)
+    }
+
+    /// A row's worst value that signoff judged: after extraction when there is one, else on the schematic.
+    fn worst_judged(&self, row: &str) -> Option<&Worst> {
+        let measured = self.measured(row)?;
+        measured.worst_on(LAYOUT).or_else(|| measured.worst_on(SCHEMATIC))
+    }
+
+    /// The cells that signoff names as not laid out, from the lvs check's note.
+    fn not_laid_out(&self) -> Vec<&str> {
+        let notes = self.report.check("lvs").map(|c| c.notes.as_slice()).unwrap_or_default();
+        notes
+            .iter()
+            .filter_map(|n| n.strip_prefix("not laid out, so not checked: "))
+            .flat_map(|list| list.split(", ").flat_map(|part| part.split(" and ")))
+            .map(str::trim)
+            .collect()
+    }
+
+    /// Why a row measured on the schematic has no value after extraction: its item's words, or for a stretch row, the
+    /// lvs check's note that its cell is not laid out.
+    fn not_extracted(&self, row: &Row) -> Result<String, String> {
+        let spec_check = self.report.check("spec").ok_or("the report has no spec check")?;
+        let item = spec_check.items.iter().find(|i| i.name == row.name && i.status != "pass" && i.text.contains(" has no layout yet"));
+        if let Some(item) = item {
+            return Ok(item.text.split(';').next().unwrap_or("").trim().to_string());
+        }
+        if self.not_laid_out().contains(&row.cell.as_str()) {
+            return Ok(format!("{} has no layout yet", row.cell));
+        }
+        Err(format!("{} has no value after extraction, and signoff says no reason", row.name))
+    }
+
+    /// Why a row measured after extraction has no value on the schematic.
+    fn not_simulated(&self) -> &'static str {
+        if self.simulated {
+            "`signoff sim --schematic` gave no value"
+        } else {
+            "the schematic was not simulated in this run"
+        }
+    }
+
+    /// The cells' figures, CELL.NAME: the amplifier's cells first, then the others by name.
+    fn cells(&self) -> Result<Vec<CellFigures<'_>>, String> {
+        let mut cells: BTreeMap<&str, BTreeMap<&str, f64>> = BTreeMap::new();
+        for (key, value) in self.report.figures.iter().filter(|(k, _)| !k.starts_with("spec.")) {
+            let (cell, name) = key.rsplit_once('.').ok_or_else(|| format!("figure {key} names no cell"))?;
+            let least = if name == "wiring_fF" { 0.0 } else { f64::MIN_POSITIVE };
+            if ["area_um2", "wiring_fF"].contains(&name) && *value < least {
+                return Err(format!("figure {key} = {value} is not a {}", if name == "area_um2" { "cell's area" } else { "capacitance" }));
+            }
+            cells.entry(cell).or_default().insert(name, *value);
+        }
+        let mut ordered: Vec<CellFigures> = Vec::new();
+        for name in AMPLIFIER {
+            if let Some(figures) = cells.remove(name) {
+                ordered.push((name, figures));
+            }
+        }
+        ordered.extend(cells);
+        Ok(ordered)
     }
 
     /// doc/results.md, with `commit` the run's and `predictions` the sizing's at every corner.
-    /// `extracted` holds a table of the drains' wiring capacitance for each cell of the pair study.
+    /// `extracted` holds a table of the drains' wiring capacitance for each cell of the pair study, and `floorplan` the
+    /// text of doc/floorplan.md when there is one.
     pub fn render(
         &self,
         commit: &str,
@@ -423,6 +635,7 @@ impl Signoff {
         predictions: &[Prediction],
         crossings: &crossings::Study,
         extracted: &[(String, String)],
+        floorplan: Option<&str>,
     ) -> Result<String, String> {
         let at_corner = |corner: &str| predictions.iter().find(|p| p.corner == corner).ok_or_else(|| format!("the sizing has no prediction at {corner}"));
         let typical = at_corner(&spec.typical()?.name)?;
@@ -451,33 +664,42 @@ impl Signoff {
         let _ = writeln!(out, "## Specification\n");
         let _ = writeln!(
             out,
-            "Each row is shown at its worst corner on the schematic, which is the least value for a row with a minimum, the \
-             greatest for a row with a maximum and the one nearest a limit for a row with both. The margin is the distance \
-             from that value to the limit, positive when the row is met. The sizing column is the hand sizing's prediction \
-             at {}, as `kedcol size` reports it.",
+            "Each row is shown at its worst corner on the schematic and after extraction, which is the least value for a \
+             row with a minimum, the greatest for a row with a maximum and the one nearest a limit for a row with both. The \
+             margin is the distance from that value to the limit, positive when the row is met. Signoff holds a row to the \
+             extracted netlist once every cell of its bench is laid out, and to the schematic until then. The schematic's \
+             figures of a row held after extraction come from `signoff sim --schematic`, which `make signoff` runs on the \
+             same commit. The sizing column is the hand sizing's prediction at {0}, as `kedcol size` reports it, beside \
+             the worst extracted value at {0}.",
             typical.corner
         );
-        let others = self.values.iter().filter(|v| v.netlist != SCHEMATIC).count();
-        if others > 0 {
-            let _ = writeln!(out, "The {others} values on the extracted netlists are not shown yet.");
-        }
-        let _ = writeln!(out, "\n| row | figure | min | max | stretch | worst corner | worst | margin | sizing at {} | unit |", typical.corner);
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
+        let _ = writeln!(
+            out,
+            "\n| row | figure | min | max | stretch | schematic worst at | value | margin | extracted worst at | value | margin | sizing at {0} | extracted at {0} | unit |",
+            typical.corner
+        );
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
         for (row, measured) in self.rows.iter().filter(|(_, m)| !matches!(m, Measured::Study { .. })) {
             let limit = |l: Option<f64>| l.map(|x| x.to_string()).unwrap_or_default();
             let stretch = if row.stretch { "yes" } else { "no" };
             let sizing = predicted(&row.name, typical).unwrap_or_else(|| "not predicted".into());
-            let (at, value, margin) = match measured {
-                Measured::Worst(by_netlist) => match by_netlist.get(SCHEMATIC) {
-                    Some(w) => (w.value.at.clone(), significant(w.value.value), significant(w.margin)),
-                    None => ("not measured on the schematic".into(), String::new(), String::new()),
-                },
-                Measured::Not(reason) => (format!("not measured: {reason}"), String::new(), String::new()),
+            let shown = |w: &Worst| [w.value.at.clone(), significant(w.value.value), significant(w.margin)];
+            let ([schematic_at, schematic, schematic_margin], [extracted_at, extracted, extracted_margin]) = match measured {
+                Measured::Worst(by_netlist) => (
+                    by_netlist.get(SCHEMATIC).map(shown).unwrap_or_else(|| [format!("not simulated: {}", self.not_simulated()), String::new(), String::new()]),
+                    match by_netlist.get(LAYOUT) {
+                        Some(w) => shown(w),
+                        None => [format!("not extracted: {}", self.not_extracted(row)?), String::new(), String::new()],
+                    },
+                ),
+                Measured::Not(reason) => ([format!("not measured: {reason}"), String::new(), String::new()], ["not measured".into(), String::new(), String::new()]),
                 Measured::Study { .. } => unreachable!("study rows are left out of this table"),
             };
+            let of_typical: Vec<&Value> = self.values.iter().filter(|v| v.row == row.name && v.netlist == LAYOUT && v.corner() == typical.corner).collect();
+            let extracted_typical = worst(row, &of_typical).map(|v| significant(v.value)).unwrap_or_default();
             let _ = writeln!(
                 out,
-                "| {} | `{}` | {} | {} | {stretch} | {at} | {value} | {margin} | {sizing} | {} |",
+                "| {} | `{}` | {} | {} | {stretch} | {schematic_at} | {schematic} | {schematic_margin} | {extracted_at} | {extracted} | {extracted_margin} | {sizing} | {extracted_typical} | {} |",
                 row.name,
                 row.figure,
                 limit(row.min),
@@ -498,9 +720,20 @@ impl Signoff {
         if !studies.is_empty() {
             let _ = writeln!(out, "\n## Studies\n");
             let _ = writeln!(out, "Rows of the project's own, with no limit, so that signoff runs a study bench at every corner.\n");
-            let _ = writeln!(out, "| row | figure | least | at | greatest | at | unit |\n|---|---|---|---|---|---|---|");
+            let _ = writeln!(out, "| row | figure | netlist | least | at | greatest | at | unit |\n|---|---|---|---|---|---|---|---|");
             for (row, least, greatest) in studies {
-                let _ = writeln!(out, "| {} | `{}` | {} | {} | {} | {} | {} |", row.name, row.figure, significant(least.value), least.at, significant(greatest.value), greatest.at, row.unit);
+                let _ = writeln!(
+                    out,
+                    "| {} | `{}` | {} | {} | {} | {} | {} | {} |",
+                    row.name,
+                    row.figure,
+                    netlist_words(&least.netlist),
+                    significant(least.value),
+                    least.at,
+                    significant(greatest.value),
+                    greatest.at,
+                    row.unit
+                );
             }
         }
 
@@ -509,44 +742,75 @@ impl Signoff {
         let predicted_faults: Vec<&str> = FAULT_PREDICTIONS.iter().map(|f| f.0).collect();
         let _ = writeln!(
             out,
-            "Each fault is planted by a patch in a copy of the project, which signoff rebuilds and checks. A caught fault is \
-             shown with the figure that caught it. The sizing predicts {}, each at the corner where signoff caught it, or \
-             for a fault that was not caught, at its row's worst corner without the fault.\n",
+            "Each fault is planted by a patch in a copy of the project, which signoff rebuilds and checks. A fault aimed at a \
+             row is judged on the netlist that signoff holds the row to, the schematic or the extracted amplifier. A caught \
+             fault is shown with the figure that caught it, and a fault that was not caught with the figure of its own run \
+             when signoff made one. The sizing predicts {}, each at the corner of the figure shown, or where there is none, \
+             at its row's worst corner without the fault.\n",
             list(&predicted_faults)
         );
-        let _ = writeln!(out, "| fault | signoff | caught by | figure | at | sizing |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|");
+        let _ = writeln!(out, "| fault | signoff | judged on | caught by | figure | at | sizing |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|");
         let mut open = Vec::new();
         for fault in &self.faults {
-            let (status, by, figure, mut at) = match &fault.caught {
-                Caught::Spec { row, netlist, value, unit, at } => ("pass", format!("spec:{row} on the {netlist}"), format!("{} {unit}", significant(*value)), at.clone()),
-                Caught::Drc { cell, rule } => ("pass", "drc".into(), format!("rule {rule} in {cell}"), String::new()),
-                Caught::Command { exit, printed } => ("pass", "its command".into(), format!("exit {exit}, printed '{printed}'"), String::new()),
-                Caught::Not { text, pending } => {
-                    open.push((fault.name.as_str(), pending, text));
-                    (if pending.is_some() { "open" } else { "fail" }, "not caught".into(), String::new(), String::new())
+            let figure = |j: &Judged| format!("{} {}", significant(j.value), j.unit);
+            let (status, on, by, shown, mut at) = match &fault.caught {
+                Caught::Spec(j) => ("pass", netlist_words(&j.netlist).to_string(), format!("spec:{}", j.row), figure(j), j.at.clone()),
+                Caught::Drc { cell, rule } => ("pass", String::new(), "drc".into(), format!("rule {rule} in {cell}"), String::new()),
+                Caught::Command { exit, printed } => ("pass", String::new(), "its command".into(), format!("exit {exit}, printed '{printed}'"), String::new()),
+                Caught::Not { text, pending, under } => {
+                    open.push((fault, pending, text, under));
+                    let on: Vec<&str> = under.iter().map(|j| netlist_words(&j.netlist)).collect();
+                    let shown: Vec<String> = under.iter().map(|j| format!("{} under the fault", figure(j))).collect();
+                    let at: Vec<&str> = under.iter().map(|j| j.at.as_str()).collect();
+                    (if pending.is_some() { "open" } else { "fail" }, on.join(", "), "not caught".into(), shown.join("; "), at.join("; "))
                 }
             };
             let mut sizing = String::new();
             if let Some((_, row, field, with)) = FAULT_PREDICTIONS.iter().find(|f| f.0 == fault.name) {
                 let corner = match &fault.caught {
-                    Caught::Spec { at, .. } => at.split_whitespace().next().unwrap_or("").to_string(),
+                    Caught::Spec(j) => j.corner().to_string(),
+                    Caught::Not { under, .. } if under.iter().any(|j| j.row == *row) => under.iter().find(|j| j.row == *row).map(|j| j.corner().to_string()).unwrap_or_default(),
                     _ => {
-                        let w = self.worst_on_schematic(row).ok_or_else(|| format!("fault {}: {row} has no worst corner on the schematic to predict it at", fault.name))?;
+                        let w = self.worst_judged(row).ok_or_else(|| format!("fault {}: {row} has no worst corner to predict it at", fault.name))?;
                         at = format!("{}, the worst of {row}", w.value.at);
                         w.value.corner().to_string()
                     }
                 };
                 sizing = format!("{:.1} {} {with}", field(at_corner(&corner)?), spec.row(row)?.unit);
             }
-            let _ = writeln!(out, "| {} | {status} | {by} | {figure} | {at} | {sizing} |", fault.name);
+            let _ = writeln!(out, "| {} | {status} | {on} | {by} | {shown} | {at} | {sizing} |", fault.name);
         }
-        for (name, pending, text) in open {
+        for (fault, pending, text, under) in open {
+            let name = &fault.name;
             match pending {
                 Some(reason) => writeln!(out, "\n{name} was not caught. Its reason on the pending list:\n\n> {reason}"),
                 None => writeln!(out, "\n{name} was not caught, and it is not on the pending list. Signoff's item:\n\n> {text}"),
             }
             .ok();
+            let mut rows: Vec<&str> = under.iter().map(|j| j.row.as_str()).collect();
+            if let Some((_, row, ..)) = FAULT_PREDICTIONS.iter().find(|f| f.0 == *name) {
+                if !rows.contains(row) {
+                    rows.push(row);
+                }
+            }
+            for row in rows {
+                let Some(measured) = self.measured(row) else { continue };
+                let without: Vec<String> = NETLISTS
+                    .iter()
+                    .filter_map(|netlist| measured.worst_on(netlist).map(|w| (netlist, w)))
+                    .map(|(netlist, w)| format!("{} {} at {} {}", significant(w.value.value), w.value.unit, w.value.at, on_netlist(netlist)))
+                    .collect();
+                let with: Vec<String> = under
+                    .iter()
+                    .filter(|j| j.row == row)
+                    .map(|j| format!("{} {} at {} {}", significant(j.value), j.unit, j.at, on_netlist(&j.netlist)))
+                    .collect();
+                let with = if with.is_empty() { "signoff's run of the fault gives no figure".to_string() } else { format!("with it, {}", list_of(&with)) };
+                if !without.is_empty() {
+                    let _ = writeln!(out, "\nThe worst {row} without the fault is {}, and {with}.", list_of(&without));
+                }
+            }
         }
 
         // Crossings
@@ -578,27 +842,74 @@ impl Signoff {
             }
         }
 
-        // Cells
-        let mut cells: BTreeMap<&str, BTreeMap<&str, f64>> = BTreeMap::new();
-        let mut names: Vec<&str> = Vec::new();
-        for (key, value) in self.report.figures.iter().filter(|(k, _)| !k.starts_with("spec.")) {
-            let (cell, name) = key.rsplit_once('.').ok_or_else(|| format!("figure {key} names no cell"))?;
-            cells.entry(cell).or_default().insert(name, *value);
-            if !names.contains(&name) {
-                names.push(name);
+        // Layout
+        let _ = writeln!(out, "\n## Layout\n");
+        match floorplan {
+            Some(text) => {
+                out += text.trim_end();
+                out += "\n";
             }
+            None => {
+                let _ = writeln!(out, "The floorplan is not described here, since doc/floorplan.md is missing.");
+            }
+        }
+        let cells = self.cells()?;
+        let not_laid_out = self.not_laid_out();
+        let amplifier: Vec<&str> = AMPLIFIER.iter().copied().filter(|c| not_laid_out.contains(c)).collect();
+        if !amplifier.is_empty() {
+            let _ = writeln!(out, "\nSignoff's run of commit {commit} found no layout of {}.", list(&amplifier));
         }
         if !cells.is_empty() {
-            let _ = writeln!(out, "\n## Cells\n");
-            let _ = writeln!(out, "The figures that signoff gives of each laid-out cell.\n");
-            let _ = writeln!(out, "| cell | {} |", names.join(" | "));
-            let _ = writeln!(out, "|---|{}", "---|".repeat(names.len()));
+            let mut names: Vec<&str> = vec!["area_um2", "wiring_fF"];
+            for (_, figures) in &cells {
+                names.extend(figures.keys().filter(|n| !names.contains(n)).copied().collect::<Vec<_>>());
+            }
+            let header: Vec<String> = names
+                .iter()
+                .map(|n| match *n {
+                    "area_um2" => "area um^2".to_string(),
+                    "wiring_fF" => "wiring fF".to_string(),
+                    other => other.to_string(),
+                })
+                .collect();
+            let _ = writeln!(out, "\nThe area is the bounding box that signoff's lvs gives, and the wiring capacitance its pex's total, of each laid-out cell.\n");
+            let _ = writeln!(out, "| cell | {} | run |", header.join(" | "));
+            let _ = writeln!(out, "|---|{}---|", "---|".repeat(names.len()));
             for (cell, figures) in &cells {
                 let row: Vec<String> = names.iter().map(|n| figures.get(n).map(|v| significant(*v)).unwrap_or_default()).collect();
-                let _ = writeln!(out, "| {cell} | {} |", row.join(" | "));
+                let _ = writeln!(out, "| {cell} | {} | {commit} |", row.join(" | "));
             }
         }
+        let _ = writeln!(
+            out,
+            "\n`make picture` renders the amplifier's layout to build/picture/kedcol_amp.png with KLayout (`make picture \
+             CELL=kedcol_core` for another cell). The picture is not committed."
+        );
         Ok(out)
+    }
+}
+
+/// A cell and its figures by name.
+type CellFigures<'a> = (&'a str, BTreeMap<&'a str, f64>);
+
+/// "on the schematic" or "after extraction".
+fn on_netlist(netlist: &str) -> &'static str {
+    if netlist == LAYOUT {
+        "after extraction"
+    } else {
+        "on the schematic"
+    }
+}
+
+/// A list of phrases, "a", "a and b", "a, b and c".
+fn list_of(items: &[String]) -> String {
+    list(&items.iter().map(String::as_str).collect::<Vec<_>>())
+}
+
+impl Judged {
+    /// The corner's name, the first word of `at`.
+    pub fn corner(&self) -> &str {
+        self.at.split_whitespace().next().unwrap_or("")
     }
 }
 
@@ -675,6 +986,16 @@ pub fn ran_on(text: &str, head: &str) -> Result<(), String> {
         return Err(format!("signoff ran on {recorded}, and the tree is at {head}: run make signoff"));
     }
     Ok(())
+}
+
+/// The floorplan's text, or None when the file is missing; an empty or unreadable file fails.
+pub fn floorplan(path: &Path) -> Result<Option<String>, String> {
+    match fs::read_to_string(path) {
+        Ok(text) if text.trim().is_empty() => Err(format!("{} is empty: write the floorplan or remove the file", path.display())),
+        Ok(text) => Ok(Some(text)),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(None),
+        Err(e) => Err(format!("cannot read {} ({e})", path.display())),
+    }
 }
 
 /// Writes `text` to a temporary file beside `out` and renames it into place.
