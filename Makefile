@@ -43,16 +43,21 @@ patched:
 	cp -a target/release $(COPY)/target/
 	cd $(COPY) && patch -s -p1 < tests/faults/$(FAULT).patch && $(MAKE) -s views
 
-# The commit that signoff runs on, and any change to it, for the results to name.
+# The commit that signoff runs on, and any change to it, for the results to name. Signoff holds a row to the extracted
+# netlist once its cells are laid out, so the benches are also simulated on the schematic, even after a failed run.
+BENCHES := $(shell sed -n 's/^deck = "benches\/\([a-z_]*\)\.sp"$$/\1/p' signoff/kedcol.toml)
 signoff: views
 	git rev-parse --short HEAD > build/signoff.commit
 	git status --porcelain --untracked-files=all >> build/signoff.commit
-	signoff run signoff/kedcol.toml
+	signoff run signoff/kedcol.toml; status=$$?; \
+	signoff sim signoff/kedcol.toml $(BENCHES) --schematic --out build/signoff/kedcol-schematic > build/signoff/kedcol-schematic.log; \
+	exit $$status
 
 # doc/results.md from the report of the last `make signoff`, which this target does not run. The tree must be committed
 # and at the commit that signoff ran on.
 results: $(KEDCOL)
-	$(KEDCOL) results --report build/signoff/kedcol/report.json --out doc/results.md
+	$(KEDCOL) results --report build/signoff/kedcol/report.json --schematic build/signoff/kedcol-schematic/spec/values.csv \
+		--out doc/results.md
 
 # The square-law table of the unit transistors from ngspice at every corner; not part of all.
 fit:
