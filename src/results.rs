@@ -292,7 +292,12 @@ pub fn parse_fault_run(text: &str, source: &str, spec: &Spec) -> Result<Vec<Judg
         if spec.row(row).is_err() || netlist == LAYOUT && item.text.contains(" has no layout yet") {
             continue;
         }
-        figures.push(parse_judged(&item.text, row, netlist, spec).ok_or_else(|| format!("{source}: cannot read the figure of {} from {:?}", item.name, item.text))?);
+        // A failed item may hold signoff's reason, such as a broken run, in place of a figure.
+        match parse_judged(&item.text, row, netlist, spec) {
+            Some(figure) => figures.push(figure),
+            None if item.status == "pass" => return Err(format!("{source}: cannot read the figure of {} from {:?}", item.name, item.text)),
+            None => {}
+        }
     }
     Ok(figures)
 }

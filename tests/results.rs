@@ -567,6 +567,11 @@ fn a_garbled_fault_after_extraction_fails() {
     assert_refused(&scratch, &report, "not signoff's report of a fault's run");
     fs::write(run.join("report.json"), r#"{"checks": {"spec": {"status": "pass", "notes": [], "items": [{"name": "dc_gain/schematic", "status": "pass", "text": "76.9x dB (at least 68) at ff_85 cload=2p"}]}}}"#).unwrap();
     assert_refused(&scratch, &report, "cannot read the figure of dc_gain/schematic");
+
+    // A failed item with signoff's reason in place of a figure gives no figure
+    fs::write(run.join("report.json"), r#"{"checks": {"spec": {"status": "fail", "notes": [], "items": [{"name": "dc_gain/schematic", "status": "fail", "text": "bench ac: ngspice failed"}]}}}"#).unwrap();
+    let signoff = Signoff::read(&report, None, &spec()).expect("a fault's run with no figure reads");
+    assert!(matches!(&signoff.faults.iter().find(|f| f.name == "tail_half").unwrap().caught, Caught::Not { under, .. } if under.is_empty()));
 }
 
 #[test]
