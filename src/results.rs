@@ -155,8 +155,9 @@ pub enum Measured {
     Worst(BTreeMap<String, Worst>),
     /// Signoff's reason for not measuring it.
     Not(String),
-    /// A study row with no limit: its least and greatest value on the netlist that signoff held it to.
-    Study { least: Value, greatest: Value },
+    /// A study row with no limit: its least and greatest value on the netlist that signoff held it to, or on the
+    /// schematic's simulation with signoff's reason for giving no value after extraction.
+    Study { least: Value, greatest: Value, unextracted: Option<String> },
 }
 
 impl Measured {
@@ -378,8 +379,15 @@ fn study(row: &Row, values: &[Value], report: &Report, spec_check: &Check, sourc
         let reason = not_measured(spec_check, row).ok_or_else(|| format!("{source}: signoff measured no {} and gave no reason", row.name))?;
         return Ok(Measured::Not(reason));
     };
+    let study = |unextracted: Option<String>| Measured::Study { least: least.clone(), greatest: greatest.clone(), unextracted };
+    // The schematic's simulation of a row that the run held after extraction and measured nowhere
+    if netlist == SCHEMATIC && !report.figures.contains_key(&key) {
+        if let Some(reason) = not_measured(spec_check, row) {
+            return Ok(study(Some(reason)));
+        }
+    }
     match report.figures.get(&key) {
-        Some(&figure) if of_row.iter().any(|v| same_figure(v.value, figure)) => Ok(Measured::Study { least: least.clone(), greatest: greatest.clone() }),
+        Some(&figure) if of_row.iter().any(|v| same_figure(v.value, figure)) => Ok(study(None)),
         Some(&figure) => Err(format!("{source}: the report's {key} = {figure} is none of the values of {} in values.csv", row.name)),
         None => Err(format!("{source}: no figure {key} for the values of {} in values.csv", row.name)),
     }
@@ -714,11 +722,11 @@ impl Signoff {
         }
 
         // Studies
-        let studies: Vec<(&Row, &Value, &Value)> = self
+        let studies: Vec<(&Row, &Value, &Value, &Option<String>)> = self
             .rows
             .iter()
             .filter_map(|(row, m)| match m {
-                Measured::Study { least, greatest } => Some((row, least, greatest)),
+                Measured::Study { least, greatest, unextracted } => Some((row, least, greatest, unextracted)),
                 _ => None,
             })
             .collect();
@@ -726,7 +734,7 @@ impl Signoff {
             let _ = writeln!(out, "\n## Studies\n");
             let _ = writeln!(out, "Rows of the project's own, with no limit, so that signoff runs a study bench at every corner.\n");
             let _ = writeln!(out, "| row | figure | netlist | least | at | greatest | at | unit |\n|---|---|---|---|---|---|---|---|");
-            for (row, least, greatest) in studies {
+            for (row, least, greatest, _) in &studies {
                 let _ = writeln!(
                     out,
                     "| {} | `{}` | {} | {} | {} | {} | {} | {} |",
@@ -739,6 +747,11 @@ impl Signoff {
                     greatest.at,
                     row.unit
                 );
+            }
+            for (row, _, _, unextracted) in &studies {
+                if let Some(reason) = unextracted {
+                    let _ = writeln!(out, "\n{} gave no value after extraction, so it is shown on the schematic: {reason}", row.name);
+                }
             }
         }
 

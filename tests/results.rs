@@ -128,7 +128,7 @@ fn a_study_row_gives_its_range_whatever_the_order() {
         let report = planted(&scratch, |_| {}, order);
         let signoff = Signoff::read(&report, None, &spec()).expect("a study row reads");
         let measured = &signoff.rows.iter().find(|(r, _)| r.name == "pz_dominant_pole").expect("the study is listed").1;
-        let Measured::Study { least, greatest } = measured else { panic!("{measured:?}") };
+        let Measured::Study { least, greatest, .. } = measured else { panic!("{measured:?}") };
         assert_eq!((least.value, least.corner(), greatest.value, greatest.corner()), (1645.17, "ss_m40", 4511.733, "ff_85"), "{name}");
     }
 }
@@ -457,7 +457,7 @@ fn signoff_report_of_rows_held_after_extraction_reads() {
     assert!(measured.worst_on("schematic").is_none());
     let worst = measured.worst_on("layout").unwrap();
     assert_eq!((worst.value.value, worst.value.corner()), (120.99134456, "ss"));
-    let Measured::Study { least, greatest } = &signoff.rows.iter().find(|(r, _)| r.name == "mb_current").unwrap().1 else { panic!("mb_current is a study") };
+    let Measured::Study { least, greatest, .. } = &signoff.rows.iter().find(|(r, _)| r.name == "mb_current").unwrap().1 else { panic!("mb_current is a study") };
     assert_eq!((least.netlist.as_str(), least.corner(), greatest.corner()), ("layout", "ss", "ff"));
 
     let caught = |name: &str| &signoff.faults.iter().find(|f| f.name == name).expect("the fault is listed").caught;
@@ -585,4 +585,20 @@ fn a_negative_area_fails() {
     let crossings = kedcol::crossings::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("data/crossings.toml")).unwrap();
     let e = signoff.render("9cb252e", &spec, &sizing.corners, &crossings, &[], None).unwrap_err();
     assert!(e.contains("figure kedcol_unit_n.area_um2 = -35.5 is not a cell's area"), "{e}");
+}
+
+#[test]
+fn a_study_with_no_value_after_extraction_is_shown_on_the_schematic_with_signoffs_reason() {
+    let report = fixture("laid_out/report.json");
+    let signoff = Signoff::read(&report, Some(&fixture("laid_out/schematic_values.csv")), &spec()).expect("the laid-out amplifier's report reads");
+    let Measured::Study { least, unextracted, .. } = &signoff.rows.iter().find(|(r, _)| r.name == "pz_dominant_pole").unwrap().1 else { panic!("pz_dominant_pole is a study") };
+    assert_eq!(least.netlist, "schematic");
+    assert!(unextracted.as_deref().is_some_and(|r| r.contains("right-half-plane pole")), "{unextracted:?}");
+
+    let gain = &signoff.rows.iter().find(|(r, _)| r.name == "dc_gain").unwrap().1;
+    assert_eq!(gain.worst_on("layout").map(|w| w.value.corner()), Some("ff_85"));
+    assert_eq!(gain.worst_on("schematic").map(|w| w.value.corner()), Some("ff_85"));
+
+    let without = Signoff::read(&report, None, &spec()).expect("the report reads without the schematic's simulation");
+    assert!(matches!(&without.rows.iter().find(|(r, _)| r.name == "pz_dominant_pole").unwrap().1, Measured::Not(reason) if reason.contains("right-half-plane pole")));
 }
