@@ -14,6 +14,7 @@ pub mod layout;
 pub mod netlist;
 pub mod ngspice;
 pub mod parasitics;
+pub mod passive;
 pub mod pz;
 pub mod ratio;
 pub mod resistance;

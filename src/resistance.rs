@@ -1,13 +1,11 @@
 //! The resistance of a resistor chain between its ends: by hand from the kit's figures for
 //! sky130_fd_pr__res_xhigh_po, and from an extracted netlist in ngspice at the typical corner. The two must agree
-//! within the share that the MiM cells' capacitance keeps, `capacitance::TOLERANCE`.
+//! within `passive::TOLERANCE`.
 
-use std::fs;
 use std::path::Path;
 
-use crate::capacitance::TOLERANCE;
 use crate::spec::Corner;
-use crate::{bench, ngspice};
+use crate::passive::{self, Measure};
 
 // The kit's figures at the typical corner, as sky130_fd_pr__res_xhigh_po in
 // libs.tech/combined/continuous/models_resistors.spice uses them, with rsheet from
@@ -41,77 +39,31 @@ pub fn deck(cell: &str, netlist: &str, models: &str, corner: &Corner) -> String 
     )
 }
 
-/// The netlist's subcircuit `cell`, with A, B and VSS as its ports in that order and at least one xhigh_po in it.
-fn subcircuit_of(text: &str, cell: &str) -> Result<(), String> {
-    let lines: Vec<Vec<String>> = text.lines().map(|l| l.split_whitespace().map(str::to_lowercase).collect()).collect();
-    let cell = cell.to_lowercase();
-    let heads: Vec<usize> = (0..lines.len()).filter(|&i| lines[i].first().map(String::as_str) == Some(".subckt") && lines[i].get(1) == Some(&cell)).collect();
-    let [head] = heads[..] else {
-        return Err(format!("{} subcircuits {cell} in the netlist, not one", heads.len()));
-    };
-    if lines[head][2..] != ["a", "b", "vss"] {
-        return Err(format!("subcircuit {cell} has ports {:?}, not A B VSS", &lines[head][2..]));
-    }
-    let end = (head + 1..lines.len())
-        .find(|&i| lines[i].first().map(String::as_str) == Some(".ends"))
-        .ok_or_else(|| format!("subcircuit {cell} has no .ends"))?;
-    if !lines[head + 1..end].iter().any(|l| l.iter().any(|w| w.starts_with("sky130_fd_pr__res_xhigh_po"))) {
-        return Err(format!("subcircuit {cell} holds no sky130_fd_pr__res_xhigh_po"));
-    }
-    Ok(())
-}
+const MEASURE: Measure = Measure { ports: &["A", "B", "VSS"], model: "sky130_fd_pr__res_xhigh_po", deck_file: "resistance.sp", figure: "r_ohm", deck };
 
 /// The resistance of `cell` in the netlist at `netlist`, from ngspice at `corner`, run in `run`.
 pub fn extracted_ohm(netlist: &Path, cell: &str, corner: &Corner, run: &Path) -> Result<f64, String> {
-    let text = fs::read_to_string(netlist).map_err(|e| format!("cannot read the netlist {}: {e}", netlist.display()))?;
-    subcircuit_of(&text, cell).map_err(|e| format!("{}: {e}", netlist.display()))?;
-    let root = ngspice::pdk_root()?;
-    let models = ngspice::models(&root, &corner.process, &corner.res, &corner.cap)?;
-    fs::create_dir_all(run).map_err(|e| format!("cannot make {}: {e}", run.display()))?;
-    let copy = format!("{cell}.spice");
-    fs::write(run.join(&copy), &text).map_err(|e| format!("cannot write the netlist into {}: {e}", run.display()))?;
-    let output = ngspice::run(run, "resistance.sp", &deck(cell, &copy, &models, corner))?;
-    if let Some(line) = bench::voided(&output) {
-        return Err(format!("{cell}: the resistance run was voided: {line}"));
-    }
-    let r_ohm = ngspice::value(&output, "r_ohm")?;
-    if !(r_ohm > 0.0) {
-        return Err(format!("{cell}: ngspice gave a resistance of {r_ohm} ohm"));
-    }
-    Ok(r_ohm)
+    passive::extracted(netlist, cell, corner, run, &MEASURE)
 }
 
-/// The extracted over the hand figure, refused when they differ by more than `TOLERANCE` of the hand figure.
+/// The extracted over the hand figure, refused beyond `passive::TOLERANCE`.
 pub fn compare(hand_ohm: f64, extracted_ohm: f64) -> Result<f64, String> {
-    if !(hand_ohm > 0.0 && hand_ohm.is_finite()) || !extracted_ohm.is_finite() {
-        return Err(format!("no comparison of {extracted_ohm} ohm with a hand figure of {hand_ohm} ohm"));
-    }
-    if !((extracted_ohm - hand_ohm).abs() <= TOLERANCE * hand_ohm) {
-        let off = (extracted_ohm - hand_ohm) / hand_ohm * 100.0;
-        return Err(format!("extracted {:.2} kohm is {off:+.1}% off the hand figure {:.2} kohm, beyond {:.0}%", extracted_ohm / 1e3, hand_ohm / 1e3, TOLERANCE * 100.0));
-    }
-    Ok(extracted_ohm / hand_ohm)
+    passive::compare(hand_ohm, extracted_ohm, |r| format!("{:.2} kohm", r / 1e3))
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
+    fn subcircuit_of(text: &str, cell: &str) -> Result<(), String> {
+        passive::subcircuit_of(text, cell, MEASURE.ports, MEASURE.model)
+    }
+
     #[test]
     fn a_segment_by_hand() {
         // 2000 x 19.9408 / 0.634 + 2 x 188.2 / 2.044
         assert!((hand_ohm(1, (690, 20_000)) - 63_088.9).abs() < 0.5);
         assert!((hand_ohm(7, (690, 20_000)) - 441_622.2).abs() < 3.0);
-    }
-
-    #[test]
-    fn just_past_ten_percent_fails_both_ways() {
-        assert!(compare(1000.0, 1100.0).is_ok());
-        assert!(compare(1000.0, 900.0).is_ok());
-        assert!(compare(1000.0, 1100.2).unwrap_err().contains("+10.0%"));
-        assert!(compare(1000.0, 899.8).unwrap_err().contains("-10.0%"));
-        assert!(compare(0.0, 100.0).is_err());
-        assert!(compare(100.0, f64::NAN).is_err());
     }
 
     #[test]

@@ -183,11 +183,17 @@ fn planted(scratch: &Scratch, report: impl FnOnce(&mut serde_json::Value), value
 }
 
 fn kedcol_results(scratch: &Scratch, report: &Path) -> Output {
+    kedcol_results_with(scratch, report, None)
+}
+
+fn kedcol_results_with(scratch: &Scratch, report: &Path, schematic: Option<&Path>) -> Output {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let schematic: Vec<&std::ffi::OsStr> = schematic.map(|p| vec!["--schematic".as_ref(), p.as_os_str()]).unwrap_or_default();
     Command::new(KEDCOL)
         .current_dir(&scratch.0)
         .args(["results", "--report"])
         .arg(report)
+        .args(schematic)
         .arg("--crossings")
         .arg(root.join("data/crossings.toml"))
         .arg("--config")
@@ -505,22 +511,7 @@ fn the_floorplan_is_shown_as_written_or_said_to_be_missing() {
 fn assert_refused_with(scratch: &Scratch, report: &Path, schematic: &Path, says: &str) {
     fs::create_dir_all(scratch.file("doc")).unwrap();
     fs::write(scratch.file("doc/results.md"), "kept\n").unwrap();
-    let run = {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        Command::new(KEDCOL)
-            .current_dir(&scratch.0)
-            .args(["results", "--report"])
-            .arg(report)
-            .arg("--schematic")
-            .arg(schematic)
-            .arg("--crossings")
-            .arg(root.join("data/crossings.toml"))
-            .arg("--config")
-            .arg(root.join("signoff/kedcol.toml"))
-            .args(["--out", "doc/results.md", "--runs", "build/results/op"])
-            .output()
-            .unwrap()
-    };
+    let run = kedcol_results_with(scratch, report, Some(schematic));
     let stderr = String::from_utf8_lossy(&run.stderr);
     assert_eq!(run.status.code(), Some(1), "exit status {:?}, stderr: {stderr}", run.status);
     assert_eq!(stderr.lines().count(), 1, "stderr must be one line: {stderr:?}");

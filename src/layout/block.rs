@@ -85,6 +85,24 @@ pub fn met2_reach(r: &Rules) -> i64 {
     r.via_size / 2 + r.met2_enc_via_dir
 }
 
+/// The pin of a ring's net: a via on the ring's top strap and a stub up to `top_y`, at the first place from the left
+/// that clears the stubs of `taken` by a met2 pitch.
+fn ring_pin(r: &Rules, name: &str, top: &mut Drawing, strap: Rect, ring_net: &str, taken: &[Pin], top_y: i64) -> Result<Pin, String> {
+    let w = wires(r);
+    if strap.height() < r.via_size + 2 * r.met1_enc_via_dir {
+        return Err(format!("{name}: the ring's strap is too narrow for the pin of {ring_net}"));
+    }
+    let y = (strap.y0 + strap.y1) / 2 / r.grid * r.grid;
+    let first = snap_up(strap.x0 + r.met1_enc_via_dir + w.met2_width, r.grid);
+    let last = strap.x1 - r.met1_enc_via_dir - w.met2_width;
+    let clear = |x: i64| taken.iter().all(|p| (p.x - x).abs() >= w.met2_pitch);
+    let x = (0..).map(|k| first + k * r.grid).take_while(|x| *x <= last).find(|x| clear(*x));
+    let x = x.ok_or_else(|| format!("{name}: no room on the ring's strap for the pin of {ring_net}"))?;
+    via_at(top, r, x, y);
+    stub(top, r, x, y - met2_reach(r), top_y);
+    Ok(Pin { net: ring_net.to_string(), x })
+}
+
 /// A bused row in its guard ring, with a pin for each bus and one for the ring's net. The buses leave the ring in
 /// a staircase on the right: the lowest bus reaches furthest, so that each rises to the top past the ends of the
 /// buses above it.
@@ -111,28 +129,14 @@ pub fn ringed_block(r: &Rules, name: &str, kind: Kind, row: &BusedRow, ring_net:
         }
     }
 
-    // The ring's pin: a via on the top strap near its left end
-    let strap = ring.strap[1];
-    let rail_x = snap_up(strap.x0 + r.met1_enc_via_dir + w.met2_width, r.grid);
-    let rail_y = (strap.y0 + strap.y1) / 2 / r.grid * r.grid;
-    if strap.height() < r.via_size + 2 * r.met1_enc_via_dir {
-        return Err(format!("{name}: the ring's strap is too narrow for the pin of {ring_net}"));
-    }
-    if let Some((net, x0, _)) = risers.iter().min_by_key(|(_, x0, _)| *x0) {
-        if rail_x + w.met2_width / 2 + r.met2_space > *x0 {
-            return Err(format!("{name}: no room for the pin of {ring_net} left of the pin of {net}"));
-        }
-    }
-
     let top_y = inner.y1;
     let mut pins = Vec::new();
     for (net, x0, y0) in &risers {
         top.rect(tech::MET2, Rect::new(*x0, *y0, x0 + w.met2_width, top_y));
         pins.push(Pin { net: net.clone(), x: x0 + w.met2_width / 2 });
     }
-    via_at(&mut top, r, rail_x, rail_y);
-    stub(&mut top, r, rail_x, rail_y - met2_reach(r), top_y);
-    pins.push(Pin { net: ring_net.to_string(), x: rail_x });
+    let ring_pin = ring_pin(r, name, &mut top, ring.strap[1], ring_net, &pins, top_y)?;
+    pins.push(ring_pin);
 
     cells.insert(name.to_string(), top);
     let extent = extent(&cells, name)?;
@@ -195,10 +199,8 @@ pub fn line_layer(supply: bool) -> Layer {
     }
 }
 
-/// The series segments of a resistor in their ring, a pin at each end and one for the ring's net. The ring's pin
-/// takes the first place on the top strap, from the left, that clears the ends' stubs by a met2 pitch.
+/// The series segments of a resistor in their ring, a pin at each end and one for the ring's net.
 pub fn resistor_block(r: &Rules, name: &str, chain: &ResistorChain, ends: [&str; 2], ring_net: &str) -> Result<Block, String> {
-    let w = wires(r);
     let mut top = Drawing::new(name);
     top.placed.push(Placed { cell: chain.top.clone(), dx: 0, dy: 0 });
     let mut cells = chain.cells.clone();
@@ -214,19 +216,8 @@ pub fn resistor_block(r: &Rules, name: &str, chain: &ResistorChain, ends: [&str;
         pins.push(Pin { net: net.to_string(), x });
     }
 
-    let strap = chain.strap[1];
-    if strap.height() < r.via_size + 2 * r.met1_enc_via_dir {
-        return Err(format!("{name}: the ring's strap is too narrow for the pin of {ring_net}"));
-    }
-    let rail_y = (strap.y0 + strap.y1) / 2 / r.grid * r.grid;
-    let first = snap_up(strap.x0 + r.met1_enc_via_dir + w.met2_width, r.grid);
-    let last = strap.x1 - r.met1_enc_via_dir - w.met2_width;
-    let clear = |x: i64| pins.iter().all(|p| (p.x - x).abs() >= w.met2_pitch);
-    let rail_x = (0..).map(|k| first + k * r.grid).take_while(|x| *x <= last).find(|x| clear(*x));
-    let rail_x = rail_x.ok_or_else(|| format!("{name}: no room on the ring's strap for the pin of {ring_net}"))?;
-    via_at(&mut top, r, rail_x, rail_y);
-    stub(&mut top, r, rail_x, rail_y - met2_reach(r), top_y);
-    pins.push(Pin { net: ring_net.to_string(), x: rail_x });
+    let ring_pin = ring_pin(r, name, &mut top, chain.strap[1], ring_net, &pins, top_y)?;
+    pins.push(ring_pin);
 
     cells.insert(name.to_string(), top);
     let extent = extent(&cells, name)?;
