@@ -139,7 +139,6 @@ pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, boo
         orders.push(order);
         y = snap_up((row_top + gap).max(last + margin), r.grid);
     }
-    let cell_top = y - gap;
 
     // Spines: nets in more than one channel, or with a line
     let mut spine_nets: Vec<String> = Vec::new();
@@ -238,8 +237,7 @@ pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, boo
         port_places.insert(port.clone(), place);
     }
 
-    let extent = Rect::new(0, 0, width, cell_top.max(foot_top));
     cells.insert(name.to_string(), top.clone());
-    let extent = super::block::extent(&cells, name).map(|e| e.union(&extent))?;
+    let extent = super::block::extent(&cells, name)?;
     Ok(Routed { top, cells, extent, lines: foot, ports: port_places, tracks: track_rects })
 }
