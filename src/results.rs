@@ -357,8 +357,8 @@ fn same_figure(a: f64, b: f64) -> bool {
     (a - b).abs() <= FIGURE_TOLERANCE * a.abs().max(b.abs())
 }
 
-/// A study row's range after extraction, or on the schematic when signoff held it there; signoff's figure of it, which is one corner's value,
-/// must be among them.
+/// A study row's range after extraction, or on the schematic when signoff held it there; signoff's figure of it,
+/// which is one corner's value, must be among them.
 fn study(row: &Row, values: &[Value], report: &Report, spec_check: &Check, source: &str) -> Result<Measured, String> {
     let held = |netlist: &str| values.iter().filter(|v| v.row == row.name && v.netlist == netlist).collect::<Vec<&Value>>();
     let (netlist, of_row) = match (held(SCHEMATIC), held(LAYOUT)) {
@@ -788,7 +788,7 @@ impl Signoff {
             if let Some((_, row, field, with)) = FAULT_PREDICTIONS.iter().find(|f| f.0 == fault.name) {
                 let corner = match &fault.caught {
                     Caught::Spec(j) => j.corner().to_string(),
-                    Caught::Not { under, .. } if under.iter().any(|j| j.row == *row) => under.iter().find(|j| j.row == *row).map(|j| j.corner().to_string()).unwrap_or_default(),
+                    Caught::Not { under, .. } if under.iter().any(|j| j.row == *row) => under.iter().find(|j| j.row == *row).map_or("", |j| j.corner()).to_string(),
                     _ => {
                         let w = self.worst_judged(row).ok_or_else(|| format!("fault {}: {row} has no worst corner to predict it at", fault.name))?;
                         at = format!("{}, the worst of {row}", w.value.at);

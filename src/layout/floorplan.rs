@@ -61,14 +61,7 @@ const ROW_LAYERS: [tech::Layer; 7] = [tech::DIFF, tech::POLY, tech::LICON, tech:
 
 /// The one transistor kind of a row's devices.
 fn row_kind(cell: &Cell) -> Result<Kind, String> {
-    let kind = cell.devices.first().map(|d| d.kind).ok_or_else(|| format!("{}: a ringed row with no device", cell.name))?;
-    if !matches!(kind, Kind::Nfet | Kind::Pfet) {
-        return Err(format!("{}: a ringed row holds transistors, not {:?}", cell.name, kind));
-    }
-    if let Some(other) = cell.devices.iter().find(|d| d.kind != kind) {
-        return Err(format!("{}: device {} is not of the row's kind; one ring holds one kind", cell.name, other.name));
-    }
-    Ok(kind)
+    kind_of(cell, &cell.devices)
 }
 
 pub(super) fn label(r: &Rules, top: &mut Drawing, layer: tech::Layer, text: &str, at: Rect) {
@@ -262,9 +255,9 @@ fn ringed_row(r: &Rules, cell: &Cell, ring_net: &str) -> Result<Layout, String> 
 
 /// The one transistor kind of `devices`.
 fn kind_of(cell: &Cell, devices: &[Device]) -> Result<Kind, String> {
-    let kind = devices.first().map(|d| d.kind).ok_or_else(|| format!("{}: a row with no device", cell.name))?;
+    let kind = devices.first().map(|d| d.kind).ok_or_else(|| format!("{}: a ringed row with no device", cell.name))?;
     if !matches!(kind, Kind::Nfet | Kind::Pfet) {
-        return Err(format!("{}: a finger row holds transistors, not {:?}", cell.name, kind));
+        return Err(format!("{}: a ringed row holds transistors, not {:?}", cell.name, kind));
     }
     if let Some(other) = devices.iter().find(|d| d.kind != kind) {
         return Err(format!("{}: device {} is not of its row's kind; one ring holds one kind", cell.name, other.name));
