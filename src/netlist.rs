@@ -4,7 +4,8 @@ use crate::describe::{Cell, Device, Kind};
 use crate::units::um;
 
 /// Lines of one device. A unit count in series becomes a chain through inner nets NAME_1 .. NAME_{series-1}: from
-/// drain to source for a transistor, from one end to the other for a resistor.
+/// drain to source for a transistor, from one end to the other for a resistor. `mult` repeats `m` because the kit's
+/// mismatch models divide by sqrt(l w mult) and `m` alone leaves a device mismatching as one unit.
 fn device_lines(cell: &Cell, device: &Device) -> Vec<String> {
     let (w_nm, l_nm) = device.kind.unit_nm(cell.unit);
     let (w, l) = (um(w_nm), um(l_nm));
@@ -25,7 +26,7 @@ fn device_lines(cell: &Cell, device: &Device) -> Vec<String> {
     (0..n)
         .map(|i| {
             let name = if n == 1 { device.name.clone() } else { format!("{}_{}", device.name, i + 1) };
-            format!("X{name} {} {} w={w} l={l} m={}", around(&node(i), &node(i + 1)), device.kind.model(), device.parallel)
+            format!("X{name} {} {} w={w} l={l} m={count} mult={count}", around(&node(i), &node(i + 1)), device.kind.model(), count = device.parallel)
         })
         .collect()
 }
@@ -93,9 +94,9 @@ mod tests {
         assert_eq!(
             lines,
             [
-                "XMB1_1 nbias VSS MB1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2",
-                "XMB1_2 MB1_1 VSS MB1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2",
-                "XMB1_3 MB1_2 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2",
+                "XMB1_1 nbias VSS MB1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2 mult=2",
+                "XMB1_2 MB1_1 VSS MB1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2 mult=2",
+                "XMB1_3 MB1_2 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2 mult=2",
             ]
         );
     }

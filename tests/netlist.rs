@@ -57,6 +57,13 @@ fn netlist_amp_matches_expected() {
 }
 
 #[test]
+fn netlists_of_the_comparator_match_expected() {
+    for cell in ["kedcol_col", "kedcol_cmp"] {
+        netlist_matches_expected(cell);
+    }
+}
+
+#[test]
 fn netlists_of_the_primitives_match_expected() {
     for cell in ["kedcol_pair_n", "kedcol_pair_p", "kedcol_mirror", "kedcol_bias_row", "kedcol_tg", "kedcol_mim_cc", "kedcol_mim_cs", "kedcol_res"] {
         netlist_matches_expected(cell);

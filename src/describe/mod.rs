@@ -2,6 +2,7 @@
 //! integer counts of its unit in parallel and in series; nothing is sized by a float outside the unit.
 
 pub mod amp;
+pub mod cmp;
 pub mod prims;
 pub mod unit;
 
@@ -197,6 +198,7 @@ pub fn sized_cells(unit: Unit, sizing: &Sizing) -> Vec<Cell> {
     let mut all = unit_cells(unit);
     all.extend(prims::cells(unit, &sizing.counts));
     all.extend(amp::cells(unit, sizing));
+    all.extend(cmp::cells(unit, sizing));
     all
 }
 
