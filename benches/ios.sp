@@ -5,6 +5,7 @@
 .csparam step={step}
 .csparam tramp={tramp}
 .csparam ttop={tramp + ramp}
+.csparam tend={tramp + 2 * ramp}
 .csparam tstop={tramp + 2 * ramp + 0.2u}
 .csparam half={vdd / 2}
 .csparam vref_v={vref}
@@ -30,7 +31,7 @@ tran $&step $&tstop 0 $&step
 meas tran vin_up_v find v(vin) when v(out)=$&half fall=1 from=$&tramp to=$&ttop
 meas tran vin_down_v find v(vin) when v(out)=$&half rise=1 from=$&ttop
 meas tran out_top_v find v(out) at=$&ttop
-meas tran out_end_v find v(out) at=$&tstop
+meas tran out_end_v find v(out) at=$&tend
 if (out_top_v gt half) or (out_end_v lt half)
   echo "Error: OUT is $&out_top_v V at the ramp's top and $&out_end_v V at its end, so the ramp does not cross the trip point both ways"
 end
@@ -38,6 +39,5 @@ meas tran vinn_stored_v find v(xdut.xcol.inn) at=$&tramp
 
 let vos_mv = ((vin_up_v + vin_down_v) / 2 - vref_v) * 1000
 print vos_mv
-print vinn_stored_v
 .endc
 .end

@@ -22,14 +22,20 @@ pub fn voided(output: &str) -> Option<&str> {
 
 /// The whole deck of `bench` (its text `text`) on the cells in `cells` at `corner`.
 pub fn deck(bench: &str, text: &str, cells: &Path, corner: &Corner, pdk_root: &str) -> Result<String, String> {
+    sample_deck(bench, text, cells, corner, pdk_root, None)
+}
+
+/// `deck` with the kit's mismatch switched on at `seed`, as signoff runs a sample, when there is one.
+pub fn sample_deck(bench: &str, text: &str, cells: &Path, corner: &Corner, pdk_root: &str, seed: Option<u32>) -> Result<String, String> {
     let (title, body) = text.split_once('\n').ok_or_else(|| format!("bench {bench} has no line after its title"))?;
     if !title.starts_with('*') {
         return Err(format!("bench {bench}: first line {title:?} is not a SPICE title"));
     }
     let body: Vec<&str> = body.lines().filter(|line| !line.trim().eq_ignore_ascii_case(".end")).collect();
     let models = ngspice::models(pdk_root, &corner.process, &corner.res, &corner.cap)?;
+    let mismatch = seed.map(|seed| format!(".param MC_MM_SWITCH=1\n.option seed={seed}\n")).unwrap_or_default();
     Ok(format!(
-        "{title} (at {}: {}, {} V, {} C, res {}, cap {})\n{models}.temp {}\n.include \"{}\"\n{}\n.param vdd={} cload={CLOAD}\n.end\n",
+        "{title} (at {}: {}, {} V, {} C, res {}, cap {})\n{models}{mismatch}.temp {}\n.include \"{}\"\n{}\n.param vdd={} cload={CLOAD}\n.end\n",
         corner.name,
         corner.process,
         corner.vdd,
@@ -79,6 +85,18 @@ mod tests {
         assert!(set > own, "the corner's supply comes before the deck's default and loses:\n{whole}");
         assert_eq!(whole.matches(".end\n").count(), 1, "{whole}");
         assert!(whole.ends_with(".end\n"));
+    }
+
+    #[test]
+    fn a_sample_switches_mismatch_on_after_the_models() {
+        let text = "* ios: a bench\nVdd vdd 0 {vdd}\n.end\n";
+        let cells = Path::new("/x/kedcol_cmp.spice");
+        let nominal = deck("ios", text, cells, &corner(), "/pdk").unwrap();
+        assert!(!nominal.contains("MC_MM_SWITCH") && !nominal.contains("seed"), "{nominal}");
+        let sample = sample_deck("ios", text, cells, &corner(), "/pdk", Some(7)).unwrap();
+        let at = |line: &str| sample.find(line).unwrap_or_else(|| panic!("no {line} in\n{sample}"));
+        assert!(at("parameters_cap_low.spice") < at(".param MC_MM_SWITCH=1\n.option seed=7\n"), "{sample}");
+        assert!(at(".option seed=7") < at(".temp 85"));
     }
 
     #[test]
