@@ -1,7 +1,7 @@
 # kedcol: `make` builds the tool and every view of every cell into build/; `make test` runs the tests and the layout check.
 KEDCOL := target/release/kedcol
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml data/square_law.toml \
-	signoff/kedcol.limits.toml $(wildcard benches/fit/*.sp)
+	signoff/kedcol.limits.toml signoff/kedcol.toml $(wildcard benches/fit/*.sp)
 
 .PHONY: all views test check ratios size sizing-check patched signoff results fit crossings picture clean
 
@@ -45,7 +45,7 @@ patched:
 
 # The commit that signoff runs on, and any change to it, for the results to name. Signoff holds a row to the extracted
 # netlist once its cells are laid out, so the benches are also simulated on the schematic, even after a failed run.
-BENCHES := $(shell sed -n 's/^deck = "benches\/\([a-z_]*\)\.sp"$$/\1/p' signoff/kedcol.toml)
+BENCHES := $(shell awk '/^\[\[/ { bench = ($$0 == "[[bench]]") } bench && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/kedcol.toml)
 signoff: views
 	git rev-parse --short HEAD > build/signoff.commit
 	git status --porcelain --untracked-files=all >> build/signoff.commit
@@ -64,7 +64,8 @@ fit:
 	cargo build --release --locked
 	$(KEDCOL) fit --out data/square_law.toml
 
-# The amplifier's benches at the ten crossings of the corners, into data/crossings.toml; not part of all.
+# The amplifier's and the comparator's benches at the ten crossings of the corners, into data/crossings.toml; not part
+# of all.
 crossings: views
 	$(KEDCOL) crossings
 

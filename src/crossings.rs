@@ -1,7 +1,8 @@
-//! The crossings study of kedcol_amp's schematic. Its ac, op, pd and wake benches run once at each crossing that the
-//! specification's corners allow, two runs at a time from a fixed list, each in its own folder. Each crossing is
-//! judged against the cell's binding rows, a bench that fails is recorded with its reason, and the study is written
-//! to data/crossings.toml, which `load` reads back for the results generator.
+//! The crossings study of the schematics of kedcol_amp and kedcol_cmp. The amplifier's ac, op, pd and wake benches
+//! and the comparator's ios bench, without mismatch, run once at each crossing that the specification's corners
+//! allow, two runs at a time from a fixed list, each in its own folder. Each crossing is judged against the binding
+//! rows that these benches print, a bench that fails is recorded with its reason, and the study is written to
+//! data/crossings.toml, which `load` reads back for the results generator.
 
 use std::collections::BTreeMap;
 use std::fs;
@@ -15,21 +16,29 @@ use crate::bench;
 use crate::ngspice;
 use crate::spec::{self, Corner, Row};
 
-/// The cell whose schematic the study runs.
+/// The cell every binding row of which the study must judge.
 pub const CELL: &str = "kedcol_amp";
 
-/// The benches in the order they run and are written, each with the figures it prints.
-pub const BENCHES: [(&str, &[&str]); 4] = [
-    ("ac", &["gain_db", "pm_deg", "ugbw_mhz", "f_p1_hz"]),
-    ("op", &["idd_ua"]),
-    ("pd", &["ipd_na"]),
-    ("wake", &["t_wake_us", "vout_t0_v"]),
+/// The benches in the order they run and are written, each with its cell and the figures it prints.
+pub const BENCHES: [(&str, &str, &[&str]); 5] = [
+    ("ac", "kedcol_amp", &["gain_db", "pm_deg", "ugbw_mhz", "f_p1_hz"]),
+    ("op", "kedcol_amp", &["idd_ua"]),
+    ("pd", "kedcol_amp", &["ipd_na"]),
+    ("wake", "kedcol_amp", &["t_wake_us", "vout_t0_v"]),
+    ("ios", "kedcol_cmp", &["vos_mv"]),
 ];
+
+/// The cells the study's benches hold.
+pub fn cells() -> Vec<&'static str> {
+    let mut cells: Vec<&str> = BENCHES.iter().map(|(_, cell, _)| *cell).collect();
+    cells.dedup();
+    cells
+}
 
 /// Runs side by side, each ngspice on one thread.
 const WORKERS: usize = 2;
 
-const NOTE: &str = "# Crossings of kedcol_amp's schematic: written by `make crossings` (kedcol crossings); do not edit.";
+const NOTE: &str = "# Crossings of the schematics of kedcol_amp and kedcol_cmp: written by `make crossings` (kedcol crossings); do not edit.";
 
 /// The crossings of the specification's corners.
 pub fn list() -> Vec<Corner> {
@@ -91,20 +100,22 @@ pub fn figure(row: &Row) -> &str {
     row.figure.split_once('.').map_or(row.figure.as_str(), |(_, name)| name)
 }
 
-/// The cell's rows that the study's benches print, binding and stretch. A binding row of the cell that no bench of
-/// the study prints is an error, since the study could not judge it.
+/// The rows that the study's benches print on their own cells, binding and stretch. A binding row of CELL that no
+/// bench of the study prints is an error, since the study could not judge it.
 pub fn rows(spec: &spec::Spec) -> Result<Vec<&Row>, String> {
     let printed = |row: &Row| {
-        row.figure.split_once('.').is_some_and(|(bench, name)| BENCHES.iter().any(|(b, names)| *b == bench && names.contains(&name)))
+        row.figure
+            .split_once('.')
+            .is_some_and(|(bench, name)| BENCHES.iter().any(|(b, cell, names)| *b == bench && *cell == row.cell && names.contains(&name)))
     };
-    let rows: Vec<&Row> = spec.rows.iter().filter(|r| r.cell == CELL).collect();
-    if let Some(row) = rows.iter().find(|r| !r.stretch && !printed(r)) {
+    let amplifier: Vec<&Row> = spec.rows.iter().filter(|r| r.cell == CELL).collect();
+    if let Some(row) = amplifier.iter().find(|r| !r.stretch && !printed(r)) {
         return Err(format!("binding row {} reads {}, which no bench of the crossings prints", row.name, row.figure));
     }
-    if !rows.iter().any(|r| !r.stretch) {
+    if !amplifier.iter().any(|r| !r.stretch) {
         return Err(format!("the specification has no binding row of {CELL}"));
     }
-    Ok(rows.into_iter().filter(|r| printed(r)).collect())
+    Ok(spec.rows.iter().filter(|r| printed(r)).collect())
 }
 
 /// A value with two decimals, or more where two would put it on the other side of its limit or onto it.
@@ -167,7 +178,7 @@ pub fn gather(corner: &Corner, results: &[Result<String, String>], rows: &[&Row]
     assert_eq!(results.len(), BENCHES.len(), "one result for each bench");
     let mut figures = BTreeMap::new();
     let mut failed = Vec::new();
-    for ((bench, names), result) in BENCHES.iter().zip(results) {
+    for ((bench, _, names), result) in BENCHES.iter().zip(results) {
         let read = result.as_ref().map_err(String::clone).and_then(|output| {
             names.iter().map(|name| ngspice::value(output, name).map(|v| (name.to_string(), v))).collect::<Result<Vec<_>, _>>()
         });
@@ -182,12 +193,20 @@ pub fn gather(corner: &Corner, results: &[Result<String, String>], rows: &[&Row]
 
 // Running
 
-/// The study can run: the netlist, each bench deck, the kit and ngspice are there.
-pub fn ready(netlist: &Path, benches: &Path) -> Result<(), String> {
-    if !netlist.is_file() {
-        return Err(format!("no netlist {}: run make first", netlist.display()));
+/// The netlist of `cell` in the folder of netlists `netlists`.
+pub fn netlist(netlists: &Path, cell: &str) -> std::path::PathBuf {
+    netlists.join(format!("{cell}.spice"))
+}
+
+/// The study can run: the netlists, each bench deck, the kit and ngspice are there.
+pub fn ready(netlists: &Path, benches: &Path) -> Result<(), String> {
+    for cell in cells() {
+        let path = netlist(netlists, cell);
+        if !path.is_file() {
+            return Err(format!("no netlist {}: run make first", path.display()));
+        }
     }
-    for (bench, _) in BENCHES {
+    for (bench, _, _) in BENCHES {
         let deck = benches.join(format!("{bench}.sp"));
         if !deck.is_file() {
             return Err(format!("no bench deck {}", deck.display()));
@@ -224,22 +243,24 @@ pub fn commit() -> Result<String, String> {
     Ok(if dirty(&status) { format!("{head}-dirty") } else { head })
 }
 
-/// Runs every bench of BENCHES at each of `crossings` on the cells in `cells`, the decks taken from `benches`,
-/// each run in `runs`/CROSSING/BENCH, and judges each crossing against `rows`.
-pub fn run(cells: &Path, benches: &Path, crossings: &[Corner], runs: &Path, rows: &[&Row]) -> Vec<Crossing> {
-    let work: Vec<(&Corner, &str)> = crossings.iter().flat_map(|c| BENCHES.iter().map(move |(bench, _)| (c, *bench))).collect();
-    let results = ngspice::side_by_side(&work, WORKERS, |&(corner, name)| bench::run(&benches.join(format!("{name}.sp")), cells, corner, &runs.join(&corner.name).join(name)));
+/// Runs every bench of BENCHES at each of `crossings` on its cell's netlist in `netlists`, the decks taken from
+/// `benches`, each run in `runs`/CROSSING/BENCH, and judges each crossing against `rows`.
+pub fn run(netlists: &Path, benches: &Path, crossings: &[Corner], runs: &Path, rows: &[&Row]) -> Vec<Crossing> {
+    let work: Vec<(&Corner, &str, &str)> = crossings.iter().flat_map(|c| BENCHES.iter().map(move |(bench, cell, _)| (c, *bench, *cell))).collect();
+    let results = ngspice::side_by_side(&work, WORKERS, |&(corner, name, cell)| {
+        bench::run(&benches.join(format!("{name}.sp")), &netlist(netlists, cell), corner, &runs.join(&corner.name).join(name))
+    });
     crossings.iter().zip(results.chunks(BENCHES.len())).map(|(corner, given)| gather(corner, given, rows)).collect()
 }
 
-/// The whole study of the netlist `netlist`, the decks taken from `benches` and the runs made in `runs`. An error
-/// means that the study cannot run; a crossing that misses a row or fails a bench is in the study.
-pub fn study(netlist: &Path, benches: &Path, runs: &Path) -> Result<Study, String> {
-    ready(netlist, benches)?;
-    let spec = spec::embedded()?;
+/// The whole study of the netlists in `netlists`, the decks taken from `benches` and the runs made in `runs`. An
+/// error means that the study cannot run; a crossing that misses a row or fails a bench is in the study.
+pub fn study(netlists: &Path, benches: &Path, runs: &Path) -> Result<Study, String> {
+    ready(netlists, benches)?;
+    let spec = with_project_rows()?;
     let rows = rows(&spec)?;
     let commit = commit()?;
-    let crossings = run(netlist, benches, &list(), runs, &rows);
+    let crossings = run(netlists, benches, &list(), runs, &rows);
     Ok(Study { commit, cload: bench::CLOAD.into(), crossings })
 }
 
@@ -288,7 +309,7 @@ pub fn write(study: &Study) -> String {
             quoted(&c.res),
             quoted(&c.cap)
         );
-        let known: Vec<&str> = BENCHES.iter().flat_map(|(_, names)| names.iter().copied()).collect();
+        let known: Vec<&str> = BENCHES.iter().flat_map(|(_, _, names)| names.iter().copied()).collect();
         let others = crossing.figures.keys().map(String::as_str).filter(|name| !known.contains(name));
         for name in known.iter().copied().chain(others) {
             if let Some(&value) = crossing.figures.get(name) {
@@ -328,7 +349,7 @@ struct Entry {
 fn crossing(entry: Entry) -> Result<Crossing, String> {
     let mut figures = BTreeMap::new();
     for (key, value) in entry.rest {
-        if !BENCHES.iter().any(|(_, names)| names.contains(&key.as_str())) {
+        if !BENCHES.iter().any(|(_, _, names)| names.contains(&key.as_str())) {
             return Err(format!("unknown key {key}"));
         }
         let number = match value {
@@ -340,10 +361,10 @@ fn crossing(entry: Entry) -> Result<Crossing, String> {
     }
     let mut failed = Vec::new();
     for item in &entry.failed {
-        let bench = item.split_once(": ").map(|(bench, _)| bench).filter(|bench| BENCHES.iter().any(|(b, _)| b == bench));
+        let bench = item.split_once(": ").map(|(bench, _)| bench).filter(|bench| BENCHES.iter().any(|(b, _, _)| b == bench));
         failed.push(bench.ok_or_else(|| format!("failed entry {item:?} does not begin with a bench of the study"))?);
     }
-    for (bench, names) in BENCHES {
+    for (bench, _, names) in BENCHES {
         for name in names {
             match (figures.contains_key(*name), failed.contains(&bench)) {
                 (false, false) => return Err(format!("no {name}, and {bench} is not in failed")),
@@ -416,9 +437,16 @@ fn worst_cells(rows: &[&Row], crossing: &Crossing) -> (String, String) {
     (row.to_string(), if margin.is_nan() { "no figure".into() } else { format!("{:.1}%", margin * 100.0) })
 }
 
+/// The specification with the project's own rows, both as built into kedcol.
+pub fn with_project_rows() -> Result<spec::Spec, String> {
+    let mut spec = spec::embedded()?;
+    spec.rows.extend(spec::project_rows(spec::PROJECT, spec::PROJECT_NAME)?);
+    Ok(spec)
+}
+
 fn embedded_rows() -> Result<Vec<&'static Row>, String> {
     static SPEC: std::sync::OnceLock<Result<spec::Spec, String>> = std::sync::OnceLock::new();
-    let spec = SPEC.get_or_init(spec::embedded).as_ref().map_err(String::clone)?;
+    let spec = SPEC.get_or_init(with_project_rows).as_ref().map_err(String::clone)?;
     rows(spec)
 }
 
@@ -490,7 +518,7 @@ mod tests {
     use super::*;
 
     fn passing() -> BTreeMap<String, f64> {
-        [("gain_db", 80.0), ("pm_deg", 80.0), ("ugbw_mhz", 30.0), ("f_p1_hz", 2000.0), ("idd_ua", 60.0), ("ipd_na", 0.2), ("t_wake_us", 0.3), ("vout_t0_v", 0.0)]
+        [("gain_db", 80.0), ("pm_deg", 80.0), ("ugbw_mhz", 30.0), ("f_p1_hz", 2000.0), ("idd_ua", 60.0), ("ipd_na", 0.2), ("t_wake_us", 0.3), ("vout_t0_v", 0.0), ("vos_mv", -3.0)]
             .into_iter()
             .map(|(name, v)| (name.to_string(), v))
             .collect()
@@ -504,7 +532,7 @@ mod tests {
     }
 
     fn output(bench: &str) -> Result<String, String> {
-        let names = BENCHES.iter().find(|(b, _)| *b == bench).unwrap().1;
+        let names = BENCHES.iter().find(|(b, _, _)| *b == bench).unwrap().2;
         Ok(names.iter().map(|name| format!("{name} = {:e}\n", passing()[*name])).collect())
     }
 
@@ -512,8 +540,8 @@ mod tests {
         let spec = spec::embedded().expect("the specification parses");
         let rows = rows(&spec).unwrap();
         let corners = list();
-        let held = gather(&corners[0], &[output("ac"), output("op"), output("pd"), output("wake")], &rows);
-        let failed = gather(&corners[7], &[output("ac"), output("op"), output("pd"), Err("bench wake at sf_85: ngspice failed:\n Error: OUT \"high\"".into())], &rows);
+        let held = gather(&corners[0], &[output("ac"), output("op"), output("pd"), output("wake"), output("ios")], &rows);
+        let failed = gather(&corners[7], &[output("ac"), output("op"), output("pd"), Err("bench wake at sf_85: ngspice failed:\n Error: OUT \"high\"".into()), output("ios")], &rows);
         Study { commit: "6c3a942-dirty".into(), cload: bench::CLOAD.into(), crossings: vec![held, failed] }
     }
 
@@ -531,7 +559,7 @@ mod tests {
     fn judged_rows_are_the_amplifiers_binding_rows() {
         let spec = spec::embedded().unwrap();
         let names: Vec<&str> = rows(&spec).unwrap().iter().filter(|r| !r.stretch).map(|r| r.name.as_str()).collect();
-        assert_eq!(names, ["dc_gain", "phase_margin", "supply_current", "pd_current", "wake_time"]);
+        assert_eq!(names, ["dc_gain", "phase_margin", "supply_current", "pd_current", "wake_time", "offset_ios"]);
     }
 
     #[test]
@@ -542,6 +570,8 @@ mod tests {
             ("supply_current", "idd_ua", 99.99, 100.01, "supply_current: 100.01 uA against max 100"),
             ("pd_current", "ipd_na", 999.99, 1000.01, "pd_current: 1000.01 nA against max 1000"),
             ("wake_time", "t_wake_us", 4.99, 5.01, "wake_time: 5.01 us against max 5"),
+            ("offset_ios", "vos_mv", 9.99, 10.01, "offset_ios: 10.01 mV against max 10"),
+            ("offset_ios", "vos_mv", -9.99, -10.01, "offset_ios: -10.01 mV against min -10"),
         ];
         assert!(misses_with("gain_db", 80.0).is_empty());
         for (row, name, inside, past, miss) in cases {
@@ -599,7 +629,7 @@ mod tests {
 
         let spec = spec::embedded().unwrap();
         let garbled = Ok("gain_db = nan\npm_deg = 80\nugbw_mhz = 30\nf_p1_hz = 2000\n".to_string());
-        let crossing = gather(&list()[0], &[garbled, output("op"), output("pd"), output("wake")], &rows(&spec).unwrap());
+        let crossing = gather(&list()[0], &[garbled, output("op"), output("pd"), output("wake"), output("ios")], &rows(&spec).unwrap());
         assert!(crossing.failed.len() == 1 && crossing.failed[0].starts_with("ac: garbled"), "{:?}", crossing.failed);
         assert!(!crossing.figures.contains_key("pm_deg"), "a figure of a failed bench was kept");
     }

@@ -89,11 +89,12 @@ enum Command {
         /// The roots file, `pole(k) = re,im` and `zero(k) = re,im` in rad/s.
         file: PathBuf,
     },
-    /// Run the amplifier's benches at the crossings of the corners and judge its binding rows; writes the study.
+    /// Run the amplifier's and the comparator's benches at the crossings of the corners and judge their binding rows;
+    /// writes the study.
     Crossings {
-        /// The amplifier's schematic.
-        #[arg(long, default_value = "build/spice/kedcol_amp.spice")]
-        netlist: PathBuf,
+        /// The folder of the schematics.
+        #[arg(long, default_value = "build/spice")]
+        netlists: PathBuf,
         /// The study to write.
         #[arg(long, default_value = "data/crossings.toml")]
         out: PathBuf,
@@ -152,7 +153,7 @@ fn main() -> ExitCode {
         Command::Fit { design, out, runs } => fit(design.as_deref(), &out, &runs),
         Command::Roots { file } => roots(&file),
         Command::SizingCheck { design, fit, shorted, benches, run } => sizing_check(design.as_deref(), fit.as_deref(), &shorted, &benches, &run),
-        Command::Crossings { netlist, out, runs } => crossings(&netlist, &out, &runs),
+        Command::Crossings { netlists, out, runs } => crossings(&netlists, &out, &runs),
         Command::Results { report, schematic, floorplan, crossings, config, out, runs } => {
             results(&report, schematic.as_deref(), &floorplan, &crossings, &config, &out, &runs)
         }
@@ -456,8 +457,8 @@ fn ratios(design: Option<&Path>, fit: Option<&Path>, run: &Path) -> ExitCode {
 
 /// Exit 2 when the study cannot run, 1 when a crossing misses a binding row or a bench fails there; the study is
 /// written in both of the last cases.
-fn crossings(netlist: &Path, out: &Path, runs: &Path) -> ExitCode {
-    let done = kedcol::crossings::study(netlist, Path::new("benches"), runs).and_then(|study| {
+fn crossings(netlists: &Path, out: &Path, runs: &Path) -> ExitCode {
+    let done = kedcol::crossings::study(netlists, Path::new("benches"), runs).and_then(|study| {
         kedcol::crossings::save(&study, out)?;
         Ok((kedcol::crossings::table(&study)?, study))
     });
@@ -468,7 +469,7 @@ fn crossings(netlist: &Path, out: &Path, runs: &Path) -> ExitCode {
             return ExitCode::from(2);
         }
     };
-    println!("kedcol crossings: {}'s schematic at commit {}, cload {}, runs in {}", kedcol::crossings::CELL, study.commit, study.cload, runs.display());
+    println!("kedcol crossings: the schematics of {} at commit {}, cload {}, runs in {}", kedcol::crossings::cells().join(" and "), study.commit, study.cload, runs.display());
     print!("{table}");
     let short = study.crossings.iter().filter(|c| !c.misses.is_empty() || !c.failed.is_empty()).count();
     let all = study.crossings.len();
@@ -492,7 +493,7 @@ fn results(report: &Path, schematic: Option<&Path>, floorplan: &Path, crossings:
     };
     let written = kedcol::spec::embedded().and_then(|mut spec| {
         let text = std::fs::read_to_string(config).map_err(|e| format!("cannot read {}: {e}", config.display()))?;
-        spec.rows.extend(kedcol::spec::studies(&text, &config.display().to_string())?);
+        spec.rows.extend(kedcol::spec::project_rows(&text, &config.display().to_string())?);
         let crossings = kedcol::crossings::load(crossings)?;
         let signoff = kedcol::results::Signoff::read(report, schematic, &spec)?;
         let floorplan = kedcol::results::floorplan(floorplan)?;

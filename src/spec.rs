@@ -6,6 +6,8 @@ use serde::Deserialize;
 /// The locked limits file, embedded as it stands in the repository.
 pub const LIMITS: &str = include_str!("../signoff/kedcol.limits.toml");
 pub const LIMITS_NAME: &str = "signoff/kedcol.limits.toml";
+pub const PROJECT: &str = include_str!("../signoff/kedcol.toml");
+pub const PROJECT_NAME: &str = "signoff/kedcol.toml";
 
 #[derive(Clone, Debug, PartialEq, Deserialize)]
 pub struct Corner {
@@ -89,14 +91,18 @@ struct Project {
     rows: Vec<Row>,
 }
 
-/// The study rows of the project's signoff configuration (`text`, from `source`): stretch rows with no limit, which
-/// only make signoff run a study bench at every corner. A row there with a limit is refused, since every limit is
-/// the specification's.
-pub fn studies(text: &str, source: &str) -> Result<Vec<Row>, String> {
+/// The project's own rows in its signoff configuration (`text`, from `source`): studies, which are stretch rows with
+/// no limit, and binding rows of the project's own, each with a limit. A stretch row with a limit and a binding row
+/// without one are refused.
+pub fn project_rows(text: &str, source: &str) -> Result<Vec<Row>, String> {
     let project: Project = toml::from_str(text).map_err(|e| format!("{source}: not a signoff configuration ({})", e.message().lines().next().unwrap_or("unreadable")))?;
     for row in &project.rows {
-        if row.min.is_some() || row.max.is_some() || !row.stretch {
-            return Err(format!("{source}: row {} is not a study (a stretch row with no limit); limits are the specification's", row.name));
+        let limited = row.min.is_some() || row.max.is_some();
+        if row.stretch && limited {
+            return Err(format!("{source}: row {} is a stretch row with a limit; the project's stretch rows are studies", row.name));
+        }
+        if !row.stretch && !limited {
+            return Err(format!("{source}: binding row {} has no limit", row.name));
         }
     }
     Ok(project.rows)
@@ -122,13 +128,14 @@ mod tests {
     }
 
     #[test]
-    fn studies_are_stretch_rows_without_limits() {
+    fn project_rows_are_studies_or_binding_rows_with_a_limit() {
         let row = |extra: &str| format!("include = \"x\"\n[[spec]]\nname = \"pz_p1\"\nfigure = \"pz.p1_hz\"\nunit = \"Hz\"\ncell = \"kedcol_amp\"\n{extra}");
-        assert_eq!(studies(&row("stretch = true\n"), "x").map(|rows| rows.len()), Ok(1));
-        assert!(studies(&row("stretch = true\nmin = 1\n"), "x").unwrap_err().contains("not a study"));
-        assert!(studies(&row(""), "x").unwrap_err().contains("not a study"));
-        assert!(studies("[[spec]\n", "x").is_err());
-        assert_eq!(studies("include = \"x\"\n", "x"), Ok(vec![]));
+        assert_eq!(project_rows(&row("stretch = true\n"), "x").map(|rows| rows.len()), Ok(1));
+        assert_eq!(project_rows(&row("min = 45\n"), "x").map(|rows| rows[0].min), Ok(Some(45.0)));
+        assert!(project_rows(&row("stretch = true\nmin = 1\n"), "x").unwrap_err().contains("stretch row with a limit"));
+        assert!(project_rows(&row(""), "x").unwrap_err().contains("has no limit"));
+        assert!(project_rows("[[spec]\n", "x").is_err());
+        assert_eq!(project_rows("include = \"x\"\n", "x"), Ok(vec![]));
     }
 
     #[test]

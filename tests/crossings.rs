@@ -1,4 +1,4 @@
-//! One crossing of the study through the bench runner on the built netlist, and the runner against signoff.
+//! One crossing of the study through the bench runner on the built netlists, and the runner against signoff.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -13,23 +13,25 @@ fn deck(bench: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("benches").join(format!("{bench}.sp"))
 }
 
-/// Each bench of the study at `corner` on `netlist`, in its own folder under `scratch`.
-fn run_benches(scratch: &Scratch, netlist: &Path, corner: &Corner) -> crossings::Crossing {
-    let spec = spec::embedded().expect("the specification parses");
+/// Each bench of the study at `corner` on its cell's netlist in `netlists`, in its own folder under `scratch`.
+fn run_benches(scratch: &Scratch, netlists: &Path, corner: &Corner) -> crossings::Crossing {
+    let spec = crossings::with_project_rows().expect("the specification parses");
     let rows = crossings::rows(&spec).expect("the rows are on the study's benches");
-    let results: Vec<Result<String, String>> = BENCHES.iter().map(|(bench, _)| kedcol::bench::run(&deck(bench), netlist, corner, &scratch.0.join(bench))).collect();
+    let results = kedcol::ngspice::side_by_side(&BENCHES, 2, |(bench, cell, _)| {
+        kedcol::bench::run(&deck(bench), &crossings::netlist(netlists, cell), corner, &scratch.0.join(bench))
+    });
     crossings::gather(corner, &results, &rows)
 }
 
 #[test]
 fn sf_85_runs_and_its_figures_parse() {
     let scratch = Scratch::new("crossing-sf_85");
-    let netlist = built_netlist(&scratch, "kedcol_amp");
+    let netlists = built_netlist(&scratch, "kedcol_amp").parent().expect("the netlists' folder").to_path_buf();
     let corner = crossings::list().into_iter().find(|c| c.name == "sf_85").expect("sf_85 is a crossing");
-    let crossing = run_benches(&scratch, &netlist, &corner);
+    let crossing = run_benches(&scratch, &netlists, &corner);
     println!("sf_85: {:?}, misses {:?}", crossing.figures, crossing.misses);
     assert!(crossing.failed.is_empty(), "benches failed at sf_85: {:?}", crossing.failed);
-    for name in BENCHES.iter().flat_map(|(_, names)| names.iter()) {
+    for name in BENCHES.iter().flat_map(|(_, _, names)| names.iter()) {
         assert!(crossing.figures.get(*name).is_some_and(|v| v.is_finite()), "sf_85: no finite {name} in {:?}", crossing.figures);
     }
     let study = crossings::Study { commit: "x".into(), cload: kedcol::bench::CLOAD.into(), crossings: vec![crossing] };

@@ -22,7 +22,7 @@ fn fixture(name: &str) -> PathBuf {
 fn spec() -> Spec {
     let mut spec = spec::embedded().expect("the specification reads");
     let config = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/kedcol.toml");
-    spec.rows.extend(spec::studies(&read(&config), "signoff/kedcol.toml").expect("the study rows read"));
+    spec.rows.extend(spec::project_rows(&read(&config), "signoff/kedcol.toml").expect("the project's rows read"));
     spec
 }
 
