@@ -1,5 +1,6 @@
 //! kedcol: the column readout of an image sensor on SKY130, drawn from kedcol's own layout primitives.
 
+pub mod azloop;
 pub mod bench;
 pub mod build;
 pub mod capacitance;

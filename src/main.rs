@@ -89,6 +89,9 @@ enum Command {
         /// The roots file, `pole(k) = re,im` and `zero(k) = re,im` in rad/s.
         file: PathBuf,
     },
+    /// The azloop bench, run by signoff once per corner: the auto-zero loop's phase margin by double injection at
+    /// INN, split at S1's terminals. Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+    Azloop,
     /// Run the amplifier's benches at the crossings of the corners and judge its binding rows; writes the study.
     Crossings {
         /// The amplifier's schematic.
@@ -151,6 +154,7 @@ fn main() -> ExitCode {
         Command::Size { design, fit, out } => size(design.as_deref(), fit.as_deref(), &out),
         Command::Fit { design, out, runs } => fit(design.as_deref(), &out, &runs),
         Command::Roots { file } => roots(&file),
+        Command::Azloop => azloop(),
         Command::SizingCheck { design, fit, shorted, benches, run } => sizing_check(design.as_deref(), fit.as_deref(), &shorted, &benches, &run),
         Command::Crossings { netlist, out, runs } => crossings(&netlist, &out, &runs),
         Command::Results { report, schematic, floorplan, crossings, config, out, runs } => {
@@ -215,6 +219,27 @@ fn roots(file: &Path) -> ExitCode {
             for (name, value) in figures {
                 println!("{name} = {value:.6e}");
             }
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            println!("Error: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+/// Exit 1 with an `Error:` line when the loop cannot be measured, so that signoff voids the run.
+fn azloop() -> ExitCode {
+    let var = |name: &str| std::env::var(name).map(PathBuf::from).map_err(|_| format!("{name} is unset: kedcol azloop runs as signoff's command bench"));
+    let measured = var("SIGNOFF_HEADER").and_then(|header| {
+        let (netlist, dir) = (var("SIGNOFF_NETLIST")?, var("SIGNOFF_DIR")?);
+        kedcol::azloop::run(&header, &netlist, &dir)
+    });
+    match measured {
+        Ok(m) => {
+            println!("az_pm_deg = {:.4}", m.pm_deg);
+            println!("az_crossing_mhz = {:.4}", m.crossing_hz / 1e6);
+            println!("az_gain_db = {:.3}", m.gain_db);
             ExitCode::SUCCESS
         }
         Err(e) => {
