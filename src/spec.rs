@@ -89,14 +89,13 @@ struct Project {
     rows: Vec<Row>,
 }
 
-/// The study rows of the project's signoff configuration (`text`, from `source`): stretch rows with no limit, which
-/// only make signoff run a study bench at every corner. A row there with a limit is refused, since every limit is
-/// the specification's.
-pub fn studies(text: &str, source: &str) -> Result<Vec<Row>, String> {
+/// The project's own rows in its signoff configuration (`text`, from `source`): studies, stretch rows with no limit
+/// that only make signoff run a study bench at every corner, and binding rows of its own, such as az_phase_margin.
+pub fn own_rows(text: &str, source: &str) -> Result<Vec<Row>, String> {
     let project: Project = toml::from_str(text).map_err(|e| format!("{source}: not a signoff configuration ({})", e.message().lines().next().unwrap_or("unreadable")))?;
     for row in &project.rows {
-        if row.min.is_some() || row.max.is_some() || !row.stretch {
-            return Err(format!("{source}: row {} is not a study (a stretch row with no limit); limits are the specification's", row.name));
+        if row.min.is_none() && row.max.is_none() && !row.stretch {
+            return Err(format!("{source}: row {} has no limit and is not a study (a stretch row)", row.name));
         }
     }
     Ok(project.rows)
@@ -122,13 +121,20 @@ mod tests {
     }
 
     #[test]
-    fn studies_are_stretch_rows_without_limits() {
+    fn own_rows_are_studies_or_have_a_limit() {
         let row = |extra: &str| format!("include = \"x\"\n[[spec]]\nname = \"pz_p1\"\nfigure = \"pz.p1_hz\"\nunit = \"Hz\"\ncell = \"kedcol_amp\"\n{extra}");
-        assert_eq!(studies(&row("stretch = true\n"), "x").map(|rows| rows.len()), Ok(1));
-        assert!(studies(&row("stretch = true\nmin = 1\n"), "x").unwrap_err().contains("not a study"));
-        assert!(studies(&row(""), "x").unwrap_err().contains("not a study"));
-        assert!(studies("[[spec]\n", "x").is_err());
-        assert_eq!(studies("include = \"x\"\n", "x"), Ok(vec![]));
+        assert_eq!(own_rows(&row("stretch = true\n"), "x").map(|rows| rows.len()), Ok(1));
+        assert_eq!(own_rows(&row("min = 45\n"), "x").map(|rows| rows[0].min), Ok(Some(45.0)));
+        assert!(own_rows(&row(""), "x").unwrap_err().contains("has no limit and is not a study"));
+        assert!(own_rows("[[spec]\n", "x").is_err());
+        assert_eq!(own_rows("include = \"x\"\n", "x"), Ok(vec![]));
+    }
+
+    #[test]
+    fn the_projects_configuration_binds_the_auto_zero_margin() {
+        let rows = own_rows(include_str!("../signoff/kedcol.toml"), "signoff/kedcol.toml").expect("the configuration reads");
+        let row = rows.iter().find(|r| r.name == "az_phase_margin").expect("the row is listed");
+        assert_eq!((row.figure.as_str(), row.min, row.cell.as_str(), row.stretch), ("azloop.az_pm_deg", Some(45.0), "kedcol_cmp", false));
     }
 
     #[test]
