@@ -296,17 +296,22 @@ pub fn margin(samples: &[Sample]) -> Result<Margin, String> {
 pub fn run(header: &Path, netlist: &Path, dir: &Path) -> Result<Margin, String> {
     let text = fs::read_to_string(netlist).map_err(|e| format!("cannot read the netlist {}: {e}", netlist.display()))?;
     let (cells, path) = split(&text, &S1, TOP, &netlist.display().to_string())?;
-    if !header.is_file() {
-        return Err(format!("the header {} is missing", header.display()));
-    }
+    let header = fs::canonicalize(header).map_err(|e| format!("the header {} is missing ({e})", header.display()))?;
     fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+    let dir = fs::canonicalize(dir).map_err(|e| format!("cannot find {}: {e}", dir.display()))?;
     let cells_path = dir.join("azloop_cells.spice");
     fs::write(&cells_path, cells).map_err(|e| format!("cannot write {}: {e}", cells_path.display()))?;
     let data = dir.join(DATA);
     if data.exists() {
         fs::remove_file(&data).map_err(|e| format!("cannot remove the old {}: {e}", data.display()))?;
     }
-    let output = ngspice::run(dir, "azloop.sp", &deck(header, &cells_path, &path, S1.net))?;
+    let output = ngspice::run(&dir, "azloop.sp", &deck(&header, &cells_path, &path, S1.net)).map_err(|e| {
+        let stderr = fs::read_to_string(dir.join("azloop.err")).unwrap_or_default();
+        match bench::voided(&stderr) {
+            Some(line) => format!("{e}: {line}"),
+            None => e,
+        }
+    })?;
     if let Some(line) = bench::voided(&output) {
         return Err(format!("the run is void: {line}"));
     }
