@@ -70,11 +70,13 @@ pub struct Counts {
     pub switch: u32,
 }
 
-/// The first-stage output node's capacitance and the mirror node's, in farads.
+/// The first-stage output node's capacitance, the mirror node's and INN's, in farads.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct NodeCaps {
     pub first_f: f64,
     pub mirror_f: f64,
+    /// M1's gate and S1's terminal, without Cs.
+    pub inn_f: f64,
 }
 
 /// What the equations give at one corner.
@@ -104,6 +106,11 @@ pub struct Prediction {
     pub pm_cc_quarter_deg: f64,
     pub pm_mz_short_deg: f64,
     pub gain_tail_half_db: f64,
+    pub az: AutoZero,
+    /// The auto-zero loop's crossing, its margin, and the phase that the lag-lead costs there.
+    pub az_crossing_mhz: f64,
+    pub az_pm_deg: f64,
+    pub az_cost_deg: f64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -202,34 +209,95 @@ impl SmallSignal {
 
     /// Unity-gain frequency in Hz and the phase margin in degrees, from a log sweep with the phase unwrapped.
     pub fn unity_and_margin(&self) -> Option<(f64, f64)> {
-        let mut phase = self.response(1e-3).arg();
-        let mut previous: (f64, Complex) = (1e-3, self.response(1e-3));
-        for step in 1..=1200 {
-            let f = 1e-3 * 10f64.powf(step as f64 / 100.0);
-            let h = self.response(f);
-            let mut delta = h.arg() - previous.1.arg();
-            while delta > PI {
-                delta -= 2.0 * PI;
-            }
-            while delta < -PI {
-                delta += 2.0 * PI;
-            }
-            let next_phase = phase + delta;
-            if previous.1.abs() >= 1.0 && h.abs() < 1.0 {
-                let t = (previous.1.abs().log10()) / (previous.1.abs().log10() - h.abs().log10());
-                let fu = 10f64.powf(previous.0.log10() + t * (f.log10() - previous.0.log10()));
-                let at = phase + t * delta;
-                return Some((fu, 180.0 + at.to_degrees()));
-            }
-            phase = next_phase;
-            previous = (f, h);
-        }
-        None
+        unity_and_margin(|f| self.response(f))
     }
 }
 
+/// The first fall of |gain| through 1 on a log sweep from 1 mHz to 1 GHz, in Hz, and 180 degrees plus its phase there,
+/// unwrapped from 1 mHz.
+pub fn unity_and_margin(gain: impl Fn(f64) -> Complex) -> Option<(f64, f64)> {
+    let mut phase = gain(1e-3).arg();
+    let mut previous: (f64, Complex) = (1e-3, gain(1e-3));
+    for step in 1..=1200 {
+        let f = 1e-3 * 10f64.powf(step as f64 / 100.0);
+        let h = gain(f);
+        let mut delta = h.arg() - previous.1.arg();
+        while delta > PI {
+            delta -= 2.0 * PI;
+        }
+        while delta < -PI {
+            delta += 2.0 * PI;
+        }
+        let next_phase = phase + delta;
+        if previous.1.abs() >= 1.0 && h.abs() < 1.0 {
+            let t = (previous.1.abs().log10()) / (previous.1.abs().log10() - h.abs().log10());
+            let fu = 10f64.powf(previous.0.log10() + t * (f.log10() - previous.0.log10()));
+            let at = phase + t * delta;
+            return Some((fu, 180.0 + at.to_degrees()));
+        }
+        phase = next_phase;
+        previous = (f, h);
+    }
+    None
+}
+
+/// The auto-zero phase's network as wired: S1 from OUT to INN, INN's own capacitance to ground, and Cs from INN to
+/// its far plate, which S2 returns to VREF. Without `cin` it is a lag-lead, a pole at 1/(2 pi (R1 + R2) Cs) and a
+/// zero at 1/(2 pi R2 Cs).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct AutoZero {
+    pub r1: f64,
+    pub r2: f64,
+    pub cs: f64,
+    pub cin: f64,
+}
+
+impl AutoZero {
+    /// INN over OUT at `f` Hz.
+    pub fn transfer(&self, f: f64) -> Complex {
+        let s = Complex(0.0, 2.0 * PI * f);
+        let one = Complex(1.0, 0.0);
+        let plate = one.div(Complex(self.r2, 0.0).add(one.div(s.mul(Complex(self.cs, 0.0)))));
+        let y_inn = s.mul(Complex(self.cin, 0.0)).add(plate);
+        one.div(one.add(Complex(self.r1, 0.0).mul(y_inn)))
+    }
+
+    pub fn pole_hz(&self) -> f64 {
+        1.0 / (2.0 * PI * (self.r1 + self.r2) * self.cs)
+    }
+
+    pub fn zero_hz(&self) -> f64 {
+        1.0 / (2.0 * PI * self.r2 * self.cs)
+    }
+
+    /// The loop through `amplifier` (OUT over the differential input) and the network: its crossing in Hz, its
+    /// margin, and the phase that the network costs at that crossing, in degrees.
+    pub fn loop_margin(&self, amplifier: impl Fn(f64) -> Complex) -> Option<(f64, f64, f64)> {
+        let (crossing, pm) = unity_and_margin(|f| amplifier(f).mul(self.transfer(f)))?;
+        Some((crossing, pm, -self.transfer(crossing).arg().to_degrees()))
+    }
+}
+
+/// On-resistance of a transmission gate of `half` units a side with both terminals at `v`, in triode at VDS = 0:
+/// the NMOS's source above VSS and the PMOS's below VDD, each with its body effect.
+pub fn switch_ohm(c: &CornerFit, vdd: f64, v: f64, half: u32) -> f64 {
+    let (n, p) = (&c.nfet, &c.pfet);
+    let g_n = beta(n, half) * (vdd - v - threshold(n, v)).max(0.0);
+    let g_p = beta(p, half) * (v - threshold(p, vdd - v)).max(0.0);
+    1.0 / (g_n + g_p)
+}
+
+/// The capacitance that S1 puts on INN, from the fit's unit capacitances: each half's drain and half its gate, since
+/// a conducting channel splits between its ends, and both junctions of each dummy on that side.
+pub fn switch_side_f(c: &CornerFit) -> f64 {
+    let (half, dummy) = (describe::prims::SWITCH_HALF_UNITS as f64, describe::prims::SWITCH_DUMMY_UNITS as f64);
+    let junctions = c.nfet.cdrain_ff + c.pfet.cdrain_ff;
+    (half * (junctions + 0.5 * (c.nfet.cgg_ff + c.pfet.cgg_ff)) + 2.0 * dummy * junctions) * 1e-15
+}
+
 /// The node capacitances from the fit's unit capacitances: X holds M6's gate, the drains of M2, M4 and the pull-up,
-/// and Mz's source; the mirror node holds the gates of M3 and M4 and the drains of M1, M3 and the pull-up.
+/// and Mz's source; the mirror node holds the gates of M3 and M4 and the drains of M1, M3 and the pull-up; INN holds
+/// M1's gate and S1's terminal.
 pub fn estimated_caps(c: &CornerFit, counts: &Counts) -> NodeCaps {
     let (gate_p, drain_n, drain_p) = (c.pfet.cgg_ff, c.nfet.cdrain_ff, c.pfet.cdrain_ff);
     let first = counts.second as f64 * gate_p
@@ -237,7 +305,8 @@ pub fn estimated_caps(c: &CornerFit, counts: &Counts) -> NodeCaps {
         + (counts.load + counts.switch) as f64 * drain_p
         + counts.nulling as f64 * drain_p;
     let mirror = 2.0 * counts.load as f64 * gate_p + counts.pair as f64 * drain_n + (counts.load + counts.switch) as f64 * drain_p;
-    NodeCaps { first_f: first * 1e-15, mirror_f: mirror * 1e-15 }
+    let inn = counts.pair as f64 * c.nfet.cgg_ff;
+    NodeCaps { first_f: first * 1e-15, mirror_f: mirror * 1e-15, inn_f: inn * 1e-15 + switch_side_f(c) }
 }
 
 /// Every figure of one corner for the given counts; `caps` overrides the estimated node capacitances.
@@ -280,6 +349,16 @@ pub fn predict(c: &CornerFit, vdd: f64, cload_pf: f64, counts: &Counts, caps: Op
     let half_branch = per_unit * (counts.tail / 2) as f64 / 2.0;
     let half = SmallSignal { gm1: gm(n, counts.pair, half_branch), gm3: gm(p, counts.load, half_branch), g1: (n.lambda_per_v + p.lambda_per_v) * half_branch, ..model };
 
+    // Auto-zero loop: S1 at INN and S2 at VREF, both near mid-supply
+    let vref = vdd / 2.0;
+    let az = AutoZero {
+        r1: switch_ohm(c, vdd, vref, describe::prims::SWITCH_HALF_UNITS),
+        r2: switch_ohm(c, vdd, vref, describe::prims::SWITCH_HALF_UNITS),
+        cs: counts.cs as f64 * c.mim_ff * 1e-15,
+        cin: caps.inn_f,
+    };
+    let (az_crossing, az_pm, az_cost) = az.loop_margin(|f| model.response(f)).unwrap_or((f64::NAN, f64::NAN, f64::NAN));
+
     // Headroom: the pair's source at VIN = 1.65 V less its gate-source voltage with the body effect
     let vin = vdd / 2.0;
     let mut vs = vin - n.vth_v;
@@ -313,6 +392,10 @@ pub fn predict(c: &CornerFit, vdd: f64, cload_pf: f64, counts: &Counts, caps: Op
         pm_cc_quarter_deg: quarter.unity_and_margin().map(|x| x.1).unwrap_or(f64::NAN),
         pm_mz_short_deg: short.unity_and_margin().map(|x| x.1).unwrap_or(f64::NAN),
         gain_tail_half_db: half.dc_gain_db(),
+        az,
+        az_crossing_mhz: az_crossing / 1e6,
+        az_pm_deg: az_pm,
+        az_cost_deg: az_cost,
     }
 }
 
@@ -386,10 +469,10 @@ pub fn follower_op_deck(title: &str, models: &str, netlist: &Path, temp: f64, vd
     lines.join("\n")
 }
 
-/// The `.op` deck that prints the capacitance of the first-stage output and of the mirror node in fF.
+/// The `.op` deck that prints the capacitance of the first-stage output, of the mirror node and of INN in fF.
 pub fn caps_deck(cells: &[Cell], models: &str, temp: f64, vdd: f64, cload_pf: f64) -> Result<String, String> {
     let core = describe::find(cells, "kedcol_core")?;
-    let figures: Vec<(&str, String)> = [("c1_ff", "stage1"), ("cm_ff", "load")]
+    let figures: Vec<(&str, String)> = [("c1_ff", "stage1"), ("cm_ff", "load"), ("cinn_ff", "INN")]
         .iter()
         .map(|(name, net)| (*name, format!("({}) * 1e15", node_expression(core, "xcore", net))))
         .collect();
@@ -413,10 +496,12 @@ pub fn measured_caps(sizing: &Sizing, unit: crate::config::Unit, spec: &Spec, fi
             .map_err(|e| format!("corner {}: {e}", corner.name))?;
         let first = ngspice::value(&output, "c1_ff")?;
         let mirror = ngspice::value(&output, "cm_ff")?;
-        if !(first > 0.0 && mirror > 0.0) {
-            return Err(format!("corner {}: the .op gave node capacitances of {first} and {mirror} fF", corner.name));
+        let inn = ngspice::value(&output, "cinn_ff")?;
+        if !(first > 0.0 && mirror > 0.0 && inn > 0.0) {
+            return Err(format!("corner {}: the .op gave node capacitances of {first}, {mirror} and {inn} fF", corner.name));
         }
-        caps.push(NodeCaps { first_f: first * 1e-15, mirror_f: mirror * 1e-15 });
+        // S1 is not in kedcol_amp, so its side of INN comes from the fit.
+        caps.push(NodeCaps { first_f: first * 1e-15, mirror_f: mirror * 1e-15, inn_f: inn * 1e-15 + switch_side_f(c) });
     }
     Ok(caps)
 }
@@ -637,6 +722,32 @@ impl Sizing {
         for p in &self.corners {
             let _ = writeln!(out, "| {} | {:.1} | {:.1} | {:.1} | {:.1} | {:.1} |", p.corner, p.pm_deg, p.pm_cc_quarter_deg, p.pm_mz_short_deg, p.gain_db, p.gain_tail_half_db);
         }
+        let _ = writeln!(out, "\n## Auto-zero loop\n");
+        let _ = writeln!(
+            out,
+            "In the auto-zero phase the column is a follower through S1, and Cs's far plate returns to VREF through S2, so \
+             the loop sees a lag-lead. S1 and S2 are taken at VREF = {:.2} V. The loop crosses where the amplifier's modelled \
+             gain times the network's transfer falls to 1, and the cost is the network's phase there.\n",
+            spec.typical()?.vdd / 2.0
+        );
+        let _ = writeln!(out, "| corner | S1 kOhm | S2 kOhm | Cs pF | C_INN fF | pole MHz | zero MHz | crossing MHz | cost deg | PM deg |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
+        for p in &self.corners {
+            let _ = writeln!(
+                out,
+                "| {} | {:.2} | {:.2} | {:.3} | {:.0} | {:.1} | {:.1} | {:.2} | {:.1} | {:.1} |",
+                p.corner,
+                p.az.r1 / 1e3,
+                p.az.r2 / 1e3,
+                p.az.cs * 1e12,
+                p.az.cin * 1e15,
+                p.az.pole_hz() / 1e6,
+                p.az.zero_hz() / 1e6,
+                p.az_crossing_mhz,
+                p.az_cost_deg,
+                p.az_pm_deg
+            );
+        }
         let mut misses = Vec::new();
         let pick = |f: fn(&Prediction) -> f64| self.corners.iter().map(|p| (p.corner.clone(), f(p))).collect::<Vec<_>>();
         for (row, values) in [
@@ -688,11 +799,11 @@ mod tests {
     fn report_names_every_corner_and_section() {
         let (sizing, spec) = default_sizing();
         let report = sizing.report(&spec).expect("the report is written");
-        for part in ["## Counts", "## Small signal", "## Rows", "## Planted faults", "## Unmet"] {
+        for part in ["## Counts", "## Small signal", "## Rows", "## Planted faults", "## Auto-zero loop", "## Unmet"] {
             assert!(report.contains(part), "no {part}");
         }
         for corner in &spec.corners {
-            assert_eq!(report.matches(&format!("| {} |", corner.name)).count(), 3, "corner {} not in each table", corner.name);
+            assert_eq!(report.matches(&format!("| {} |", corner.name)).count(), 4, "corner {} not in each table", corner.name);
         }
     }
 
@@ -729,5 +840,57 @@ mod tests {
         let zero = 400e-6 / (2.0 * PI * 1e-12);
         let hand = 90.0 - (fu / zero).atan().to_degrees();
         assert!((pm - hand).abs() < 1.0, "pm {pm} against {hand} with the zero at {zero} Hz");
+    }
+
+    /// D20's network: S1 and S2 at 4.59 kOhm and Cs of 1 pF put the pole at 17.3 MHz and the zero at 34.7 MHz, and
+    /// without INN's capacitance the phase is atan(f/fz) - atan(f/fp) at every frequency.
+    #[test]
+    fn lag_lead_has_its_pole_and_zero_where_the_review_puts_them() {
+        let az = AutoZero { r1: 4.59e3, r2: 4.59e3, cs: 1e-12, cin: 0.0 };
+        assert!((az.pole_hz() / 17.34e6 - 1.0).abs() < 0.001, "{}", az.pole_hz());
+        assert!((az.zero_hz() / 34.67e6 - 1.0).abs() < 0.001, "{}", az.zero_hz());
+        for f in [1e6, 17.9e6, 100e6] {
+            let hand = (f / az.zero_hz()).atan() - (f / az.pole_hz()).atan();
+            assert!((az.transfer(f).arg() - hand).abs() < 1e-9, "at {f} Hz: {} against {hand}", az.transfer(f).arg());
+        }
+        assert!((az.transfer(1.0).abs() - 1.0).abs() < 1e-6 && (az.transfer(1e12).abs() - 0.5).abs() < 1e-3, "DC and far gains");
+        let loaded = AutoZero { cin: 50e-15, ..az };
+        assert!(loaded.transfer(17.9e6).arg() < az.transfer(17.9e6).arg(), "INN's capacitance adds lag");
+    }
+
+    /// An integrator crossing at 20 MHz alone has 90 degrees; through the network it crosses lower, where the network
+    /// takes its cost off those 90 degrees.
+    #[test]
+    fn lag_lead_cost_is_taken_at_the_loops_own_crossing() {
+        let az = AutoZero { r1: 5e3, r2: 5e3, cs: 1e-12, cin: 0.0 };
+        let integrator = |f: f64| Complex(0.0, -20e6 / f);
+        let (crossing, pm, cost) = az.loop_margin(integrator).expect("a crossing");
+        let (mut lo, mut hi) = (1e6f64, 20e6f64);
+        for _ in 0..100 {
+            let mid = (lo * hi).sqrt();
+            if 20e6 / mid * az.transfer(mid).abs() > 1.0 {
+                lo = mid;
+            } else {
+                hi = mid;
+            }
+        }
+        let hand_cost = (lo / az.pole_hz()).atan().to_degrees() - (lo / az.zero_hz()).atan().to_degrees();
+        assert!((crossing / lo - 1.0).abs() < 0.005, "crossing {crossing} Hz against {lo} Hz");
+        assert!((cost - hand_cost).abs() < 0.05, "cost {cost} against {hand_cost}");
+        assert!((pm - (90.0 - hand_cost)).abs() < 0.1, "margin {pm} against {}", 90.0 - hand_cost);
+        assert!(cost > 0.0, "the lag-lead costs phase, it does not add it");
+    }
+
+    /// A gate of 2 units a side with k' of 100 uA/V2 and thresholds of 0.7 V without body effect, at mid-supply of
+    /// 3.3 V: each half conducts 200 uA/V2 x 0.95 V, so 1/(2 x 190 uS).
+    #[test]
+    fn switch_resistance_is_both_halves_in_parallel() {
+        let law = fit::Law { kprime_ua_v2: 100.0, vth_v: 0.7, lambda_per_v: 0.0, gamma_sqrt_v: 0.0, vov_min_v: 0.1, vov_max_v: 0.5, vds_min_v: 0.4, vds_max_v: 3.3, cgg_ff: 4.0, cdrain_ff: 1.0 };
+        let c = fit::CornerFit { name: "tt".into(), process: "tt".into(), temp: 27.0, res: "typ".into(), cap: "typ".into(), segment_kohm: 1.0, mim_ff: 100.0, nfet: law.clone(), pfet: law };
+        assert!((switch_ohm(&c, 3.3, 1.65, 2) - 1.0 / 380e-6).abs() < 1e-6, "{}", switch_ohm(&c, 3.3, 1.65, 2));
+        // Near VDD only the PMOS conducts: 200 uA/V2 x (3.2 - 0.7) V
+        assert!((switch_ohm(&c, 3.3, 3.2, 2) - 1.0 / 500e-6).abs() < 1e-6, "{}", switch_ohm(&c, 3.3, 3.2, 2));
+        // Both halves' drains and half their gates, and both junctions of each dummy: 2 x (2 + 4) + 2 x 2 fF
+        assert!((switch_side_f(&c) - 16e-15).abs() < 1e-21, "{}", switch_side_f(&c));
     }
 }

@@ -76,6 +76,18 @@ pub fn compare(p: &Prediction, simulated: &Simulated) -> Result<Vec<Comparison>,
     ])
 }
 
+/// The phase that the sizing's lag-lead costs at the auto-zero loop's crossing, against the amplifier's margin on the
+/// ac bench less the auto-zero loop's on the azloop bench.
+pub fn az_cost(p: &Prediction, ac_pm_deg: f64, az_pm_deg: f64) -> Comparison {
+    Comparison {
+        figure: "auto-zero lag-lead cost",
+        unit: "deg",
+        predicted: p.az_cost_deg,
+        simulated: ac_pm_deg - az_pm_deg,
+        simulated_by: "ac bench's pm_deg less azloop's az_pm_deg",
+    }
+}
+
 /// The `.op` deck that prints M6's gm and Mz's gds in siemens.
 pub fn op_deck(cells: &[Cell], models: &str, corner: &Corner, cload_pf: f64) -> Result<String, String> {
     let core = describe::find(cells, "kedcol_core")?;
@@ -157,6 +169,18 @@ mod tests {
             assert!((got / want - 1.0).abs() < 1e-9, "{simulated:?} against {want:?}");
         }
         assert_eq!(got[1].predicted, p.rhp_zero_mhz);
+    }
+
+    #[test]
+    fn lag_lead_cost_just_past_the_factor_either_way_fails() {
+        let p = Prediction { az_cost_deg: 15.0, ..prediction() };
+        let cost = |ac: f64, az: f64| az_cost(&p, ac, az);
+        assert_eq!(cost(80.0, 70.0).simulated, 10.0, "the margin lost is the ac bench's less the loop's");
+        assert!(cost(80.0, 70.001).ratio() > 1.5 && !cost(80.0, 70.001).holds(), "15 deg predicted against 9.999 deg");
+        assert!(cost(80.0, 69.999).holds());
+        assert!(cost(80.0, 57.499).ratio() < 1.0 / 1.5 && !cost(80.0, 57.499).holds(), "15 deg predicted against 22.501 deg");
+        assert!(cost(80.0, 57.501).holds());
+        assert!(!cost(70.0, 80.0).holds(), "a loop with more margin than the amplifier gives no cost to compare");
     }
 
     #[test]

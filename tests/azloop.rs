@@ -153,3 +153,48 @@ fn the_whole_comparator_agrees_with_separate_cells_at_tt() {
     println!("kedcol azloop at tt: {whole_pm} deg at {whole_mhz} MHz; separate cells: {} deg at {} MHz", margin.pm_deg, margin.crossing_hz / 1e6);
     assert!((whole_pm - margin.pm_deg).abs() <= 2.0, "az_pm_deg = {whole_pm} deg, the separate cells give {} deg", margin.pm_deg);
 }
+
+/// The sizing's lag-lead cost at tt against the margin that the loop loses on the benches: the ac bench's pm_deg on
+/// kedcol_amp less az_pm_deg on kedcol_cmp, within the factor of the 1.5x test (design review D20).
+#[test]
+fn the_sizings_lag_lead_cost_holds_against_the_benches_at_tt() {
+    let scratch = Scratch::new("azloop-sizing");
+    let cmp = built_netlist(&scratch, "kedcol_cmp");
+    let amp = cmp.parent().unwrap().join("kedcol_amp.spice");
+    let spec = kedcol::spec::embedded().unwrap();
+    let tt = spec.typical().unwrap();
+    let root = kedcol::ngspice::pdk_root().unwrap_or_else(|e| panic!("{e}"));
+    let models = kedcol::ngspice::models(&root, &tt.process, &tt.res, &tt.cap).unwrap();
+    let head = header(&scratch, &format!("{models}.temp {}\n.param vdd={} cload=2p\n", tt.temp, tt.vdd));
+    let (az_pm, _) = figures(&command(&scratch, &head, &cmp));
+
+    let bench = Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/ac.sp");
+    let ac = kedcol::bench::run(&bench, &amp, tt, &scratch.file("ac")).unwrap_or_else(|e| panic!("{e}"));
+    let ac_pm = kedcol::ngspice::value(&ac, "pm_deg").unwrap_or_else(|e| panic!("{e}\n{ac}"));
+
+    let design = kedcol::config::parse(kedcol::config::DEFAULT, kedcol::config::DEFAULT_NAME).unwrap();
+    let sizing = kedcol::sizing::size_with_op_caps(&design, &kedcol::fit::embedded().unwrap(), &spec, &scratch.file("caps")).unwrap_or_else(|e| panic!("{e}"));
+    let prediction = sizing.corners.iter().find(|p| p.corner == tt.name).expect("the sizing predicts tt");
+    let cost = kedcol::sizing_check::az_cost(prediction, ac_pm, az_pm);
+    println!("lag-lead cost at tt: {:.2} deg by the sizing against {:.2} deg ({ac_pm:.2} - {az_pm:.2}), ratio {:.3}", cost.predicted, cost.simulated, cost.ratio());
+    assert!(cost.holds(), "the sizing's cost of {:.2} deg against {:.2} deg lost on the benches: ratio {:.3}", cost.predicted, cost.simulated, cost.ratio());
+}
+
+/// The sizing's on-resistance of S1 and S2 at 1.65 V against a `.op` of kedcol_tg at tt, within the factor of the 1.5x
+/// test. A swapped body or a side left off moves it by 2 or more.
+#[test]
+fn the_sizings_switch_resistance_holds_against_an_op_at_tt() {
+    let scratch = Scratch::new("azloop-switch");
+    let tg = built_netlist(&scratch, "kedcol_tg");
+    let spec = kedcol::spec::embedded().unwrap();
+    let tt = spec.typical().unwrap();
+    let root = kedcol::ngspice::pdk_root().unwrap_or_else(|e| panic!("{e}"));
+    let deck = kedcol::bench::deck("azloop_switch", &read(&case("azloop_switch.sp")), &tg, tt, &root).unwrap();
+    let output = kedcol::ngspice::run(&scratch.file("op"), "azloop_switch.sp", &deck).unwrap_or_else(|e| panic!("{e}"));
+    let simulated = kedcol::ngspice::value(&output, "switch_kohm").unwrap_or_else(|e| panic!("{e}\n{output}"));
+
+    let fit = kedcol::fit::embedded().unwrap();
+    let predicted = kedcol::sizing::switch_ohm(fit.corner(&tt.name).unwrap(), tt.vdd, 1.65, kedcol::describe::prims::SWITCH_HALF_UNITS) / 1e3;
+    println!("S1 at 1.65 V, tt: {predicted:.3} kOhm by the sizing against {simulated:.3} kOhm from .op");
+    assert!(kedcol::sizing_check::holds(predicted, simulated), "{predicted:.3} kOhm by the sizing against {simulated:.3} kOhm from .op");
+}
