@@ -19,14 +19,12 @@ pub struct Split<'a> {
 
 /// S1's side of INN in kedcol_col's schematic.
 pub const S1: Split = Split { cell: "kedcol_col", switch: "XS1", net: "INN" };
-/// The cell that the bench holds.
 pub const TOP: &str = "kedcol_cmp";
-/// The new net on the switch's side of the split.
+/// The switch's side of the split.
 pub const RETURN_NET: &str = "inn_s1";
-/// The injection sources, placed in the split cell.
 pub const VOLTAGE_SOURCE: &str = "Vazloop";
 pub const CURRENT_SOURCE: &str = "Iazloop";
-/// The file of the two runs' return ratios.
+/// The file of the two runs' return ratios, which the deck writes.
 pub const DATA: &str = "azloop.txt";
 
 /// Lines of a SPICE file with continuations joined, comments and blank lines kept as they are.
@@ -68,7 +66,7 @@ fn element(line: &str) -> Option<(&str, Vec<&str>, Option<&str>)> {
     let positional: Vec<&str> = words[1..].iter().copied().take_while(|w| !w.contains('=')).collect();
     match name.chars().next().map(|c| c.to_ascii_lowercase()) {
         Some('x') | Some('m') => positional.split_last().map(|(model, nodes)| (name, nodes.to_vec(), Some(*model))),
-        // Two-terminal elements and sources: the first two words are the nodes.
+        // two nodes for any other element
         _ => Some((name, positional.iter().copied().take(2).collect(), None)),
     }
 }
@@ -169,7 +167,7 @@ pub fn deck(header: &Path, cells: &Path, path: &[String], net: &str) -> String {
 .include \"{header}\"
 .include \"{cells}\"
 
-* AZ phase held, VIN and VREF at mid-supply
+* AZ phase held, VIN and VREF at 1.65 V
 Xdut vdd 0 vin vref out pd az azb kedcol_cmp
 Vdd vdd 0 {{vdd}}
 Vref vref 0 1.65
