@@ -66,7 +66,7 @@ fn element(line: &str) -> Option<(&str, Vec<&str>, Option<&str>)> {
     let positional: Vec<&str> = words[1..].iter().copied().take_while(|w| !w.contains('=')).collect();
     match name.chars().next().map(|c| c.to_ascii_lowercase()) {
         Some('x') | Some('m') => positional.split_last().map(|(model, nodes)| (name, nodes.to_vec(), Some(*model))),
-        // two nodes for any other element
+        // Two nodes for any other element
         _ => Some((name, positional.iter().copied().take(2).collect(), None)),
     }
 }
