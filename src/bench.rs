@@ -49,6 +49,13 @@ pub fn sample_deck(bench: &str, text: &str, cells: &Path, corner: &Corner, pdk_r
     ))
 }
 
+/// A header for a command bench at `corner`, as signoff's $SIGNOFF_HEADER gives it: the models, the temperature,
+/// the supply and the load.
+pub fn header(corner: &Corner, pdk_root: &str) -> Result<String, String> {
+    let models = ngspice::models(pdk_root, &corner.process, &corner.res, &corner.cap)?;
+    Ok(format!("* header at {}\n{models}.temp {}\n.param vdd={} cload={CLOAD}\n", corner.name, corner.temp, corner.vdd))
+}
+
 /// Runs the bench deck at `bench_path` on `cells` at `corner` in the folder `dir`, and returns what ngspice printed.
 /// An ngspice error, a deck's own `Error` line, a fatal stop or an unknown vector fails the run, naming the bench.
 pub fn run(bench_path: &Path, cells: &Path, corner: &Corner, dir: &Path) -> Result<String, String> {

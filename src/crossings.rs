@@ -1,5 +1,5 @@
 //! The crossings study of the schematics of kedcol_amp and kedcol_cmp. The amplifier's ac, op, pd and wake benches
-//! and the comparator's ios bench, without mismatch, run once at each crossing that the specification's corners
+//! and the comparator's ios bench, without mismatch, and azloop run once at each crossing that the specification's corners
 //! allow, two runs at a time from a fixed list, each in its own folder. Each crossing is judged against the binding
 //! rows that these benches print, a bench that fails is recorded with its reason, and the study is written to
 //! data/crossings.toml, which `load` reads back for the results generator.
@@ -20,13 +20,17 @@ use crate::spec::{self, Corner, Row};
 pub const CELL: &str = "kedcol_amp";
 
 /// The benches in the order they run and are written, each with its cell and the figures it prints.
-pub const BENCHES: [(&str, &str, &[&str]); 5] = [
+pub const BENCHES: [(&str, &str, &[&str]); 6] = [
     ("ac", "kedcol_amp", &["gain_db", "pm_deg", "ugbw_mhz", "f_p1_hz"]),
     ("op", "kedcol_amp", &["idd_ua"]),
     ("pd", "kedcol_amp", &["ipd_na"]),
     ("wake", "kedcol_amp", &["t_wake_us", "vout_t0_v"]),
     ("ios", "kedcol_cmp", &["vos_mv"]),
+    ("azloop", "kedcol_cmp", &["az_pm_deg"]),
 ];
+
+/// The bench that signoff runs as a command, kedcol's own, rather than as a deck.
+const COMMAND: &str = "azloop";
 
 /// The cells the study's benches hold.
 pub fn cells() -> Vec<&'static str> {
@@ -206,7 +210,7 @@ pub fn ready(netlists: &Path, benches: &Path) -> Result<(), String> {
             return Err(format!("no netlist {}: run make first", path.display()));
         }
     }
-    for (bench, _, _) in BENCHES {
+    for (bench, _, _) in BENCHES.iter().filter(|(bench, _, _)| *bench != COMMAND) {
         let deck = benches.join(format!("{bench}.sp"));
         if !deck.is_file() {
             return Err(format!("no bench deck {}", deck.display()));
@@ -248,9 +252,23 @@ pub fn commit() -> Result<String, String> {
 pub fn run(netlists: &Path, benches: &Path, crossings: &[Corner], runs: &Path, rows: &[&Row]) -> Vec<Crossing> {
     let work: Vec<(&Corner, &str, &str)> = crossings.iter().flat_map(|c| BENCHES.iter().map(move |(bench, cell, _)| (c, *bench, *cell))).collect();
     let results = ngspice::side_by_side(&work, WORKERS, |&(corner, name, cell)| {
-        bench::run(&benches.join(format!("{name}.sp")), &netlist(netlists, cell), corner, &runs.join(&corner.name).join(name))
+        let dir = runs.join(&corner.name).join(name);
+        if name == COMMAND {
+            return auto_zero_loop(&netlist(netlists, cell), corner, &dir);
+        }
+        bench::run(&benches.join(format!("{name}.sp")), &netlist(netlists, cell), corner, &dir)
     });
     crossings.iter().zip(results.chunks(BENCHES.len())).map(|(corner, given)| gather(corner, given, rows)).collect()
+}
+
+/// The azloop bench at `corner` as signoff's command would print it, its header written in `dir`.
+pub fn auto_zero_loop(netlist: &Path, corner: &Corner, dir: &Path) -> Result<String, String> {
+    let header = bench::header(corner, &ngspice::pdk_root()?)?;
+    fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+    let path = dir.join("header.spice");
+    fs::write(&path, header).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+    let margin = crate::azloop::run(&path, netlist, dir).map_err(|e| format!("bench {COMMAND} at {}: {e}", corner.name))?;
+    Ok(format!("az_pm_deg = {}\n", margin.pm_deg))
 }
 
 /// The whole study of the netlists in `netlists`, the decks taken from `benches` and the runs made in `runs`. An
@@ -518,14 +536,14 @@ mod tests {
     use super::*;
 
     fn passing() -> BTreeMap<String, f64> {
-        [("gain_db", 80.0), ("pm_deg", 80.0), ("ugbw_mhz", 30.0), ("f_p1_hz", 2000.0), ("idd_ua", 60.0), ("ipd_na", 0.2), ("t_wake_us", 0.3), ("vout_t0_v", 0.0), ("vos_mv", -3.0)]
+        [("gain_db", 80.0), ("pm_deg", 80.0), ("ugbw_mhz", 30.0), ("f_p1_hz", 2000.0), ("idd_ua", 60.0), ("ipd_na", 0.2), ("t_wake_us", 0.3), ("vout_t0_v", 0.0), ("vos_mv", -3.0), ("az_pm_deg", 70.0)]
             .into_iter()
             .map(|(name, v)| (name.to_string(), v))
             .collect()
     }
 
     fn misses_with(name: &str, value: f64) -> Vec<String> {
-        let spec = spec::embedded().expect("the specification parses");
+        let spec = with_project_rows().expect("the specification parses");
         let mut figures = passing();
         figures.insert(name.into(), value);
         judge(&rows(&spec).expect("the rows are on the study's benches"), &figures)
@@ -540,8 +558,8 @@ mod tests {
         let spec = spec::embedded().expect("the specification parses");
         let rows = rows(&spec).unwrap();
         let corners = list();
-        let held = gather(&corners[0], &[output("ac"), output("op"), output("pd"), output("wake"), output("ios")], &rows);
-        let failed = gather(&corners[7], &[output("ac"), output("op"), output("pd"), Err("bench wake at sf_85: ngspice failed:\n Error: OUT \"high\"".into()), output("ios")], &rows);
+        let held = gather(&corners[0], &[output("ac"), output("op"), output("pd"), output("wake"), output("ios"), output("azloop")], &rows);
+        let failed = gather(&corners[7], &[output("ac"), output("op"), output("pd"), Err("bench wake at sf_85: ngspice failed:\n Error: OUT \"high\"".into()), output("ios"), output("azloop")], &rows);
         Study { commit: "6c3a942-dirty".into(), cload: bench::CLOAD.into(), crossings: vec![held, failed] }
     }
 
@@ -557,9 +575,9 @@ mod tests {
 
     #[test]
     fn judged_rows_are_the_amplifiers_binding_rows() {
-        let spec = spec::embedded().unwrap();
+        let spec = with_project_rows().unwrap();
         let names: Vec<&str> = rows(&spec).unwrap().iter().filter(|r| !r.stretch).map(|r| r.name.as_str()).collect();
-        assert_eq!(names, ["dc_gain", "phase_margin", "supply_current", "pd_current", "wake_time", "offset_ios"]);
+        assert_eq!(names, ["dc_gain", "phase_margin", "supply_current", "pd_current", "wake_time", "offset_ios", "az_phase_margin"]);
     }
 
     #[test]
@@ -572,6 +590,7 @@ mod tests {
             ("wake_time", "t_wake_us", 4.99, 5.01, "wake_time: 5.01 us against max 5"),
             ("offset_ios", "vos_mv", 9.99, 10.01, "offset_ios: 10.01 mV against max 10"),
             ("offset_ios", "vos_mv", -9.99, -10.01, "offset_ios: -10.01 mV against min -10"),
+            ("az_phase_margin", "az_pm_deg", 45.01, 44.99, "az_phase_margin: 44.99 deg against min 45"),
         ];
         assert!(misses_with("gain_db", 80.0).is_empty());
         for (row, name, inside, past, miss) in cases {
@@ -629,7 +648,7 @@ mod tests {
 
         let spec = spec::embedded().unwrap();
         let garbled = Ok("gain_db = nan\npm_deg = 80\nugbw_mhz = 30\nf_p1_hz = 2000\n".to_string());
-        let crossing = gather(&list()[0], &[garbled, output("op"), output("pd"), output("wake"), output("ios")], &rows(&spec).unwrap());
+        let crossing = gather(&list()[0], &[garbled, output("op"), output("pd"), output("wake"), output("ios"), output("azloop")], &rows(&spec).unwrap());
         assert!(crossing.failed.len() == 1 && crossing.failed[0].starts_with("ac: garbled"), "{:?}", crossing.failed);
         assert!(!crossing.figures.contains_key("pm_deg"), "a figure of a failed bench was kept");
     }

@@ -139,6 +139,13 @@ mod tests {
     }
 
     #[test]
+    fn the_projects_configuration_binds_the_auto_zero_margin() {
+        let rows = project_rows(PROJECT, PROJECT_NAME).expect("the configuration reads");
+        let row = rows.iter().find(|r| r.name == "az_phase_margin").expect("the row is listed");
+        assert_eq!((row.figure.as_str(), row.min, row.cell.as_str(), row.stretch), ("azloop.az_pm_deg", Some(45.0), "kedcol_cmp", false));
+    }
+
+    #[test]
     fn garbled_and_empty_files_fail() {
         assert!(parse("kind = \"analog\"\n[[corner]\n", "x").is_err());
         assert!(parse("kind = \"analog\"\n", "x").is_err());

@@ -18,7 +18,11 @@ fn run_benches(scratch: &Scratch, netlists: &Path, corner: &Corner) -> crossings
     let spec = crossings::with_project_rows().expect("the specification parses");
     let rows = crossings::rows(&spec).expect("the rows are on the study's benches");
     let results = kedcol::ngspice::side_by_side(&BENCHES, 2, |(bench, cell, _)| {
-        kedcol::bench::run(&deck(bench), &crossings::netlist(netlists, cell), corner, &scratch.0.join(bench))
+        let netlist = crossings::netlist(netlists, cell);
+        match *bench {
+            "azloop" => crossings::auto_zero_loop(&netlist, corner, &scratch.0.join(bench)),
+            _ => kedcol::bench::run(&deck(bench), &netlist, corner, &scratch.0.join(bench)),
+        }
     });
     crossings::gather(corner, &results, &rows)
 }
