@@ -35,7 +35,7 @@ pub fn run(dir: &Path, name: &str, deck: &str) -> Result<String, String> {
     let read = |p: &Path| fs::read_to_string(p).map_err(|e| format!("cannot read {}: {e}", p.display()));
     let (stdout, stderr) = (read(&out_path)?, read(&err_path)?);
     // ngspice can report a failed analysis and still exit 0 in batch mode.
-    let error = stderr.lines().chain(stdout.lines()).find(|l| l.contains("Error") || l.contains("error:"));
+    let error = stderr.lines().chain(stdout.lines()).find(|l| l.contains("Error") || l.contains("ERROR") || l.contains("error:"));
     if !status.success() || error.is_some() {
         return Err(format!("ngspice -b {name} in {} failed ({status}): {}", dir.display(), error.unwrap_or("see the .err file").trim()));
     }
