@@ -1,8 +1,8 @@
 * azpd: kedcol_cmp through power-down and wake-up, INN held in power-down and the first decisions after wake-up
 .param vdd=3.3 cload=2p vref=1.65 swing=1 overdrive=5m
 .param taz=0.2u tzero=2u tcompare=4u gap=20n period={tzero + tcompare + 2 * gap} early=50n
-* the case, set in .control: PD falls in the first compare phase or early before the first AZ phase ends, and VIN
-* settles below or above VREF as it falls
+* The case, set in .control: PD falls in the first compare phase or early before the first AZ phase ends, and VIN
+* settles below or above VREF as it falls.
 .param late=0 side=-1
 .param tpd={late ? taz + tzero - early : taz + tzero + gap + tcompare / 2}
 * the run ends with the compare phase after the first AZ phase to begin after PD fell
@@ -15,7 +15,7 @@
 .csparam tstop={tstop}
 .csparam half={vdd / 2}
 
-* AZ phases of 2 us and compare phases of 4 us throughout; VIN 1 V below VREF until PD falls.
+* AZ phases of 2 us and compare phases of 4 us from the start, VIN 1 V below VREF until PD falls
 Xdut vdd 0 vin vref out pd az azb kedcol_cmp
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
