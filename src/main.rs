@@ -115,7 +115,7 @@ enum Command {
         /// The crossings study.
         #[arg(long, default_value = "data/crossings.toml")]
         crossings: PathBuf,
-        /// The project's signoff configuration, for its study rows.
+        /// The project's signoff configuration, for its own rows.
         #[arg(long, default_value = "signoff/kedcol.toml")]
         config: PathBuf,
         /// The results file to write.
@@ -492,7 +492,7 @@ fn results(report: &Path, schematic: Option<&Path>, floorplan: &Path, crossings:
     };
     let written = kedcol::spec::embedded().and_then(|mut spec| {
         let text = std::fs::read_to_string(config).map_err(|e| format!("cannot read {}: {e}", config.display()))?;
-        spec.rows.extend(kedcol::spec::studies(&text, &config.display().to_string())?);
+        spec.rows.extend(kedcol::spec::own_rows(&text, &config.display().to_string())?);
         let crossings = kedcol::crossings::load(crossings)?;
         let signoff = kedcol::results::Signoff::read(report, schematic, &spec)?;
         let floorplan = kedcol::results::floorplan(floorplan)?;

@@ -89,14 +89,18 @@ struct Project {
     rows: Vec<Row>,
 }
 
-/// The study rows of the project's signoff configuration (`text`, from `source`): stretch rows with no limit, which
-/// only make signoff run a study bench at every corner. A row there with a limit is refused, since every limit is
-/// the specification's.
-pub fn studies(text: &str, source: &str) -> Result<Vec<Row>, String> {
+/// The project's own rows in its signoff configuration (`text`, from `source`): binding rows with a limit, and
+/// studies, stretch rows with no limit that only make signoff run a study bench at every corner. A stretch row with a
+/// limit and a binding row without one are refused.
+pub fn own_rows(text: &str, source: &str) -> Result<Vec<Row>, String> {
     let project: Project = toml::from_str(text).map_err(|e| format!("{source}: not a signoff configuration ({})", e.message().lines().next().unwrap_or("unreadable")))?;
     for row in &project.rows {
-        if row.min.is_some() || row.max.is_some() || !row.stretch {
-            return Err(format!("{source}: row {} is not a study (a stretch row with no limit); limits are the specification's", row.name));
+        let limited = row.min.is_some() || row.max.is_some();
+        if limited && row.stretch {
+            return Err(format!("{source}: row {} is a stretch row with a limit; a row of the project's own binds, or is a study with no limit", row.name));
+        }
+        if !limited && !row.stretch {
+            return Err(format!("{source}: row {} binds but has neither min nor max", row.name));
         }
     }
     Ok(project.rows)
@@ -122,13 +126,15 @@ mod tests {
     }
 
     #[test]
-    fn studies_are_stretch_rows_without_limits() {
+    fn own_rows_bind_with_a_limit_or_are_studies_without_one() {
         let row = |extra: &str| format!("include = \"x\"\n[[spec]]\nname = \"pz_p1\"\nfigure = \"pz.p1_hz\"\nunit = \"Hz\"\ncell = \"kedcol_amp\"\n{extra}");
-        assert_eq!(studies(&row("stretch = true\n"), "x").map(|rows| rows.len()), Ok(1));
-        assert!(studies(&row("stretch = true\nmin = 1\n"), "x").unwrap_err().contains("not a study"));
-        assert!(studies(&row(""), "x").unwrap_err().contains("not a study"));
-        assert!(studies("[[spec]\n", "x").is_err());
-        assert_eq!(studies("include = \"x\"\n", "x"), Ok(vec![]));
+        assert_eq!(own_rows(&row("stretch = true\n"), "x").map(|rows| rows.len()), Ok(1));
+        assert_eq!(own_rows(&row("min = 1\n"), "x").map(|rows| rows[0].min), Ok(Some(1.0)));
+        assert_eq!(own_rows(&row("max = 1\n"), "x").map(|rows| rows[0].max), Ok(Some(1.0)));
+        assert!(own_rows(&row("stretch = true\nmin = 1\n"), "x").unwrap_err().contains("stretch row with a limit"));
+        assert!(own_rows(&row(""), "x").unwrap_err().contains("neither min nor max"));
+        assert!(own_rows("[[spec]\n", "x").is_err());
+        assert_eq!(own_rows("include = \"x\"\n", "x"), Ok(vec![]));
     }
 
     #[test]

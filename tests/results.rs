@@ -18,12 +18,20 @@ fn fixture(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join("fixtures").join(name)
 }
 
-/// The specification with the project's study rows, as `kedcol results` reads it.
+/// The specification with the project's own rows of the fixtures' configuration, as `kedcol results` reads it.
 fn spec() -> Spec {
     let mut spec = spec::embedded().expect("the specification reads");
-    let config = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/kedcol.toml");
-    spec.rows.extend(spec::studies(&read(&config), "signoff/kedcol.toml").expect("the study rows read"));
+    spec.rows.extend(spec::own_rows(&read(&fixture("kedcol.toml")), "kedcol.toml").expect("the project's own rows read"));
     spec
+}
+
+/// `kedcol results` reads the project's own rows from signoff/kedcol.toml as it stands.
+#[test]
+fn the_projects_own_rows_read() {
+    let config = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/kedcol.toml");
+    let rows = spec::own_rows(&read(&config), "signoff/kedcol.toml").unwrap_or_else(|e| panic!("{e}"));
+    let pd_inn_min = rows.iter().find(|row| row.name == "pd_inn_min").expect("the row pd_inn_min");
+    assert_eq!((pd_inn_min.min, pd_inn_min.cell.as_str()), (Some(-0.3), "kedcol_cmp"));
 }
 
 fn value(row: &str, at: &str, value: f64) -> Value {
@@ -197,7 +205,7 @@ fn kedcol_results_with(scratch: &Scratch, report: &Path, schematic: Option<&Path
         .arg("--crossings")
         .arg(root.join("data/crossings.toml"))
         .arg("--config")
-        .arg(root.join("signoff/kedcol.toml"))
+        .arg(fixture("kedcol.toml"))
         .args(["--out", "doc/results.md", "--runs", "build/results/op"])
         .output()
         .unwrap_or_else(|e| panic!("cannot run {KEDCOL}: {e}"))
