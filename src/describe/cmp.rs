@@ -4,7 +4,8 @@
 //! The switch logic makes each switch's phase and its complement from AZ and AZB. Two NOR latches, both cleared by PD,
 //! hold the auto-zero phase on through power-down and wake-up: `armed` is set once AZ is seen low with PD low, and
 //! `released` once AZ is then seen high. Until `released` is set, S1 and S2 stay closed and S3 open, so the hold
-//! ends only at the fall of an AZ phase that began after PD fell.
+//! ends only at the fall of an AZ phase that began after PD fell. S2 opens two inverter delays after S1, so that the
+//! charge S2 injects onto the plate reaches INN only once INN is isolated and cannot change what INN stores.
 
 use super::{Cell, Device, Instance, Kind, Placement};
 use crate::config::Unit;
@@ -59,17 +60,19 @@ pub fn switch_logic() -> Vec<Device> {
     devices.extend(nor("MRELS", "release_set", "azn", "armed_b", 1));
     devices.extend(nor("MRELQ", "released", "PD", "released_b", 1));
     devices.extend(nor("MRELB", "released_b", "release_set", "released", 1));
-    // S1 and S2: AZ, or the hold
+    // S1, then S2: AZ, or the hold
     devices.extend(nand("MZERO", "zero", "azn", "released", 1));
     devices.extend(inverter("MZEROI", "zero_b", "zero", 1));
+    devices.extend(inverter("MLATE", "zero_late", "zero_b", 1));
+    devices.extend(inverter("MLATEI", "zero_late_b", "zero_late", 1));
     // S3: AZB once released
     devices.extend(nand("MTRACK", "track_b", "AZB", "released", 1));
     devices.extend(inverter("MTRACKI", "track", "track_b", 1));
     devices
 }
 
-/// One column: the core with INP on VREF, Cs from INN to its far plate, S1 from OUT to INN and S2 from the plate to
-/// VREF in the auto-zero phase, S3 from the plate to VIN in the compare phase, and the switch logic.
+/// One column: the core with INP on VREF, Cs from INN to its far plate, S1 from OUT to INN and then S2 from the plate
+/// to VREF in the auto-zero phase, S3 from the plate to VIN in the compare phase, and the switch logic.
 pub fn col(unit: Unit, sizing: &Sizing) -> Cell {
     let mut devices = vec![Device::mim("CS", "INN", "plate", sizing.counts.cs)];
     devices.extend(switch_logic());
@@ -89,7 +92,7 @@ pub fn col(unit: Unit, sizing: &Sizing) -> Cell {
                 nets: nets(&["VDD", "VSS", "VREF", "INN", "OUT", "PD", "PDB", "NBIAS", "ZBIAS"]),
             },
             tg("XS1", "OUT", "INN", "zero", "zero_b"),
-            tg("XS2", "plate", "VREF", "zero", "zero_b"),
+            tg("XS2", "plate", "VREF", "zero_late", "zero_late_b"),
             tg("XS3", "plate", "VIN", "track", "track_b"),
         ],
         placement: Placement::Unplaced,

@@ -80,6 +80,10 @@ XMZERONA zero azn mzero_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 XMZERONB mzero_mid released VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 XMZEROIP zero_b zero VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 XMZEROIN zero_b zero VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1
+XMLATEP zero_late zero_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1
+XMLATEN zero_late zero_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1
+XMLATEIP zero_late_b zero_late VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1
+XMLATEIN zero_late_b zero_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 XMTRACKPA track_b AZB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 XMTRACKPB track_b released VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 XMTRACKNA track_b AZB mtrack_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1
@@ -88,7 +92,7 @@ XMTRACKIP track track_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 XMTRACKIN track track_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 XCORE VDD VSS VREF INN OUT PD PDB NBIAS ZBIAS kedcol_core
 XS1 VDD VSS OUT INN zero zero_b kedcol_tg
-XS2 VDD VSS plate VREF zero zero_b kedcol_tg
+XS2 VDD VSS plate VREF zero_late zero_late_b kedcol_tg
 XS3 VDD VSS plate VIN track track_b kedcol_tg
 .ends kedcol_col
 
