@@ -755,6 +755,9 @@ impl Signoff {
             }
         }
 
+        // Comparator
+        out += &comparator(&self.values, predictions)?;
+
         // Faults
         let _ = writeln!(out, "\n## Faults\n");
         let predicted_faults: Vec<&str> = FAULT_PREDICTIONS.iter().map(|f| f.0).collect();
@@ -835,10 +838,10 @@ impl Signoff {
         let _ = writeln!(out, "\n## Crossings\n");
         let _ = writeln!(
             out,
-            "`make crossings` ran the ac, op, pd and wake benches of {}'s schematic once at each crossing of the corners, \
-             on commit {}, with cload = {}. The worst row is the binding row that the crossing comes nearest to missing, and \
-             its margin is the share of the limit by which it is met.\n",
-            crossings::CELL,
+            "`make crossings` ran the ac, op, pd and wake benches of kedcol_amp's schematic, and the ios bench without \
+             mismatch and the azloop bench of kedcol_cmp's, once at each crossing of the corners, on commit {}, with \
+             cload = {}. The worst row is the binding row that the crossing comes nearest to missing, and its margin is \
+             the share of the limit by which it is met.\n",
             crossings.commit,
             crossings.cload
         );
@@ -905,6 +908,101 @@ impl Signoff {
         );
         Ok(out)
     }
+}
+
+/// The reference's comparator offsets, Home Work 3, report, comparator circuit (A) and (B).
+pub const REFERENCE_RAW_MV: f64 = 77.81212;
+pub const REFERENCE_STORED_MV: f64 = 48.5;
+
+/// A mismatch row's mean and 3 sigma at one corner, from signoff's two values there, mean - 3 sigma and mean + 3 sigma.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Spread {
+    pub corner: String,
+    pub netlist: String,
+    pub mean: f64,
+    pub three_sigma: f64,
+}
+
+/// The spread of `row` at each corner and netlist of `values`, in their order; a corner with other than two values
+/// is an error.
+pub fn spreads(values: &[Value], row: &str) -> Result<Vec<Spread>, String> {
+    let mut groups: Vec<(&str, &str, Vec<f64>)> = Vec::new();
+    for v in values.iter().filter(|v| v.row == row) {
+        match groups.iter_mut().find(|(corner, netlist, _)| *corner == v.corner() && *netlist == v.netlist) {
+            Some(group) => group.2.push(v.value),
+            None => groups.push((v.corner(), &v.netlist, vec![v.value])),
+        }
+    }
+    groups
+        .into_iter()
+        .map(|(corner, netlist, pair)| match pair[..] {
+            [a, b] => Ok(Spread { corner: corner.into(), netlist: netlist.into(), mean: (a + b) / 2.0, three_sigma: (a - b).abs() / 2.0 }),
+            _ => Err(format!("{row} has {} values at {corner} {}, not the two bounds of 3 sigma about the mean", pair.len(), on_netlist(netlist))),
+        })
+        .collect()
+}
+
+/// The value of `row` at `corner` on `netlist`, the only one there.
+fn at_corner(values: &[Value], row: &str, corner: &str, netlist: &str) -> Option<f64> {
+    let mut found = values.iter().filter(|v| v.row == row && v.corner() == corner && v.netlist == netlist);
+    let first = found.next()?;
+    found.next().is_none().then_some(first.value)
+}
+
+/// The comparator's section: the offset after storage by corner, the threshold split beside the reference's, and the
+/// auto-zero loop's margin beside the amplifier's.
+pub fn comparator(values: &[Value], predictions: &[Prediction]) -> Result<String, String> {
+    let mut out = String::from("\n## Comparator\n\n");
+    let offsets = spreads(values, "offset_ios")?;
+    if offsets.is_empty() {
+        out += "The run gives no value of offset_ios, so the comparator is not shown.\n";
+        return Ok(out);
+    }
+    out += "The offset after input offset storage, vos of the ios bench, over signoff's 40 fixed-seed mismatch samples \
+            at each corner. offset_ios holds the mean less and plus 3 sigma within its limits. Sigma is a third of the \
+            3 sigma that signoff gives.\n\n| corner | netlist | mean mV | sigma mV | 3 sigma mV |\n|---|---|---|---|---|\n";
+    for o in &offsets {
+        let _ = writeln!(out, "| {} | {} | {} | {} | {} |", o.corner, netlist_words(&o.netlist), significant(o.mean), significant(o.three_sigma / 3.0), significant(o.three_sigma));
+    }
+
+    // Threshold split
+    out += &format!(
+        "\nThe reference's comparator problem on kedcol_amp (the cmp bench): M1's threshold 5% above and M2's 5% below \
+         the unit's, as sources in series with the gates, and the storage network of kit devices in the bench. The \
+         reference reached {REFERENCE_RAW_MV:.1} mV raw and {REFERENCE_STORED_MV} mV after input series cancellation (Home Work 3, report, \
+         comparator circuit (A) and (B)).\n\n| corner | netlist | raw mV | after storage mV |\n|---|---|---|---|\n"
+    );
+    let mut split = 0;
+    for v in values.iter().filter(|v| v.row == "cmp_raw_offset") {
+        let stored = at_corner(values, "cmp_stored_offset", v.corner(), &v.netlist).map(significant).unwrap_or_else(|| "no value".into());
+        let _ = writeln!(out, "| {} | {} | {} | {stored} |", v.corner(), netlist_words(&v.netlist), significant(v.value));
+        split += 1;
+    }
+    if split == 0 {
+        out += "| the run gives no value of cmp_raw_offset | | | |\n";
+    }
+    let _ = writeln!(out, "| reference | | {REFERENCE_RAW_MV:.1} | {REFERENCE_STORED_MV} |");
+
+    // Auto-zero loop
+    out += "\nThe follower's phase margin in the auto-zero phase (az_phase_margin, the azloop bench on kedcol_cmp) beside \
+            the amplifier's own (phase_margin, the ac bench on kedcol_amp) on the same netlist. S1, S2 and Cs cost the \
+            difference, which the sizing predicts from their lag-lead at the loop's crossing.\n\n\
+            | corner | netlist | az_phase_margin deg | phase_margin deg | difference deg | sizing's cost deg |\n|---|---|---|---|---|---|\n";
+    let mut loops = 0;
+    for v in values.iter().filter(|v| v.row == "az_phase_margin") {
+        let amplifier = at_corner(values, "phase_margin", v.corner(), &v.netlist);
+        let cost = predictions.iter().find(|p| p.corner == v.corner()).map(|p| format!("{:.1}", p.az_cost_deg)).unwrap_or_else(|| "not predicted".into());
+        let (pm, difference) = match amplifier {
+            Some(pm) => (significant(pm), significant(pm - v.value)),
+            None => ("no value".into(), String::new()),
+        };
+        let _ = writeln!(out, "| {} | {} | {} | {pm} | {difference} | {cost} |", v.corner(), netlist_words(&v.netlist), significant(v.value));
+        loops += 1;
+    }
+    if loops == 0 {
+        out += "| the run gives no value of az_phase_margin | | | | | |\n";
+    }
+    Ok(out)
 }
 
 /// A cell and its figures by name.
@@ -1024,4 +1122,53 @@ pub fn write(out: &Path, text: &str) -> Result<(), String> {
         let _ = fs::remove_file(&temp);
         format!("cannot write {}: {e}", out.display())
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn value(row: &str, corner: &str, value: f64) -> Value {
+        Value { row: row.into(), at: format!("{corner} cload=2p, 3sigma of 40 samples"), value, unit: "mV".into(), netlist: SCHEMATIC.into() }
+    }
+
+    #[test]
+    fn spread_is_the_same_whichever_bound_comes_first() {
+        for (a, b) in [(-3.2, -2.6), (-2.6, -3.2)] {
+            let got = spreads(&[value("offset_ios", "tt", a), value("offset_ios", "tt", b)], "offset_ios").unwrap();
+            assert_eq!(got.len(), 1);
+            assert!((got[0].mean + 2.9).abs() < 1e-12 && (got[0].three_sigma - 0.3).abs() < 1e-12, "{got:?}");
+        }
+    }
+
+    #[test]
+    fn corners_keep_their_own_pairs() {
+        let values = [value("offset_ios", "tt", -1.0), value("offset_ios", "ff_85", -5.0), value("offset_ios", "tt", 1.0), value("offset_ios", "ff_85", -3.0)];
+        let got = spreads(&values, "offset_ios").unwrap();
+        let shown: Vec<(&str, f64, f64)> = got.iter().map(|s| (s.corner.as_str(), s.mean, s.three_sigma)).collect();
+        assert_eq!(shown, [("tt", 0.0, 1.0), ("ff_85", -4.0, 1.0)]);
+    }
+
+    #[test]
+    fn a_corner_without_two_bounds_fails() {
+        assert!(spreads(&[value("offset_ios", "tt", -1.0)], "offset_ios").unwrap_err().contains("1 values at tt"));
+        let three = [value("offset_ios", "tt", -1.0), value("offset_ios", "tt", 1.0), value("offset_ios", "tt", 0.0)];
+        assert!(spreads(&three, "offset_ios").unwrap_err().contains("3 values at tt"));
+        assert_eq!(spreads(&[value("other", "tt", 1.0)], "offset_ios"), Ok(vec![]));
+    }
+
+    #[test]
+    fn the_loop_is_shown_beside_the_amplifiers_margin_at_its_corner() {
+        let values = [
+            value("offset_ios", "tt", -3.0),
+            value("offset_ios", "tt", -2.0),
+            Value { row: "phase_margin".into(), at: "tt cload=2p".into(), value: 84.5, unit: "deg".into(), netlist: SCHEMATIC.into() },
+            Value { row: "phase_margin".into(), at: "ff_85 cload=2p".into(), value: 90.0, unit: "deg".into(), netlist: SCHEMATIC.into() },
+            Value { row: "az_phase_margin".into(), at: "tt cload=2p".into(), value: 69.5, unit: "deg".into(), netlist: SCHEMATIC.into() },
+        ];
+        let text = comparator(&values, &[]).unwrap();
+        assert!(text.contains("| tt | schematic | -2.5000 | 0.16667 | 0.50000 |"), "{text}");
+        assert!(text.contains("| tt | schematic | 69.500 | 84.500 | 15.000 | not predicted |"), "{text}");
+        assert!(text.contains("| the run gives no value of cmp_raw_offset |"), "{text}");
+    }
 }
