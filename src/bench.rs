@@ -43,13 +43,28 @@ pub fn deck(bench: &str, text: &str, cells: &Path, corner: &Corner, pdk_root: &s
     ))
 }
 
+/// `whole`, a deck from `deck`, with the kit's mismatch switched on and the seed set after the models, as signoff
+/// runs a sample.
+pub fn with_mismatch(whole: &str, seed: u32) -> Result<String, String> {
+    let models_end = whole.find("\n.temp ").ok_or("the deck has no .temp line after its models")?;
+    Ok(format!("{}\n.param MC_MM_SWITCH=1\n.option seed={seed}{}", &whole[..models_end], &whole[models_end..]))
+}
+
 /// Runs the bench deck at `bench_path` on `cells` at `corner` in the folder `dir`, and returns what ngspice printed.
 /// An ngspice error, a deck's own `Error` line, a fatal stop or an unknown vector fails the run, naming the bench.
 pub fn run(bench_path: &Path, cells: &Path, corner: &Corner, dir: &Path) -> Result<String, String> {
+    run_sample(bench_path, cells, corner, None, dir)
+}
+
+/// `run`, with the kit's mismatch drawn from `seed` if one is given.
+pub fn run_sample(bench_path: &Path, cells: &Path, corner: &Corner, seed: Option<u32>, dir: &Path) -> Result<String, String> {
     let name = bench_path.file_stem().map(|s| s.to_string_lossy().to_string()).ok_or_else(|| format!("{} names no bench", bench_path.display()))?;
     let text = fs::read_to_string(bench_path).map_err(|e| format!("cannot read bench {}: {e}", bench_path.display()))?;
     let cells = fs::canonicalize(cells).map_err(|e| format!("cannot find the cells {}: {e}", cells.display()))?;
-    let whole = deck(&name, &text, &cells, corner, &ngspice::pdk_root()?)?;
+    let mut whole = deck(&name, &text, &cells, corner, &ngspice::pdk_root()?)?;
+    if let Some(seed) = seed {
+        whole = with_mismatch(&whole, seed)?;
+    }
     let output = ngspice::run(dir, &format!("{name}.sp"), &whole).map_err(|e| format!("bench {name} at {}: {e}", corner.name))?;
     if let Some(line) = voided(&output) {
         return Err(format!("bench {name} at {}: the run is void: {line}", corner.name));
@@ -79,6 +94,19 @@ mod tests {
         assert!(set > own, "the corner's supply comes before the deck's default and loses:\n{whole}");
         assert_eq!(whole.matches(".end\n").count(), 1, "{whole}");
         assert!(whole.ends_with(".end\n"));
+    }
+
+    #[test]
+    fn mismatch_is_switched_on_after_the_models() {
+        let text = "* ac: a bench\nVdd vdd 0 {vdd}\n.end\n";
+        let whole = deck("ac", text, Path::new("/x/kedcol_amp.spice"), &corner(), "/pdk").unwrap();
+        let sampled = with_mismatch(&whole, 17).unwrap();
+        let lines: Vec<&str> = sampled.lines().collect();
+        let at = |line: &str| lines.iter().position(|l| *l == line).unwrap_or_else(|| panic!("no {line:?} in\n{sampled}"));
+        let last_model = lines.iter().rposition(|l| l.contains("parameters_cap_low.spice")).unwrap();
+        assert!(last_model < at(".param MC_MM_SWITCH=1") && at(".option seed=17") < at(".temp 85"), "{sampled}");
+        assert_eq!(sampled.replace(".param MC_MM_SWITCH=1\n.option seed=17\n", ""), whole);
+        assert!(with_mismatch("* t\n.lib x tt\n.end\n", 1).unwrap_err().contains("no .temp"));
     }
 
     #[test]

@@ -13,6 +13,7 @@ pub mod fit;
 pub mod layout;
 pub mod netlist;
 pub mod ngspice;
+pub mod offset;
 pub mod parasitics;
 pub mod passive;
 pub mod pz;

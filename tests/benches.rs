@@ -133,7 +133,7 @@ fn wake_starts_from_the_clamped_output() {
 
 #[test]
 fn decks_leave_models_and_temperature_to_signoff() {
-    for name in ["op", "ac", "pd", "wake", "pz"] {
+    for name in ["op", "ac", "pd", "wake", "pz", "sysoff", "cmp"] {
         let path = bench(name);
         let text = read(&path);
         for line in text.lines().map(|line| line.trim().to_ascii_lowercase()) {
