@@ -18,11 +18,10 @@ fn fixture(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join("fixtures").join(name)
 }
 
-/// The specification with the project's study rows, as `kedcol results` reads it.
+/// The specification with the study rows of the fixtures' own configuration, as `kedcol results` reads them.
 fn spec() -> Spec {
     let mut spec = spec::embedded().expect("the specification reads");
-    let config = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/kedcol.toml");
-    spec.rows.extend(spec::studies(&read(&config), "signoff/kedcol.toml").expect("the study rows read"));
+    spec.rows.extend(spec::studies(&read(&fixture("kedcol.toml")), "tests/fixtures/kedcol.toml").expect("the study rows read"));
     spec
 }
 
@@ -197,7 +196,7 @@ fn kedcol_results_with(scratch: &Scratch, report: &Path, schematic: Option<&Path
         .arg("--crossings")
         .arg(root.join("data/crossings.toml"))
         .arg("--config")
-        .arg(root.join("signoff/kedcol.toml"))
+        .arg(fixture("kedcol.toml"))
         .args(["--out", "doc/results.md", "--runs", "build/results/op"])
         .output()
         .unwrap_or_else(|e| panic!("cannot run {KEDCOL}: {e}"))
