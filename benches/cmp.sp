@@ -15,7 +15,8 @@ Xunit unit_d unit_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1
 Vunitd unit_d 0 {vref}
 Vunitg unit_g 0 {vref}
 
-* The split as gate-series sources, set in .control: M1's gate (INN) sits below its input, M2's (INP) above.
+* The split as gate-series sources, set in .control: M1's gate (INN) sits below its input and M2's (INP) above.
+
 * Open loop: VIN2 at 1.65 V on the INP side, VIN1 swept on the INN side
 Xraw vdd 0 raw_inp raw_inn raw_out pd kedcol_amp
 Vin1 vin1 0 dc {vref}
@@ -26,8 +27,8 @@ Craw raw_out 0 {cload}
 
 * Input offset storage on Cs: S1 closes OUT to the inverting side and S2 puts Cs on VREF while zero is high, S3
 * puts Cs on VIN while track is high. The run starts in the AZ phase.
-* This amplifier is held in power-down through the DC sweeps, which its follower loop slows tenfold, and wakes for
-* the transient.
+* This amplifier is held in power-down through the DC sweeps, which its follower loop slows tenfold or more, and
+* wakes for the transient.
 Xstored vdd 0 inp inn out pd_stored kedcol_amp
 Vpd_stored pd_stored 0 {vdd}
 Vsplit3 minus inn dc 0
@@ -97,8 +98,8 @@ let vin1_v = v(vin1)[after - 1] + x * (v(vin1)[after] - v(vin1)[after - 1])
 let vos_raw_mv = (vin1_v - vref_v) * 1000
 print vos_raw_mv
 
-* Stored: the AZ phase, then VIN ramps up and back down about VREF. The residual after storage is a few millivolts
-* or less, which ngspice's default reltol moves by up to 0.16 mV.
+* Stored: the AZ phase, then VIN ramps up and back down about VREF. reltol is the ios bench's, so that the two
+* residuals compare; the default reads 8 uV lower at tt.
 option reltol=1e-5
 alter vpd_stored dc = 0
 tran $&step $&tstop 0 $&step
