@@ -72,29 +72,24 @@ alter vsplit2 dc = $&split_v
 alter vsplit3 dc = $&split_v
 alter vsplit4 dc = $&split_v
 
-* Open loop: VIN1 where OUT falls through mid-supply, a coarse sweep about the split and a fine one about the crossing
+* Open loop: VIN1 where OUT falls through mid-supply, sweeps in steps of 1 mV about the split and then of 10 uV
+* between the two points of the first about the crossing
 let low = vref_v + 2 * split_v - 0.05
 let high = vref_v + 2 * split_v + 0.05
-dc vin1 $&low $&high 1e-3
-let out = v(raw_out)
-let points = length(out)
-let index = vector(points)
-let after = vecmin(index + points * (out gt half))
-if (after eq 0) or (after ge points)
-  echo "Error: OUT does not fall through $&half V for VIN1 from $&low V to $&high V"
-end
-let low = v(vin1)[after - 1]
-let high = v(vin1)[after]
-dc vin1 $&low $&high 1e-5
-let out = v(raw_out)
-let points = length(out)
-let index = vector(points)
-let after = vecmin(index + points * (out gt half))
-if (after eq 0) or (after ge points)
-  echo "Error: OUT does not fall through $&half V in the fine sweep of VIN1 from $&low V to $&high V"
+foreach step 1e-3 1e-5
+  dc vin1 $&low $&high $step
+  let out = v(raw_out)
+  let points = length(out)
+  let index = vector(points)
+  let after = vecmin(index + points * (out gt half))
+  if (after eq 0) or (after ge points)
+    echo "Error: OUT does not fall through $&half V for VIN1 from $&low V to $&high V in steps of $step V"
+  end
+  let low = v(vin1)[after - 1]
+  let high = v(vin1)[after]
 end
 let x = (half - out[after - 1]) / (out[after] - out[after - 1])
-let vin1_v = v(vin1)[after - 1] + x * (v(vin1)[after] - v(vin1)[after - 1])
+let vin1_v = low + x * (high - low)
 let vos_raw_mv = (vin1_v - vref_v) * 1000
 print vos_raw_mv
 

@@ -13,29 +13,24 @@ Cload out 0 {cload}
 .control
 set num_threads=1
 
-* INP that puts OUT at 1.65 V: a coarse sweep, then a fine one between the two points about the crossing
+* INP that puts OUT at 1.65 V: sweeps in steps of 1 mV, 10 uV and 0.1 uV, each between the two points of the one
+* before about the crossing
 let low = vin_v - 0.1
 let high = vin_v + 0.1
-dc vinp $&low $&high 1e-4
-let out = v(out)
-let points = length(out)
-let index = vector(points)
-let after = vecmin(index + points * (out lt vin_v))
-if (after eq 0) or (after ge points)
-  echo "Error: OUT does not cross $&vin_v V for INP from $&low V to $&high V"
-end
-let low = v(inp)[after - 1]
-let high = v(inp)[after]
-dc vinp $&low $&high 1e-7
-let out = v(out)
-let points = length(out)
-let index = vector(points)
-let after = vecmin(index + points * (out lt vin_v))
-if (after eq 0) or (after ge points)
-  echo "Error: OUT does not cross $&vin_v V in the fine sweep of INP from $&low V to $&high V"
+foreach step 1e-3 1e-5 1e-7
+  dc vinp $&low $&high $step
+  let out = v(out)
+  let points = length(out)
+  let index = vector(points)
+  let after = vecmin(index + points * (out lt vin_v))
+  if (after eq 0) or (after ge points)
+    echo "Error: OUT does not cross $&vin_v V for INP from $&low V to $&high V in steps of $step V"
+  end
+  let low = v(inp)[after - 1]
+  let high = v(inp)[after]
 end
 let x = (vin_v - out[after - 1]) / (out[after] - out[after - 1])
-let vinp_v = v(inp)[after - 1] + x * (v(inp)[after] - v(inp)[after - 1])
+let vinp_v = low + x * (high - low)
 
 * The offset is what INP needs above INN, as the reference gives it at VIN2.
 let vos_sys_uv = (vinp_v - vin_v) * 1e6
