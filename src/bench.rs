@@ -59,10 +59,15 @@ pub fn header(corner: &Corner, pdk_root: &str) -> Result<String, String> {
 /// Runs the bench deck at `bench_path` on `cells` at `corner` in the folder `dir`, and returns what ngspice printed.
 /// An ngspice error, a deck's own `Error` line, a fatal stop or an unknown vector fails the run, naming the bench.
 pub fn run(bench_path: &Path, cells: &Path, corner: &Corner, dir: &Path) -> Result<String, String> {
+    run_sample(bench_path, cells, corner, None, dir)
+}
+
+/// `run`, with the kit's mismatch drawn from `seed` if one is given.
+pub fn run_sample(bench_path: &Path, cells: &Path, corner: &Corner, seed: Option<u32>, dir: &Path) -> Result<String, String> {
     let name = bench_path.file_stem().map(|s| s.to_string_lossy().to_string()).ok_or_else(|| format!("{} names no bench", bench_path.display()))?;
     let text = fs::read_to_string(bench_path).map_err(|e| format!("cannot read bench {}: {e}", bench_path.display()))?;
     let cells = fs::canonicalize(cells).map_err(|e| format!("cannot find the cells {}: {e}", cells.display()))?;
-    let whole = deck(&name, &text, &cells, corner, &ngspice::pdk_root()?)?;
+    let whole = sample_deck(&name, &text, &cells, corner, &ngspice::pdk_root()?, seed)?;
     let output = ngspice::run(dir, &format!("{name}.sp"), &whole).map_err(|e| format!("bench {name} at {}: {e}", corner.name))?;
     if let Some(line) = voided(&output) {
         return Err(format!("bench {name} at {}: the run is void: {line}", corner.name));

@@ -13,8 +13,17 @@ check, the transmission-gate switch `kedcol_tg`, the MiM arrays `kedcol_mim_cc` 
 resistor MB1 as a chain of xhigh_po segments in `kedcol_res`, the square-law fit of the unit transistors, the hand
 sizing, the amplifier (`kedcol_bias`, `kedcol_core`, `kedcol_amp`) with its benches op, ac, pd, wake and pz, the
 integer-ratio test, the 1.5x test of the hand sizing and the crossings study. The amplifier is laid out by kedcol's
-floorplans and router, and signoff holds its rows to its extracted netlist. `signoff/pending` lists everything that
-is not built or not met yet.
+floorplans and router, and signoff holds its rows to its extracted netlist. The auto-zeroed comparator (`kedcol_col`,
+the column, and `kedcol_cmp`, the column with its own bias cell) is built on the schematic with its benches ios,
+azloop and azpd, and the reference's comparator study cmp and the systematic offset sysoff run on kedcol_amp; its
+layout comes next. `signoff/pending` lists everything that is not built or not met yet.
+
+The column stores the amplifier's offset on Cs (1 pF, 10 MiM units). In the auto-zero phase (AZ high) S1 closes
+OUT to INN and S2 takes Cs's far plate to VREF; in the compare phase (AZB high) S3 takes the plate to VIN, so OUT is
+high when VIN is below VREF. AZ and AZB come from outside and must not overlap. The column's switch logic gives each
+switch its phase and complement, opens S2 two inverter delays after S1, and holds the auto-zero phase through
+power-down: after PD falls, the hold ends only at the fall of an AZ phase that began after PD fell, so a full AZ
+phase follows every wake-up. PD must be high while the supply comes up, since the latches start in any state.
 
 The amplifier's cells are drawn as rows of primitives, each in its own guard ring, with a routing channel above each
 row. Every net leaves a primitive as a met2 stub at its top edge; in the channel each net has a met1 track of its own,

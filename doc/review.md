@@ -13,7 +13,7 @@ the open row of `signoff/pending` that will bring its test.
 | D6 the part-1 test against features Mz removes | gm1/(2 pi Cc) against UGBW, gm6/Cc against the mz_short copy's `.pz`, 1/gm6 and Rz against `.op` | `kedcol sizing-check` (`make sizing-check`, and `sizing_holds_within_a_factor_of_one_and_a_half` in tests/sizing_check.rs) holds the four figures at tt within a factor of 1.5, the gm6/Cc twin from `.pz` of a copy with the mz_short patch applied; a right-half-plane pole there fails the analysis; the factor's edges and missing or garbled outputs in src/sizing_check.rs's unit tests |
 | D7 CI time | a time table, banks 4, 8 and 16 only, a bounded ios, `cargo test --release` | `.ci/run` prints each step's time; doc/ci-time.md records a run; `make test` runs `cargo test --release` on the release build |
 | D8 the first work item too large | the first issue stops at unit transistors, rings, the ring check, two faults and CI | the first stage: drc, lvs and pex of kedcol_unit_n and kedcol_unit_p and the faults ring_gap and spacing_cut in `signoff run`; the pair, the mirror rows, the MiM array, the switch and the dummy check came in the second, each a test cell with its own drc, lvs and pex in `signoff run` |
-| D9 the comparator study bench cannot reach M1's gate | the cmp bench builds the offset-storage network around kedcol_amp in the deck | not built: `unbuilt:bench:cmp` |
+| D9 the comparator study bench cannot reach M1's gate | the cmp bench builds the offset-storage network around kedcol_amp in the deck | benches/cmp.sp splits the pair's thresholds by gate-series sources at INP and INN, 5% of the unit nfet's threshold that the deck finds at the run's corner, and builds Cs and the three switches of kit devices around kedcol_amp; signoff's study rows cmp_raw_offset and cmp_stored_offset at every corner; `cmp_raw_offset_is_the_split_at_every_corner` in tests/offset.rs holds the raw figure within 10% of the split of the fitted Vth, and the stand-in cases there check its sign and its `Error` lines |
 | D10 wake-up of a full bank is unmeasured | a bankwake study bench on the 16-column bank | not built: `unbuilt:bench:bankwake` |
 | D11 an uncaught planted fault needs its locked row | a planted fault that is not caught keeps its `kedcol:faults:NAME` row with the predicted and simulated figures | tail_half is planted and caught neither on the schematic nor after extraction; its locked row stands in `signoff/pending` with the sizing's prediction and signoff's figure, beside a `misses:` row, and `.ci/run` stays green with it |
 | D12 cc_quarter is caught only where the design puts it | the sizing predicts the margin at Cc/4 and with Mz shorted, with the first-stage node's capacitance from `.op` | `kedcol size` reads C1 and the mirror node's capacitance from a `.op` of the sized amplifier at every corner and prints both fault predictions; signoff's runs of cc_quarter and mz_short judge the extracted kedcol_amp, each copy drawn and extracted from its patched description, and doc/results.md shows both beside the predictions |
@@ -25,3 +25,4 @@ the open row of `signoff/pending` that will bring its test.
 | D18 the ios bench at a 1 ns step breaks the CI budget | a 10 ns step; the ramp and step compared at tt; the time in doc/ci-time.md | benches/ios.sp at a 10 ns step; `ramp_ten_times_slower_at_one_nanosecond_agrees` and `reltol_of_one_in_a_million_moves_it_little` in tests/ios.rs at tt, seed 1; doc/ci-time.md gives its CPU time per run |
 | D19 Cs with its dummy ring is wider than the pitch | the column's Cs without a dummy ring; density judged on kedcol_bank8 | kedcol_col's Cs is 10 MiM units with no dummy (src/describe/cmp.rs); its drawing, the column's width against the pitch and the bank's density wait for the layout, `unbuilt:cell:kedcol_col` and `unbuilt:cell:kedcol_bank8` |
 | D20 a single-pole model of S1 misjudges the auto-zero loop | the lag-lead of S1, S2, Cs and INN's capacitance at the loop's own crossing | `kedcol size` reports the loop's pole, zero, crossing and cost at every corner; `the_sizings_lag_lead_cost_holds_against_the_benches_at_tt` and `the_sizings_switch_resistance_holds_against_an_op_at_tt` in tests/azloop.rs hold the cost within a factor of 1.5 of the ac bench's margin less az_phase_margin, and S1's resistance against a `.op`; the factor's edges in src/sizing_check.rs's unit tests |
+| D21 the netlister's m= hides the finger count from the kit's mismatch model | `mult=COUNT` beside `m=COUNT`; the raw offset's sigma over 40 samples at tt within a factor of 1.5 of the hand value | the netlister writes both (src/netlist.rs's unit tests); signoff's study row raw_offset_sigma (the sysoff bench over 40 fixed seeds at tt); `raw_offset_sigma_against_the_kit_coefficients` in tests/offset.rs runs seeds 1 to 40 and holds their sigma to kedcol::offset's hand value from the kit's sw_mm_vth0 coefficients |
