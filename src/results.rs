@@ -213,6 +213,25 @@ pub fn parse_report(text: &str, source: &str) -> Result<Report, String> {
     Ok(report)
 }
 
+/// The fields of one CSV line, a field in double quotes holding commas; None for an unclosed quote.
+fn csv_fields(line: &str) -> Option<Vec<String>> {
+    let mut fields = vec![String::new()];
+    let mut quoted = false;
+    let mut chars = line.chars().peekable();
+    while let Some(c) = chars.next() {
+        match c {
+            '"' if quoted && chars.peek() == Some(&'"') => {
+                chars.next();
+                fields.last_mut()?.push('"');
+            }
+            '"' => quoted = !quoted,
+            ',' if !quoted => fields.push(String::new()),
+            c => fields.last_mut()?.push(c),
+        }
+    }
+    (!quoted).then_some(fields)
+}
+
 /// Reads signoff's values.csv; every row must be the specification's and every corner one of its corners.
 pub fn parse_values(text: &str, source: &str, spec: &Spec) -> Result<Vec<Value>, String> {
     const HEADER: &str = "row,where,value,unit,netlist";
@@ -228,7 +247,8 @@ pub fn parse_values(text: &str, source: &str, spec: &Spec) -> Result<Vec<Value>,
         if line.trim().is_empty() {
             continue;
         }
-        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+        let fields = csv_fields(line).ok_or_else(|| at_line("a quote is not closed".into()))?;
+        let fields: Vec<&str> = fields.iter().map(|f| f.trim()).collect();
         let [row, at, value, unit, netlist] = fields[..] else {
             return Err(at_line(format!("{} columns, not 5", fields.len())));
         };
@@ -247,8 +267,10 @@ pub fn parse_values(text: &str, source: &str, spec: &Spec) -> Result<Vec<Value>,
         if !expected.is_empty() && unit != expected {
             return Err(at_line(format!("{row} in {unit:?}, the specification's in {expected:?}")));
         }
-        if values.iter().any(|v| v.row == row && v.at == at && v.netlist == netlist) {
-            return Err(at_line(format!("a second value of {row} at {at} on the {netlist}")));
+        // A row over mismatch samples at 3 sigma has two values at each corner, the mean less and plus 3 sigma.
+        let allowed = if at.contains(", 3sigma of ") { 2 } else { 1 };
+        if values.iter().filter(|v| v.row == row && v.at == at && v.netlist == netlist).count() >= allowed {
+            return Err(at_line(format!("a value of {row} at {at} on the {netlist} beyond its {allowed}")));
         }
         values.push(Value { row: row.into(), at: at.into(), value: number, unit: unit.into(), netlist: netlist.into() });
     }
@@ -1130,6 +1152,27 @@ mod tests {
 
     fn value(row: &str, corner: &str, value: f64) -> Value {
         Value { row: row.into(), at: format!("{corner} cload=2p, 3sigma of 40 samples"), value, unit: "mV".into(), netlist: SCHEMATIC.into() }
+    }
+
+    #[test]
+    fn csv_fields_keep_quoted_commas() {
+        assert_eq!(csv_fields("offset_ios,\"tt cload=2p, 3sigma of 40 samples\",-1.1,mV,schematic"), Some(["offset_ios", "tt cload=2p, 3sigma of 40 samples", "-1.1", "mV", "schematic"].map(String::from).to_vec()));
+        assert_eq!(csv_fields("a,\"say \"\"b\"\"\",c"), Some(["a", "say \"b\"", "c"].map(String::from).to_vec()));
+        assert_eq!(csv_fields("a,\"b,c"), None);
+    }
+
+    #[test]
+    fn a_mismatch_row_has_two_values_at_a_corner_and_no_more() {
+        let spec = crate::spec::embedded().unwrap();
+        let line = |v: f64| format!("offset_ios,\"tt cload=2p, 3sigma of 40 samples\",{v},mV,schematic\n");
+        let header = "row,where,value,unit,netlist\n";
+        let two = format!("{header}{}{}", line(-1.2), line(-0.8));
+        assert_eq!(parse_values(&two, "x", &spec).map(|v| v.len()), Ok(2));
+        let three = format!("{two}{}", line(-1.0));
+        assert!(parse_values(&three, "x", &spec).unwrap_err().contains("line 4: a value of offset_ios"));
+        let twice = format!("{header}dc_gain,tt cload=2p,80,dB,layout\ndc_gain,tt cload=2p,81,dB,layout\n");
+        assert!(parse_values(&twice, "x", &spec).unwrap_err().contains("beyond its 1"));
+        assert!(parse_values(&format!("{header}offset_ios,\"tt cload=2p,-1,mV,schematic\n"), "x", &spec).unwrap_err().contains("quote"));
     }
 
     #[test]
