@@ -1,16 +1,18 @@
 # CI time
 
-`.ci/run` on a fresh clone of commit 69649ba, held to 2 cores (`taskset -c 0,1`) on this machine, with an empty HOME
-and CARGO_HOME (crates fetched from the registry), on 2026-12-25. Budget: 60 minutes on 2 cores; the plan holds it to 45.
+`.ci/run` on a fresh clone of commit 6904575, held to 2 cores (`taskset -c 0,1`) on this machine, with an empty HOME
+and CARGO_HOME (crates fetched from the registry) and ../shared beside the clone, on 2026-12-25. Budget: 60 minutes on
+2 cores; the plan holds it to 45.
 
 | step | runs | seconds |
 |---|---|---|
 | tools | one look-up per tool, nothing installed | 0 |
-| build (`make`) | cargo release build with its crates, then the netlists of thirteen cells and the GDS of all thirteen | 48 |
-| tests (`make test`) | 279 cargo tests, then the ring and dummy checks on 13 GDS files. The longest are the 1.5x test (a patched copy compiled again, a `.op` at 7 corners, the ac bench, a `.op` and a `.pz` at tt) and the pz bench at 7 corners against the ac bench, each about 70 s | 301 |
-| signoff run | lock; drc, lvs and pex on the 13 laid-out cells, kedcol_bias, kedcol_core and kedcol_amp among them; the benches op, ac, pd, wake and pz on the extracted kedcol_amp at 7 corners (119 s); faults ring_gap, dummy_gone, spacing_cut, cc_quarter, mz_short, tail_half and tail_half_ratio, each a copy rebuilt, the spec faults extracted again (124 s) | 243 |
+| build (`make`) | cargo release build with its crates, then the netlists of fifteen cells and the GDS of the thirteen laid out | 48 |
+| tests (`make test`) | 334 cargo tests, then the ring and dummy checks on 13 GDS files. The longest is the ios bench at tt with a ramp ten times slower at a 1 ns step (one ngspice run of about 275 CPU-s); then the raw offset over 40 seeds, the cmp bench at 7 corners, the pz bench at 7 corners and the 1.5x test | 802 |
+| signoff run | lock; drc, lvs and pex on the 13 laid-out cells; the benches op, ac, pd, wake, pz, sysoff and cmp on the extracted kedcol_amp and ios, azloop and azpd on the schematic of kedcol_cmp at 7 corners, ios over 40 mismatch samples at each (280 runs) and sysoff over 40 at tt (788 s); faults ring_gap, dummy_gone, spacing_cut, cc_quarter, mz_short, tail_half, tail_half_ratio, hold_early and hold_gone, each a copy rebuilt (184 s) | 973 |
 | open items | print `signoff/pending` | 0 |
-| whole run | | 591 |
+| whole run | | 1822 |
 
-The clone had no ../shared beside it, so signoff's lock check had nothing to compare (N/A); in the project's own
-tree `make signoff` compares the lock and passes it.
+One ios run, signoff's deck of sample 1 run again alone with `/usr/bin/time`, takes 3.9 CPU-s at tt, 4.2 at ss_m40 and
+4.0 at ff_85 on the schematic (run of ff4a495), so its 280 runs cost about 1,130 CPU-s, some 9.5 minutes of the
+signoff step on 2 cores. Its time after extraction is measured when the comparator is laid out.
