@@ -1,8 +1,8 @@
-//! The crossings study of the schematics of kedcol_amp and kedcol_cmp. The amplifier's ac, op, pd and wake benches
-//! and the comparator's ios bench, without mismatch, and azloop run once at each crossing that the specification's corners
-//! allow, two runs at a time from a fixed list, each in its own folder. Each crossing is judged against the binding
-//! rows that these benches print, a bench that fails is recorded with its reason, and the study is written to
-//! data/crossings.toml, which `load` reads back for the results generator.
+//! The crossings study of the schematics of kedcol_amp and kedcol_cmp. The amplifier's ac, op, pd and wake benches,
+//! the comparator's ios bench without mismatch and its azloop bench run once at each crossing that the
+//! specification's corners allow, two runs at a time from a fixed list, each in its own folder. Each crossing is
+//! judged against the binding rows that these benches print, a bench that fails is recorded with its reason, and the
+//! study is written to data/crossings.toml, which `load` reads back for the results generator.
 
 use std::collections::BTreeMap;
 use std::fs;

@@ -1,5 +1,4 @@
-//! kedcol azloop as signoff runs it: on a linear stand-in whose loop gain is known exactly, on bad inputs, and on the
-//! real kedcol_cmp against a deck of separate cells at tt.
+//! kedcol azloop as signoff runs it.
 
 use std::f64::consts::PI;
 use std::fs;

@@ -1,5 +1,4 @@
-//! The azpd bench at tt through kedcol::bench, on the real kedcol_cmp, on its netlists with the hold faults and on
-//! stand-ins whose OUT and INN are set by expressions.
+//! The azpd bench at tt through kedcol::bench.
 
 use std::collections::BTreeMap;
 use std::fs;
