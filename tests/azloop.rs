@@ -134,8 +134,7 @@ fn the_whole_comparator_agrees_with_separate_cells_at_tt() {
     let spec = kedcol::spec::embedded().unwrap();
     let tt = spec.typical().unwrap();
     let root = kedcol::ngspice::pdk_root().unwrap_or_else(|e| panic!("{e}"));
-    let models = kedcol::ngspice::models(&root, &tt.process, &tt.res, &tt.cap).unwrap();
-    let head = header(&scratch, &format!("{models}.temp {}\n.param vdd={} cload=2p\n", tt.temp, tt.vdd));
+    let head = header(&scratch, &kedcol::bench::header(tt, &root).unwrap_or_else(|e| panic!("{e}")));
     let (whole_pm, whole_mhz) = figures(&command(&scratch, &head, &cmp));
 
     // The separate cells in one file, and the deck run as signoff runs a bench
@@ -163,8 +162,7 @@ fn the_sizings_lag_lead_cost_holds_against_the_benches_at_tt() {
     let spec = kedcol::spec::embedded().unwrap();
     let tt = spec.typical().unwrap();
     let root = kedcol::ngspice::pdk_root().unwrap_or_else(|e| panic!("{e}"));
-    let models = kedcol::ngspice::models(&root, &tt.process, &tt.res, &tt.cap).unwrap();
-    let head = header(&scratch, &format!("{models}.temp {}\n.param vdd={} cload=2p\n", tt.temp, tt.vdd));
+    let head = header(&scratch, &kedcol::bench::header(tt, &root).unwrap_or_else(|e| panic!("{e}")));
     let (az_pm, _) = figures(&command(&scratch, &head, &cmp));
 
     let bench = Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/ac.sp");
