@@ -3,12 +3,44 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::config::Design;
+use crate::config::{self, Design};
 use crate::describe::{self, Placement};
 use crate::fit::Table;
 use crate::layout::{floorplan, gds};
 use crate::netlist;
 use crate::tech;
+
+/// The column that a bank repeats at the pitch.
+pub const COLUMN: &str = "kedcol_col";
+
+/// Why a design's pitch cannot be checked or is too small.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum PitchError {
+    TooSmall(config::InputError),
+    Layout(String),
+}
+
+/// The column's width in nm, rounded up to 10 nm: the smallest pitch at which columns stand side by side.
+pub fn smallest_pitch_nm(cells: &[describe::Cell]) -> Result<i64, String> {
+    let column = describe::find(cells, COLUMN)?;
+    let layout = floorplan::draw_in(&tech::sky130(), column, cells)?;
+    let width = crate::layout::block::extent(&layout.cells, &layout.top)?.width();
+    Ok((width + 9) / 10 * 10)
+}
+
+/// Refuses a pitch narrower than the column.
+pub fn check_pitch(design: &Design, cells: &[describe::Cell]) -> Result<(), PitchError> {
+    let smallest = smallest_pitch_nm(cells).map_err(PitchError::Layout)?;
+    if design.pitch_nm < smallest {
+        let um = |nm: i64| format!("{}", nm as f64 / 1000.0);
+        return Err(PitchError::TooSmall(config::InputError {
+            key: "pitch_um".into(),
+            value: um(design.pitch_nm),
+            allowed: format!("{} um or more, the smallest pitch that fits the column", um(smallest)),
+        }));
+    }
+    Ok(())
+}
 
 /// The view folders `build` writes under the output folder.
 pub const VIEWS: [&str; 2] = ["spice", "gds"];

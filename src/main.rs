@@ -139,6 +139,18 @@ fn main() -> ExitCode {
                 Ok(both) => both,
                 Err(code) => return code,
             };
+            let checked = kedcol::describe::cells(&design, &table).map_err(build::PitchError::Layout).and_then(|cells| build::check_pitch(&design, &cells));
+            match checked {
+                Err(build::PitchError::TooSmall(e)) => {
+                    eprintln!("kedcol: {e}");
+                    return ExitCode::from(2);
+                }
+                Err(build::PitchError::Layout(e)) => {
+                    eprintln!("kedcol: {e}");
+                    return ExitCode::FAILURE;
+                }
+                Ok(()) => {}
+            }
             match build::build(&design, &table, &out) {
                 Ok(cells) => {
                     println!("kedcol: built {} into {}", cells.join(", "), out.display());

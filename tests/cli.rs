@@ -131,6 +131,7 @@ refused! {
     l_100_005_refused: "fail_l_100.005.toml", "unit.l_um", "100.005", "0.5 to 100 um";
     pitch_0_refused: "fail_pitch_0.toml", "pitch_um", "0", "above 0 um";
     pitch_negative_refused: "fail_pitch_-1.toml", "pitch_um", "-1", "above 0 um";
+    pitch_0_005_refused: "fail_pitch_0.005.toml", "pitch_um", "0.005", "um or more, the smallest pitch that fits the column";
     cload_0_refused: "fail_cload_0.toml", "cload_pf", "0", "above 0 pF";
     cload_negative_refused: "fail_cload_-2.toml", "cload_pf", "-2", "above 0 pF";
     missing_columns_refused: "fail_missing_columns.toml", "columns", "(missing)", "4 to 16";
@@ -153,9 +154,29 @@ refused! {
 built! {
     columns_4_builds: "pass_columns_4.toml", "w=2 l=1";
     columns_16_builds: "pass_columns_16.toml", "w=2 l=1";
-    pitch_0_005_builds: "pass_pitch_0.005.toml", "w=2 l=1";
     cload_0_001_builds: "pass_cload_0.001.toml", "w=2 l=1";
     kit_sky130_builds: "pass_kit_sky130.toml", "w=2 l=1";
+}
+
+/// The column's own width: a pitch one grid step narrower is refused and names it, the width itself builds.
+#[test]
+fn pitch_at_the_column_width() {
+    let default = kedcol::config::parse(kedcol::config::DEFAULT, kedcol::config::DEFAULT_NAME).expect("the default design");
+    let cells = kedcol::describe::cells(&default, &kedcol::fit::embedded().expect("the table")).expect("the cells");
+    let smallest = kedcol::build::smallest_pitch_nm(&cells).expect("the column's width");
+    assert!(smallest > 40_000 && smallest < default.pitch_nm, "the column is {smallest} nm wide");
+    let um = |nm: i64| format!("{}", nm as f64 / 1000.0);
+    let scratch = Scratch::new("pitch_at_the_column_width");
+    let design = |nm: i64| {
+        let text = kedcol::config::DEFAULT.replace("pitch_um = 50.0", &format!("pitch_um = {}", um(nm)));
+        assert_ne!(text, kedcol::config::DEFAULT, "the default design's pitch line moved");
+        let path = scratch.file(&format!("pitch_{nm}.toml"));
+        fs::write(&path, text).expect("a scratch design");
+        path
+    };
+    let narrow = design(smallest - 5);
+    refused("pitch_below_the_column", &narrow, "pitch_um", &um(smallest - 5), &format!("{} um or more", um(smallest)));
+    built("pitch_of_the_column", &design(smallest), "w=2 l=1");
 }
 
 #[test]

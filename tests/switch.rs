@@ -125,7 +125,7 @@ fn both_rows_bus_each_net_at_one_height_joined_across_the_gap() {
     let [n_row, p_row] = rows(&cell).expect("the rows draw");
     let heights = |row: &row::BusedRow| row.buses.iter().map(|(net, bus)| (net.clone(), bus.y0, bus.y1)).collect::<Vec<_>>();
     let nets: Vec<String> = n_row.buses.iter().map(|(net, _)| net.clone()).collect();
-    assert_eq!(nets, ["A", "B", "PH", "PHB"]);
+    assert_eq!(nets, ["B", "A", "PH", "PHB"], "B lowest, A between it and the phases");
     assert_eq!(heights(&n_row), heights(&p_row));
 
     // Each join is one met2 rectangle in the top cell, from the NMOS bus's left end to the PMOS bus's right end.

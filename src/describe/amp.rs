@@ -89,7 +89,7 @@ pub fn core(unit: Unit, sizing: &Sizing) -> Cell {
                 vec![matched("pair", "M1", "M2", Order::CommonCentroid), row("clamp", &["MOUTOFF"])],
                 vec![matched("load", "M3", "M4", Order::CommonCentroid), row("pullups", &["MXOFF", "MLOFF"])],
                 vec![row("second", &["M6"])],
-                vec![row("nulling", &["MZ"]), Part::Mim { device: "CC".into() }],
+                vec![row("nulling", &["MZ"]), Part::Mim { device: "CC".into(), columns: 0 }],
             ],
             lines: ports(&LINES),
         },

@@ -7,9 +7,15 @@
 //! ends only at the fall of an AZ phase that began after PD fell. S2 opens two inverter delays after S1, so that the
 //! charge S2 injects onto the plate reaches INN only once INN is isolated and cannot change what INN stores.
 
-use super::{Cell, Device, Instance, Kind, Placement};
+use super::amp::LINES;
+use super::{Cell, Device, Instance, Kind, Part, Placement};
 use crate::config::Unit;
 use crate::sizing::Sizing;
+
+/// The lines of the column's section, bottom to top, above the core's.
+pub const SECTION_LINES: [&str; 6] = ["VSS", "VDD", "PD", "AZ", "AZB", "VREF"];
+/// The columns of Cs's units: two, so that the column stays narrow.
+pub const CS_COLUMNS: u32 = 2;
 
 pub const COL_PORTS: [&str; 11] = ["VDD", "VSS", "VIN", "VREF", "OUT", "PD", "PDB", "AZ", "AZB", "NBIAS", "ZBIAS"];
 pub const CMP_PORTS: [&str; 8] = ["VDD", "VSS", "VIN", "VREF", "OUT", "PD", "AZ", "AZB"];
@@ -95,9 +101,33 @@ pub fn col(unit: Unit, sizing: &Sizing) -> Cell {
             tg("XS2", "plate", "VREF", "zero_late", "zero_late_b"),
             tg("XS3", "plate", "VIN", "track", "track_b"),
         ],
-        placement: Placement::Unplaced,
+        placement: Placement::Column { rows: column_rows(), lines: nets(&SECTION_LINES) },
         unit,
     }
+}
+
+/// The switch logic's devices of one kind, gate by gate.
+fn logic_part(row: &str, kind: Kind, gates: &[&str]) -> Part {
+    let devices = switch_logic()
+        .into_iter()
+        .filter(|d| d.kind == kind && gates.iter().any(|g| d.name.strip_prefix(g).is_some_and(|rest| ["P", "N", "PA", "PB", "NA", "NB"].contains(&rest))))
+        .map(|d| d.name)
+        .collect();
+    Part::Row { row: row.into(), devices }
+}
+
+/// The section above the core: S1 beside Cs, so that INN stays in one channel, then S2 and S3, and the switch logic
+/// in three rows, each gate's NMOS and PMOS beside each other.
+fn column_rows() -> Vec<Vec<Part>> {
+    let logic = |row: &str, gates: &[&str]| vec![logic_part(&format!("{row}_n"), Kind::Nfet, gates), logic_part(&format!("{row}_p"), Kind::Pfet, gates)];
+    let instance = |name: &str| Part::Instance { name: name.into() };
+    vec![
+        vec![instance("XS1"), Part::Mim { device: "CS".into(), columns: CS_COLUMNS }],
+        vec![instance("XS2"), instance("XS3")],
+        logic("drive", &["MZERO", "MZEROI", "MLATE", "MLATEI", "MTRACK", "MTRACKI"]),
+        logic("release", &["MRELS", "MRELQ", "MRELB"]),
+        logic("arm", &["MAZI", "MARMS", "MARMQ", "MARMB"]),
+    ]
 }
 
 /// The auto-zeroed comparator: one bias cell and one column.
@@ -114,7 +144,7 @@ pub fn cmp(unit: Unit) -> Cell {
                 nets: nets(&["VDD", "VSS", "VIN", "VREF", "OUT", "PD", "pdb", "AZ", "AZB", "nbias", "zbias"]),
             },
         ],
-        placement: Placement::Unplaced,
+        placement: Placement::Beside { lines: nets(&LINES) },
         unit,
     }
 }

@@ -105,6 +105,9 @@ pub enum Placement {
     Rows { rows: Vec<Vec<Part>>, lines: Vec<String> },
     /// The instances left to right, their lines at the foot joined across the gaps.
     Beside { lines: Vec<String> },
+    /// The first instance, a cell of rows, at the foot, and above it rows of parts routed like `Rows` with `lines`
+    /// at their own foot. The instance's ports without a line rise into the first row's channel.
+    Column { rows: Vec<Vec<Part>>, lines: Vec<String> },
     /// No layout yet: the cell has a netlist only.
     Unplaced,
 }
@@ -116,8 +119,10 @@ pub enum Part {
     Matched { row: String, devices: [String; 2], order: Order },
     /// Devices of one kind in one bused row, in the order given.
     Row { row: String, devices: Vec<String> },
-    /// The units of one MiM device in a grid.
-    Mim { device: String },
+    /// The units of one MiM device in a grid, `columns` wide (0 for the grid nearest a square).
+    Mim { device: String, columns: u32 },
+    /// An instance of another of kedcol's cells, drawn as that cell's layout.
+    Instance { name: String },
     /// The series segments of one resistor.
     Resistor { device: String },
 }

@@ -107,7 +107,13 @@ fn ring_pin(r: &Rules, name: &str, top: &mut Drawing, strap: Rect, ring_net: &st
 /// a staircase on the right: the lowest bus reaches furthest, so that each rises to the top past the ends of the
 /// buses above it.
 pub fn ringed_block(r: &Rules, name: &str, kind: Kind, row: &BusedRow, ring_net: &str) -> Result<Block, String> {
+    ringed_block_with(r, name, kind, row, ring_net, &[])
+}
+
+/// `ringed_block` with no pin for the buses of `local`, nets that the row joins on its own.
+pub fn ringed_block_with(r: &Rules, name: &str, kind: Kind, row: &BusedRow, ring_net: &str, local: &[String]) -> Result<Block, String> {
     let w = wires(r);
+    let buses: Vec<&(String, Rect)> = row.buses.iter().filter(|(net, _)| !local.contains(net)).collect();
     let ring = guard_ring(r, kind, &row.drawing.shapes);
     let mut cells = BTreeMap::new();
     let mut top = Drawing::new(name);
@@ -116,12 +122,12 @@ pub fn ringed_block(r: &Rules, name: &str, kind: Kind, row: &BusedRow, ring_net:
     let inner = extent(&cells, name)?;
 
     // Left edges of the risers: the top bus's first, each lower bus one pitch further right
-    let n = row.buses.len() as i64;
-    let first = row.buses.iter().enumerate().map(|(k, (_, bus))| bus.x1 - w.met2_width - (n - 1 - k as i64) * w.met2_pitch).max();
+    let n = buses.len() as i64;
+    let first = buses.iter().enumerate().map(|(k, (_, bus))| bus.x1 - w.met2_width - (n - 1 - k as i64) * w.met2_pitch).max();
     let mut risers = Vec::new();
     if let Some(first) = first {
         let first = snap_up(first, r.grid);
-        for (k, (net, bus)) in row.buses.iter().enumerate() {
+        for (k, (net, bus)) in buses.iter().enumerate() {
             let x0 = first + (n - 1 - k as i64) * w.met2_pitch;
             let reach = Rect::new(bus.x0, bus.y0, x0 + w.met2_width, bus.y1);
             top.rect(tech::MET2, reach);
@@ -143,11 +149,42 @@ pub fn ringed_block(r: &Rules, name: &str, kind: Kind, row: &BusedRow, ring_net:
     Ok(Block { name: name.to_string(), cells, extent, pins })
 }
 
+/// A placed switch with a pin for each bus, the net that `nets` gives its port, and one for each ring. The buses rise
+/// in a staircase on the right as in `ringed_block`.
+pub fn switch_block(r: &Rules, name: &str, switch: &super::switch::DrawnSwitch, nets: &dyn Fn(&str) -> Result<String, String>, rings: [&str; 2]) -> Result<Block, String> {
+    let w = wires(r);
+    let mut cells = switch.layout.cells.clone();
+    let mut top = Drawing::new(name);
+    top.placed.push(Placed { cell: switch.layout.top.clone(), dx: 0, dy: 0 });
+    cells.insert(name.to_string(), top.clone());
+    let top_y = extent(&cells, name)?.y1;
+
+    let n = switch.buses.len() as i64;
+    let first = switch.buses.iter().enumerate().map(|(k, (_, bus))| bus.x1 - w.met2_width - (n - 1 - k as i64) * w.met2_pitch).max();
+    let first = snap_up(first.ok_or_else(|| format!("{name}: a switch with no bus"))?, r.grid);
+    let mut pins = Vec::new();
+    for (k, (port, bus)) in switch.buses.iter().enumerate() {
+        let x0 = first + (n - 1 - k as i64) * w.met2_pitch;
+        top.rect(tech::MET2, Rect::new(bus.x0, bus.y0, x0 + w.met2_width, bus.y1));
+        top.rect(tech::MET2, Rect::new(x0, bus.y0, x0 + w.met2_width, top_y));
+        pins.push(Pin { net: nets(port)?, x: x0 + w.met2_width / 2 });
+    }
+    for (strap, ring) in switch.straps.iter().zip(rings) {
+        let pin = ring_pin(r, name, &mut top, *strap, &nets(ring)?, &pins, top_y)?;
+        pins.push(pin);
+    }
+
+    cells.insert(name.to_string(), top);
+    let extent = extent(&cells, name)?;
+    Ok(Block { name: name.to_string(), cells, extent, pins })
+}
+
 /// A MiM array with no dummy ring and its two pins. The bottom plate is reached through a met3 tab above its left end
 /// and a via2; the top plate through a met4 tab above its right end, a via3 and a via2 on a met3 pad kept capm.11
 /// from every capm.
-pub fn mim_block(r: &Rules, name: &str, unit_nm: (i64, i64), count: u32, top_net: &str, bottom_net: &str) -> Result<Block, String> {
-    let array = mim::mim_array(r, unit_nm, count, false).map_err(|e| format!("{name}: {e}"))?;
+pub fn mim_block(r: &Rules, name: &str, unit_nm: (i64, i64), count: u32, columns: u32, top_net: &str, bottom_net: &str) -> Result<Block, String> {
+    let array = if columns == 0 { mim::mim_array(r, unit_nm, count, false) } else { mim::mim_columns(r, unit_nm, count, columns) };
+    let array = array.map_err(|e| format!("{name}: {e}"))?;
     let mut top = Drawing::new(name);
     top.placed.push(Placed { cell: array.drawing.name.clone(), dx: 0, dy: 0 });
     let capm_top = array.units.iter().map(|u| u.y1).max().unwrap_or(array.top_plate.y1);

@@ -47,6 +47,7 @@ pub fn draw_in(r: &Rules, cell: &Cell, cells: &[Cell]) -> Result<Layout, String>
     match &cell.placement {
         Placement::Rows { rows, lines } => rows_layout(r, cell, rows, lines).map(|routed| Layout { top: cell.name.clone(), cells: routed.cells }),
         Placement::Beside { lines } => beside(r, cell, cells, lines),
+        Placement::Column { rows, lines } => super::column::column(r, cell, cells, rows, lines).map(|routed| Layout { top: cell.name.clone(), cells: routed.cells }),
         Placement::RingedRow { ring_net } => ringed_row(r, cell, ring_net),
         Placement::MatchedRow { row, ring_net, order } => matched_row(r, cell, row, ring_net, *order),
         Placement::Switch { n_ring_net, p_ring_net } => super::switch::switch(r, cell, n_ring_net, p_ring_net),
@@ -279,8 +280,23 @@ fn bulk_of(cell: &Cell, devices: &[Device]) -> Result<String, String> {
     Ok(bulk)
 }
 
-/// One part of a floorplan as a block with its pins.
-fn part_block(r: &Rules, cell: &Cell, part: &Part) -> Result<Block, String> {
+/// Nets of `devices` that no other device, instance or port of the cell uses, and not `ring_net`.
+fn local_nets(cell: &Cell, devices: &[Device], ring_net: &str) -> Vec<String> {
+    let inside = |d: &Device| devices.iter().any(|o| o.name == d.name);
+    let mut local = Vec::new();
+    for net in devices.iter().flat_map(|d| d.nets.iter()) {
+        let elsewhere = cell.devices.iter().any(|d| !inside(d) && d.nets.contains(net))
+            || cell.instances.iter().any(|i| i.nets.contains(net))
+            || cell.ports.contains(net);
+        if net != ring_net && !elsewhere && !local.contains(net) {
+            local.push(net.clone());
+        }
+    }
+    local
+}
+
+/// One part of a floorplan as a block with its pins. With `drop_local`, a row gives no pin to a net it joins alone.
+pub(super) fn part_block(r: &Rules, cell: &Cell, cells: &[Cell], part: &Part, drop_local: bool) -> Result<Block, String> {
     let prefix = cell.name.clone();
     match part {
         Part::Matched { row: row_name, devices, order } => {
@@ -301,16 +317,32 @@ fn part_block(r: &Rules, cell: &Cell, part: &Part) -> Result<Block, String> {
                 }
                 fingers.extend(std::iter::repeat(row::Finger::of(device)).take(device.parallel as usize));
             }
-            let drawn = row::bused_row(r, kind, cell.unit, &format!("{prefix}_{row_name}_fingers"), &fingers, &ring_net, &[])?;
-            ringed_block(r, &format!("{prefix}_{row_name}"), kind, &drawn, &ring_net)
+            let local = if drop_local { local_nets(cell, &devices, &ring_net) } else { Vec::new() };
+            // Buses of local nets lowest, where no riser crosses them
+            let order: Vec<&str> = local.iter().map(String::as_str).collect();
+            let drawn = row::bused_row(r, kind, cell.unit, &format!("{prefix}_{row_name}_fingers"), &fingers, &ring_net, &order)?;
+            block::ringed_block_with(r, &format!("{prefix}_{row_name}"), kind, &drawn, &ring_net, &local)
         }
-        Part::Mim { device } => {
+        Part::Instance { name } => {
+            let instance = cell.instances.iter().find(|i| &i.name == name).ok_or_else(|| format!("{}: the floorplan names {name}, which is no instance of the cell", cell.name))?;
+            let sub = crate::describe::find(cells, &instance.cell)?;
+            let Placement::Switch { n_ring_net, p_ring_net } = &sub.placement else {
+                return Err(format!("{}: instance {name} of {} is no switch; a row places switches only", cell.name, sub.name));
+            };
+            let drawn = super::switch::drawn(r, sub, n_ring_net, p_ring_net)?;
+            let nets = |port: &str| {
+                let at = sub.ports.iter().position(|p| p == port).ok_or_else(|| format!("{}: {port} is no port of {}", cell.name, sub.name))?;
+                instance.nets.get(at).cloned().ok_or_else(|| format!("{}: instance {name} has no net for {port}", cell.name))
+            };
+            block::switch_block(r, &format!("{prefix}_{}", name.to_lowercase()), &drawn, &nets, [n_ring_net, p_ring_net])
+        }
+        Part::Mim { device, columns } => {
             let [device] = &part_devices(cell, std::slice::from_ref(device))?[..] else { unreachable!("one name gives one device") };
             if device.kind != Kind::Mim || device.series != 1 {
                 return Err(format!("{}: {} is no MiM device of parallel units", cell.name, device.name));
             }
             let (top, bottom) = (device.net("top").unwrap_or_default(), device.net("bottom").unwrap_or_default());
-            mim_block(r, &format!("{prefix}_{}", device.name.to_lowercase()), device.kind.unit_nm(cell.unit), device.parallel, top, bottom)
+            mim_block(r, &format!("{prefix}_{}", device.name.to_lowercase()), device.kind.unit_nm(cell.unit), device.parallel, *columns, top, bottom)
         }
         Part::Resistor { device } => {
             let [device] = &part_devices(cell, std::slice::from_ref(device))?[..] else { unreachable!("one name gives one device") };
@@ -326,18 +358,28 @@ fn part_block(r: &Rules, cell: &Cell, part: &Part) -> Result<Block, String> {
 }
 
 /// Each line's net, and whether it is a supply: the ring net of some part.
-fn line_nets(cell: &Cell, lines: &[String]) -> Vec<(String, bool)> {
+pub(super) fn line_nets(cell: &Cell, lines: &[String]) -> Vec<(String, bool)> {
     lines.iter().map(|net| (net.clone(), cell.devices.iter().any(|d| matches!(d.kind, Kind::Nfet | Kind::Pfet) && d.net("b") == Some(net.as_str())))).collect()
 }
 
-/// A cell of rows of parts, routed, with every device of the cell drawn exactly once.
+/// A cell of rows of parts, routed, with every device of the cell drawn exactly once. A port without a line rises to
+/// the top edge.
 pub fn rows_layout(r: &Rules, cell: &Cell, rows: &[Vec<Part>], lines: &[String]) -> Result<Routed, String> {
-    let mut named: Vec<&str> = Vec::new();
+    placed_once(cell, rows, &[])?;
+    let blocks = rows.iter().map(|row| row.iter().map(|part| part_block(r, cell, &[], part, false)).collect::<Result<Vec<_>, _>>()).collect::<Result<Vec<_>, _>>()?;
+    let extras = router::Extras { port_pins: true, ..Default::default() };
+    router::route_with(r, &cell.name, blocks, &line_nets(cell, lines), &cell.ports, &extras)
+}
+
+/// Checks that `rows` and `elsewhere` draw every device and instance of the cell exactly once.
+pub(super) fn placed_once(cell: &Cell, rows: &[Vec<Part>], elsewhere: &[&str]) -> Result<(), String> {
+    let mut named: Vec<&str> = elsewhere.to_vec();
     for part in rows.iter().flatten() {
         let names: Vec<&str> = match part {
             Part::Matched { devices, .. } => devices.iter().map(String::as_str).collect(),
             Part::Row { devices, .. } => devices.iter().map(String::as_str).collect(),
-            Part::Mim { device } | Part::Resistor { device } => vec![device.as_str()],
+            Part::Mim { device, .. } | Part::Resistor { device } => vec![device.as_str()],
+            Part::Instance { name } => vec![name.as_str()],
         };
         for name in names {
             if named.contains(&name) {
@@ -349,8 +391,10 @@ pub fn rows_layout(r: &Rules, cell: &Cell, rows: &[Vec<Part>], lines: &[String])
     if let Some(device) = cell.devices.iter().find(|d| !named.contains(&d.name.as_str())) {
         return Err(format!("{}: the floorplan leaves out {}", cell.name, device.name));
     }
-    let blocks = rows.iter().map(|row| row.iter().map(|part| part_block(r, cell, part)).collect::<Result<Vec<_>, _>>()).collect::<Result<Vec<_>, _>>()?;
-    router::route(r, &cell.name, blocks, &line_nets(cell, lines), &cell.ports)
+    if let Some(instance) = cell.instances.iter().find(|i| !named.contains(&i.name.as_str())) {
+        return Err(format!("{}: the floorplan leaves out {}", cell.name, instance.name));
+    }
+    Ok(())
 }
 
 /// The instances left to right at the gap between blocks, their lines joined across each gap, and each port labelled
@@ -363,13 +407,19 @@ fn beside(r: &Rules, cell: &Cell, cells: &[Cell], lines: &[String]) -> Result<La
     let mut previous: Option<Vec<router::Line>> = None;
     for instance in &cell.instances {
         let sub = crate::describe::find(cells, &instance.cell)?;
-        let Placement::Rows { rows, lines: sub_lines } = &sub.placement else {
-            return Err(format!("{}: instance {} of {} has no floorplan of rows", cell.name, instance.name, sub.name));
+        let routed = match &sub.placement {
+            Placement::Rows { rows, lines: sub_lines } => rows_layout(r, sub, rows, sub_lines)?,
+            Placement::Column { rows, lines: sub_lines } => super::column::column(r, sub, cells, rows, sub_lines)?,
+            _ => return Err(format!("{}: instance {} of {} has no floorplan of rows", cell.name, instance.name, sub.name)),
         };
-        if sub_lines != lines {
-            return Err(format!("{}: the lines of {} ({}) differ from the cell's ({}); they cannot meet", cell.name, sub.name, sub_lines.join(" "), lines.join(" ")));
+        let foot: Vec<String> = routed.lines.iter().take(lines.len()).map(|l| l.net.clone()).collect();
+        let expected: Vec<String> = lines.iter().map(|net| {
+            let at = instance.nets.iter().position(|n| n.eq_ignore_ascii_case(net));
+            at.map_or(net.clone(), |k| sub.ports[k].clone())
+        }).collect();
+        if foot.iter().map(|n| n.to_ascii_lowercase()).ne(expected.iter().map(|n| n.to_ascii_lowercase())) {
+            return Err(format!("{}: the lines at the foot of {} ({}) differ from the cell's ({}); they cannot meet", cell.name, sub.name, foot.join(" "), lines.join(" ")));
         }
-        let routed = rows_layout(r, sub, rows, sub_lines)?;
         let dx = x - routed.extent.x0;
         top.placed.push(Placed { cell: sub.name.clone(), dx, dy: 0 });
         for (key, drawing) in routed.cells {
@@ -382,7 +432,7 @@ fn beside(r: &Rules, cell: &Cell, cells: &[Cell], lines: &[String]) -> Result<La
         }
         let moved: Vec<router::Line> = routed.lines.iter().map(|l| router::Line { net: l.net.clone(), layer: l.layer, rect: l.rect.shift(dx, 0) }).collect();
         if let Some(before) = &previous {
-            for (left, right) in before.iter().zip(&moved) {
+            for (left, right) in before.iter().zip(&moved).take(lines.len()) {
                 top.rect(left.layer, Rect::new(left.rect.x1 - left.rect.height(), left.rect.y0, right.rect.x0 + right.rect.height(), left.rect.y1));
             }
         }

@@ -97,6 +97,18 @@ fn tie(r: &Rules, d: &mut Drawing, capm: Rect, side: Side) {
 
 /// `count` units of `unit_nm` in the grid that `grid` gives, in a ring of dummies if `dummy_ring`.
 pub fn mim_array(r: &Rules, unit_nm: (i64, i64), count: u32, dummy_ring: bool) -> Result<MimArray, String> {
+    mim_array_in(r, unit_nm, count, dummy_ring, grid(count))
+}
+
+/// `count` units of `unit_nm` `columns` wide, in a full rectangle.
+pub fn mim_columns(r: &Rules, unit_nm: (i64, i64), count: u32, columns: u32) -> Result<MimArray, String> {
+    if columns == 0 || count % columns != 0 {
+        return Err(format!("{count} MiM units do not fill {columns} columns"));
+    }
+    mim_array_in(r, unit_nm, count, false, (columns, count / columns))
+}
+
+fn mim_array_in(r: &Rules, unit_nm: (i64, i64), count: u32, dummy_ring: bool, (columns, rows): (u32, u32)) -> Result<MimArray, String> {
     let (w, l) = unit_nm;
     if count == 0 {
         return Err("a MiM array of no unit".into());
@@ -110,7 +122,6 @@ pub fn mim_array(r: &Rules, unit_nm: (i64, i64), count: u32, dummy_ring: bool) -
     let unit = unit_cap(r, unit_nm);
     // The dummies' met4 stands one capm spacing from the sheet over the active units, which is wider than 3 um.
     let pitch = w + r.capm_space.max(r.met4_wide_space);
-    let (columns, rows) = grid(count);
     let ring = i64::from(dummy_ring);
     let (sites_x, sites_y) = (columns as i64 + 2 * ring, rows as i64 + 2 * ring);
 

@@ -1,6 +1,7 @@
 //! Layout: integer geometry, the primitives, floorplans and the GDS writer.
 
 pub mod block;
+pub mod column;
 pub mod floorplan;
 pub mod gds;
 pub mod geometry;

@@ -5,7 +5,7 @@
 
 use std::collections::BTreeMap;
 
-use super::block::{met2_reach, stub, via_at, wires, Block};
+use super::block::{met2_reach, stub, via_at, wires, Block, Pin};
 use super::geometry::{snap_up, Drawing, Label, Placed, Rect};
 use crate::tech::{self, Layer, Rules};
 
@@ -28,6 +28,37 @@ pub struct Routed {
     pub ports: BTreeMap<String, (Layer, Rect)>,
     /// Each net's met1 tracks, bottom to top.
     pub tracks: BTreeMap<String, Vec<Rect>>,
+    /// The met2 spine of each port that has no line, raised to the cell's top edge for a cell above to reach.
+    pub pins: Vec<Pin>,
+}
+
+/// What a cell asks of the router beyond its rows and lines.
+#[derive(Clone, Debug, Default)]
+pub struct Extras {
+    /// Pins that rise on met2 from `y0`, below the foot, into the first row's channel, right of every spine.
+    pub entries: Vec<(Pin, i64)>,
+    /// Raise every port without a line on a spine of its own to the cell's top edge.
+    pub port_pins: bool,
+    /// Nets whose track in each channel and whose spine lie between those of VSS and VDD.
+    pub shielded: Vec<String>,
+    /// Each block's top at its row's top, so that a short block beside a tall one has short pins.
+    pub align_top: bool,
+}
+
+/// The supply nets that shield a net.
+const SHIELDS: [&str; 2] = ["VSS", "VDD"];
+
+/// `order` with each of `shielded` between VSS and VDD where all three are in it.
+fn shield(order: &mut Vec<String>, shielded: &[String]) {
+    for net in shielded {
+        let present = |n: &str| order.iter().any(|o| o == n);
+        if !present(net) || !SHIELDS.iter().all(|s| present(s)) {
+            continue;
+        }
+        let before = order.iter().take_while(|o| *o != net).filter(|o| !SHIELDS.contains(&o.as_str())).count();
+        order.retain(|o| o != net && !SHIELDS.contains(&o.as_str()));
+        order.splice(before..before, [SHIELDS[0].to_string(), net.clone(), SHIELDS[1].to_string()]);
+    }
 }
 
 /// Heights and gaps of the lines at a cell's foot.
@@ -65,6 +96,11 @@ pub fn block_gap(r: &Rules) -> i64 {
 /// Routes `rows` of blocks (bottom row first) into the cell `name`, with `lines` at its foot (net and whether it is
 /// a supply) and a label for each of `ports`. A net that cannot be routed stops it, naming the net.
 pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, bool)], ports: &[String]) -> Result<Routed, String> {
+    route_with(r, name, rows, lines, ports, &Extras::default())
+}
+
+/// `route` with the entries, port pins and shields of `extras`.
+pub fn route_with(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, bool)], ports: &[String], extras: &Extras) -> Result<Routed, String> {
     let w = wires(r);
     let gap = block_gap(r);
     let margin = r.met1_space.max(r.met2_space) * 2;
@@ -90,9 +126,13 @@ pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, boo
         let mut x = 0;
         let mut row_top = y;
         let mut row_pins = Vec::new();
+        if index == 0 {
+            row_pins.extend(extras.entries.iter().map(|(pin, _)| (pin.net.clone(), pin.x, 0)));
+        }
+        let row_height = row.iter().map(|b| b.extent.height()).max().unwrap_or(0);
         for block in row {
             let dx = x - block.extent.x0;
-            let dy = y - block.extent.y0;
+            let dy = y - block.extent.y0 + if extras.align_top { row_height - block.extent.height() } else { 0 };
             top.placed.push(Placed { cell: block.name.clone(), dx, dy });
             for (key, drawing) in block.cells {
                 if let Some(old) = cells.get(&key) {
@@ -128,12 +168,14 @@ pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, boo
             }
         }
         let mut tracks = BTreeMap::new();
+        shield(&mut order, &extras.shielded);
         for (k, net) in order.iter().enumerate() {
             tracks.insert(net.clone(), row_top + margin + track_half + k as i64 * w.met1_pitch);
         }
         let last = row_top + margin + w.met1_width + (order.len() as i64 - 1).max(0) * w.met1_pitch;
         for (net, x, y0) in row_pins {
-            pins.push((net, index, x, y0));
+            let entry = extras.entries.iter().find(|(pin, _)| index == 0 && pin.net == net && pin.x == x);
+            pins.push((net, index, x, entry.map_or(y0, |(_, from)| *from)));
         }
         channels.push(tracks);
         orders.push(order);
@@ -156,9 +198,25 @@ pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, boo
             }
         }
     }
+    if extras.port_pins {
+        for port in ports {
+            if !lines.iter().any(|(net, _)| net == port) && !spine_nets.contains(port) {
+                spine_nets.push(port.clone());
+            }
+        }
+    }
+    let mut spine_order = spine_nets.clone();
+    shield(&mut spine_order, &extras.shielded);
+    let spine_nets = spine_order;
     let spine_x0 = snap_up(right + margin, r.grid);
     let spine_x = |k: usize| spine_x0 + k as i64 * w.met2_pitch + w.met2_width / 2;
     let width = spine_x0 + spine_nets.len() as i64 * w.met2_pitch + margin;
+    if let Some((pin, _)) = extras.entries.iter().min_by_key(|(pin, _)| pin.x) {
+        let clear = spine_x0 + spine_nets.len() as i64 * w.met2_pitch + w.met2_width / 2;
+        if pin.x < clear {
+            return Err(format!("{name}: the pin of {} enters at x = {} nm, left of the spines' edge at {clear} nm", pin.net, pin.x));
+        }
+    }
     let foot = foot_lines(r, lines, 0, width);
 
     // Tracks, from the leftmost pin to the rightmost pin or the spine
@@ -189,7 +247,11 @@ pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, boo
         via_at(&mut top, r, *x, yc);
     }
 
-    // Spines, with a via at each track and a via2 (and via3) at the line
+    // Spines, with a via at each track and a via2 (and via3) at the line; a port's up to the top edge
+    let mut port_pins = Vec::new();
+    let mut drawn = cells.clone();
+    drawn.insert(name.to_string(), top.clone());
+    let top_edge = super::block::extent(&drawn, name)?.y1;
     let via2_half = r.via2_size / 2;
     let via2_reach = via2_half + r.met2_enc_via2_dir;
     let pad_side = snap_up(((r.met3_area as f64).sqrt().ceil() as i64).max(r.via3_size + 2 * r.met3_enc_via3_dir), r.grid);
@@ -215,7 +277,12 @@ pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, boo
             }
         }
         let lo = lo.ok_or_else(|| format!("{name}: net {net} cannot be routed: a spine with no track"))?;
+        let raised = extras.port_pins && ports.contains(net) && line.is_none();
+        let hi = if raised { top_edge } else { hi };
         stub(&mut top, r, x, lo, hi);
+        if raised {
+            port_pins.push(Pin { net: net.clone(), x });
+        }
     }
 
     // Lines and labels
@@ -239,5 +306,5 @@ pub fn route(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String, boo
 
     cells.insert(name.to_string(), top.clone());
     let extent = super::block::extent(&cells, name)?;
-    Ok(Routed { top, cells, extent, lines: foot, ports: port_places, tracks: track_rects })
+    Ok(Routed { top, cells, extent, lines: foot, ports: port_places, tracks: track_rects, pins: port_pins })
 }

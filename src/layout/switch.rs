@@ -1,6 +1,6 @@
 //! The transmission-gate switch. The NMOS fingers lie in one bused row inside a p+ ring and the PMOS fingers in
 //! another inside an n+ ring in n-well, the two rings side by side. Each row runs dummy at A, half, dummy at B, half,
-//! so that its diffusion is unbroken (columns A A B B A). Both rows bus their nets in the order of the cell's ports,
+//! so that its diffusion is unbroken (columns A A B B A). Both rows bus their nets in one order, B lowest,
 //! so that each net's two met2 buses lie at one height and are joined straight across the gap.
 
 use std::collections::BTreeMap;
@@ -49,12 +49,19 @@ pub fn switch_fingers(cell: &str, devices: &[&Device]) -> Result<Vec<Finger>, St
     Ok(fingers)
 }
 
-/// The two bused rows of a switch, NMOS then PMOS, each with its buses in the order of the cell's ports.
+/// The switch's buses, bottom to top.
+pub const BUS_ORDER: [&str; 4] = ["B", "A", "PH", "PHB"];
+
+/// The two bused rows of a switch, NMOS then PMOS, each with its buses in the order of `BUS_ORDER`.
 pub fn switch_rows(r: &Rules, cell: &Cell, n_ring_net: &str, p_ring_net: &str) -> Result<[BusedRow; 2], String> {
     if let Some(other) = cell.devices.iter().find(|d| !matches!(d.kind, Kind::Nfet | Kind::Pfet)) {
         return Err(format!("{}: device {} is a {:?}; a switch holds transistors only", cell.name, other.name, other.kind));
     }
-    let bus_order: Vec<&str> = cell.ports.iter().map(String::as_str).filter(|p| *p != n_ring_net && *p != p_ring_net).collect();
+    // B lowest, with A between it and the phases' buses: B is S1's side on INN
+    let bus_order: Vec<&str> = BUS_ORDER.to_vec();
+    if let Some(port) = cell.ports.iter().find(|p| *p != n_ring_net && *p != p_ring_net && !BUS_ORDER.contains(&p.as_str())) {
+        return Err(format!("{}: port {port} is none of the switch's buses {}", cell.name, BUS_ORDER.join(" ")));
+    }
     let mut rows = Vec::new();
     for (kind, ring_net, side) in [(Kind::Nfet, n_ring_net, "nmos"), (Kind::Pfet, p_ring_net, "pmos")] {
         let devices: Vec<&Device> = cell.devices.iter().filter(|d| d.kind == kind).collect();
@@ -109,6 +116,17 @@ fn ringed(row: &BusedRow, ring: &GuardRing) -> Vec<(Layer, Rect)> {
 
 /// The switch cell: both rings side by side, each net's buses joined across the gap, ports labelled.
 pub fn switch(r: &Rules, cell: &Cell, n_ring_net: &str, p_ring_net: &str) -> Result<Layout, String> {
+    Ok(drawn(r, cell, n_ring_net, p_ring_net)?.layout)
+}
+
+/// A drawn switch with its joined buses, bottom to top, and the top straps of its NMOS and PMOS rings.
+pub struct DrawnSwitch {
+    pub layout: Layout,
+    pub buses: Vec<(String, Rect)>,
+    pub straps: [Rect; 2],
+}
+
+pub fn drawn(r: &Rules, cell: &Cell, n_ring_net: &str, p_ring_net: &str) -> Result<DrawnSwitch, String> {
     let [n_row, p_row] = switch_rows(r, cell, n_ring_net, p_ring_net)?;
     let n_ring = guard_ring(r, Kind::Nfet, &n_row.drawing.shapes);
     let p_ring = guard_ring(r, Kind::Pfet, &p_row.drawing.shapes);
@@ -124,6 +142,7 @@ pub fn switch(r: &Rules, cell: &Cell, n_ring_net: &str, p_ring_net: &str) -> Res
     if nets(&n_row) != nets(&p_row) {
         return Err(format!("{}: the NMOS row buses {:?} and the PMOS row {:?}; a switch joins the same nets", cell.name, nets(&n_row), nets(&p_row)));
     }
+    let mut buses = Vec::new();
     for ((net, n_bus), (_, p_bus)) in n_row.buses.iter().zip(&p_row.buses) {
         let p_bus = p_bus.shift(dx, 0);
         if (n_bus.y0, n_bus.y1) != (p_bus.y0, p_bus.y1) {
@@ -132,9 +151,11 @@ pub fn switch(r: &Rules, cell: &Cell, n_ring_net: &str, p_ring_net: &str) -> Res
         let join = n_bus.union(&p_bus);
         top.rect(tech::MET2, join);
         label(r, &mut top, tech::MET2, net, join);
+        buses.push((net.clone(), join));
     }
     label(r, &mut top, tech::MET1, n_ring_net, n_ring.strap[0]);
     label(r, &mut top, tech::MET1, p_ring_net, p_ring.strap[0].shift(dx, 0));
     cells.insert(cell.name.clone(), top);
-    Ok(Layout { top: cell.name.clone(), cells })
+    let straps = [n_ring.strap[1], p_ring.strap[1].shift(dx, 0)];
+    Ok(DrawnSwitch { layout: Layout { top: cell.name.clone(), cells }, buses, straps })
 }
