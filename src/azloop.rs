@@ -1,7 +1,8 @@
 //! The auto-zero loop's phase margin by Middlebrook's double injection, on kedcol_cmp's own netlist.
 //! The netlist is copied with INN split at S1's terminals, and a voltage source in series and a current source into
-//! INN are placed across the split. Two AC runs with the AZ phase held give the voltage and current return ratios,
-//! from which T = (Tv Ti - 1)/(Tv + Ti + 2), its unity crossing and the margin there follow.
+//! INN are placed across the split. In Magic's flat extraction S1's terminals are the drains and sources on the
+//! column's INN. Two AC runs with the AZ phase held give the voltage and current return ratios, from which
+//! T = (Tv Ti - 1)/(Tv + Ti + 2), its unity crossing and the margin there follow.
 
 use std::fs;
 use std::path::Path;
@@ -9,16 +10,25 @@ use std::path::Path;
 use crate::complex::Complex;
 use crate::{bench, ngspice};
 
-/// Where the loop is broken: the net `net` at the terminals of the switch `switch` in the cell `cell`.
+/// Where the loop is broken: the net `net` at the terminals of the switch `switch` in the cell `cell`, which the top
+/// cell holds as `instance`.
 #[derive(Clone, Copy, Debug)]
 pub struct Split<'a> {
     pub cell: &'a str,
+    pub instance: &'a str,
     pub switch: &'a str,
     pub net: &'a str,
 }
 
+impl Split<'_> {
+    /// The net's name in a flat extraction of the top cell, where XCOL/INN becomes xcol_inn.
+    pub fn flat_net(&self) -> String {
+        format!("{}_{}", self.instance, self.net).to_ascii_lowercase()
+    }
+}
+
 /// S1's side of INN in kedcol_col's schematic.
-pub const S1: Split = Split { cell: "kedcol_col", switch: "XS1", net: "INN" };
+pub const S1: Split = Split { cell: "kedcol_col", instance: "XCOL", switch: "XS1", net: "INN" };
 pub const TOP: &str = "kedcol_cmp";
 /// The switch's side of the split.
 pub const RETURN_NET: &str = "inn_s1";
@@ -71,6 +81,16 @@ fn element(line: &str) -> Option<(&str, Vec<&str>, Option<&str>)> {
     }
 }
 
+/// An M element, or an X element on four nodes whose model is a FET, such as sky130_fd_pr__nfet_g5v0d10v5.
+fn is_transistor(name: &str, nodes: &[&str], model: Option<&str>) -> bool {
+    nodes.len() == 4
+        && match name.chars().next().map(|c| c.to_ascii_lowercase()) {
+            Some('m') => true,
+            Some('x') => model.is_some_and(|m| m.to_ascii_lowercase().contains("fet")),
+            _ => false,
+        }
+}
+
 /// Whether the element `name` is the switch `switch` or, in a flattened netlist, one of its devices.
 fn belongs_to(name: &str, switch: &str) -> bool {
     let (name, switch) = (name.to_ascii_lowercase(), switch.to_ascii_lowercase());
@@ -117,17 +137,35 @@ fn instance_path(lines: &[String], top: &str, cell: &str) -> Result<Vec<String>,
     Err(format!("{cell} is not instantiated below {top}"))
 }
 
-/// The netlist with `at.net` split at the switch's terminals, the injection sources across the split inside
-/// `at.cell`, and the path of instances from `top` to that cell.
-pub fn split(netlist: &str, at: &Split, top: &str, source: &str) -> Result<(String, Vec<String>), String> {
-    let lines = logical_lines(netlist);
-    let start = lines
-        .iter()
-        .position(|l| is_subckt(l).is_some_and(|n| n.eq_ignore_ascii_case(at.cell)))
-        .ok_or_else(|| format!("{source} has no subcircuit {}", at.cell))?;
-    let end = start + lines[start..].iter().position(|l| is_ends(l)).ok_or_else(|| format!("{source}: {} has no .ends", at.cell))?;
+/// Where the deck probes the split: the instances below Xdut and the net's name there.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Probe {
+    pub path: Vec<String>,
+    pub net: String,
+}
 
-    let mut out = lines.clone();
+/// The first and the `.ends` line of the subcircuit `cell`, if the netlist has it.
+fn body(lines: &[String], cell: &str, source: &str) -> Result<Option<(usize, usize)>, String> {
+    let Some(start) = lines.iter().position(|l| is_subckt(l).is_some_and(|n| n.eq_ignore_ascii_case(cell))) else {
+        return Ok(None);
+    };
+    let end = start + lines[start..].iter().position(|l| is_ends(l)).ok_or_else(|| format!("{source}: {cell} has no .ends"))?;
+    Ok(Some((start, end)))
+}
+
+/// The netlist with `at.net` split at the switch's terminals and the injection sources across the split, and where
+/// the deck probes it. A netlist without the subcircuit `at.cell` is taken as flat: the net is `at.flat_net()` in
+/// `top`, and the switch's terminals are every transistor's drain or source on it.
+pub fn split(netlist: &str, at: &Split, top: &str, source: &str) -> Result<(String, Probe), String> {
+    let lines = logical_lines(netlist);
+    match body(&lines, at.cell, source)? {
+        Some((start, end)) => split_cell(&lines, start, end, at, top, source),
+        None => split_flat(&lines, at, top, source),
+    }
+}
+
+fn split_cell(lines: &[String], start: usize, end: usize, at: &Split, top: &str, source: &str) -> Result<(String, Probe), String> {
+    let mut out = lines.to_vec();
     let mut moved = 0;
     for (i, line) in lines.iter().enumerate().take(end).skip(start + 1) {
         let Some((name, nodes, _)) = element(line) else { continue };
@@ -149,18 +187,57 @@ pub fn split(netlist: &str, at: &Split, top: &str, source: &str) -> Result<(Stri
     if moved == 0 {
         return Err(format!("{source}: no terminal of {} on {} found in {}, so the loop cannot be split there", at.switch, at.net, at.cell));
     }
-    let path = instance_path(&lines, top, at.cell).map_err(|e| format!("{source}: {e}"))?;
-    out.splice(
-        end..end,
-        [format!("{VOLTAGE_SOURCE} {} {RETURN_NET} dc 0 ac 1", at.net), format!("{CURRENT_SOURCE} 0 {} dc 0 ac 0", at.net)],
-    );
-    Ok((out.join("\n") + "\n", path))
+    let path = instance_path(lines, top, at.cell).map_err(|e| format!("{source}: {e}"))?;
+    Ok((with_sources(out, end, at.net), Probe { path, net: at.net.to_string() }))
+}
+
+fn split_flat(lines: &[String], at: &Split, top: &str, source: &str) -> Result<(String, Probe), String> {
+    let net = at.flat_net();
+    let Some((start, end)) = body(lines, top, source)? else {
+        return Err(format!("{source} has neither a subcircuit {} nor a subcircuit {top}", at.cell));
+    };
+    let mut out = lines.to_vec();
+    let (mut found, mut moved) = (false, 0);
+    for (i, line) in lines.iter().enumerate().take(end).skip(start + 1) {
+        let Some((name, nodes, model)) = element(line) else { continue };
+        if nodes.iter().any(|n| n.eq_ignore_ascii_case(RETURN_NET)) {
+            return Err(format!("{source}: {top} already has a net {RETURN_NET}"));
+        }
+        let on = |k: usize| nodes.get(k).is_some_and(|n| n.eq_ignore_ascii_case(&net));
+        found |= (0..nodes.len()).any(on);
+        if !is_transistor(name, &nodes, model) || !(on(0) || on(2)) {
+            continue;
+        }
+
+        // Drain and source only
+        let mut words: Vec<&str> = line.split_whitespace().collect();
+        for k in [0, 2] {
+            if on(k) {
+                words[k + 1] = RETURN_NET;
+            }
+        }
+        out[i] = words.join(" ");
+        moved += 1;
+    }
+    if !found {
+        return Err(format!("{source} has neither a subcircuit {} nor a net {net} in {top}", at.cell));
+    }
+    if moved == 0 {
+        return Err(format!("{source}: no transistor in {top} has its drain or source on {net}, so the loop cannot be split there"));
+    }
+    Ok((with_sources(out, end, &net), Probe { path: Vec::new(), net }))
+}
+
+/// The lines with the injection sources across the split placed before the `.ends` at `end`.
+fn with_sources(mut lines: Vec<String>, end: usize, net: &str) -> String {
+    lines.splice(end..end, [format!("{VOLTAGE_SOURCE} {net} {RETURN_NET} dc 0 ac 1"), format!("{CURRENT_SOURCE} 0 {net} dc 0 ac 0")]);
+    lines.join("\n") + "\n"
 }
 
 /// The deck of the two AC runs on the split cells, with the AZ phase held, writing `DATA`.
-pub fn deck(header: &Path, cells: &Path, path: &[String], net: &str) -> String {
-    let inside: String = std::iter::once("xdut".to_string()).chain(path.iter().cloned()).collect::<Vec<_>>().join(".");
-    let (forward, back) = (format!("v({inside}.{})", net.to_ascii_lowercase()), format!("v({inside}.{RETURN_NET})"));
+pub fn deck(header: &Path, cells: &Path, probe: &Probe) -> String {
+    let inside: String = std::iter::once("xdut".to_string()).chain(probe.path.iter().cloned()).collect::<Vec<_>>().join(".");
+    let (forward, back) = (format!("v({inside}.{})", probe.net.to_ascii_lowercase()), format!("v({inside}.{RETURN_NET})"));
     let (voltage, current) = (format!("{inside}.{}", VOLTAGE_SOURCE.to_ascii_lowercase()), format!("{inside}.{}", CURRENT_SOURCE.to_ascii_lowercase()));
     format!(
         "* azloop: return ratios of kedcol_cmp's auto-zero loop at INN, written by kedcol azloop
@@ -293,7 +370,7 @@ pub fn margin(samples: &[Sample]) -> Result<Margin, String> {
 /// The whole bench in `dir`: the split copy of `netlist`, the deck on `header`, ngspice, and the margin.
 pub fn run(header: &Path, netlist: &Path, dir: &Path) -> Result<Margin, String> {
     let text = fs::read_to_string(netlist).map_err(|e| format!("cannot read the netlist {}: {e}", netlist.display()))?;
-    let (cells, path) = split(&text, &S1, TOP, &netlist.display().to_string())?;
+    let (cells, probe) = split(&text, &S1, TOP, &netlist.display().to_string())?;
     let header = fs::canonicalize(header).map_err(|e| format!("the header {} is missing ({e})", header.display()))?;
     fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
     let dir = fs::canonicalize(dir).map_err(|e| format!("cannot find {}: {e}", dir.display()))?;
@@ -303,7 +380,7 @@ pub fn run(header: &Path, netlist: &Path, dir: &Path) -> Result<Margin, String> 
     if data.exists() {
         fs::remove_file(&data).map_err(|e| format!("cannot remove the old {}: {e}", data.display()))?;
     }
-    let output = ngspice::run(&dir, "azloop.sp", &deck(&header, &cells_path, &path, S1.net)).map_err(|e| {
+    let output = ngspice::run(&dir, "azloop.sp", &deck(&header, &cells_path, &probe)).map_err(|e| {
         let stderr = fs::read_to_string(dir.join("azloop.err")).unwrap_or_default();
         match bench::voided(&stderr) {
             Some(line) => format!("{e}: {line}"),
@@ -328,8 +405,8 @@ mod tests {
 
     #[test]
     fn split_moves_s1_alone_and_places_the_sources() {
-        let (text, path) = split(COLUMN, &S1, TOP, "x").expect("the column splits");
-        assert_eq!(path, vec!["xcol".to_string()]);
+        let (text, probe) = split(COLUMN, &S1, TOP, "x").expect("the column splits");
+        assert_eq!(probe, Probe { path: vec!["xcol".to_string()], net: "INN".to_string() });
         assert!(text.contains("XS1 VDD VSS OUT inn_s1 zero zero_b kedcol_tg\n"), "{text}");
         assert!(text.contains("XCS INN plate mim w=7 l=7 m=10\n") && text.contains("XS2 VDD VSS plate VREF"), "{text}");
         assert!(text.contains("Vazloop INN inn_s1 dc 0 ac 1\nIazloop 0 INN dc 0 ac 0\n.ends kedcol_col"), "{text}");
@@ -337,13 +414,13 @@ mod tests {
     }
 
     #[test]
-    fn split_of_a_flat_switch_moves_each_device_on_the_net() {
+    fn split_of_a_switch_flattened_by_name_moves_each_device_on_the_net() {
         let flat = "* flat\n.subckt kedcol_cmp VDD VSS VIN VREF OUT\nXS1/XMN INN XCOL/zero OUT VSS nfet w=2\n\
                     XS1/XMP inn\n+ XCOL/zero_b OUT VDD pfet w=2\nXS1/XMNDB INN zb INN VSS nfet\nXM1 load INN tail VSS nfet\n\
                     C5 INN VSS 1f\n.ends kedcol_cmp\n";
-        let at = Split { cell: "kedcol_cmp", switch: "XS1", net: "INN" };
-        let (text, path) = split(flat, &at, TOP, "flat").expect("the flat cell splits");
-        assert!(path.is_empty());
+        let at = Split { cell: "kedcol_cmp", instance: "XCMP", switch: "XS1", net: "INN" };
+        let (text, probe) = split(flat, &at, TOP, "flat").expect("the flat cell splits");
+        assert!(probe.path.is_empty());
         assert!(text.contains("XS1/XMN inn_s1 XCOL/zero OUT VSS nfet w=2\n"), "{text}");
         assert!(text.contains("XS1/XMP inn_s1 XCOL/zero_b OUT VDD pfet w=2\n"), "{text}");
         assert!(text.contains("XS1/XMNDB inn_s1 zb inn_s1 VSS nfet\n"), "{text}");
@@ -356,11 +433,75 @@ mod tests {
         assert!(split(&moved, &S1, TOP, "x").unwrap_err().contains("no terminal of XS1 on INN found in kedcol_col"));
         let renamed = COLUMN.replace("XS1 ", "XS9 ");
         assert!(split(&renamed, &S1, TOP, "x").unwrap_err().contains("no terminal of XS1"));
-        assert!(split(&COLUMN.replace("kedcol_col", "kedcol_cox"), &S1, TOP, "x").unwrap_err().contains("no subcircuit kedcol_col"));
+        assert!(split(&COLUMN.replace("kedcol_col", "kedcol_cox"), &S1, TOP, "x").unwrap_err().contains("neither a subcircuit kedcol_col nor a net xcol_inn"));
         let clash = COLUMN.replace("XCS INN plate", "XCS INN inn_s1");
         assert!(split(&clash, &S1, TOP, "x").unwrap_err().contains("already has a net inn_s1"));
         let orphan = COLUMN.replace("XCOL VDD VSS VIN VREF OUT kedcol_col", "XCOL VDD VSS VIN VREF OUT kedcol_other");
         assert!(split(&orphan, &S1, TOP, "x").unwrap_err().contains("not instantiated below kedcol_cmp"));
+    }
+
+    const FLAT: &str = "* x\n.subckt kedcol_cmp VDD VSS VIN VREF OUT PD AZ AZB\n\
+                        X0 xcol_inn xcol_zero OUT VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.28 w=2 l=1\n\
+                        X1 OUT xcol_zero_b\n+ xcol_inn VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1\n\
+                        X2 xcol_inn xcol_zero_b xcol_inn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1\n\
+                        X3 xcol_xcore_load xcol_inn xcol_xcore_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1\n\
+                        X4 xcol_inn xcol_plate sky130_fd_pr__cap_mim_m3_1 l=7 w=7\n\
+                        X5 OUT xcol_zero_b OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1\n\
+                        Cw0 xcol_inn VSS 2.6e-15\nCw1 OUT xcol_inn 4e-16\n.ends kedcol_cmp\n";
+
+    #[test]
+    fn split_of_a_flat_cmp_moves_the_diffusions_on_the_columns_inn() {
+        let (text, probe) = split(FLAT, &S1, TOP, "flat").expect("the flat comparator splits");
+        assert_eq!(probe, Probe { path: Vec::new(), net: "xcol_inn".to_string() });
+        assert!(text.contains("X0 inn_s1 xcol_zero OUT VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.28 w=2 l=1\n"), "{text}");
+        assert!(text.contains("X1 OUT xcol_zero_b inn_s1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1\n"), "{text}");
+        assert!(text.contains("X2 inn_s1 xcol_zero_b inn_s1 VSS"), "{text}");
+        assert!(text.contains("X3 xcol_xcore_load xcol_inn xcol_xcore_tail VSS"), "the gate moved:\n{text}");
+        assert!(text.contains("X4 xcol_inn xcol_plate sky130_fd_pr__cap_mim_m3_1"), "the MiM moved:\n{text}");
+        assert!(text.contains("X5 OUT xcol_zero_b OUT VSS"), "{text}");
+        assert!(text.contains("Cw0 xcol_inn VSS 2.6e-15\nCw1 OUT xcol_inn 4e-16\n"), "a wiring capacitor moved:\n{text}");
+        assert!(text.contains("Vazloop xcol_inn inn_s1 dc 0 ac 1\nIazloop 0 xcol_inn dc 0 ac 0\n.ends kedcol_cmp"), "{text}");
+        assert_eq!(text.matches("inn_s1").count(), 5, "{text}");
+    }
+
+    #[test]
+    fn split_of_a_flat_cmp_without_the_net_or_its_diffusion_fails() {
+        let elsewhere = FLAT.replace("xcol_inn", "xcol_inx");
+        assert!(split(&elsewhere, &S1, TOP, "x").unwrap_err().contains("x has neither a subcircuit kedcol_col nor a net xcol_inn in kedcol_cmp"));
+        let gates_only: String = FLAT.lines().filter(|l| !["X0 ", "X1 ", "+ ", "X2 "].iter().any(|p| l.starts_with(p))).map(|l| format!("{l}\n")).collect();
+        assert!(split(&gates_only, &S1, TOP, "x").unwrap_err().contains("no transistor in kedcol_cmp has its drain or source on xcol_inn"));
+        let other = FLAT.replace("kedcol_cmp", "kedcol_amp");
+        assert!(split(&other, &S1, TOP, "x").unwrap_err().contains("neither a subcircuit kedcol_col nor a subcircuit kedcol_cmp"));
+        assert!(split(&FLAT.replace("xcol_plate", "inn_s1"), &S1, TOP, "x").unwrap_err().contains("already has a net inn_s1"));
+        assert!(split(&FLAT.replace(".ends kedcol_cmp", ""), &S1, TOP, "x").unwrap_err().contains("kedcol_cmp has no .ends"));
+        assert!(split("", &S1, TOP, "x").is_err());
+    }
+
+    #[test]
+    fn garbled_lines_do_not_stop_the_flat_split() {
+        let garbled = "X9\nX10 xcol_inn\nX11 = w=2\nCw9\n.subckt\nX12 xcol_inn xcol_zero sky130_fd_pr__nfet_g5v0d10v5\n";
+        let (text, _) = split(&format!("+ x\n{}", FLAT.replace("Cw0", &format!("{garbled}Cw0"))), &S1, TOP, "x").expect("the split passes over them");
+        assert!(text.starts_with("+ x\n") && text.contains(garbled) && text.contains("X0 inn_s1 xcol_zero"), "{text}");
+        for cut in 0..FLAT.len() {
+            let _ = split(&FLAT[..cut], &S1, TOP, "x");
+        }
+    }
+
+    #[test]
+    fn deck_probes_the_flat_net_at_the_top() {
+        let flat = deck(Path::new("h"), Path::new("c"), &Probe { path: Vec::new(), net: "xcol_inn".into() });
+        assert!(flat.contains("let tv = -v(xdut.inn_s1) / v(xdut.xcol_inn)\n"), "{flat}");
+        assert!(flat.contains("alter @v.xdut.vazloop[acmag] = 0\nalter @i.xdut.iazloop[acmag] = 1\n"), "{flat}");
+        assert!(flat.contains("let returned = i(v.xdut.vazloop)\n"), "{flat}");
+        let cell = deck(Path::new("h"), Path::new("c"), &Probe { path: vec!["xcol".into()], net: "INN".into() });
+        assert!(cell.contains("let tv = -v(xdut.xcol.inn_s1) / v(xdut.xcol.inn)\n"), "{cell}");
+    }
+
+    #[test]
+    fn s1_names_the_column_as_the_description_does() {
+        let cmp = crate::describe::cmp::cmp(crate::config::Unit { w_nm: 2000, l_nm: 1000 });
+        assert!(cmp.instances.iter().any(|i| i.name == S1.instance && i.cell == S1.cell), "{:?}", cmp.instances);
+        assert_eq!(S1.flat_net(), "xcol_inn");
     }
 
     /// A two-pole loop, T = A / ((1 + s/p1)(1 + s/p2)), with Ti far larger than Tv so that T = Tv nearly.

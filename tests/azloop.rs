@@ -124,6 +124,59 @@ fn missing_or_bad_inputs_fail() {
     assert_fails(&run, "SIGNOFF_HEADER is unset");
 }
 
+/// The flat comparator in the form of Magic's extraction: S1's drains and sources on xcol_inn move to inn_s1, and
+/// the input's gates, Cs and the wiring capacitors stay.
+#[test]
+fn a_flat_netlist_is_split_at_s1s_diffusions_alone() {
+    let text = read(&case("azloop_flat_cmp.spice"));
+    let (cells, probe) = azloop::split(&text, &azloop::S1, azloop::TOP, "azloop_flat_cmp.spice").unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!((probe.path.len(), probe.net.as_str()), (0, "xcol_inn"));
+
+    // Each changed line at its drain or source alone
+    let sources = ["Vazloop xcol_inn inn_s1 dc 0 ac 1", "Iazloop 0 xcol_inn dc 0 ac 0"];
+    let split: Vec<&str> = cells.lines().filter(|l| !sources.contains(l)).collect();
+    assert_eq!(split.len(), text.lines().count(), "{cells}");
+    let mut moved = Vec::new();
+    for (before, after) in text.lines().zip(&split) {
+        let (old, new): (Vec<&str>, Vec<&str>) = (before.split_whitespace().collect(), after.split_whitespace().collect());
+        assert_eq!(old.len(), new.len(), "{before}\nbecame\n{after}");
+        for (k, (o, n)) in old.iter().zip(&new).enumerate() {
+            assert!(o == n || ((k == 1 || k == 3) && (*o, *n) == ("xcol_inn", "inn_s1")), "{before}\nbecame\n{after}");
+        }
+        if old != new {
+            moved.push(old[0]);
+        }
+    }
+    assert_eq!(moved, ["X0", "X1", "X2", "X3", "X4", "X5"], "{cells}");
+    assert!(cells.ends_with(&format!("{}\n{}\n.ends kedcol_cmp\n", sources[0], sources[1])), "{cells}");
+}
+
+#[test]
+fn a_flat_netlist_without_s1_on_the_net_fails() {
+    let scratch = Scratch::new("azloop-flat");
+    let good = header(&scratch, ".param vdd=3.3 cload=2p\n");
+    let fixture = read(&case("azloop_flat_cmp.spice"));
+    let netlist = |name: &str, text: &str| {
+        let path = scratch.file(name);
+        fs::write(&path, text).unwrap();
+        path
+    };
+
+    let renamed = netlist("renamed.spice", &fixture.replace("xcol_inn", "xcol_inx"));
+    assert_fails(&command(&scratch, &good, &renamed), "has neither a subcircuit kedcol_col nor a net xcol_inn in kedcol_cmp");
+
+    // S1's transistors gone, the input's gates and Cs still on the net
+    let s1 = ["X0 ", "X1 ", "X2 ", "X3 ", "X4 ", "X5 "];
+    let rest: String = fixture.lines().filter(|l| !s1.iter().any(|p| l.starts_with(p))).map(|l| format!("{l}\n")).collect();
+    assert_fails(&command(&scratch, &good, &netlist("gates.spice", &rest)), "no transistor in kedcol_cmp has its drain or source on xcol_inn");
+
+    // Garbled
+    let cut = netlist("cut.spice", &fixture[..fixture.len() / 2]);
+    assert_fails(&command(&scratch, &good, &cut), "kedcol_cmp has no .ends");
+    let junk = netlist("junk.spice", "+\n.subckt\nX\n= =\nC1 a\n");
+    assert_fails(&command(&scratch, &good, &junk), "neither a subcircuit kedcol_col nor a subcircuit kedcol_cmp");
+}
+
 /// The command bench on kedcol_cmp's netlist against the deck of separate cells, both at tt, within 2 degrees. The
 /// column's switch logic and its wiring are all that the two leave apart.
 #[test]
@@ -153,7 +206,7 @@ fn the_whole_comparator_agrees_with_separate_cells_at_tt() {
 }
 
 /// The sizing's lag-lead cost at tt against the margin that the loop loses on the benches: the ac bench's pm_deg on
-/// kedcol_amp less az_pm_deg on kedcol_cmp, within the factor of the 1.5x test (design review D20).
+/// kedcol_amp less az_pm_deg on kedcol_cmp, within the factor of the 1.5x test.
 #[test]
 fn the_sizings_lag_lead_cost_holds_against_the_benches_at_tt() {
     let scratch = Scratch::new("azloop-sizing");
