@@ -3,7 +3,7 @@ KEDCOL := target/release/kedcol
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') designs/default.toml data/square_law.toml \
 	signoff/kedcol.limits.toml signoff/kedcol.toml $(wildcard benches/fit/*.sp)
 
-.PHONY: all views test check ratios size sizing-check patched signoff results fit crossings picture clean
+.PHONY: all views test check ratios size sizing-check patched signoff results fit crossings picture pictures clean
 
 all: views
 
@@ -53,11 +53,11 @@ signoff: views
 	signoff sim signoff/kedcol.toml $(BENCHES) --schematic --out build/signoff/kedcol-schematic > build/signoff/kedcol-schematic.log; \
 	exit $$status
 
-# doc/results.md from the report of the last `make signoff`, which this target does not run. The tree must be committed
-# and at the commit that signoff ran on.
-results: $(KEDCOL)
+# doc/results.md from the report of the last `make signoff`, which this target does not run, and the pictures that it
+# names. The tree must be committed and at the commit that signoff ran on.
+results: $(KEDCOL) pictures
 	$(KEDCOL) results --report build/signoff/kedcol/report.json --schematic build/signoff/kedcol-schematic/spec/values.csv \
-		--out doc/results.md
+		--extracted build/signoff/kedcol/netlists/kedcol_cmp.spice --out doc/results.md
 
 # The square-law table of the unit transistors from ngspice at every corner; not part of all.
 fit:
@@ -71,8 +71,14 @@ crossings: views
 
 # A picture of a built cell's layout with KLayout, build/picture/CELL.png: make picture CELL=kedcol_core
 CELL ?= kedcol_amp
+render = klayout -zz -r doc/picture.py -rd gds=build/gds/$(1).gds -rd png=build/picture/$(1).png
 picture: views
-	klayout -zz -r doc/picture.py -rd gds=build/gds/$(CELL).gds -rd png=build/picture/$(CELL).png
+	$(call render,$(CELL))
+
+# The amplifier's and the column's pictures, which doc/results.md names.
+pictures: views
+	$(call render,kedcol_amp)
+	$(call render,kedcol_col)
 
 clean:
 	rm -rf build target

@@ -402,6 +402,13 @@ impl<'a> Flat<'a> {
         Ok(())
     }
 
+    /// The box of every boundary of `name` and what it places, on any layer, in its own coordinates, without
+    /// flattening anything.
+    pub fn extent_of(index: &'a Index<'a>, name: &str) -> Result<Option<[i64; 4]>, String> {
+        let mut flat = Flat { index, layers: &[], max_polygons: 0, record_rows: false, polygons: Vec::new(), rows: Vec::new(), extents: BTreeMap::new() };
+        flat.extent(name)
+    }
+
     /// The box of every boundary of `name` and what it places, on any layer, in its own coordinates.
     fn extent(&mut self, name: &str) -> Result<Option<[i64; 4]>, String> {
         if let Some(known) = self.extents.get(name) {

@@ -113,6 +113,12 @@ enum Command {
         /// The values.csv of `signoff sim --schematic`, for the schematic's figures of rows held after extraction.
         #[arg(long)]
         schematic: Option<PathBuf>,
+        /// Magic's flat extracted netlist of kedcol_cmp from the same run, for INN's coupling to the phase lines.
+        #[arg(long)]
+        extracted: PathBuf,
+        /// The folder of the built GDS, for the outlines of the column and the comparator.
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
         /// The floorplan's text, shown under Layout when the file exists.
         #[arg(long, default_value = "doc/floorplan.md")]
         floorplan: PathBuf,
@@ -158,8 +164,8 @@ fn main() -> ExitCode {
         Command::Azloop => azloop(),
         Command::SizingCheck { design, fit, shorted, benches, run } => sizing_check(design.as_deref(), fit.as_deref(), &shorted, &benches, &run),
         Command::Crossings { netlists, out, runs } => crossings(&netlists, &out, &runs),
-        Command::Results { report, schematic, floorplan, crossings, config, out, runs } => {
-            results(&report, schematic.as_deref(), &floorplan, &crossings, &config, &out, &runs)
+        Command::Results { report, schematic, extracted, gds, floorplan, crossings, config, out, runs } => {
+            results(&report, schematic.as_deref(), &extracted, &gds, &floorplan, &crossings, &config, &out, &runs)
         }
     }
 }
@@ -511,7 +517,7 @@ fn crossings(netlists: &Path, out: &Path, runs: &Path) -> ExitCode {
 const PAIR_STUDY: [&str; 2] = ["kedcol_pair_n", "kedcol_pair_p"];
 
 /// Exit 1 when the results cannot be made from the report; nothing is written then.
-fn results(report: &Path, schematic: Option<&Path>, floorplan: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Path) -> ExitCode {
+fn results(report: &Path, schematic: Option<&Path>, extracted: &Path, gds: &Path, floorplan: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Path) -> ExitCode {
     let (design, table) = match inputs(None, None) {
         Ok(both) => both,
         Err(code) => return code,
@@ -529,7 +535,7 @@ fn results(report: &Path, schematic: Option<&Path>, floorplan: &Path, crossings:
         kedcol::results::ran_on(&text, &commit)?;
         let sizing = kedcol::sizing::size_with_op_caps(&design, &table, &spec, runs)?;
         let cells = kedcol::describe::sized_cells(design.unit, &sizing);
-        let mut extracted = Vec::new();
+        let mut pairs = Vec::new();
         for name in PAIR_STUDY {
             let path = signoff.pex_netlist(name)?;
             let text = std::fs::read_to_string(&path).map_err(|e| format!("cannot read {} ({e}): run make signoff", path.display()))?;
@@ -537,9 +543,22 @@ fn results(report: &Path, schematic: Option<&Path>, floorplan: &Path, crossings:
             let figure = format!("{name}.wiring_fF");
             let recorded = signoff.report.figures.get(&figure).ok_or_else(|| format!("the report has no figure {figure}"))?;
             kedcol::parasitics::agrees_with(&wiring, *recorded)?;
-            extracted.push((name.to_string(), kedcol::parasitics::drain_table(kedcol::describe::find(&cells, name)?, &wiring)?));
+            pairs.push((name.to_string(), kedcol::parasitics::drain_table(kedcol::describe::find(&cells, name)?, &wiring)?));
         }
-        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings, &extracted, floorplan.as_deref())?)?;
+
+        // The comparator's layout
+        let (col, cmp) = (kedcol::describe::find(&cells, "kedcol_col")?, kedcol::describe::find(&cells, "kedcol_cmp")?);
+        let coupling = kedcol::coupling::load(extracted, cmp, col, &cells)?;
+        let figure = format!("{}.wiring_fF", cmp.name);
+        let recorded = signoff.report.figures.get(&figure).ok_or_else(|| format!("the report has no figure {figure}, so {} is not from its run: run make signoff", extracted.display()))?;
+        kedcol::parasitics::agrees_with(&coupling.wiring, *recorded)?;
+        let column = kedcol::results::ColumnLayout {
+            coupling,
+            column: kedcol::outline::load(gds, &col.name)?,
+            comparator: kedcol::outline::load(gds, &cmp.name)?,
+            pitch_um: design.pitch_nm as f64 / 1000.0,
+        };
+        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings, &pairs, &column, floorplan.as_deref())?)?;
         Ok(commit)
     });
     match written {

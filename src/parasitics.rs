@@ -1,15 +1,18 @@
 //! Wiring capacitance by net from a netlist that Magic extracted, and the study of the pair's drains.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 use crate::describe::Cell;
 
-/// The capacitors between each two nets of one extracted cell, in farads.
+/// The capacitors between each two nets of one extracted cell, in farads, and every net that the cell names.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Wiring {
     pub cell: String,
     pub between: BTreeMap<(String, String), f64>,
+    /// The subcircuit's ports and the nodes of its elements, the words between an element's name and its model or
+    /// value.
+    pub nets: BTreeSet<String>,
 }
 
 /// A SPICE number with an optional scale suffix (f, p, n, u, m, a).
@@ -24,29 +27,54 @@ fn value(text: &str) -> Option<f64> {
     lower.parse::<f64>().ok()
 }
 
+/// The lines of a netlist with each continuation (`+`) joined to the line before it, each with the number of its
+/// first line.
+fn joined(text: &str) -> Vec<(usize, String)> {
+    let mut lines: Vec<(usize, String)> = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        match (line.trim_start().strip_prefix('+'), lines.last_mut()) {
+            (Some(rest), Some((_, last))) => {
+                last.push(' ');
+                last.push_str(rest);
+            }
+            _ => lines.push((index + 1, line.to_string())),
+        }
+    }
+    lines
+}
+
 impl Wiring {
-    /// Reads the `C` lines of the subcircuit `cell`. A capacitor line that does not read, a missing subcircuit or
-    /// one with no capacitor is an error.
+    /// Reads the `C` lines of the subcircuit `cell` and the nets it names, a line continued with `+` as one. A
+    /// capacitor line that does not read, a missing subcircuit or one with no capacitor is an error.
     pub fn parse(text: &str, cell: &str, source: &str) -> Result<Wiring, String> {
         let mut inside = false;
         let mut seen = false;
         let mut between: BTreeMap<(String, String), f64> = BTreeMap::new();
-        for (number, line) in text.lines().enumerate() {
+        let mut nets = BTreeSet::new();
+        for (number, line) in joined(text) {
             let words: Vec<&str> = line.split_whitespace().collect();
             match words.first().map(|w| w.to_ascii_lowercase()) {
                 Some(w) if w == ".subckt" => {
                     inside = words.get(1) == Some(&cell);
                     seen |= inside;
+                    if inside {
+                        nets.extend(words[2..].iter().filter(|w| !w.contains('=')).map(|w| w.to_string()));
+                    }
                 }
                 Some(w) if w == ".ends" => inside = false,
-                Some(w) if inside && w.starts_with('c') => {
-                    let bad = || format!("{source}:{}: a capacitor that does not read: {line}", number + 1);
-                    let [_, a, b, v] = words[..] else { return Err(bad()) };
-                    let farads = value(v).filter(|f| f.is_finite() && *f >= 0.0).ok_or_else(bad)?;
-                    let key = if a <= b { (a.to_string(), b.to_string()) } else { (b.to_string(), a.to_string()) };
-                    *between.entry(key).or_insert(0.0) += farads;
+                Some(w) if !inside || w.starts_with('*') || w.starts_with('.') => {}
+                Some(w) => {
+                    let nodes = words.iter().skip(1).take_while(|w| !w.contains('=')).count().saturating_sub(1);
+                    nets.extend(words[1..=nodes].iter().map(|w| w.to_string()));
+                    if w.starts_with('c') {
+                        let bad = || format!("{source}:{number}: a capacitor that does not read: {line}");
+                        let [_, a, b, v] = words[..] else { return Err(bad()) };
+                        let farads = value(v).filter(|f| f.is_finite() && *f >= 0.0).ok_or_else(bad)?;
+                        let key = if a <= b { (a.to_string(), b.to_string()) } else { (b.to_string(), a.to_string()) };
+                        *between.entry(key).or_insert(0.0) += farads;
+                    }
                 }
-                _ => {}
+                None => {}
             }
         }
         if !seen {
@@ -55,7 +83,7 @@ impl Wiring {
         if between.is_empty() {
             return Err(format!("{source}: subcircuit {cell} has no wiring capacitance"));
         }
-        Ok(Wiring { cell: cell.to_string(), between })
+        Ok(Wiring { cell: cell.to_string(), between, nets })
     }
 
     /// Every capacitance on `net`, to any other net.
@@ -151,6 +179,16 @@ mod tests {
         assert!(agrees_with(&wiring, 3.5 * 1.0011).is_err());
         assert!(agrees_with(&wiring, 3.5 * 0.9989).is_err());
         assert!(agrees_with(&wiring, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn a_continued_line_reads_as_one() {
+        let continued = "* t\n.subckt t A B\n+ G\nCw0 A\n+ B 1e-15\nX0 A G B B\n+ sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1\n.ends t\n";
+        let wiring = Wiring::parse(continued, "t", "t.spice").unwrap();
+        assert!((wiring.between("A", "B") - 1e-15).abs() < 1e-24);
+        assert_eq!(wiring.nets.iter().map(String::as_str).collect::<Vec<_>>(), ["A", "B", "G"]);
+        let cut = "* t\n.subckt t A B\nCw0 A B\n+ 1e-15 2e-15\n.ends t\n";
+        assert!(Wiring::parse(cut, "t", "t.spice").unwrap_err().contains("t.spice:3: a capacitor that does not read"));
     }
 
     #[test]

@@ -13,7 +13,9 @@ use std::process::Command;
 
 use serde::Deserialize;
 
+use crate::coupling::{self, Coupling};
 use crate::crossings;
+use crate::outline::Outline;
 use crate::sizing::Prediction;
 use crate::spec::{Row, Spec};
 
@@ -28,6 +30,16 @@ const NETLISTS: [&str; 2] = [SCHEMATIC, LAYOUT];
 
 /// The amplifier's cells, first in the layout's table.
 pub const AMPLIFIER: [&str; 3] = ["kedcol_bias", "kedcol_core", "kedcol_amp"];
+
+/// The comparator's layout as the results show it: INN's coupling to the phase lines in Magic's flat extraction of
+/// kedcol_cmp, the outlines of the column and the comparator from their GDS, and the design's pitch.
+#[derive(Clone, Debug)]
+pub struct ColumnLayout {
+    pub coupling: Coupling,
+    pub column: Outline,
+    pub comparator: Outline,
+    pub pitch_um: f64,
+}
 
 /// The netlist in the results' words.
 pub fn netlist_words(netlist: &str) -> &str {
@@ -661,8 +673,8 @@ impl Signoff {
     }
 
     /// doc/results.md, with `commit` the run's and `predictions` the sizing's at every corner.
-    /// `extracted` holds a table of the drains' wiring capacitance for each cell of the pair study, and `floorplan` the
-    /// text of doc/floorplan.md when there is one.
+    /// `extracted` holds a table of the drains' wiring capacitance for each cell of the pair study, `column` the
+    /// comparator's layout, and `floorplan` the text of doc/floorplan.md when there is one.
     pub fn render(
         &self,
         commit: &str,
@@ -670,6 +682,7 @@ impl Signoff {
         predictions: &[Prediction],
         crossings: &crossings::Study,
         extracted: &[(String, String)],
+        column: &ColumnLayout,
         floorplan: Option<&str>,
     ) -> Result<String, String> {
         let at_corner = |corner: &str| predictions.iter().find(|p| p.corner == corner).ok_or_else(|| format!("the sizing has no prediction at {corner}"));
@@ -885,6 +898,16 @@ impl Signoff {
             }
         }
 
+        // Extracted column
+        let _ = writeln!(out, "\n## Extracted column\n");
+        let _ = writeln!(
+            out,
+            "Magic's flat extraction of kedcol_cmp, in signoff's pex of commit {commit}, gives this wiring capacitance in \
+             fF between INN and each phase line of the column: the gates of its switches, each phase and its \
+             complement, then the ports AZ and AZB. Each figure is the sum of every capacitor between the two nets.\n"
+        );
+        out += &coupling::markdown(&column.coupling);
+
         // Layout
         let _ = writeln!(out, "\n## Layout\n");
         match floorplan {
@@ -925,8 +948,18 @@ impl Signoff {
         }
         let _ = writeln!(
             out,
-            "\n`make picture` renders the amplifier's layout to build/picture/kedcol_amp.png with KLayout (`make picture \
-             CELL=kedcol_core` for another cell). The picture is not committed."
+            "\nThe column's and the comparator's outlines are the box of every shape of the cell and of everything it \
+             places in the built GDS. The column's width stands beside the pitch of the default design.\n"
+        );
+        let _ = writeln!(out, "| cell | width um | pitch um | height um |\n|---|---|---|---|");
+        let (col, cmp) = (&column.column, &column.comparator);
+        let _ = writeln!(out, "| {} | {:.3} | {:.3} | {:.3} |", col.cell, col.width_um, column.pitch_um, col.height_um);
+        let _ = writeln!(out, "| {} | {:.3} |  | {:.3} |", cmp.cell, cmp.width_um, cmp.height_um);
+        let _ = writeln!(
+            out,
+            "\n`make pictures`, which `make results` runs, renders the amplifier's layout to build/picture/kedcol_amp.png \
+             and the column's to build/picture/kedcol_col.png with KLayout (`make picture CELL=kedcol_core` for another \
+             cell). The pictures are not committed."
         );
         Ok(out)
     }
@@ -971,8 +1004,31 @@ fn at_corner(values: &[Value], row: &str, corner: &str, netlist: &str) -> Option
     found.next().is_none().then_some(first.value)
 }
 
-/// The comparator's section: the offset after storage by corner, the threshold split beside the reference's, and the
-/// auto-zero loop's margin beside the amplifier's.
+/// The comparator's rows through power-down and wake-up.
+pub const WAKE_ROWS: [&str; 5] = ["pd_inn_min", "wake_decision_compare_below", "wake_decision_compare_above", "wake_decision_late_below", "wake_decision_late_above"];
+
+/// What the comparator's tables show for a figure that signoff did not give.
+pub const NOT_RUN: &str = "not run";
+
+/// A figure to five significant digits, or not run.
+fn or_not_run(x: Option<f64>) -> String {
+    x.map(significant).unwrap_or_else(|| NOT_RUN.into())
+}
+
+/// The corners of the values of `rows` on either netlist, in the order of `values`.
+fn corners_of<'a>(values: &'a [Value], rows: &[&str]) -> Vec<&'a str> {
+    let mut corners = Vec::new();
+    for v in values.iter().filter(|v| rows.contains(&v.row.as_str())) {
+        if !corners.contains(&v.corner()) {
+            corners.push(v.corner());
+        }
+    }
+    corners
+}
+
+/// The comparator's section: the offset after storage, the threshold split beside the reference's, the auto-zero
+/// loop's margin beside the amplifier's, and the rows through power-down and wake-up. Each of its own rows is shown
+/// at each corner on the schematic and after extraction.
 pub fn comparator(values: &[Value], predictions: &[Prediction]) -> Result<String, String> {
     let mut out = String::from("\n## Comparator\n\n");
     let offsets = spreads(values, "offset_ios")?;
@@ -981,10 +1037,24 @@ pub fn comparator(values: &[Value], predictions: &[Prediction]) -> Result<String
         return Ok(out);
     }
     out += "The offset after input offset storage, vos of the ios bench, over signoff's 40 fixed-seed mismatch samples \
-            at each corner. offset_ios holds the mean less and plus 3 sigma within its limits. Sigma is a third of the \
-            3 sigma that signoff gives.\n\n| corner | netlist | mean mV | sigma mV | 3 sigma mV |\n|---|---|---|---|---|\n";
-    for o in &offsets {
-        let _ = writeln!(out, "| {} | {} | {} | {} | {} |", o.corner, netlist_words(&o.netlist), significant(o.mean), significant(o.three_sigma / 3.0), significant(o.three_sigma));
+            at each corner, on the schematic and after extraction. offset_ios holds the mean less and plus 3 sigma \
+            within its limits. Sigma is a third of the 3 sigma that signoff gives. A figure that signoff did not give \
+            reads not run, here and in the tables below.\n\n\
+            | corner | mean mV schematic | extracted | sigma mV schematic | extracted | mean - 3 sigma mV schematic | extracted | mean + 3 sigma mV schematic | extracted |\n\
+            |---|---|---|---|---|---|---|---|---|\n";
+    for corner in corners_of(values, &["offset_ios"]) {
+        let figures = |figure: fn(&Spread) -> f64| {
+            let on = |netlist: &str| offsets.iter().find(|o| o.corner == corner && o.netlist == netlist).map(figure);
+            NETLISTS.map(|netlist| or_not_run(on(netlist))).join(" | ")
+        };
+        let _ = writeln!(
+            out,
+            "| {corner} | {} | {} | {} | {} |",
+            figures(|o| o.mean),
+            figures(|o| o.three_sigma / 3.0),
+            figures(|o| o.mean - o.three_sigma),
+            figures(|o| o.mean + o.three_sigma)
+        );
     }
 
     // Threshold split
@@ -996,7 +1066,7 @@ pub fn comparator(values: &[Value], predictions: &[Prediction]) -> Result<String
     );
     let mut split = 0;
     for v in values.iter().filter(|v| v.row == "cmp_raw_offset") {
-        let stored = at_corner(values, "cmp_stored_offset", v.corner(), &v.netlist).map(significant).unwrap_or_else(|| "no value".into());
+        let stored = or_not_run(at_corner(values, "cmp_stored_offset", v.corner(), &v.netlist));
         let _ = writeln!(out, "| {} | {} | {} | {stored} |", v.corner(), netlist_words(&v.netlist), significant(v.value));
         split += 1;
     }
@@ -1007,22 +1077,43 @@ pub fn comparator(values: &[Value], predictions: &[Prediction]) -> Result<String
 
     // Auto-zero loop
     out += "\nThe follower's phase margin in the auto-zero phase (az_phase_margin, the azloop bench on kedcol_cmp) beside \
-            the amplifier's own (phase_margin, the ac bench on kedcol_amp) on the same netlist. S1, S2 and Cs cost the \
+            the amplifier's own (phase_margin, the ac bench on kedcol_amp) on each netlist. S1, S2 and Cs cost the \
             difference, which the sizing predicts from their lag-lead at the loop's crossing.\n\n\
-            | corner | netlist | az_phase_margin deg | phase_margin deg | difference deg | sizing's cost deg |\n|---|---|---|---|---|---|\n";
-    let mut loops = 0;
-    for v in values.iter().filter(|v| v.row == "az_phase_margin") {
-        let amplifier = at_corner(values, "phase_margin", v.corner(), &v.netlist);
-        let cost = predictions.iter().find(|p| p.corner == v.corner()).map(|p| format!("{:.1}", p.az_cost_deg)).unwrap_or_else(|| "not predicted".into());
-        let (pm, difference) = match amplifier {
-            Some(pm) => (significant(pm), significant(pm - v.value)),
-            None => ("no value".into(), String::new()),
-        };
-        let _ = writeln!(out, "| {} | {} | {} | {pm} | {difference} | {cost} |", v.corner(), netlist_words(&v.netlist), significant(v.value));
-        loops += 1;
+            | corner | az_phase_margin deg schematic | extracted | phase_margin deg schematic | extracted | difference deg schematic | extracted | sizing's cost deg |\n\
+            |---|---|---|---|---|---|---|---|\n";
+    let corners = corners_of(values, &["az_phase_margin"]);
+    for corner in &corners {
+        let follower = NETLISTS.map(|netlist| at_corner(values, "az_phase_margin", corner, netlist));
+        let amplifier = NETLISTS.map(|netlist| at_corner(values, "phase_margin", corner, netlist));
+        let difference = [0, 1].map(|i| match (follower[i], amplifier[i]) {
+            (Some(az), Some(pm)) => significant(pm - az),
+            _ => String::new(),
+        });
+        let cost = predictions.iter().find(|p| p.corner == *corner).map(|p| format!("{:.1}", p.az_cost_deg)).unwrap_or_else(|| "not predicted".into());
+        let [follower, amplifier] = [follower, amplifier].map(|pair| pair.map(or_not_run).join(" | "));
+        let _ = writeln!(out, "| {corner} | {follower} | {amplifier} | {} | {cost} |", difference.join(" | "));
     }
-    if loops == 0 {
-        out += "| the run gives no value of az_phase_margin | | | | | |\n";
+    if corners.is_empty() {
+        out += "| the run gives no value of az_phase_margin | | | | | | | |\n";
+    }
+
+    // Power-down and wake-up
+    out += "\nINN's lowest voltage through power-down and wake-up (pd_inn_min), and the first decision after wake-up in \
+            each of the azpd bench's four cases, 1 when right. A wake_decision row is named by its case: PD falling in \
+            a compare phase (compare) or just before an AZ phase ends (late), with VIN just below or above VREF.\n\n| corner |";
+    for row in WAKE_ROWS {
+        let name = row.strip_prefix("wake_decision_").unwrap_or(row);
+        let unit = values.iter().find(|v| v.row == row).map(|v| v.unit.as_str()).filter(|u| !u.is_empty() && *u != "-");
+        let _ = write!(out, " {name}{} schematic | extracted |", unit.map(|u| format!(" {u}")).unwrap_or_default());
+    }
+    let _ = writeln!(out, "\n|---|{}", "---|---|".repeat(WAKE_ROWS.len()));
+    let corners = corners_of(values, &WAKE_ROWS);
+    for corner in &corners {
+        let figures: Vec<String> = WAKE_ROWS.iter().flat_map(|row| NETLISTS.map(|netlist| or_not_run(at_corner(values, row, corner, netlist)))).collect();
+        let _ = writeln!(out, "| {corner} | {} |", figures.join(" | "));
+    }
+    if corners.is_empty() {
+        let _ = writeln!(out, "| the run gives no value of pd_inn_min or the wake_decision rows |{}", " |".repeat(2 * WAKE_ROWS.len()));
     }
     Ok(out)
 }
@@ -1210,8 +1301,9 @@ mod tests {
             Value { row: "az_phase_margin".into(), at: "tt cload=2p".into(), value: 69.5, unit: "deg".into(), netlist: SCHEMATIC.into() },
         ];
         let text = comparator(&values, &[]).unwrap();
-        assert!(text.contains("| tt | schematic | -2.5000 | 0.16667 | 0.50000 |"), "{text}");
-        assert!(text.contains("| tt | schematic | 69.500 | 84.500 | 15.000 | not predicted |"), "{text}");
+        assert!(text.contains("| tt | -2.5000 | not run | 0.16667 | not run | -3.0000 | not run | -2.0000 | not run |"), "{text}");
+        assert!(text.contains("| tt | 69.500 | not run | 84.500 | not run | 15.000 |  | not predicted |"), "{text}");
         assert!(text.contains("| the run gives no value of cmp_raw_offset |"), "{text}");
+        assert!(text.contains("| the run gives no value of pd_inn_min or the wake_decision rows |"), "{text}");
     }
 }

@@ -63,10 +63,12 @@ empty HOME and prints the open items.
                                            # with a dummy at both ends
     kedcol fit --out data/square_law.toml  # the square-law fit at every corner (`make fit`; not part of `make`)
     kedcol crossings                       # the benches at ten crossings, data/crossings.toml (`make crossings`)
-    kedcol results --report JSON --schematic CSV --out MD
-                                           # doc/results.md from signoff's report and the schematic's values.csv
+    kedcol results --report JSON --schematic CSV --extracted SPICE [--gds DIR] --out MD
+                                           # doc/results.md from signoff's report, the schematic's values.csv, the
+                                           # flat extraction of kedcol_cmp and the built GDS (default build/gds)
                                            # (`make results`, after `make signoff`)
     make picture [CELL=kedcol_core]        # build/picture/CELL.png of a built GDS with KLayout (default kedcol_amp)
+    make pictures                          # the amplifier's and the column's pictures, which the results name
 
 The azloop bench measures the auto-zero loop's phase margin on kedcol_cmp's own netlist. Signoff runs `kedcol azloop`
 once per corner with `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` set. It copies the netlist with INN split
@@ -88,13 +90,14 @@ the report of the last `make signoff`, which records the commit it ran on; the t
 commit. Signoff holds a row to the extracted netlist once every cell of its bench is laid out, and to the schematic
 until then, so a run holds each row on one netlist only. The results show both, taking the schematic's values of a
 row held after extraction from `make signoff`'s `signoff sim --schematic`. Their Layout section shows
-`doc/floorplan.md` as written, when it exists.
+`doc/floorplan.md` as written, when it exists, and the outlines of the column and the comparator from the built GDS.
 
 Each matched row keeps a dummy finger at each end with gate, source and drain on the ring's net, which LVS drops.
 The pair and the load are common-centroid (A B B A B A A B for four fingers each). The mirror rows interleave
 their two devices at the ratio of their counts. `make test` checks the pair's centroids, the rows' finger counts, and
 the capacitance between each MiM cell's plates from signoff's extraction against the kit's area and perimeter
-figures within 10%. `make results` also shows the extracted wiring capacitance on the drains of the pair and the load.
+figures within 10%. `make results` also shows the extracted wiring capacitance on the drains of the pair and the load,
+and between INN and each phase line of the column in the flat extraction of kedcol_cmp.
 
 The design file holds `columns` (4 to 16), `pitch_um`, `cload_pf` and `[unit]` with `w_um` and `l_um`, the unit
 device of both types (the kit's g5v0d10v5 devices: W from 0.42 um, L from 0.5 um, each to 100 um, on the 5 nm grid).
@@ -114,7 +117,8 @@ src/        main.rs (CLI), config.rs (design input), spec.rs (the specification'
             layout/ (geometry, primitives, row (bused finger rows), mim, resistor, switch, block (primitives with
             their pins), router, floorplan, gds), check.rs (ring check), dummy_check.rs (dummy check), capacitance.rs
             (a MiM cell's plates by hand and extracted), resistance.rs (the resistor chain by hand and extracted),
-            parasitics.rs (wiring capacitance by net from an extracted netlist)
+            parasitics.rs (wiring capacitance by net from an extracted netlist), coupling.rs (INN's to the phase
+            lines), outline.rs (a built cell's width and height)
 designs/    default.toml
 benches/    op, ac, pd, wake, pz, sysoff and cmp decks of the amplifier, ios and azpd of the comparator; fit/ (decks of
             make fit)
