@@ -1,5 +1,5 @@
 * ios: offset of kedcol_cmp after input offset storage, from the trip points of a slow ramp up and back down
-.param vdd=3.3 cload=2p vref=1.65 span=30m ramp=30u step=10n
+.param vdd=3.3 cload=2p vref=1.65 span=30m ramp=30u step=20n
 .param tpd=50n taz=120n tzero=2u gap=20n tramp={taz + tzero + 2 * gap + 60n}
 * for .control as well
 .csparam step={step}

@@ -53,7 +53,7 @@ fn against_variant(case: &str, variant: impl Fn(&str) -> String + Sync) -> (f64,
 
 #[test]
 fn ramp_ten_times_slower_at_one_nanosecond_agrees() {
-    let (vos, slow) = against_variant("ios-slow", |text| changed(text, "ramp=30u step=10n", "ramp=300u step=1n"));
+    let (vos, slow) = against_variant("ios-slow", |text| changed(text, "ramp=30u step=20n", "ramp=300u step=1n"));
     println!("vos_mv: {vos} at the bench's ramp and step, {slow} ten times slower at 1 ns");
     assert!((vos - slow).abs() < 0.2, "vos {vos} mV against {slow} mV with a ramp ten times slower and a 1 ns step");
 }

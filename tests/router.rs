@@ -132,3 +132,78 @@ fn the_floorplan_places_every_device_once() {
     let error = floorplan::rows_layout(&r, &core, &stranger, &lines).err().expect("an unknown device drew");
     assert!(error.contains("M99, which is no device"), "{error}");
 }
+
+/// The track of each net in one channel, bottom to top.
+fn channel_order(routed: &Routed) -> Vec<String> {
+    let mut tracks: Vec<(i64, String)> = routed.tracks.iter().map(|(net, rects)| (rects[0].y0, net.clone())).collect();
+    tracks.sort();
+    tracks.into_iter().map(|(_, net)| net).collect()
+}
+
+#[test]
+fn a_shielded_net_lies_between_vss_and_vdd_from_either_side() {
+    let r = tech::sky130();
+    let extras = router::Extras { shielded: vec!["INN".into()], ..Default::default() };
+    let pitch = block::wires(&r).met2_pitch;
+    for (case, pins) in [
+        ("inn_first", vec![("INN", 0), ("zero", 1), ("VDD", 2), ("zero_b", 3), ("VSS", 4)]),
+        ("inn_last", vec![("VSS", 0), ("zero", 1), ("VDD", 2), ("zero_b", 3), ("INN", 4)]),
+    ] {
+        let pins: Vec<(&str, i64)> = pins.into_iter().map(|(net, k)| (net, 1_000 + k * pitch)).collect();
+        let routed = router::route_with(&r, &format!("{case}_cell"), vec![vec![stubs(case, &pins)]], &[], &[], &extras).expect("the channel routes");
+        let order = channel_order(&routed);
+        let at = order.iter().position(|n| n == "INN").unwrap();
+        assert_eq!(&order[at - 1..=at + 1], ["VSS", "INN", "VDD"], "{case}: {order:?}");
+    }
+
+    // Without VDD in the channel nothing moves
+    let pins = [("INN", 1_000), ("zero", 1_000 + pitch), ("VSS", 1_000 + 2 * pitch)];
+    let routed = router::route_with(&r, "unshielded_cell", vec![vec![stubs("unshielded", &pins)]], &[], &[], &extras).expect("the channel routes");
+    assert_eq!(channel_order(&routed), ["INN", "zero", "VSS"]);
+}
+
+#[test]
+fn an_entry_rises_into_the_first_channel_right_of_the_spines_or_stops_the_route() {
+    let r = tech::sky130();
+    let rows = || vec![vec![stubs("low", &[("A", 1_000), ("B", 2_000)])], vec![stubs("high", &[("A", 1_000)])]];
+    let entry = |x: i64| router::Extras { entries: vec![(Pin { net: "B".into(), x }, -5_000)], ..Default::default() };
+    let routed = router::route_with(&r, "entered", rows(), &[], &[], &entry(20_000)).expect("an entry right of the spine routes");
+    assert_eq!(routed.tracks["B"].len(), 1);
+    assert!(routed.tracks["B"][0].x1 > 20_000, "B's track does not reach the entry");
+    let riser = routed.top.shapes.iter().find(|(l, s)| l.name == "met2" && s.y0 == -5_000 && s.x0 < 20_000 && s.x1 > 20_000);
+    assert!(riser.is_some(), "no met2 rises from the entry's foot");
+
+    let error = router::route_with(&r, "crossed", rows(), &[], &[], &entry(1_500)).err().expect("an entry under the spines routed");
+    assert!(error.contains("the pin of B enters at x = 1500 nm, left of the spines' edge"), "{error}");
+}
+
+#[test]
+fn each_port_without_a_line_rises_to_the_top_edge() {
+    let core = routed("kedcol_core");
+    let nets: Vec<&str> = core.pins.iter().map(|p| p.net.as_str()).collect();
+    for port in ["INN", "INP", "OUT"] {
+        assert!(nets.contains(&port), "{port} has no pin at the top: {nets:?}");
+    }
+    assert_eq!(core.pins.len(), 3, "only the ports without a line rise: {nets:?}");
+    let r = tech::sky130();
+    let half = block::wires(&r).met2_width / 2;
+    for pin in &core.pins {
+        let reaches = core.top.shapes.iter().any(|(l, s)| l.name == "met2" && s.x0 == pin.x - half && s.y1 == core.extent.y1);
+        assert!(reaches, "the spine of {} does not reach the top edge at {}", pin.net, core.extent.y1);
+    }
+}
+
+#[test]
+fn aligned_blocks_share_their_row_s_top() {
+    let r = tech::sky130();
+    let mut tall = stubs("tall", &[("A", 1_000)]);
+    let mut drawing = tall.cells["tall"].clone();
+    block::stub(&mut drawing, &r, 1_000, 0, 9_000);
+    tall.cells.insert("tall".into(), drawing);
+    tall.extent = block::extent(&tall.cells, "tall").unwrap();
+    let short = stubs("short", &[("B", 1_000)]);
+    let extras = router::Extras { align_top: true, ..Default::default() };
+    let routed = router::route_with(&r, "aligned_cell", vec![vec![tall, short]], &[], &[], &extras).expect("the row routes");
+    let placed = |name: &str| routed.top.placed.iter().find(|p| p.cell == name).map(|p| p.dy).unwrap();
+    assert_eq!(placed("short") + 2_000, placed("tall") + 9_000, "the short block's top is not at the tall one's");
+}

@@ -113,6 +113,7 @@ pub fn column(r: &Rules, cell: &Cell, cells: &[Cell], rows: &[Vec<Part>], lines:
         let place = if let Some(line) = all_lines.iter().find(|l| &l.net == port) {
             (line.layer, Rect::new(line.rect.x0, line.rect.y0, line.rect.x0 + 2 * line.rect.height(), line.rect.y1))
         } else if let Some((layer, at)) = section.ports.get(port) {
+            top.rect(*layer, at.shift(0, dy));
             (*layer, at.shift(0, dy))
         } else {
             return Err(format!("{}: port {port} reaches neither a line nor the section", cell.name));
@@ -123,5 +124,6 @@ pub fn column(r: &Rules, cell: &Cell, cells: &[Cell], rows: &[Vec<Part>], lines:
 
     all.insert(cell.name.clone(), top.clone());
     let extent = extent(&all, &cell.name)?;
-    Ok(Routed { top, cells: all, extent, lines: all_lines, ports, tracks: BTreeMap::new(), pins: Vec::new() })
+    let tracks = section.tracks.iter().map(|(net, rects)| (net.clone(), rects.iter().map(|t| t.shift(0, dy)).collect())).collect();
+    Ok(Routed { top, cells: all, extent, lines: all_lines, ports, tracks, pins: Vec::new() })
 }
