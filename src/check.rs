@@ -468,7 +468,7 @@ impl<'a> Flat<'a> {
 }
 
 /// The placement of every instance of an array reference.
-fn array_places(r: &gds21::GdsArrayRef) -> Result<Vec<Xform>, String> {
+pub(crate) fn array_places(r: &gds21::GdsArrayRef) -> Result<Vec<Xform>, String> {
     if r.cols < 1 || r.rows < 1 {
         return Err(format!("{} columns by {} rows", r.cols, r.rows));
     }

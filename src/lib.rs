@@ -9,6 +9,7 @@ pub mod complex;
 pub mod config;
 pub mod coupling;
 pub mod crossings;
+pub mod density;
 pub mod describe;
 pub mod dummy_check;
 pub mod fit;

@@ -116,7 +116,7 @@ enum Command {
         /// Magic's flat extracted netlist of kedcol_cmp from the same run, for INN's coupling to the phase lines.
         #[arg(long)]
         extracted: PathBuf,
-        /// The folder of the built GDS, for the outlines of the column and the comparator.
+        /// The folder of the built GDS, for the outlines of the column and the comparator and each metal's share of them.
         #[arg(long, default_value = "build/gds")]
         gds: PathBuf,
         /// The floorplan's text, shown under Layout when the file exists.
@@ -568,6 +568,8 @@ fn results(report: &Path, schematic: Option<&Path>, extracted: &Path, gds: &Path
             coupling,
             column: kedcol::outline::load(gds, &col.name)?,
             comparator: kedcol::outline::load(gds, &cmp.name)?,
+            column_density: kedcol::density::load(gds, &col.name)?,
+            comparator_density: kedcol::density::load(gds, &cmp.name)?,
             pitch_um: design.pitch_nm as f64 / 1000.0,
         };
         kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings, &pairs, &column, floorplan.as_deref())?)?;

@@ -1,6 +1,6 @@
 //! A built cell's width and height: the box of every shape of its GDS's top cell and of everything the cell places.
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use gds21::GdsLibrary;
 
@@ -24,11 +24,17 @@ pub fn of_library(lib: &GdsLibrary, cell: &str, source: &str) -> Result<Outline,
     Ok(Outline { cell: cell.to_string(), width_um: (x1 - x0) as f64 * index.db_um, height_um: (y1 - y0) as f64 * index.db_um })
 }
 
-/// The outline of `cell` from CELL.gds in `dir`.
-pub fn load(dir: &Path, cell: &str) -> Result<Outline, String> {
+/// The built GDS of `cell`, CELL.gds in `dir`.
+pub fn built(dir: &Path, cell: &str) -> Result<PathBuf, String> {
     let path = dir.join(format!("{cell}.gds"));
     if !path.is_file() {
         return Err(format!("no GDS of {cell} at {}: run make", path.display()));
     }
+    Ok(path)
+}
+
+/// The outline of `cell` from CELL.gds in `dir`.
+pub fn load(dir: &Path, cell: &str) -> Result<Outline, String> {
+    let path = built(dir, cell)?;
     of_library(&check::load(&path)?, cell, &path.display().to_string())
 }

@@ -15,6 +15,7 @@ use serde::Deserialize;
 
 use crate::coupling::{self, Coupling};
 use crate::crossings;
+use crate::density::Density;
 use crate::outline::Outline;
 use crate::sizing::Prediction;
 use crate::spec::{Row, Spec};
@@ -32,12 +33,15 @@ const NETLISTS: [&str; 2] = [SCHEMATIC, LAYOUT];
 pub const AMPLIFIER: [&str; 3] = ["kedcol_bias", "kedcol_core", "kedcol_amp"];
 
 /// The comparator's layout as the results show it: INN's coupling to the phase lines in Magic's flat extraction of
-/// kedcol_cmp, the outlines of the column and the comparator from their GDS, and the design's pitch.
+/// kedcol_cmp, the outlines of the column and the comparator from their GDS with each metal's share of them, and the
+/// design's pitch.
 #[derive(Clone, Debug)]
 pub struct ColumnLayout {
     pub coupling: Coupling,
     pub column: Outline,
     pub comparator: Outline,
+    pub column_density: Density,
+    pub comparator_density: Density,
     pub pitch_um: f64,
 }
 
@@ -955,6 +959,7 @@ impl Signoff {
         let (col, cmp) = (&column.column, &column.comparator);
         let _ = writeln!(out, "| {} | {:.3} | {:.3} | {:.3} |", col.cell, col.width_um, column.pitch_um, col.height_um);
         let _ = writeln!(out, "| {} | {:.3} |  | {:.3} |", cmp.cell, cmp.width_um, cmp.height_um);
+        out += &density_table(&column.column_density, &column.comparator_density);
         let _ = writeln!(
             out,
             "\n`make pictures`, which `make results` runs, renders the amplifier's layout to build/picture/kedcol_amp.png \
@@ -963,6 +968,30 @@ impl Signoff {
         );
         Ok(out)
     }
+}
+
+/// Each metal's share of the column and of the comparator beside the kit's bound, and the metals over it.
+pub fn density_table(column: &Density, comparator: &Density) -> String {
+    let mut out = String::from(
+        "\nEach metal's share is the area that its shapes cover in the built GDS, counted once where they overlap, as a \
+         percentage of the cell's box above. The kit's density rules bound each metal from above only.\n\n",
+    );
+    let _ = writeln!(out, "| layer | {} share % | {} share % | bound % |\n|---|---|---|---|", column.cell, comparator.cell);
+    for share in &column.shares {
+        let beside = comparator.shares.iter().find(|s| s.layer == share.layer);
+        let shown = beside.map(|s| significant(s.percent())).unwrap_or_default();
+        let _ = writeln!(out, "| {} | {} | {shown} | {} |", share.layer.name, significant(share.percent()), share.max_percent);
+    }
+    let mut over = Vec::new();
+    for density in [column, comparator] {
+        over.extend(density.shares.iter().filter(|s| s.over()).map(|s| format!("{} of {}", s.layer.name, density.cell)));
+    }
+    match over.len() {
+        0 => out += "\nNo metal of either cell is over its bound.\n",
+        1 => out += &format!("\n{} is over its bound.\n", over[0]),
+        _ => out += &format!("\n{} are over their bounds.\n", list_of(&over)),
+    }
+    out
 }
 
 /// The reference's comparator offsets, Home Work 3, report, comparator circuit (A) and (B).

@@ -24,6 +24,8 @@ pub const VIA2: Layer = Layer { name: "via2", gds: (69, 44) };
 pub const MET3: Layer = Layer { name: "met3", gds: (70, 20) };
 pub const VIA3: Layer = Layer { name: "via3", gds: (70, 44) };
 pub const MET4: Layer = Layer { name: "met4", gds: (71, 20) };
+/// Not drawn by the generator, but read for the density of each metal.
+pub const MET5: Layer = Layer { name: "met5", gds: (72, 20) };
 pub const CAPM: Layer = Layer { name: "capm", gds: (89, 44) };
 pub const NSDM: Layer = Layer { name: "nsdm", gds: (93, 44) };
 pub const PSDM: Layer = Layer { name: "psdm", gds: (94, 20) };
@@ -296,6 +298,11 @@ pub fn sky130() -> Rules {
         hv_nwell_space: 2_000,
     }
 }
+
+/// The kit's density rules, li1.pd.1d and m1.pd.1d to m5.pd.1d in its KLayout density deck, which bound each metal
+/// from above only. A metal covers at most this percentage of the area, so that at least 40% stays clear, or 24% on
+/// met5.
+pub const DENSITY_MAX_PERCENT: [(Layer, i64); 6] = [(LI, 60), (MET1, 60), (MET2, 60), (MET3, 60), (MET4, 60), (MET5, 76)];
 
 /// The kit's smallest and largest unit device of the g5v0d10v5 family, from the bins of its models
 /// (sky130_fd_pr__nfet_g5v0d10v5 and __pfet_g5v0d10v5: W from 0.42 um, L from 0.5 um, each to 100 um).

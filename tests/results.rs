@@ -7,10 +7,12 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use kedcol::coupling;
+use kedcol::density::{Density, Share};
 use kedcol::describe::{self, Cell};
 use kedcol::outline::{self, Outline};
 use kedcol::results::{self, margin, worst, Caught, ColumnLayout, Judged, Measured, Signoff, Value};
 use kedcol::spec::{self, Spec};
+use kedcol::tech;
 
 mod common;
 use common::{read, Scratch};
@@ -43,12 +45,20 @@ fn coupling_of(change: impl FnOnce(&mut String)) -> Result<coupling::Coupling, S
     coupling::of(&text, "kedcol_cmp_extracted.spice", describe::find(&cells, "kedcol_cmp")?, describe::find(&cells, "kedcol_col")?, &cells)
 }
 
-/// The comparator's layout from the hand-written extraction and outlines given here.
+/// A cell's cover of each metal, in the order of the kit's density rules, of a box of 10^6 nm^2.
+fn density_of(cell: &str, covered_nm2: [i128; 6]) -> Density {
+    let shares = tech::DENSITY_MAX_PERCENT.iter().zip(covered_nm2).map(|(&(layer, max_percent), covered_nm2)| Share { layer, covered_nm2, box_nm2: 1_000_000, max_percent });
+    Density { cell: cell.into(), shares: shares.collect() }
+}
+
+/// The comparator's layout from the hand-written extraction, outlines and metal covers given here.
 fn column_layout() -> ColumnLayout {
     ColumnLayout {
         coupling: coupling_of(|_| {}).expect("the hand-written extraction reads"),
         column: Outline { cell: "kedcol_col".into(), width_um: 48.5, height_um: 310.25 },
         comparator: Outline { cell: "kedcol_cmp".into(), width_um: 61.0, height_um: 402.125 },
+        column_density: density_of("kedcol_col", [44_163, 127_464, 95_738, 171_419, 160_418, 0]),
+        comparator_density: density_of("kedcol_cmp", [52_000, 150_000, 110_000, 140_000, 150_000, 3]),
         pitch_um: 50.0,
     }
 }
@@ -138,6 +148,9 @@ fn fixture_renders_the_tables() {
         "## Extracted column",
         "| zero | xcol_zero | 0.175 |",
         "| kedcol_col | 48.500 | 50.000 | 310.250 |\n| kedcol_cmp | 61.000 |  | 402.125 |",
+        "| layer | kedcol_col share % | kedcol_cmp share % | bound % |\n|---|---|---|---|\n| li1 | 4.4163 | 5.2000 | 60 |",
+        "| met3 | 17.142 | 14.000 | 60 |\n| met4 | 16.042 | 15.000 | 60 |\n| met5 | 0 | 0.00030000 | 76 |\n",
+        "No metal of either cell is over its bound.",
         "`SIGNOFF OPEN`",
         "## Crossings",
         "| ff_85_3v0 | ff | 85 | 3 | low, low |",
@@ -740,4 +753,17 @@ fn the_comparators_rows_stand_on_both_netlists_or_say_not_run() {
     ] {
         assert!(text.contains(part), "no {part:?} in\n{text}");
     }
+}
+
+#[test]
+fn a_metal_just_past_its_bound_is_named_and_one_at_it_is_not() {
+    let at = |col: [i128; 6], cmp: [i128; 6]| results::density_table(&density_of("kedcol_col", col), &density_of("kedcol_cmp", cmp));
+    let under = [1, 599_999, 0, 600_000, 0, 760_000];
+    let text = at(under, under);
+    assert!(text.contains("| li1 | 0.00010000 | 0.00010000 | 60 |\n| met1 | 60.000 | 60.000 | 60 |\n| met2 | 0 | 0 | 60 |"), "{text}");
+    assert!(text.contains("\nNo metal of either cell is over its bound.\n"), "{text}");
+    let text = at([1, 599_999, 0, 600_001, 0, 0], under);
+    assert!(text.contains("| met3 | 60.000 | 60.000 | 60 |") && text.contains("\nmet3 of kedcol_col is over its bound.\n"), "{text}");
+    let text = at([1, 600_001, 0, 600_001, 0, 0], [0, 0, 0, 0, 0, 760_001]);
+    assert!(text.contains("\nmet1 of kedcol_col, met3 of kedcol_col and met5 of kedcol_cmp are over their bounds.\n"), "{text}");
 }

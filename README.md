@@ -91,7 +91,8 @@ the report of the last `make signoff`, which records the commit it ran on; the t
 commit. Signoff holds a row to the extracted netlist once every cell of its bench is laid out, and to the schematic
 until then, so a run holds each row on one netlist only. The results show both, taking the schematic's values of a
 row held after extraction from `make signoff`'s `signoff sim --schematic`. Their Layout section shows
-`doc/floorplan.md` as written, when it exists, and the outlines of the column and the comparator from the built GDS.
+`doc/floorplan.md` as written, when it exists, and the outlines of the column and the comparator from the built GDS,
+with each metal's share of them beside the kit's density bound.
 
 Each matched row keeps a dummy finger at each end with gate, source and drain on the ring's net, which LVS drops.
 The pair and the load are common-centroid (A B B A B A A B for four fingers each). The mirror rows interleave
@@ -119,7 +120,7 @@ src/        main.rs (CLI), config.rs (design input), spec.rs (the specification'
             their pins), router, floorplan, gds), check.rs (ring check), dummy_check.rs (dummy check), capacitance.rs
             (a MiM cell's plates by hand and extracted), resistance.rs (the resistor chain by hand and extracted),
             parasitics.rs (wiring capacitance by net from an extracted netlist), coupling.rs (INN's to the phase
-            lines), outline.rs (a built cell's width and height)
+            lines), outline.rs (a built cell's width and height), density.rs (its share of each metal)
 designs/    default.toml
 benches/    op, ac, pd, wake, pz, sysoff and cmp decks of the amplifier, ios and azpd of the comparator; fit/ (decks of
             make fit)
