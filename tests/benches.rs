@@ -123,7 +123,7 @@ fn wake_figures_parse() {
 }
 
 /// The output clamp holds OUT near 0 V in power-down, so the wake bench starts from the bottom rail and not from a
-/// follower already near 1.65 V (design review D1).
+/// follower already near 1.65 V.
 #[test]
 fn wake_starts_from_the_clamped_output() {
     let values = bench_figures("wake", &["t_wake_us", "vout_t0_v"]);
@@ -259,7 +259,7 @@ fn wake_without_overshoot() {
 }
 
 /// OUT held at 0.09 V in power-down passes and reads 0.09 V at t0; at 0.11 V the run fails, since a wake from
-/// near the final value would read short (design review D1).
+/// near the final value would read short.
 #[test]
 fn wake_fails_unless_out_starts_below_a_tenth_of_a_volt() {
     let slots = |hold: &str| [("@R@", "50e3".to_string()), ("@C@", "10e-12".to_string()), ("@HOLD@", hold.to_string())];

@@ -1,4 +1,4 @@
-//! The column's switches through the non-overlap gap (design review D4), on the schematic of kedcol_cmp at tt.
+//! The column's switches through the non-overlap gap, on the schematic of kedcol_cmp at tt.
 
 use std::fs;
 use std::path::Path;
