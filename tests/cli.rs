@@ -134,6 +134,7 @@ refused! {
     pitch_0_005_refused: "fail_pitch_0.005.toml", "pitch_um", "0.005", "um or more, the smallest pitch that fits the column";
     cload_0_refused: "fail_cload_0.toml", "cload_pf", "0", "above 0 pF";
     cload_negative_refused: "fail_cload_-2.toml", "cload_pf", "-2", "above 0 pF";
+    cload_0_001_refused_at_the_default_pitch: "fail_cload_0.001_pitch_50.toml", "pitch_um", "50", "63.47 um or more";
     missing_columns_refused: "fail_missing_columns.toml", "columns", "(missing)", "4 to 16";
     missing_pitch_refused: "fail_missing_pitch_um.toml", "pitch_um", "(missing)", "a number";
     missing_cload_refused: "fail_missing_cload_pf.toml", "cload_pf", "(missing)", "a number";

@@ -73,3 +73,18 @@ fn every_port_of_both_cells_is_labelled_on_metal_in_the_top_cell() {
         }
     }
 }
+
+#[test]
+fn a_narrow_core_moves_right_of_the_section_s_spines() {
+    let mut all = cells();
+    let core = all.iter_mut().find(|c| c.name == "kedcol_core").unwrap();
+    let cc = core.devices.iter_mut().find(|d| d.name == "CC").unwrap();
+    cc.parallel /= 4;
+    let col = column_of(&all);
+    let top = &col.cells["kedcol_col"];
+    let placed = top.placed.iter().find(|p| p.cell == "kedcol_core").expect("the core is placed");
+    assert!(placed.dx > 0, "the narrower core stays at the left edge");
+    let wide = column_of(&cells());
+    let at = wide.cells["kedcol_col"].placed.iter().find(|p| p.cell == "kedcol_core").unwrap();
+    assert_eq!(at.dx, 0, "the default core moved");
+}

@@ -52,26 +52,34 @@ pub fn column(r: &Rules, cell: &Cell, cells: &[Cell], rows: &[Vec<Part>], lines:
     // The section above it, the base's pins entering its first channel
     let foot = router::foot(r);
     let dy = snap_up(core.extent.y1 + router::block_gap(r).max(foot.space), r.grid);
-    let entries: Vec<(Pin, i64)> = core.pins.iter().map(|p| Ok((Pin { net: net_of(&p.net)?, x: p.x }, core.extent.y1 - dy))).collect::<Result<_, String>>()?;
-    let blocks = rows.iter().map(|row| row.iter().map(|part| part_block(r, cell, cells, part, true)).collect::<Result<Vec<_>, _>>()).collect::<Result<Vec<_>, _>>()?;
+    let entries = |dx: i64| -> Result<Vec<(Pin, i64)>, String> { core.pins.iter().map(|p| Ok((Pin { net: net_of(&p.net)?, x: p.x + dx }, core.extent.y1 - dy))).collect() };
+    let blocks = || -> Result<Vec<Vec<super::block::Block>>, String> {
+        rows.iter().map(|row| row.iter().map(|part| part_block(r, cell, cells, part, true)).collect::<Result<Vec<_>, _>>()).collect()
+    };
+    let blocks_now = blocks()?;
     let mut section_ports: Vec<String> = Vec::new();
     for port in &cell.ports {
         let on_line = lines.contains(port);
-        let on_pin = blocks.iter().flatten().flat_map(|b| &b.pins).any(|p| &p.net == port) || entries.iter().any(|(p, _)| &p.net == port);
+        let on_pin = blocks_now.iter().flatten().flat_map(|b| &b.pins).any(|p| &p.net == port) || core.pins.iter().any(|p| net_of(&p.net).is_ok_and(|n| &n == port));
         if on_line || on_pin {
             section_ports.push(port.clone());
         }
     }
-    let extras = Extras { entries, port_pins: false, shielded: vec![SHIELDED.to_string()], align_top: true };
+    // The core moves right where the section's spines would stand over its pins
+    let extras = |dx: i64| -> Result<Extras, String> { Ok(Extras { entries: entries(dx)?, port_pins: false, shielded: vec![SHIELDED.to_string()], align_top: true }) };
     let section_name = format!("{}_section", cell.name);
-    let mut section = router::route_with(r, &section_name, blocks, &line_nets(cell, lines), &section_ports, &extras)?;
+    let far = core.extent.x1 + 1_000_000;
+    let trial = router::route_with(r, &section_name, blocks_now, &line_nets(cell, lines), &section_ports, &extras(far)?)?;
+    let leftmost = core.pins.iter().map(|p| p.x).min().unwrap_or(trial.entry_x);
+    let core_dx = snap_up((trial.entry_x - leftmost).max(0), r.grid);
+    let mut section = router::route_with(r, &section_name, blocks()?, &line_nets(cell, lines), &section_ports, &extras(core_dx)?)?;
     // Labels go in the column's top cell only
     section.top.labels.clear();
     section.cells.insert(section_name.clone(), section.top.clone());
     let band: Vec<Line> = section.lines.iter().map(|l| Line { net: l.net.clone(), layer: l.layer, rect: l.rect.shift(0, dy) }).collect();
 
     let mut top = Drawing::new(cell.name.clone());
-    top.placed.push(Placed { cell: sub.name.clone(), dx: 0, dy: 0 });
+    top.placed.push(Placed { cell: sub.name.clone(), dx: core_dx, dy: 0 });
     top.placed.push(Placed { cell: section_name.clone(), dx: 0, dy });
     let mut all = core.cells.clone();
     for (key, drawing) in section.cells {
@@ -82,7 +90,7 @@ pub fn column(r: &Rules, cell: &Cell, cells: &[Cell], rows: &[Vec<Part>], lines:
     }
 
     // Risers joining each band line to the base's line of its net
-    let right = core.extent.x1.max(section.extent.x1).max(core.pins.iter().map(|p| p.x + w.met2_width / 2).max().unwrap_or(0));
+    let right = (core.extent.x1 + core_dx).max(section.extent.x1).max(core.pins.iter().map(|p| p.x + core_dx + w.met2_width / 2).max().unwrap_or(0));
     let x0 = snap_up(right + margin, r.grid);
     let mut joined = 0;
     for line in &band {
@@ -125,5 +133,5 @@ pub fn column(r: &Rules, cell: &Cell, cells: &[Cell], rows: &[Vec<Part>], lines:
     all.insert(cell.name.clone(), top.clone());
     let extent = extent(&all, &cell.name)?;
     let tracks = section.tracks.iter().map(|(net, rects)| (net.clone(), rects.iter().map(|t| t.shift(0, dy)).collect())).collect();
-    Ok(Routed { top, cells: all, extent, lines: all_lines, ports, tracks, pins: Vec::new() })
+    Ok(Routed { top, cells: all, extent, lines: all_lines, ports, tracks, pins: Vec::new(), entry_x: width })
 }

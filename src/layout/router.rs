@@ -30,6 +30,8 @@ pub struct Routed {
     pub tracks: BTreeMap<String, Vec<Rect>>,
     /// The met2 spine of each port that has no line, raised to the cell's top edge for a cell above to reach.
     pub pins: Vec<Pin>,
+    /// The least x at which an entry clears the spines.
+    pub entry_x: i64,
 }
 
 /// What a cell asks of the router beyond its rows and lines.
@@ -211,8 +213,8 @@ pub fn route_with(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String
     let spine_x0 = snap_up(right + margin, r.grid);
     let spine_x = |k: usize| spine_x0 + k as i64 * w.met2_pitch + w.met2_width / 2;
     let width = spine_x0 + spine_nets.len() as i64 * w.met2_pitch + margin;
+    let clear = spine_x0 + spine_nets.len() as i64 * w.met2_pitch + w.met2_width / 2;
     if let Some((pin, _)) = extras.entries.iter().min_by_key(|(pin, _)| pin.x) {
-        let clear = spine_x0 + spine_nets.len() as i64 * w.met2_pitch + w.met2_width / 2;
         if pin.x < clear {
             return Err(format!("{name}: the pin of {} enters at x = {} nm, left of the spines' edge at {clear} nm", pin.net, pin.x));
         }
@@ -306,5 +308,5 @@ pub fn route_with(r: &Rules, name: &str, rows: Vec<Vec<Block>>, lines: &[(String
 
     cells.insert(name.to_string(), top.clone());
     let extent = super::block::extent(&cells, name)?;
-    Ok(Routed { top, cells, extent, lines: foot, ports: port_places, tracks: track_rects, pins: port_pins })
+    Ok(Routed { top, cells, extent, lines: foot, ports: port_places, tracks: track_rects, pins: port_pins, entry_x: clear })
 }

@@ -1,6 +1,6 @@
-# A small positive load, 1 fF: must build.
+# A small positive load, 1 fF, at a pitch wide enough for its column: must build.
 columns = 8
-pitch_um = 50.0
+pitch_um = 70.0
 cload_pf = 0.001
 
 [unit]

@@ -14,9 +14,9 @@ resistor MB1 as a chain of xhigh_po segments in `kedcol_res`, the square-law fit
 sizing, the amplifier (`kedcol_bias`, `kedcol_core`, `kedcol_amp`) with its benches op, ac, pd, wake and pz, the
 integer-ratio test, the 1.5x test of the hand sizing and the crossings study. The amplifier is laid out by kedcol's
 floorplans and router, and signoff holds its rows to its extracted netlist. The auto-zeroed comparator (`kedcol_col`,
-the column, and `kedcol_cmp`, the column with its own bias cell) is built on the schematic with its benches ios,
-azloop and azpd, and the reference's comparator study cmp and the systematic offset sysoff run on kedcol_amp; its
-layout comes next. `signoff/pending` lists everything that is not built or not met yet.
+the column, and `kedcol_cmp`, the column with its own bias cell) is laid out too, and signoff holds its benches ios,
+azloop and azpd to the extracted kedcol_cmp; the reference's comparator study cmp and the systematic offset sysoff
+run on kedcol_amp. The tiler comes next. `signoff/pending` lists everything that is not built or not met yet.
 
 The column stores the amplifier's offset on Cs (1 pF, 10 MiM units). In the auto-zero phase (AZ high) S1 closes
 OUT to INN and S2 takes Cs's far plate to VREF; in the compare phase (AZB high) S3 takes the plate to VIN, so OUT is
@@ -29,8 +29,10 @@ The amplifier's cells are drawn as rows of primitives, each in its own guard rin
 row. Every net leaves a primitive as a met2 stub at its top edge; in the channel each net has a met1 track of its own,
 and a net in more than one channel, or one that runs along the cell's foot, has a met2 spine of its own right of the
 rows. The foot of the bias cell and of the core carries VSS and VDD on met4 and NBIAS, ZBIAS, PD and PDB on met3 at
-the same heights, the lines that a bank will share. A net that the router cannot route stops `kedcol build` with a
-line naming the net. doc/floorplan.md lists the rows.
+the same heights, the lines that a bank will share. The column places the core at its foot and routes S1, Cs, S2,
+S3 and the switch logic in rows above it, with VSS, VDD, PD, AZ, AZB and VREF in lines of their own just above the
+core. A net that the router cannot route stops `kedcol build` with a line naming the net, and a pitch_um narrower
+than the column (46.99 um) stops it with a line naming the smallest pitch that fits. doc/floorplan.md lists the rows.
 
 ## Set-up
 
@@ -111,16 +113,16 @@ was not fitted for is refused in the same way, since the amplifier cannot be siz
 
 ```
 Cargo.toml Cargo.lock Makefile README.md .ci/run
-src/        main.rs (CLI), config.rs (design input), spec.rs (the specification's corners and rows), tech.rs (layers
-            and rules), units.rs, build.rs (views), describe/ (cells), netlist.rs, ngspice.rs, fit.rs (square-law fit),
-            sizing.rs (hand sizing), sizing_check.rs (its 1.5x test), azloop.rs (the auto-zero loop's margin),
-            offset.rs (the offsets by hand), ratio.rs (integer-ratio test), bench.rs (a bench outside signoff),
-            crossings.rs, pz.rs (roots of .pz), results.rs (doc/results.md), complex.rs,
-            layout/ (geometry, primitives, row (bused finger rows), mim, resistor, switch, block (primitives with
-            their pins), router, floorplan, gds), check.rs (ring check), dummy_check.rs (dummy check), capacitance.rs
-            (a MiM cell's plates by hand and extracted), resistance.rs (the resistor chain by hand and extracted),
-            parasitics.rs (wiring capacitance by net from an extracted netlist), coupling.rs (INN's to the phase
-            lines), outline.rs (a built cell's width and height), density.rs (its share of each metal)
+src/        main.rs (CLI), config.rs (design input), spec.rs (the specification's corners and rows), tech.rs (layers and
+            rules), units.rs, build.rs (views), describe/ (cells), netlist.rs, ngspice.rs, fit.rs (square-law fit),
+            sizing.rs (hand sizing), sizing_check.rs (its 1.5x test), azloop.rs (the auto-zero loop's margin), offset.rs
+            (the offsets by hand), ratio.rs (integer-ratio test), bench.rs (a bench outside signoff), crossings.rs,
+            pz.rs (roots of .pz), results.rs (doc/results.md), complex.rs, layout/ (geometry, primitives, row (bused
+            finger rows), mim, resistor, switch, block (primitives with their pins), router, floorplan, column (the
+            comparator's column), gds), check.rs (ring check), dummy_check.rs (dummy check), capacitance.rs (a MiM
+            cell's plates by hand and extracted), resistance.rs (the resistor chain by hand and extracted),
+            parasitics.rs (wiring capacitance by net from an extracted netlist), coupling.rs (INN's to the phase lines),
+            outline.rs (a built cell's width and height), density.rs (its share of each metal)
 designs/    default.toml
 benches/    op, ac, pd, wake, pz, sysoff and cmp decks of the amplifier, ios and azpd of the comparator; fit/ (decks of
             make fit)
