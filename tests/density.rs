@@ -315,6 +315,7 @@ for name in sys.argv[3:]:
     index = layout.find_layer(layer, datatype)
     area = 0 if index is None else db.Region(cell.begin_shapes_rec(index)).merged().area()
     print(name, area, box.width() * box.height())
+print('box', box.width(), box.height())
 ";
 
 fn klayout_areas(gds: &Path, cell: &str, layers: &[String]) -> Vec<(String, i128, i128)> {
@@ -332,6 +333,7 @@ fn klayout_areas(gds: &Path, cell: &str, layers: &[String]) -> Vec<(String, i128
         .lines()
         .map(|line| match line.split_whitespace().collect::<Vec<_>>()[..] {
             [name, area, box_area] => (name.to_string(), area.parse().expect("an area"), box_area.parse().expect("a box")),
+            ["box", width, height] => ("box".to_string(), width.parse().expect("a width"), height.parse().expect("a height")),
             _ => panic!("KLayout printed {line:?}"),
         })
         .collect()
@@ -345,7 +347,10 @@ fn the_built_columns_shares_agree_with_klayouts_merged_area() {
     for cell in ["kedcol_col", "kedcol_cmp"] {
         let ours = density::load(&gds, cell).unwrap();
         let layers: Vec<String> = ours.shares.iter().map(|s| format!("{}/{}", s.layer.gds.0, s.layer.gds.1)).collect();
-        let theirs = klayout_areas(&gds.join(format!("{cell}.gds")), cell, &layers);
+        let mut theirs = klayout_areas(&gds.join(format!("{cell}.gds")), cell, &layers);
+        let (_, width_nm, height_nm) = theirs.pop().expect("KLayout's box");
+        let outline = kedcol::outline::load(&gds, cell).unwrap();
+        assert_eq!(((outline.width_um * 1000.0).round() as i128, (outline.height_um * 1000.0).round() as i128), (width_nm, height_nm), "{cell}: the outline against KLayout's box");
         assert_eq!(theirs.len(), ours.shares.len(), "{theirs:?}");
         for (share, (name, area, box_area)) in ours.shares.iter().zip(&theirs) {
             let (mine, klayout) = (share.percent(), *area as f64 * 100.0 / *box_area as f64);

@@ -65,7 +65,8 @@ pub fn column(r: &Rules, cell: &Cell, cells: &[Cell], rows: &[Vec<Part>], lines:
             section_ports.push(port.clone());
         }
     }
-    // The core moves right where the section's spines would stand over its pins
+
+    // A trial route with the pins far off finds the spines' edge; a narrower core moves right of it
     let extras = |dx: i64| -> Result<Extras, String> { Ok(Extras { entries: entries(dx)?, port_pins: false, shielded: vec![SHIELDED.to_string()], align_top: true }) };
     let section_name = format!("{}_section", cell.name);
     let far = core.extent.x1 + 1_000_000;
@@ -73,6 +74,7 @@ pub fn column(r: &Rules, cell: &Cell, cells: &[Cell], rows: &[Vec<Part>], lines:
     let leftmost = core.pins.iter().map(|p| p.x).min().unwrap_or(trial.entry_x);
     let core_dx = snap_up((trial.entry_x - leftmost).max(0), r.grid);
     let mut section = router::route_with(r, &section_name, blocks()?, &line_nets(cell, lines), &section_ports, &extras(core_dx)?)?;
+
     // Labels go in the column's top cell only
     section.top.labels.clear();
     section.cells.insert(section_name.clone(), section.top.clone());
