@@ -207,3 +207,16 @@ fn aligned_blocks_share_their_row_s_top() {
     let placed = |name: &str| routed.top.placed.iter().find(|p| p.cell == name).map(|p| p.dy).unwrap();
     assert_eq!(placed("short") + 2_000, placed("tall") + 9_000, "the short block's top is not at the tall one's");
 }
+
+#[test]
+fn cells_side_by_side_whose_lines_differ_do_not_meet() {
+    let mut all = cells();
+    let core = all.iter_mut().find(|c| c.name == "kedcol_core").unwrap();
+    let Placement::Rows { lines, .. } = &mut core.placement else { panic!("the core has no rows") };
+    lines.swap(2, 3);
+    for name in ["kedcol_amp", "kedcol_cmp"] {
+        let cell = describe::find(&all, name).unwrap();
+        let error = floorplan::draw_in(&tech::sky130(), cell, &all).err().unwrap_or_else(|| panic!("{name} drew with the core's lines swapped"));
+        assert!(error.contains("differ from the cell's") && error.contains("they cannot meet"), "{name}: {error}");
+    }
+}

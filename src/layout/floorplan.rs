@@ -413,11 +413,7 @@ fn beside(r: &Rules, cell: &Cell, cells: &[Cell], lines: &[String]) -> Result<La
             _ => return Err(format!("{}: instance {} of {} has no floorplan of rows", cell.name, instance.name, sub.name)),
         };
         let foot: Vec<String> = routed.lines.iter().take(lines.len()).map(|l| l.net.clone()).collect();
-        let expected: Vec<String> = lines.iter().map(|net| {
-            let at = instance.nets.iter().position(|n| n.eq_ignore_ascii_case(net));
-            at.map_or(net.clone(), |k| sub.ports[k].clone())
-        }).collect();
-        if foot.iter().map(|n| n.to_ascii_lowercase()).ne(expected.iter().map(|n| n.to_ascii_lowercase())) {
+        if foot.iter().map(|n| n.to_ascii_lowercase()).ne(lines.iter().map(|n| n.to_ascii_lowercase())) {
             return Err(format!("{}: the lines at the foot of {} ({}) differ from the cell's ({}); they cannot meet", cell.name, sub.name, foot.join(" "), lines.join(" ")));
         }
         let dx = x - routed.extent.x0;
