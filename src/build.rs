@@ -6,9 +6,16 @@ use std::path::{Path, PathBuf};
 use crate::config::{self, Design};
 use crate::describe::{self, Placement};
 use crate::fit::Table;
-use crate::layout::{floorplan, gds};
-use crate::netlist;
+use crate::layout::floorplan;
+use crate::views::{gds, netlist};
 use crate::tech;
+
+/// Every cell of a design: the design sized from a square-law table and the specification, then described at the
+/// sizing's counts.
+pub fn cells(design: &Design, fit: &Table) -> Result<Vec<describe::Cell>, String> {
+    let sizing = crate::sizing::size(design, fit, &crate::spec::embedded()?)?;
+    Ok(describe::sized_cells(design.unit, &sizing.counts))
+}
 
 /// The column that a bank repeats at the pitch.
 pub const COLUMN: &str = "kedcol_col";
@@ -51,7 +58,7 @@ fn write_views(design: &Design, fit: &Table, dir: &Path) -> Result<Vec<String>, 
         fs::create_dir_all(dir.join(view)).map_err(|e| format!("cannot make {}: {e}", dir.join(view).display()))?;
     }
     let mut built = Vec::new();
-    let cells = describe::cells(design, fit)?;
+    let cells = cells(design, fit)?;
     for cell in &cells {
         cell.validate()?;
         let spice = dir.join("spice").join(format!("{}.spice", cell.name));

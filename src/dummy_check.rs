@@ -336,10 +336,10 @@ mod tests {
     #[test]
     fn one_window_cell_past_the_limit_is_refused() {
         let design = crate::config::parse(crate::config::DEFAULT, crate::config::DEFAULT_NAME).expect("the default design");
-        let cells = crate::describe::cells(&design, &crate::fit::embedded().expect("the fit")).expect("the cells");
+        let cells = crate::build::cells(&design, &crate::fit::embedded().expect("the fit")).expect("the cells");
         let pair = crate::describe::find(&cells, "kedcol_pair_n").expect("the pair");
         let layout = crate::layout::floorplan::draw(&tech::sky130(), pair).expect("the pair draws");
-        let lib = crate::layout::gds::library(&layout.top, &layout.cells).expect("the library");
+        let lib = crate::views::gds::library(&layout.top, &layout.cells).expect("the library");
         let source = Path::new("pair");
         // The window's size, from the refusal of a window of no cells
         let e = check_library_within(&lib, source, check::LIMITS, 0).expect_err("no cells");

@@ -145,7 +145,7 @@ fn main() -> ExitCode {
                 Ok(both) => both,
                 Err(code) => return code,
             };
-            let checked = kedcol::describe::cells(&design, &table).map_err(build::PitchError::Layout).and_then(|cells| build::check_pitch(&design, &cells));
+            let checked = kedcol::build::cells(&design, &table).map_err(build::PitchError::Layout).and_then(|cells| build::check_pitch(&design, &cells));
             match checked {
                 Err(build::PitchError::TooSmall(e)) => {
                     eprintln!("kedcol: {e}");
@@ -193,7 +193,7 @@ fn sizing_check(design: Option<&Path>, fit: Option<&Path>, shorted: &Path, bench
         let sizing = kedcol::sizing::size_with_op_caps(&design, &table, &spec, &run.join("caps"))?;
         let corner = spec.typical()?.clone();
         let prediction = sizing.corners.iter().find(|p| p.corner == corner.name).ok_or("the sizing has no typical corner")?;
-        let cells = kedcol::describe::sized_cells(design.unit, &sizing);
+        let cells = kedcol::describe::sized_cells(design.unit, &sizing.counts);
         let (ac, op, roots) = check::simulate(&cells, &corner, sizing.cload_pf, benches, shorted, run)?;
         let comparisons = check::compare(prediction, &check::Simulated { ac: &ac, op: &op, roots: &roots })?;
         let report = check::report(&corner, &comparisons);
@@ -277,7 +277,7 @@ fn count(n: usize, one: &str, many: &str) -> String {
 /// The cells whose description holds no transistor, at any depth of its instances.
 fn cells_without_transistors() -> Result<BTreeSet<String>, String> {
     let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).map_err(|e| e.to_string())?;
-    let cells = kedcol::describe::cells(&design, &kedcol::fit::embedded()?)?;
+    let cells = kedcol::build::cells(&design, &kedcol::fit::embedded()?)?;
     fn holds(cells: &[kedcol::describe::Cell], name: &str) -> bool {
         let Ok(cell) = kedcol::describe::find(cells, name) else { return false };
         cell.devices.iter().any(|d| matches!(d.kind, kedcol::describe::Kind::Nfet | kedcol::describe::Kind::Pfet))
@@ -474,7 +474,7 @@ fn ratios(design: Option<&Path>, fit: Option<&Path>, run: &Path) -> ExitCode {
     let checked = kedcol::spec::embedded()
         .and_then(|spec| kedcol::sizing::size(&design, &table, &spec))
         .and_then(|sizing| {
-            let cells = kedcol::describe::sized_cells(design.unit, &sizing);
+            let cells = kedcol::describe::sized_cells(design.unit, &sizing.counts);
             let mut findings = kedcol::ratio::check_description(&cells, &sizing.counts)?;
             let output = kedcol::ratio::run_op(&cells, run)?;
             findings.extend(kedcol::ratio::check_op(&cells, &output)?);
@@ -546,7 +546,7 @@ fn results(report: &Path, schematic: Option<&Path>, extracted: &Path, gds: &Path
         let text = std::fs::read_to_string(recorded).map_err(|e| format!("cannot read {} ({e}): run make signoff", recorded.display()))?;
         kedcol::results::ran_on(&text, &commit)?;
         let sizing = kedcol::sizing::size_with_op_caps(&design, &table, &spec, runs)?;
-        let cells = kedcol::describe::sized_cells(design.unit, &sizing);
+        let cells = kedcol::describe::sized_cells(design.unit, &sizing.counts);
         let mut pairs = Vec::new();
         for name in PAIR_STUDY {
             let path = signoff.pex_netlist(name)?;

@@ -5,8 +5,9 @@ use std::fs;
 use std::path::Path;
 
 use crate::describe::{self, Cell, Kind};
-use crate::{netlist, ngspice, sizing};
-use crate::sizing::Counts;
+use crate::views::netlist;
+use crate::{ngspice, sizing};
+use crate::describe::Counts;
 
 /// A mirror's current ratio may differ from its count ratio by this fraction in the `.op`.
 pub const OP_TOLERANCE: f64 = 0.10;

@@ -10,11 +10,12 @@ use std::path::Path;
 
 use crate::complex::Complex;
 use crate::config::{Design, InputError};
-use crate::describe::{self, Cell, Kind, MIM_UNIT_NM, SEGMENT_NM};
+use crate::describe::{self, Cell, Counts, Kind, MIM_UNIT_NM, SEGMENT_NM};
 use crate::fit::{CornerFit, Law, Table, SURFACE_POTENTIAL_V};
 use crate::spec::Spec;
 use crate::units::um;
-use crate::{netlist, ngspice};
+use crate::ngspice;
+use crate::views::netlist;
 
 /// Reference current at the typical corner, before the budget is spread over the corners.
 const REFERENCE_UA: f64 = 5.0;
@@ -36,39 +37,6 @@ const PM_MARGIN_DEG: f64 = 15.0;
 const SLEW_TARGET_VUS: f64 = 7.0;
 /// Power-down switches, pull-ups, the clamp and the inverter: one unit each.
 const SWITCH_UNITS: u32 = 1;
-
-/// Every integer count of the amplifier: units of the design's transistor, MiM units, resistor segments.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct Counts {
-    /// M1 and M2, each.
-    pub pair: u32,
-    /// M3 and M4, each.
-    pub load: u32,
-    /// M5.
-    pub tail: u32,
-    /// M6.
-    pub second: u32,
-    /// M7.
-    pub sink: u32,
-    /// MB1, segments in series.
-    pub segments: u32,
-    /// MB2.
-    pub reference: u32,
-    /// MB3, the replica of M6.
-    pub replica: u32,
-    /// MB4, the diode of Mz's gate.
-    pub zdiode: u32,
-    /// MB5, the stack's sink.
-    pub zsink: u32,
-    /// Mz.
-    pub nulling: u32,
-    /// Cc, in MiM units.
-    pub cc: u32,
-    /// Cs, the sampling capacitor, in MiM units.
-    pub cs: u32,
-    /// Each power-down device.
-    pub switch: u32,
-}
 
 /// The first-stage output node's capacitance, the mirror node's and INN's, in farads.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -482,7 +450,7 @@ pub fn caps_deck(cells: &[Cell], models: &str, temp: f64, vdd: f64, cload_pf: f6
 /// The node capacitances of the sized amplifier from a `.op` at each corner, each run in its own folder under `runs`.
 pub fn measured_caps(sizing: &Sizing, unit: crate::config::Unit, spec: &Spec, fit: &Table, runs: &Path) -> Result<Vec<NodeCaps>, String> {
     let root = ngspice::pdk_root()?;
-    let cells = describe::sized_cells(unit, sizing);
+    let cells = describe::sized_cells(unit, &sizing.counts);
     let amp = describe::find(&cells, "kedcol_amp")?;
     let text = netlist::file(amp, &cells)?;
     let mut caps = Vec::new();

@@ -11,7 +11,8 @@ use std::path::Path;
 use crate::describe::{self, Cell, Kind};
 use crate::sizing::{self, Prediction};
 use crate::spec::Corner;
-use crate::{bench, netlist, ngspice, pz};
+use crate::views::netlist;
+use crate::{bench, ngspice, pz};
 
 /// How far a prediction may lie from its simulated twin, either way.
 pub const FACTOR: f64 = 1.5;

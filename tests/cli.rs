@@ -163,7 +163,7 @@ built! {
 #[test]
 fn pitch_at_the_column_width() {
     let default = kedcol::config::parse(kedcol::config::DEFAULT, kedcol::config::DEFAULT_NAME).expect("the default design");
-    let cells = kedcol::describe::cells(&default, &kedcol::fit::embedded().expect("the table")).expect("the cells");
+    let cells = kedcol::build::cells(&default, &kedcol::fit::embedded().expect("the table")).expect("the cells");
     let smallest = kedcol::build::smallest_pitch_nm(&cells).expect("the column's width");
     assert!(smallest > 40_000 && smallest < default.pitch_nm, "the column is {smallest} nm wide");
     let um = |nm: i64| format!("{}", nm as f64 / 1000.0);

@@ -7,7 +7,7 @@ use kedcol::{config, fit, tech};
 
 fn cells() -> Vec<Cell> {
     let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
-    describe::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes")
+    kedcol::build::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes")
 }
 
 fn column_of(all: &[Cell]) -> Routed {

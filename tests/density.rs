@@ -93,7 +93,7 @@ fn the_union_is_the_count_of_covered_unit_squares() {
 /// Writes `cells` with kedcol's writer as TOP.gds in `scratch`.
 fn write(scratch: &Scratch, top: &str, cells: Vec<Drawing>) {
     let cells = cells.into_iter().map(|d| (d.name.clone(), d)).collect();
-    kedcol::layout::gds::write(top, &cells, &scratch.file(&format!("{top}.gds"))).expect("the GDS writes");
+    kedcol::views::gds::write(top, &cells, &scratch.file(&format!("{top}.gds"))).expect("the GDS writes");
 }
 
 fn share(density: &Density, layer: Layer) -> &Share {
@@ -171,7 +171,7 @@ fn placing(scratch: &Scratch, change: impl FnOnce(&mut GdsLibrary)) -> Result<De
     top.rect(tech::MET1, Rect::new(0, 0, 1_000, 1_000));
     top.placed.push(Placed { cell: "leaf".into(), dx: 950, dy: 0 });
     let cells = [leaf, top].into_iter().map(|d| (d.name.clone(), d)).collect();
-    let mut lib = kedcol::layout::gds::library("kedcol_col", &cells).expect("the library is whole");
+    let mut lib = kedcol::views::gds::library("kedcol_col", &cells).expect("the library is whole");
     change(&mut lib);
     lib.save(scratch.file("kedcol_col.gds")).expect("the GDS writes");
     density::load(&scratch.0, "kedcol_col")

@@ -9,7 +9,8 @@ use gds21::{GdsElement, GdsStrans, GdsStruct, GdsStructRef};
 use kedcol::describe::{self, Cell, Kind, Placement};
 use kedcol::dummy_check;
 use kedcol::layout::geometry::{Drawing, Placed, Rect};
-use kedcol::layout::{floorplan, gds, row};
+use kedcol::layout::{floorplan, row};
+use kedcol::views::gds;
 use kedcol::tech;
 
 mod common;
@@ -18,7 +19,7 @@ use common::Scratch;
 fn matched_cells() -> Vec<Cell> {
     let design = kedcol::config::parse(kedcol::config::DEFAULT, kedcol::config::DEFAULT_NAME).expect("the default design");
     let table = kedcol::fit::embedded().expect("the committed fit");
-    let cells = describe::cells(&design, &table).expect("the design sizes");
+    let cells = kedcol::build::cells(&design, &table).expect("the design sizes");
     cells.into_iter().filter(|c| matches!(c.placement, Placement::MatchedRow { .. })).collect()
 }
 

@@ -5,7 +5,8 @@ use std::collections::BTreeSet;
 use gds21::{GdsElement, GdsLibrary};
 use kedcol::config::{self, Unit};
 use kedcol::describe::{self, Kind};
-use kedcol::layout::{floorplan, gds, primitives};
+use kedcol::layout::{floorplan, primitives};
+use kedcol::views::gds;
 use kedcol::tech;
 
 mod common;

@@ -6,8 +6,10 @@ use kedcol::config::{self, Unit};
 use kedcol::describe::{self, prims, Cell, Device, Kind, Order};
 use kedcol::layout::geometry::{Drawing, Rect};
 use kedcol::layout::row::{self, BusedRow, DrawnFinger, Finger};
-use kedcol::layout::{floorplan, gds};
-use kedcol::sizing::{self, Counts};
+use kedcol::layout::floorplan;
+use kedcol::views::gds;
+use kedcol::describe::Counts;
+use kedcol::sizing;
 use kedcol::{fit, spec, tech};
 
 mod common;

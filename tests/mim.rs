@@ -5,7 +5,8 @@ use std::fs;
 
 use kedcol::describe::{self, Cell, Kind};
 use kedcol::layout::geometry::Rect;
-use kedcol::layout::{floorplan, gds, mim};
+use kedcol::layout::{floorplan, mim};
+use kedcol::views::gds;
 use kedcol::{capacitance, config, fit, spec, tech};
 
 mod common;
@@ -15,7 +16,7 @@ const CELLS: [&str; 2] = ["kedcol_mim_cc", "kedcol_mim_cs"];
 
 fn cells() -> Vec<Cell> {
     let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
-    describe::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes")
+    kedcol::build::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes")
 }
 
 fn cell(name: &str) -> Cell {

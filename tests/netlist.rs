@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 
-use kedcol::{config, describe};
+use kedcol::config;
 
 mod common;
 use common::{built_netlist, case, read, Scratch};
@@ -105,7 +105,7 @@ fn op_currents(cell: &str, unit_ua: (f64, f64)) -> (f64, f64) {
     let (ma, mb) = (values["id_ma_ua"], values["id_mb_ua"]);
 
     let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
-    let cells = describe::cells(&design, &kedcol::fit::embedded().expect("the committed fit reads")).expect("the default design sizes");
+    let cells = kedcol::build::cells(&design, &kedcol::fit::embedded().expect("the committed fit reads")).expect("the default design sizes");
     let described = cells.iter().find(|c| c.name == cell).unwrap_or_else(|| panic!("{cell} is not in the description"));
     let parallel = |name: &str| described.devices.iter().find(|d| d.name == name).map(|d| d.parallel).unwrap_or_else(|| panic!("{cell} has no {name}"));
     let (pa, pb) = (parallel("MA"), parallel("MB"));

@@ -149,7 +149,7 @@ fn raw_offset_sigma_against_the_kit_coefficients() {
 
     let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).unwrap();
     let fit = fit::embedded().unwrap();
-    let cells = describe::cells(&design, &fit).unwrap();
+    let cells = kedcol::build::cells(&design, &fit).unwrap();
     let core = describe::find(&cells, "kedcol_core").unwrap();
     let count = |name: &str| core.device(name).unwrap_or_else(|| panic!("kedcol_core has no {name}")).parallel;
     let area_um2 = (design.unit.w_nm * design.unit.l_nm) as f64 / 1e6;

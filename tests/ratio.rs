@@ -3,7 +3,8 @@
 use std::process::Command;
 
 use kedcol::describe::{self, Cell};
-use kedcol::sizing::{self, Counts};
+use kedcol::describe::Counts;
+use kedcol::sizing;
 use kedcol::{config, fit, ratio, spec};
 
 mod common;
@@ -15,7 +16,7 @@ fn sized() -> (Vec<Cell>, Counts) {
     let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
     let sizing = sizing::size(&design, &fit::embedded().expect("the committed fit reads"), &spec::embedded().expect("the specification reads"))
         .expect("the default design sizes");
-    (describe::sized_cells(design.unit, &sizing), sizing.counts)
+    (describe::sized_cells(design.unit, &sizing.counts), sizing.counts)
 }
 
 /// The cells with one device's parallel count changed.

@@ -4,7 +4,8 @@
 use kedcol::describe::{self, Cell, Kind, SEGMENT_NM};
 use kedcol::layout::geometry::Rect;
 use kedcol::layout::resistor::resistor_chain;
-use kedcol::layout::{floorplan, gds};
+use kedcol::layout::floorplan;
+use kedcol::views::gds;
 use kedcol::{config, fit, resistance, spec, tech};
 
 mod common;
@@ -14,7 +15,7 @@ const CELL: &str = "kedcol_res";
 
 fn cell() -> Cell {
     let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
-    let cells = describe::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes");
+    let cells = kedcol::build::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes");
     describe::find(&cells, CELL).expect("the cell is in the description").clone()
 }
 

@@ -34,7 +34,7 @@ fn spec() -> Spec {
 /// Every cell of the default design.
 fn default_cells() -> Vec<Cell> {
     let design = kedcol::config::parse(kedcol::config::DEFAULT, kedcol::config::DEFAULT_NAME).unwrap();
-    describe::cells(&design, &kedcol::fit::embedded().unwrap()).expect("the default design describes")
+    kedcol::build::cells(&design, &kedcol::fit::embedded().unwrap()).expect("the default design describes")
 }
 
 /// INN's coupling in the hand-written extraction of kedcol_cmp, `change` made to its text.
@@ -700,7 +700,7 @@ fn write_gds(scratch: &Scratch, top: &str, leaf_at: (i64, i64)) {
     cell.rect(kedcol::tech::MET1, Rect::new(0, 0, 5_000, 3_000));
     cell.placed.push(Placed { cell: "leaf".into(), dx: leaf_at.0, dy: leaf_at.1 });
     let cells = [leaf, cell].into_iter().map(|d| (d.name.clone(), d)).collect();
-    kedcol::layout::gds::write(top, &cells, &scratch.file(&format!("{top}.gds"))).expect("the GDS writes");
+    kedcol::views::gds::write(top, &cells, &scratch.file(&format!("{top}.gds"))).expect("the GDS writes");
 }
 
 #[test]

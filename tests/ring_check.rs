@@ -9,7 +9,8 @@ use gds21::{GdsArrayRef, GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint,
 use kedcol::check::{self, Mos};
 use kedcol::describe;
 use kedcol::layout::geometry::{ring, Drawing, Placed, Rect};
-use kedcol::layout::{floorplan, gds};
+use kedcol::layout::floorplan;
+use kedcol::views::gds;
 use kedcol::tech::{self, Layer};
 
 mod common;

@@ -7,12 +7,13 @@ use kedcol::describe::{self, Cell, Part, Placement};
 use kedcol::layout::block::{self, Block, Pin};
 use kedcol::layout::geometry::{Drawing, Rect};
 use kedcol::layout::router::{self, Routed};
-use kedcol::layout::{floorplan, gds};
+use kedcol::layout::floorplan;
+use kedcol::views::gds;
 use kedcol::{fit, tech};
 
 fn cells() -> Vec<Cell> {
     let design = config::parse(config::DEFAULT, config::DEFAULT_NAME).expect("the default design parses");
-    describe::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes")
+    kedcol::build::cells(&design, &fit::embedded().expect("the committed fit reads")).expect("the default design sizes")
 }
 
 fn routed(name: &str) -> Routed {

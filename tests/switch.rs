@@ -6,9 +6,10 @@ use kedcol::config::{self, Unit};
 use kedcol::describe::{prims, Cell, Device, Kind};
 use kedcol::layout::geometry::Rect;
 use kedcol::layout::switch::{self, Between};
-use kedcol::layout::{floorplan, gds, row};
+use kedcol::layout::{floorplan, row};
+use kedcol::views::gds;
 use kedcol::tech::{self, Layer};
-use kedcol::netlist;
+use kedcol::views::netlist;
 
 mod common;
 

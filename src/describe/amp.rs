@@ -1,8 +1,7 @@
 //! The amplifier's cells: the bias cell, the core and the amplifier that joins them, at the sizing's counts.
 
-use super::{Cell, Device, Instance, Kind, Order, Part, Placement};
+use super::{Cell, Counts, Device, Instance, Kind, Order, Part, Placement};
 use crate::config::Unit;
-use crate::sizing::Sizing;
 
 pub const BIAS_PORTS: [&str; 6] = ["VDD", "VSS", "PD", "PDB", "NBIAS", "ZBIAS"];
 pub const CORE_PORTS: [&str; 9] = ["VDD", "VSS", "INP", "INN", "OUT", "PD", "PDB", "NBIAS", "ZBIAS"];
@@ -24,8 +23,7 @@ fn row(row: &str, devices: &[&str]) -> Part {
 }
 
 /// MB1 to MB5, the PD inverter, the reference's switch and the pull-downs of the bias lines.
-pub fn bias(unit: Unit, sizing: &Sizing) -> Cell {
-    let c = &sizing.counts;
+pub fn bias(unit: Unit, c: &Counts) -> Cell {
     let sw = c.switch;
     Cell {
         name: "kedcol_bias".into(),
@@ -59,8 +57,7 @@ pub fn bias(unit: Unit, sizing: &Sizing) -> Cell {
 }
 
 /// M1 to M7, Mz and Cc, the pull-ups of the first-stage output and the load's gate line, and the output clamp.
-pub fn core(unit: Unit, sizing: &Sizing) -> Cell {
-    let c = &sizing.counts;
+pub fn core(unit: Unit, c: &Counts) -> Cell {
     let sw = c.switch;
     Cell {
         name: "kedcol_core".into(),
@@ -116,6 +113,6 @@ pub fn amp(unit: Unit) -> Cell {
     }
 }
 
-pub fn cells(unit: Unit, sizing: &Sizing) -> Vec<Cell> {
-    vec![bias(unit, sizing), core(unit, sizing), amp(unit)]
+pub fn cells(unit: Unit, c: &Counts) -> Vec<Cell> {
+    vec![bias(unit, c), core(unit, c), amp(unit)]
 }

@@ -8,9 +8,8 @@
 //! charge S2 injects onto the plate reaches INN only once INN is isolated and cannot change what INN stores.
 
 use super::amp::LINES;
-use super::{Cell, Device, Instance, Kind, Part, Placement};
+use super::{Cell, Counts, Device, Instance, Kind, Part, Placement};
 use crate::config::Unit;
-use crate::sizing::Sizing;
 
 /// The lines of the column's section, bottom to top, above the core's.
 pub const SECTION_LINES: [&str; 6] = ["VSS", "VDD", "PD", "AZ", "AZB", "VREF"];
@@ -79,8 +78,8 @@ pub fn switch_logic() -> Vec<Device> {
 
 /// One column: the core with INP on VREF, Cs from INN to its far plate, S1 from OUT to INN and then S2 from the plate
 /// to VREF in the auto-zero phase, S3 from the plate to VIN in the compare phase, and the switch logic.
-pub fn col(unit: Unit, sizing: &Sizing) -> Cell {
-    let mut devices = vec![Device::mim("CS", "INN", "plate", sizing.counts.cs)];
+pub fn col(unit: Unit, c: &Counts) -> Cell {
+    let mut devices = vec![Device::mim("CS", "INN", "plate", c.cs)];
     devices.extend(switch_logic());
     let tg = |name: &str, a: &str, b: &str, phase: &str, complement: &str| Instance {
         name: name.into(),
@@ -149,6 +148,6 @@ pub fn cmp(unit: Unit) -> Cell {
     }
 }
 
-pub fn cells(unit: Unit, sizing: &Sizing) -> Vec<Cell> {
-    vec![col(unit, sizing), cmp(unit)]
+pub fn cells(unit: Unit, c: &Counts) -> Vec<Cell> {
+    vec![col(unit, c), cmp(unit)]
 }

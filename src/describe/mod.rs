@@ -6,8 +6,7 @@ pub mod cmp;
 pub mod prims;
 pub mod unit;
 
-use crate::config::{Design, Unit};
-use crate::sizing::Sizing;
+use crate::config::Unit;
 
 /// The unit MiM capacitor, W x L in nanometres.
 pub const MIM_UNIT_NM: (i64, i64) = (7_000, 7_000);
@@ -78,6 +77,39 @@ impl Device {
     pub fn net(&self, terminal: &str) -> Option<&str> {
         self.kind.terminals().iter().position(|t| *t == terminal).map(|i| self.nets[i].as_str())
     }
+}
+
+/// Every integer count of the amplifier: units of the design's transistor, MiM units, resistor segments.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Counts {
+    /// M1 and M2, each.
+    pub pair: u32,
+    /// M3 and M4, each.
+    pub load: u32,
+    /// M5.
+    pub tail: u32,
+    /// M6.
+    pub second: u32,
+    /// M7.
+    pub sink: u32,
+    /// MB1, segments in series.
+    pub segments: u32,
+    /// MB2.
+    pub reference: u32,
+    /// MB3, the replica of M6.
+    pub replica: u32,
+    /// MB4, the diode of Mz's gate.
+    pub zdiode: u32,
+    /// MB5, the stack's sink.
+    pub zsink: u32,
+    /// Mz.
+    pub nulling: u32,
+    /// Cc, in MiM units.
+    pub cc: u32,
+    /// Cs, the sampling capacitor, in MiM units.
+    pub cs: u32,
+    /// Each power-down device.
+    pub switch: u32,
 }
 
 /// How a cell is laid out.
@@ -198,19 +230,13 @@ pub fn unit_cells(unit: Unit) -> Vec<Cell> {
     vec![unit::unit_n(unit), unit::unit_p(unit)]
 }
 
-/// Every cell kedcol builds from a design and its sizing, in build order: a cell's subcells come before it.
-pub fn sized_cells(unit: Unit, sizing: &Sizing) -> Vec<Cell> {
+/// Every cell kedcol builds from the sizing's counts, in build order: a cell's subcells come before it.
+pub fn sized_cells(unit: Unit, counts: &Counts) -> Vec<Cell> {
     let mut all = unit_cells(unit);
-    all.extend(prims::cells(unit, &sizing.counts));
-    all.extend(amp::cells(unit, sizing));
-    all.extend(cmp::cells(unit, sizing));
+    all.extend(prims::cells(unit, counts));
+    all.extend(amp::cells(unit, counts));
+    all.extend(cmp::cells(unit, counts));
     all
-}
-
-/// Every cell of a design, sized from a square-law table and the specification.
-pub fn cells(design: &Design, fit: &crate::fit::Table) -> Result<Vec<Cell>, String> {
-    let sizing = crate::sizing::size(design, fit, &crate::spec::embedded()?)?;
-    Ok(sized_cells(design.unit, &sizing))
 }
 
 /// The cell of this name among `cells`.

@@ -3,7 +3,7 @@
 
 use super::{Cell, Device, Kind, Order, Placement};
 use crate::config::Unit;
-use crate::sizing::Counts;
+use super::Counts;
 
 /// The transmission gate's halves and its charge-injection dummies, in units.
 pub const SWITCH_HALF_UNITS: u32 = 2;

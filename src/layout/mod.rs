@@ -1,9 +1,8 @@
-//! Layout: integer geometry, the primitives, floorplans and the GDS writer.
+//! Layout: integer geometry, the primitives, floorplans and the router.
 
 pub mod block;
 pub mod column;
 pub mod floorplan;
-pub mod gds;
 pub mod geometry;
 pub mod mim;
 pub mod primitives;

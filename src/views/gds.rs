@@ -5,7 +5,7 @@ use std::path::Path;
 
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
-use super::geometry::Drawing;
+use crate::layout::geometry::Drawing;
 use crate::tech;
 
 /// A fixed date, so that the same design writes the same bytes.

@@ -1,0 +1,4 @@
+//! The views that kedcol writes from the description and the drawn layout.
+
+pub mod gds;
+pub mod netlist;
