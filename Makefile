@@ -10,16 +10,21 @@ all: views
 $(KEDCOL): $(SOURCES)
 	cargo build --release --locked
 
+# The embedded default builds kedcol_bank8; the other signed-off banks come from their own designs, in the same build.
+DESIGNS := designs/default.toml tests/cases/pass_columns_4.toml tests/cases/pass_columns_16.toml
+CELLS := kedcol_unit_n kedcol_unit_p kedcol_pair_n kedcol_pair_p kedcol_mirror kedcol_bias_row kedcol_tg kedcol_mim_cc \
+	kedcol_mim_cs kedcol_res kedcol_bias kedcol_core kedcol_amp kedcol_col kedcol_cmp kedcol_bank4 kedcol_bank8 kedcol_bank16
+
 views: $(KEDCOL)
-	$(KEDCOL) build --out build
+	$(KEDCOL) build $(DESIGNS) --out build
 
 test: views
 	cargo test --release --locked
 	$(MAKE) check
 
-# The ring check and the dummy check on every built GDS.
+# The ring check and the dummy check on the GDS of every cell, each named, so that a missing one fails.
 check: views
-	$(KEDCOL) check build/gds/*.gds
+	$(KEDCOL) check $(CELLS:%=build/gds/%.gds)
 
 # The integer-ratio test: mirror counts against the sizing, the balance of the stages, a .op at tt.
 ratios: $(KEDCOL)

@@ -1,30 +1,68 @@
-//! `kedcol build`: every view of every cell, written to a temporary folder and moved into place only when complete.
+//! `kedcol build`: every view of every cell of one or more designs, written to a temporary folder and moved into
+//! place only when all are complete.
 
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::config::{self, Design};
 use crate::describe::{self, Placement};
 use crate::fit::Table;
-use crate::layout::floorplan;
-use crate::views::{gds, netlist};
+use crate::layout::floorplan::{self, Layout};
+use crate::layout::{bank, geometry::Drawing};
+use crate::rails::{self, RailDrop};
+use crate::sizing::Sizing;
+use crate::spec::Spec;
 use crate::tech;
+use crate::views::{gds, netlist};
+
+/// The column that a bank repeats at the pitch.
+pub const COLUMN: &str = "kedcol_col";
+
+/// The view folders `build` writes under the output folder.
+pub const VIEWS: [&str; 3] = ["spice", "gds", "tiler"];
+
+/// Every cell of a design at its sizing's counts, and its bank.
+pub fn described(design: &Design, sizing: &Sizing) -> Vec<describe::Cell> {
+    let mut cells = describe::sized_cells(design.unit, &sizing.counts);
+    cells.push(describe::bank::bank(design));
+    cells
+}
 
 /// Every cell of a design: the design sized from a square-law table and the specification, then described at the
 /// sizing's counts.
 pub fn cells(design: &Design, fit: &Table) -> Result<Vec<describe::Cell>, String> {
     let sizing = crate::sizing::size(design, fit, &crate::spec::embedded()?)?;
-    Ok(describe::sized_cells(design.unit, &sizing.counts))
+    Ok(described(design, &sizing))
 }
 
-/// The column that a bank repeats at the pitch.
-pub const COLUMN: &str = "kedcol_col";
-
-/// Why a design's pitch cannot be checked or is too small.
+/// Why a build stopped: a bad input (exit 2) or a design that cannot be drawn or fails a bound (exit 1).
 #[derive(Clone, Debug, PartialEq, Eq)]
-pub enum PitchError {
-    TooSmall(config::InputError),
-    Layout(String),
+pub enum BuildError {
+    Input(config::InputError),
+    Failed(String),
+}
+
+impl From<String> for BuildError {
+    fn from(e: String) -> BuildError {
+        BuildError::Failed(e)
+    }
+}
+
+impl From<&str> for BuildError {
+    fn from(e: &str) -> BuildError {
+        BuildError::Failed(e.to_string())
+    }
+}
+
+impl std::fmt::Display for BuildError {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            BuildError::Input(e) => write!(f, "{e}"),
+            BuildError::Failed(e) => write!(f, "{e}"),
+        }
+    }
 }
 
 /// The column's width in nm, rounded up to 10 nm: the smallest pitch at which columns stand side by side.
@@ -35,12 +73,15 @@ pub fn smallest_pitch_nm(cells: &[describe::Cell]) -> Result<i64, String> {
     Ok((width + 9) / 10 * 10)
 }
 
+fn um(nm: i64) -> String {
+    format!("{}", nm as f64 / 1000.0)
+}
+
 /// Refuses a pitch narrower than the column.
-pub fn check_pitch(design: &Design, cells: &[describe::Cell]) -> Result<(), PitchError> {
-    let smallest = smallest_pitch_nm(cells).map_err(PitchError::Layout)?;
+pub fn check_pitch(design: &Design, cells: &[describe::Cell]) -> Result<(), BuildError> {
+    let smallest = smallest_pitch_nm(cells)?;
     if design.pitch_nm < smallest {
-        let um = |nm: i64| format!("{}", nm as f64 / 1000.0);
-        return Err(PitchError::TooSmall(config::InputError {
+        return Err(BuildError::Input(config::InputError {
             key: "pitch_um".into(),
             value: um(design.pitch_nm),
             allowed: format!("{} um or more, the smallest pitch that fits the column", um(smallest)),
@@ -49,32 +90,179 @@ pub fn check_pitch(design: &Design, cells: &[describe::Cell]) -> Result<(), Pitc
     Ok(())
 }
 
-/// The view folders `build` writes under the output folder.
-pub const VIEWS: [&str; 2] = ["spice", "gds"];
+/// What the tiler found of one bank.
+#[derive(Clone, Debug, PartialEq)]
+pub struct BankReport {
+    pub cell: String,
+    pub source: String,
+    pub columns: u32,
+    pub pitch_nm: i64,
+    pub smallest_pitch_nm: i64,
+    pub width_nm: i64,
+    pub height_nm: i64,
+    /// Each metal, its covered area and the bank's box, in nm^2, and the kit's bound in percent.
+    pub shares: Vec<crate::density::Share>,
+    /// VDD's and VSS's worst column at each corner.
+    pub drops: Vec<RailDrop>,
+}
 
-fn write_views(design: &Design, fit: &Table, dir: &Path) -> Result<Vec<String>, String> {
+impl BankReport {
+    /// The rail and corner of the largest drop.
+    pub fn worst(&self) -> Option<&RailDrop> {
+        rails::worst(&self.drops)
+    }
+
+    pub fn markdown(&self) -> String {
+        let mut out = String::new();
+        let _ = writeln!(out, "# {}\n", self.cell);
+        let _ = writeln!(out, "Written by `kedcol build` from {}; the tiler's report of the bank as drawn.\n", self.source);
+        let _ = writeln!(out, "| columns | pitch um | smallest pitch um | width um | height um | area um2 |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|");
+        let area = self.width_nm as f64 * self.height_nm as f64 / 1e6;
+        let _ = writeln!(out, "| {} | {} | {} | {} | {} | {:.1} |\n", self.columns, um(self.pitch_nm), um(self.smallest_pitch_nm), um(self.width_nm), um(self.height_nm), area);
+        let _ = writeln!(out, "Each metal's share of the bank's box, against the kit's bound:\n");
+        let _ = writeln!(out, "| metal | share % | bound % |");
+        let _ = writeln!(out, "|---|---|---|");
+        for share in &self.shares {
+            let _ = writeln!(out, "| {} | {:.1} | {} |", share.layer.name, share.percent(), share.max_percent);
+        }
+        let _ = writeln!(
+            out,
+            "\nThe drop of VDD and VSS at the worst column, both rails fed at both ends of the bank, from the drawn met4 lines, \
+             the kit's sheet resistance at each corner and the sizing's currents (a column's tail and sink at its middle, the \
+             reference and the Mz stack at the bias strip's middle). The last column gives the drop with the rail fed from \
+             the bias strip's end alone. The bound is {} mV.\n",
+            rails::DROP_MAX_MV
+        );
+        let _ = writeln!(out, "| rail | corner | worst column | drop mV | fed at one end, mV |");
+        let _ = writeln!(out, "|---|---|---|---|---|");
+        for d in &self.drops {
+            let _ = writeln!(out, "| {} | {} | {} | {:.2} | {:.2} |", d.net, d.corner, d.column, d.drop_mv, d.one_end_mv);
+        }
+        out
+    }
+}
+
+/// The tiler's figures of a drawn bank, and a failure when a rail drops more than the bound.
+pub fn tile(design: &Design, source: &str, cells: &[describe::Cell], sizing: &Sizing, spec: &Spec) -> Result<(Layout, BankReport), BuildError> {
     let rules = tech::sky130();
+    let cell = cells.iter().find(|c| matches!(c.placement, Placement::Bank { .. })).ok_or("no bank in the description")?;
+    let Placement::Bank { pitch_nm, lines } = &cell.placement else { unreachable!("a bank's placement") };
+    let drawn = bank::bank(&rules, cell, cells, *pitch_nm, lines)?;
+    let drops = rails::bank_drops(&drawn, &spec.corners, &sizing.corners)?;
+
+    // Shares over the box of every shape
+    let flat = drawn.layout.flat()?;
+    let outline = flat.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("a bank with no shapes")?;
+    let box_nm2 = outline.area() as i128;
+    let shares = tech::DENSITY_MAX_PERCENT
+        .iter()
+        .map(|&(layer, max_percent)| {
+            let on: Vec<_> = flat.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect();
+            crate::density::Share { layer, covered_nm2: crate::density::union_area(&on), box_nm2, max_percent }
+        })
+        .collect();
+    let report = BankReport {
+        cell: cell.name.clone(),
+        source: source.to_string(),
+        columns: design.columns,
+        pitch_nm: *pitch_nm,
+        smallest_pitch_nm: smallest_pitch_nm(cells)?,
+        width_nm: outline.width(),
+        height_nm: outline.height(),
+        shares,
+        drops,
+    };
+    if let Some(worst) = report.worst().filter(|w| w.drop_mv > rails::DROP_MAX_MV) {
+        return Err(BuildError::Failed(format!(
+            "{}: {} drops {:.2} mV at column {} at {}, more than the {} mV that a rail may drop",
+            report.cell,
+            worst.net,
+            worst.drop_mv,
+            worst.column,
+            worst.corner,
+            rails::DROP_MAX_MV
+        )));
+    }
+    Ok((drawn.layout, report))
+}
+
+/// One cell's views, and the design that first built it.
+struct Views {
+    spice: String,
+    layout: Option<BTreeMap<String, Drawing>>,
+    source: String,
+}
+
+/// What a build wrote: every cell, in build order, and each bank's report.
+pub struct Built {
+    pub cells: Vec<String>,
+    pub banks: Vec<BankReport>,
+}
+
+/// Every view of one design, by cell; a bank's drawing comes from the tiler.
+fn design_views(design: &Design, source: &str, fit: &Table, spec: &Spec) -> Result<(Vec<(String, Views)>, BankReport), BuildError> {
+    let sizing = crate::sizing::size(design, fit, spec)?;
+    let cells = described(design, &sizing);
+    check_pitch(design, &cells)?;
+    let rules = tech::sky130();
+    let (bank_layout, report) = tile(design, source, &cells, &sizing, spec)?;
+    let mut views = Vec::new();
+    for cell in &cells {
+        cell.validate()?;
+        let spice = netlist::file(cell, &cells)?;
+        let layout = match &cell.placement {
+            Placement::Unplaced => None,
+            Placement::Bank { .. } => Some(bank_layout.cells.clone()),
+            _ => Some(floorplan::draw_in(&rules, cell, &cells)?.cells),
+        };
+        views.push((cell.name.clone(), Views { spice, layout, source: source.to_string() }));
+    }
+    Ok((views, report))
+}
+
+fn write_views(designs: &[(Design, String)], fit: &Table, dir: &Path) -> Result<Built, BuildError> {
+    let spec = crate::spec::embedded()?;
+    let mut order: Vec<String> = Vec::new();
+    let mut all: BTreeMap<String, Views> = BTreeMap::new();
+    let mut banks = Vec::new();
+    for (design, source) in designs {
+        let (views, report) = design_views(design, source, fit, &spec)?;
+        for (name, new) in views {
+            if let Some(old) = all.get(&name) {
+                if old.spice != new.spice || old.layout != new.layout {
+                    return Err(BuildError::Failed(format!("{name}: {} and {} both build it, and differently", old.source, new.source)));
+                }
+                continue;
+            }
+            order.push(name.clone());
+            all.insert(name, new);
+        }
+        banks.push(report);
+    }
+
     for view in VIEWS {
         fs::create_dir_all(dir.join(view)).map_err(|e| format!("cannot make {}: {e}", dir.join(view).display()))?;
     }
-    let mut built = Vec::new();
-    let cells = cells(design, fit)?;
-    for cell in &cells {
-        cell.validate()?;
-        let spice = dir.join("spice").join(format!("{}.spice", cell.name));
-        fs::write(&spice, netlist::file(cell, &cells)?).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
-        if cell.placement != Placement::Unplaced {
-            let layout = floorplan::draw_in(&rules, cell, &cells)?;
-            gds::write(&layout.top, &layout.cells, &dir.join("gds").join(format!("{}.gds", cell.name)))?;
+    for name in &order {
+        let views = &all[name];
+        let spice = dir.join("spice").join(format!("{name}.spice"));
+        fs::write(&spice, &views.spice).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
+        if let Some(layout) = &views.layout {
+            gds::write(name, layout, &dir.join("gds").join(format!("{name}.gds")))?;
         }
-        built.push(cell.name.clone());
     }
-    Ok(built)
+    for report in &banks {
+        let path = dir.join("tiler").join(format!("{}.md", report.cell));
+        fs::write(&path, report.markdown()).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+    }
+    Ok(Built { cells: order, banks })
 }
 
-/// Builds every view into `out`. Nothing in `out` changes, and `out` is not made, unless every view was written:
-/// the views are written beside it first, in a folder on the same file system, and then moved in.
-pub fn build(design: &Design, fit: &Table, out: &Path) -> Result<Vec<String>, String> {
+/// Builds every view of every design into `out`, each design named by its source. Nothing in `out` changes, and
+/// `out` is not made, unless every view was written: the views are written beside it first, in a folder on the same
+/// file system, and then moved in.
+pub fn build(designs: &[(Design, String)], fit: &Table, out: &Path) -> Result<Built, BuildError> {
     let name = out.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_else(|| "build".into());
     let parent = match out.parent() {
         Some(p) if !p.as_os_str().is_empty() => p.to_path_buf(),
@@ -82,7 +270,7 @@ pub fn build(design: &Design, fit: &Table, out: &Path) -> Result<Vec<String>, St
     };
     let temp = parent.join(format!(".{name}.kedcol-{}", std::process::id()));
     let _ = fs::remove_dir_all(&temp);
-    let built = match write_views(design, fit, &temp) {
+    let built = match write_views(designs, fit, &temp) {
         Ok(built) => built,
         Err(e) => {
             let _ = fs::remove_dir_all(&temp);
@@ -91,7 +279,7 @@ pub fn build(design: &Design, fit: &Table, out: &Path) -> Result<Vec<String>, St
     };
     let moved = move_views(&temp, out);
     let _ = fs::remove_dir_all(&temp);
-    moved.map(|()| built)
+    moved.map(|()| built).map_err(BuildError::Failed)
 }
 
 fn move_views(temp: &Path, out: &Path) -> Result<(), String> {

@@ -20,6 +20,7 @@ pub mod outline;
 pub mod parasitics;
 pub mod passive;
 pub mod pz;
+pub mod rails;
 pub mod ratio;
 pub mod resistance;
 pub mod results;

@@ -16,10 +16,11 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Build every view of every cell from a design (default: the embedded designs/default.toml).
+    /// Build every view of every cell of one or more designs (default: the embedded designs/default.toml) in one go;
+    /// a cell that two designs build must come out the same.
     Build {
-        /// The design file.
-        design: Option<PathBuf>,
+        /// The design files.
+        designs: Vec<PathBuf>,
         /// Another square-law table than the committed one.
         #[arg(long)]
         fit: Option<PathBuf>,
@@ -140,34 +141,7 @@ enum Command {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Command::Build { design, fit, out } => {
-            let (design, table) = match inputs(design.as_deref(), fit.as_deref()) {
-                Ok(both) => both,
-                Err(code) => return code,
-            };
-            let checked = kedcol::build::cells(&design, &table).map_err(build::PitchError::Layout).and_then(|cells| build::check_pitch(&design, &cells));
-            match checked {
-                Err(build::PitchError::TooSmall(e)) => {
-                    eprintln!("kedcol: {e}");
-                    return ExitCode::from(2);
-                }
-                Err(build::PitchError::Layout(e)) => {
-                    eprintln!("kedcol: {e}");
-                    return ExitCode::FAILURE;
-                }
-                Ok(()) => {}
-            }
-            match build::build(&design, &table, &out) {
-                Ok(cells) => {
-                    println!("kedcol: built {} into {}", cells.join(", "), out.display());
-                    ExitCode::SUCCESS
-                }
-                Err(e) => {
-                    eprintln!("kedcol: {e}");
-                    ExitCode::FAILURE
-                }
-            }
-        }
+        Command::Build { designs, fit, out } => build_designs(&designs, fit.as_deref(), &out),
         Command::Check { files } => check_files(&files),
         Command::Ratios { design, fit, run } => ratios(design.as_deref(), fit.as_deref(), &run),
         Command::Size { design, fit, out } => size(design.as_deref(), fit.as_deref(), &out),
@@ -413,6 +387,40 @@ fn load_design(design: Option<&Path>) -> Result<config::Design, ExitCode> {
         eprintln!("kedcol: {e}");
         ExitCode::from(2)
     })
+}
+
+/// Exit 2 on a bad design, table or pitch, 1 when a design cannot be drawn or a bank's rail drops too much.
+fn build_designs(paths: &[PathBuf], fit: Option<&Path>, out: &Path) -> ExitCode {
+    let mut designs = Vec::new();
+    let mut table = None;
+    let given: Vec<Option<&Path>> = if paths.is_empty() { vec![None] } else { paths.iter().map(|p| Some(p.as_path())).collect() };
+    for path in given {
+        let (design, fitted) = match inputs(path, fit) {
+            Ok(both) => both,
+            Err(code) => return code,
+        };
+        table = Some(fitted);
+        designs.push((design, path.map_or(config::DEFAULT_NAME.to_string(), |p| p.display().to_string())));
+    }
+    let table = table.expect("at least one design");
+    match build::build(&designs, &table, out) {
+        Ok(built) => {
+            for bank in &built.banks {
+                let worst = bank.worst().map_or(String::new(), |w| format!("; worst rail {} {:.2} mV at column {} at {}", w.net, w.drop_mv, w.column, w.corner));
+                println!("kedcol: {} is {} x {} um at a pitch of {} um{worst}", bank.cell, bank.width_nm as f64 / 1e3, bank.height_nm as f64 / 1e3, bank.pitch_nm as f64 / 1e3);
+            }
+            println!("kedcol: built {} into {}", built.cells.join(", "), out.display());
+            ExitCode::SUCCESS
+        }
+        Err(build::BuildError::Input(e)) => {
+            eprintln!("kedcol: {e}");
+            ExitCode::from(2)
+        }
+        Err(build::BuildError::Failed(e)) => {
+            eprintln!("kedcol: {e}");
+            ExitCode::FAILURE
+        }
+    }
 }
 
 /// The design and the square-law table of its unit; on a bad one, its one line is printed and exit 2 returned.

@@ -316,3 +316,7 @@ pub const XHIGH_PO_L_MIN_NM: i64 = 500;
 
 /// The only kit kedcol draws for.
 pub const KIT: &str = "sky130";
+
+/// met4's sheet resistance in milliohms a square, by a corner's `res`: `resist (allm4)/metal4` in the ngspice
+/// extraction styles of Magic's sky130A technology (the nominal style, hrhc and lrlc).
+pub const MET4_SHEET_MOHM: [(&str, f64); 3] = [("typ", 47.0), ("high", 56.0), ("low", 38.0)];

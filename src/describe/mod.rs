@@ -2,6 +2,7 @@
 //! integer counts of its unit in parallel and in series; nothing is sized by a float outside the unit.
 
 pub mod amp;
+pub mod bank;
 pub mod cmp;
 pub mod prims;
 pub mod unit;
@@ -140,6 +141,9 @@ pub enum Placement {
     /// The first instance, a cell of rows, at the foot, and above it rows of parts routed like `Rows` with `lines`
     /// at their own foot. The instance's ports without a line rise into the first row's channel.
     Column { rows: Vec<Vec<Part>>, lines: Vec<String> },
+    /// The first instance, a cell of rows, at the left end, and the others, each a column, left to right at the pitch.
+    /// `lines` are the first instance's lines, which the columns' lines of the same nets continue.
+    Bank { pitch_nm: i64, lines: Vec<String> },
     /// No layout yet: the cell has a netlist only.
     Unplaced,
 }

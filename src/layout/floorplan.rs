@@ -53,6 +53,7 @@ pub fn draw_in(r: &Rules, cell: &Cell, cells: &[Cell]) -> Result<Layout, String>
         Placement::Switch { n_ring_net, p_ring_net } => super::switch::switch(r, cell, n_ring_net, p_ring_net),
         Placement::MimArray { dummy_ring } => mim_array(r, cell, *dummy_ring),
         Placement::Resistor { ring_net } => resistor(r, cell, ring_net),
+        Placement::Bank { pitch_nm, lines } => super::bank::bank(r, cell, cells, *pitch_nm, lines).map(|drawn| drawn.layout),
         Placement::Unplaced => Err(format!("{}: no layout yet", cell.name)),
     }
 }

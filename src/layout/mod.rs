@@ -1,5 +1,6 @@
 //! Layout: integer geometry, the primitives, floorplans and the router.
 
+pub mod bank;
 pub mod block;
 pub mod column;
 pub mod floorplan;
