@@ -49,7 +49,6 @@ fn widths(pieces: &[Rect]) -> Result<Vec<(i64, i64, i64)>, String> {
         .collect())
 }
 
-/// The resistance between x = a and x = b (a < b) in ohms.
 fn resistance(stretches: &[(i64, i64, i64)], sheet_ohm: f64, a: i64, b: i64) -> Result<f64, String> {
     let (mut ohm, mut covered) = (0.0, 0);
     for &(x0, x1, width) in stretches {
@@ -126,7 +125,6 @@ pub fn drops(pieces: &[Rect], sheet_ohm: f64, pins: &[i64], taps: &[Tap]) -> Res
     Ok(taps.iter().map(|t| v[nodes.binary_search(&t.x).expect("every tap is a node")]).collect())
 }
 
-/// met4's sheet resistance at a corner, in ohms a square.
 pub fn sheet_ohm(corner: &Corner) -> Result<f64, String> {
     tech::MET4_SHEET_MOHM
         .iter()

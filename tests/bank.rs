@@ -144,3 +144,20 @@ fn make_check_names_every_built_cell() {
     }
     assert_eq!(named, built, "the Makefile's CELLS and the cells with a layout differ");
 }
+
+#[test]
+fn every_count_from_four_to_sixteen_tiles_within_the_drop() {
+    let fit = kedcol::fit::embedded().expect("the committed fit");
+    let spec = kedcol::spec::embedded().expect("the specification");
+    for columns in 4..=16 {
+        let mut design = kedcol::config::parse(kedcol::config::DEFAULT, kedcol::config::DEFAULT_NAME).expect("the default design");
+        design.columns = columns;
+        let sizing = kedcol::sizing::size(&design, &fit, &spec).expect("the sizing");
+        let cells = kedcol::build::described(&design, &sizing);
+        let (_, report) = kedcol::build::tile(&design, "a test", &cells, &sizing, &spec).unwrap_or_else(|e| panic!("{columns} columns: {e}"));
+        assert_eq!(report.cell, format!("kedcol_bank{columns}"));
+        let worst = report.worst().expect("a worst rail");
+        assert!(worst.drop_mv > 0.0 && worst.drop_mv < kedcol::rails::DROP_MAX_MV, "{columns} columns: {worst:?}");
+        assert!(report.width_nm > columns as i64 * design.pitch_nm, "{columns} columns: {} nm wide", report.width_nm);
+    }
+}

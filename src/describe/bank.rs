@@ -4,7 +4,6 @@ use super::amp::LINES;
 use super::{Cell, Instance, Placement};
 use crate::config::Design;
 
-/// The bank's name for a count of columns.
 pub fn name(columns: u32) -> String {
     format!("kedcol_bank{columns}")
 }

@@ -10,7 +10,6 @@ use super::router::{self, Line, Routed};
 use crate::describe::{self, Cell, Instance, Placement};
 use crate::tech::{self, Layer, Rules};
 
-/// The layer of VDD's and VSS's lines.
 pub const RAIL_LAYER: Layer = tech::MET4;
 /// The nets whose lines have a pin at the bank's right end too.
 pub const FED_AT_BOTH_ENDS: [&str; 2] = ["VDD", "VSS"];
@@ -172,7 +171,6 @@ pub fn bank(r: &Rules, cell: &Cell, cells: &[Cell], pitch_nm: i64, lines: &[Stri
     Ok(DrawnBank { layout, lines: drawn_lines, bias: bias_outline, columns: outlines, outline })
 }
 
-/// The drawn pieces of `net`'s lines on `layer`.
 pub fn rail(bank: &DrawnBank, net: &str, layer: Layer) -> Vec<Rect> {
     bank.lines.iter().filter(|l| l.net == net && l.layer == layer).map(|l| l.rect).collect()
 }

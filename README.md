@@ -16,7 +16,9 @@ integer-ratio test, the 1.5x test of the hand sizing and the crossings study. Th
 floorplans and router, and signoff holds its rows to its extracted netlist. The auto-zeroed comparator (`kedcol_col`,
 the column, and `kedcol_cmp`, the column with its own bias cell) is laid out too, and signoff holds its benches ios,
 azloop and azpd to the extracted kedcol_cmp; the reference's comparator study cmp and the systematic offset sysoff
-run on kedcol_amp. The tiler comes next. `signoff/pending` lists everything that is not built or not met yet.
+run on kedcol_amp. The tiler draws the banks `kedcol_bank4`, `kedcol_bank8` and `kedcol_bank16`, each clean in drc and
+lvs, and kedcol_bank8, the first release's tile, in the kit's density rules too. `signoff/pending` lists everything
+that is not built or not met yet.
 
 The column stores the amplifier's offset on Cs (1 pF, 10 MiM units). In the auto-zero phase (AZ high) S1 closes
 OUT to INN and S2 takes Cs's far plate to VREF; in the compare phase (AZB high) S3 takes the plate to VIN, so OUT is
@@ -34,12 +36,21 @@ S3 and the switch logic in rows above it, with VSS, VDD, PD, AZ, AZB and VREF in
 core. A net that the router cannot route stops `kedcol build` with a line naming the net, and a pitch_um narrower
 than the column (46.99 um) stops it with a line naming the smallest pitch that fits. doc/floorplan.md lists the rows.
 
+A bank places kedcol_bias at its left end and `columns` kedcol_col to its right at `pitch_um`. Each line of a column
+continues into the next across the gap, the bias cell's six lines continue into the first column's foot, and the
+columns' upper lines (VSS, VDD, PD, AZ, AZB, VREF) run on over the bias cell to the bank's left edge, where the ports
+are labelled. VDD and VSS also have pins at the right end: fed from the left alone, a 16-column bank's rails would
+drop about 10 mV at the far column. The tiler solves each rail as drawn, with the sizing's currents at every corner,
+writes build/tiler/CELL.md (outline, smallest pitch, each metal's share and the worst column's drop of each rail) and
+stops `kedcol build` when a rail drops more than 5 mV.
+
 ## Set-up
 
 On a fresh machine, from the repository's root:
 
-    make          # builds kedcol and every view of every cell into build/ from the embedded default design
-    make test     # cargo tests, and the ring and dummy checks on every built GDS
+    make          # builds kedcol and every view of every cell into build/ from the embedded default design, with
+                  # the banks of 4 and 16 columns from tests/cases/pass_columns_4.toml and pass_columns_16.toml
+    make test     # cargo tests, and the ring and dummy checks on the GDS of every cell, each named
 
 `make signoff` runs the project's sign-off, `signoff run signoff/kedcol.toml`, and then the benches on the
 schematic with `signoff sim --schematic` into build/signoff/kedcol-schematic/. `.ci/run` does all three with an
@@ -55,7 +66,10 @@ empty HOME and prints the open items.
 
 ## Using it
 
-    kedcol build [DESIGN.toml] --out DIR   # default design: designs/default.toml, embedded in the binary
+    kedcol build [DESIGN.toml...] --out DIR
+                                           # every cell of every design in one build, a bank for each; default
+                                           # design: designs/default.toml, embedded in the binary; a cell that two
+                                           # designs build must come out the same
     kedcol size [DESIGN.toml] --out DIR    # the hand-sizing report, DIR/sizing/kedcol_amp.md, also printed
     kedcol ratios [DESIGN.toml]            # the integer-ratio test (`make ratios`), with a .op at tt
     make sizing-check                      # the 1.5x test of the hand sizing at tt (kedcol sizing-check)
@@ -114,15 +128,17 @@ was not fitted for is refused in the same way, since the amplifier cannot be siz
 ```
 Cargo.toml Cargo.lock Makefile README.md .ci/run
 src/        main.rs (CLI), config.rs (design input), spec.rs (the specification's corners and rows), tech.rs (layers and
-            rules), units.rs, build.rs (views), describe/ (cells), netlist.rs, ngspice.rs, fit.rs (square-law fit),
-            sizing.rs (hand sizing), sizing_check.rs (its 1.5x test), azloop.rs (the auto-zero loop's margin), offset.rs
-            (the offsets by hand), ratio.rs (integer-ratio test), bench.rs (a bench outside signoff), crossings.rs,
-            pz.rs (roots of .pz), results.rs (doc/results.md), complex.rs, layout/ (geometry, primitives, row (bused
-            finger rows), mim, resistor, switch, block (primitives with their pins), router, floorplan, column (the
-            comparator's column), gds), check.rs (ring check), dummy_check.rs (dummy check), capacitance.rs (a MiM
-            cell's plates by hand and extracted), resistance.rs (the resistor chain by hand and extracted),
-            parasitics.rs (wiring capacitance by net from an extracted netlist), coupling.rs (INN's to the phase lines),
-            outline.rs (a built cell's width and height), density.rs (its share of each metal)
+            rules), units.rs, build.rs (the flow from a design through the sizing and the description to the views,
+            and the tiler's report), sizing.rs (hand sizing), describe/ (cells at the sizing's counts), layout/
+            (geometry, primitives, row (bused finger rows), mim, resistor, switch, block (primitives with their pins),
+            router, floorplan, column (the comparator's column), bank (the tiler's floorplan)), views/ (netlist, gds),
+            rails.rs (the banks' supply drop), ngspice.rs, fit.rs (square-law fit), sizing_check.rs (its 1.5x test),
+            azloop.rs (the auto-zero loop's margin), offset.rs (the offsets by hand), ratio.rs (integer-ratio test),
+            bench.rs (a bench outside signoff), crossings.rs, pz.rs (roots of .pz), results.rs (doc/results.md),
+            complex.rs, check.rs (ring check), dummy_check.rs (dummy check), capacitance.rs (a MiM cell's plates by hand
+            and extracted), resistance.rs (the resistor chain by hand and extracted), parasitics.rs (wiring capacitance
+            by net from an extracted netlist), coupling.rs (INN's to the phase lines), outline.rs (a built cell's width
+            and height), density.rs (its share of each metal)
 designs/    default.toml
 benches/    op, ac, pd, wake, pz, sysoff and cmp decks of the amplifier, ios and azpd of the comparator; fit/ (decks of
             make fit)
