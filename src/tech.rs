@@ -43,6 +43,9 @@ pub const PIN_DATATYPE: i16 = 16;
 pub const LAYERS: [Layer; 22] =
     [NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, CAPM, NSDM, PSDM, HVI, HVNTM, POLY_RES, URPM];
 
+/// The metals from li1 up, each named as in the kit's LEF.
+pub const METALS: [Layer; 6] = [LI, MET1, MET2, MET3, MET4, MET5];
+
 pub fn layer_of(gds: (i16, i16)) -> Option<Layer> {
     LAYERS.iter().copied().find(|layer| layer.gds == gds)
 }
@@ -211,6 +214,20 @@ pub struct Rules {
     pub npc_enc_res: i64,
     /// nwell.8 (Magic): spacing of two n-wells that hold thick-oxide devices.
     pub hv_nwell_space: i64,
+}
+
+impl Rules {
+    /// The spacing of a metal that the generator draws: li.3, m1.2, m2.2, m3.2 or m4.2.
+    pub fn metal_space(&self, metal: Layer) -> Option<i64> {
+        match metal {
+            LI => Some(self.li_space),
+            MET1 => Some(self.met1_space),
+            MET2 => Some(self.met2_space),
+            MET3 => Some(self.met3_space),
+            MET4 => Some(self.met4_space),
+            _ => None,
+        }
+    }
 }
 
 /// SKY130's rules as the kit's decks state them.
