@@ -7,7 +7,7 @@ use crate::config::{self, Design};
 use crate::describe::{self, Placement};
 use crate::fit::Table;
 use crate::layout::floorplan;
-use crate::views::{gds, netlist};
+use crate::views::{gds, lef, netlist};
 use crate::tech;
 
 /// Every cell of a design: the design sized from a square-law table and the specification, then described at the
@@ -50,7 +50,12 @@ pub fn check_pitch(design: &Design, cells: &[describe::Cell]) -> Result<(), Pitc
 }
 
 /// The view folders `build` writes under the output folder.
-pub const VIEWS: [&str; 2] = ["spice", "gds"];
+pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
+
+/// The cells handed over with a LEF abstract.
+pub fn has_lef(cell: &str) -> bool {
+    matches!(cell, "kedcol_amp" | "kedcol_cmp")
+}
 
 fn write_views(design: &Design, fit: &Table, dir: &Path) -> Result<Vec<String>, String> {
     let rules = tech::sky130();
@@ -66,6 +71,9 @@ fn write_views(design: &Design, fit: &Table, dir: &Path) -> Result<Vec<String>, 
         if cell.placement != Placement::Unplaced {
             let layout = floorplan::draw_in(&rules, cell, &cells)?;
             gds::write(&layout.top, &layout.cells, &dir.join("gds").join(format!("{}.gds", cell.name)))?;
+            if has_lef(&cell.name) {
+                lef::write(&rules, cell, &layout, &dir.join("lef").join(format!("{}.lef", cell.name)))?;
+            }
         }
         built.push(cell.name.clone());
     }

@@ -34,6 +34,12 @@ S3 and the switch logic in rows above it, with VSS, VDD, PD, AZ, AZB and VREF in
 core. A net that the router cannot route stops `kedcol build` with a line naming the net, and a pitch_um narrower
 than the column (46.99 um) stops it with a line naming the smallest pitch that fits. doc/floorplan.md lists the rows.
 
+The LEF of kedcol_amp and kedcol_cmp, build/lef/CELL.lef, is written with lef21 from the same layout as the GDS and
+in its coordinates. Each port is a pin in the order of the subcircuit, drawn as the top cell's metal patch under each
+label of the port. Every metal that the cell uses is obstructed over its extent, except for a hole one spacing wider
+than each pin on the pin's own metal, so that signoff's lef check finds all metal under a pin or an obstruction. A
+router can reach VDD, VSS and PD from the cell's left edge. The other pins lie inside, under the metals above them.
+
 ## Set-up
 
 On a fresh machine, from the repository's root:
