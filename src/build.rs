@@ -15,13 +15,18 @@ use crate::rails::{self, RailDrop};
 use crate::sizing::Sizing;
 use crate::spec::Spec;
 use crate::tech;
-use crate::views::{gds, netlist};
+use crate::views::{gds, lef, netlist};
 
 /// The column that a bank repeats at the pitch.
 pub const COLUMN: &str = "kedcol_col";
 
 /// The view folders `build` writes under the output folder.
-pub const VIEWS: [&str; 3] = ["spice", "gds", "tiler"];
+pub const VIEWS: [&str; 4] = ["spice", "gds", "lef", "tiler"];
+
+/// The cells handed over with a LEF abstract.
+pub fn has_lef(cell: &str) -> bool {
+    matches!(cell, "kedcol_amp" | "kedcol_cmp") || cell.starts_with("kedcol_bank")
+}
 
 /// Every cell of a design at its sizing's counts, and its bank.
 pub fn described(design: &Design, sizing: &Sizing) -> Vec<describe::Cell> {
@@ -191,6 +196,7 @@ pub fn tile(design: &Design, source: &str, cells: &[describe::Cell], sizing: &Si
 struct Views {
     spice: String,
     layout: Option<BTreeMap<String, Drawing>>,
+    lef: Option<String>,
     source: String,
 }
 
@@ -213,10 +219,14 @@ fn design_views(design: &Design, source: &str, fit: &Table, spec: &Spec) -> Resu
         let spice = netlist::file(cell, &cells)?;
         let layout = match &cell.placement {
             Placement::Unplaced => None,
-            Placement::Bank { .. } => Some(bank_layout.cells.clone()),
-            _ => Some(floorplan::draw_in(&rules, cell, &cells)?.cells),
+            Placement::Bank { .. } => Some(Layout { top: bank_layout.top.clone(), cells: bank_layout.cells.clone() }),
+            _ => Some(floorplan::draw_in(&rules, cell, &cells)?),
         };
-        views.push((cell.name.clone(), Views { spice, layout, source: source.to_string() }));
+        let lef = match &layout {
+            Some(layout) if has_lef(&cell.name) => Some(lef::text(&rules, cell, layout)?),
+            _ => None,
+        };
+        views.push((cell.name.clone(), Views { spice, layout: layout.map(|l| l.cells), lef, source: source.to_string() }));
     }
     Ok((views, report))
 }
@@ -230,7 +240,7 @@ fn write_views(designs: &[(Design, String)], fit: &Table, dir: &Path) -> Result<
         let (views, report) = design_views(design, source, fit, &spec)?;
         for (name, new) in views {
             if let Some(old) = all.get(&name) {
-                if old.spice != new.spice || old.layout != new.layout {
+                if old.spice != new.spice || old.layout != new.layout || old.lef != new.lef {
                     return Err(BuildError::Failed(format!("{name}: {} and {} both build it, and differently", old.source, new.source)));
                 }
                 continue;
@@ -250,6 +260,10 @@ fn write_views(designs: &[(Design, String)], fit: &Table, dir: &Path) -> Result<
         fs::write(&spice, &views.spice).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
         if let Some(layout) = &views.layout {
             gds::write(name, layout, &dir.join("gds").join(format!("{name}.gds")))?;
+        }
+        if let Some(text) = &views.lef {
+            let path = dir.join("lef").join(format!("{name}.lef"));
+            fs::write(&path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
         }
     }
     for report in &banks {

@@ -44,6 +44,14 @@ drop about 10 mV at the far column. The tiler solves each rail as drawn, with th
 writes build/tiler/CELL.md (outline, smallest pitch, each metal's share and the worst column's drop of each rail) and
 stops `kedcol build` when a rail drops more than 5 mV.
 
+The LEF of kedcol_amp, kedcol_cmp and the banks, build/lef/CELL.lef, is written with lef21 from the same layout as
+the GDS and in its coordinates. Each port is a pin in the order of the subcircuit, drawn as the top cell's metal
+patch under each label of the port. Every metal that the cell uses is obstructed over its extent, except for a hole
+one spacing wider than each pin on the pin's own metal, so that signoff's lef check finds all metal under a pin or an
+obstruction. A router can reach the pins on the lines (VDD, VSS and PD, and a bank's VREF, AZ and AZB) from the
+cell's left edge, and a bank's VDD and VSS from its right edge too. The other pins lie inside, under the metals above
+them.
+
 ## Set-up
 
 On a fresh machine, from the repository's root:
