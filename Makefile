@@ -80,10 +80,11 @@ render = klayout -zz -r doc/picture.py -rd gds=build/gds/$(1).gds -rd png=build/
 picture: views
 	$(call render,$(CELL))
 
-# The amplifier's and the column's pictures, which doc/results.md names.
+# The pictures that doc/results.md names: the amplifier, the column and the default design's bank.
 pictures: views
 	$(call render,kedcol_amp)
 	$(call render,kedcol_col)
+	$(call render,kedcol_bank8)
 
 clean:
 	rm -rf build target

@@ -70,7 +70,8 @@ empty HOME and prints the open items.
                                            # flat extraction of kedcol_cmp and the built GDS (default build/gds)
                                            # (`make results`, after `make signoff`)
     make picture [CELL=kedcol_core]        # build/picture/CELL.png of a built GDS with KLayout (default kedcol_amp)
-    make pictures                          # the amplifier's and the column's pictures, which the results name
+    make pictures                          # the amplifier's, the column's and kedcol_bank8's pictures, which the
+                                           # results name
 
 The azloop bench measures the auto-zero loop's phase margin on kedcol_cmp's own netlist. Signoff runs `kedcol azloop`
 once per corner with `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` set. It copies the netlist with INN split
