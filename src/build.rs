@@ -187,6 +187,32 @@ pub fn tile(design: &Design, source: &str, cells: &[describe::Cell], sizing: &Si
     Ok((drawn.layout, report))
 }
 
+/// The design files of the Makefile's DESIGNS list (`text`, read from `source`), which `make` builds in one
+/// `kedcol build`.
+pub fn makefile_designs(text: &str, source: &str) -> Result<Vec<PathBuf>, String> {
+    let assigned = text.lines().filter(|l| l.split_whitespace().next() == Some("DESIGNS")).count();
+    if assigned > 1 {
+        return Err(format!("{source} sets DESIGNS {assigned} times, and kedcol reads only one list"));
+    }
+    let mut lines = text.lines().skip_while(|l| !l.starts_with("DESIGNS := "));
+    let mut line = lines.next().map(|l| &l["DESIGNS := ".len()..]).ok_or_else(|| format!("{source} has no line DESIGNS := with the design files"))?;
+    let mut words = Vec::new();
+    loop {
+        words.extend(line.trim_end_matches('\\').split_whitespace());
+        if !line.ends_with('\\') {
+            break;
+        }
+        line = lines.next().ok_or_else(|| format!("{source}: the DESIGNS list ends in a continued line"))?;
+    }
+    if let Some(word) = words.iter().find(|w| w.contains('$')) {
+        return Err(format!("{source}: DESIGNS holds {word}, which only make can expand"));
+    }
+    if words.is_empty() {
+        return Err(format!("{source}: the DESIGNS list is empty"));
+    }
+    Ok(words.into_iter().map(PathBuf::from).collect())
+}
+
 /// One cell's views, and the design that first built it.
 struct Views {
     spice: String,
@@ -200,13 +226,25 @@ pub struct Built {
     pub banks: Vec<BankReport>,
 }
 
-/// Every view of one design, by cell; a bank's drawing comes from the tiler.
-fn design_views(design: &Design, source: &str, fit: &Table, spec: &Spec) -> Result<(Vec<(String, Views)>, BankReport), BuildError> {
+/// A design sized and described, its pitch checked and its bank drawn by the tiler.
+fn tiled(design: &Design, source: &str, fit: &Table, spec: &Spec) -> Result<(Vec<describe::Cell>, Layout, BankReport), BuildError> {
     let sizing = crate::sizing::size(design, fit, spec)?;
     let cells = described(design, &sizing);
     check_pitch(design, &cells)?;
+    let (layout, report) = tile(design, source, &cells, &sizing, spec)?;
+    Ok((cells, layout, report))
+}
+
+/// The tiler's report of each design's bank, as `kedcol build` makes it, without writing any view.
+pub fn bank_reports(designs: &[(Design, String)], fit: &Table) -> Result<Vec<BankReport>, BuildError> {
+    let spec = crate::spec::embedded()?;
+    designs.iter().map(|(design, source)| tiled(design, source, fit, &spec).map(|(_, _, report)| report)).collect()
+}
+
+/// Every view of one design, by cell; a bank's drawing comes from the tiler.
+fn design_views(design: &Design, source: &str, fit: &Table, spec: &Spec) -> Result<(Vec<(String, Views)>, BankReport), BuildError> {
+    let (cells, bank_layout, report) = tiled(design, source, fit, spec)?;
     let rules = tech::sky130();
-    let (bank_layout, report) = tile(design, source, &cells, &sizing, spec)?;
     let mut views = Vec::new();
     for cell in &cells {
         cell.validate()?;

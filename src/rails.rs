@@ -185,8 +185,8 @@ pub fn bank_drops(bank: &DrawnBank, corners: &[Corner], predictions: &[Predictio
 }
 
 /// The worst of `drops`, the first of equals.
-pub fn worst(drops: &[RailDrop]) -> Option<&RailDrop> {
-    drops.iter().fold(None, |best: Option<&RailDrop>, d| if best.is_none_or(|b| d.drop_mv > b.drop_mv) { Some(d) } else { best })
+pub fn worst<'a>(drops: impl IntoIterator<Item = &'a RailDrop>) -> Option<&'a RailDrop> {
+    drops.into_iter().fold(None, |best: Option<&RailDrop>, d| if best.is_none_or(|b| d.drop_mv > b.drop_mv) { Some(d) } else { best })
 }
 
 #[cfg(test)]

@@ -135,11 +135,11 @@ fn make_check_names_every_built_cell() {
             break;
         }
     }
-    let designs = makefile.split("\nDESIGNS := ").nth(1).expect("the Makefile has a DESIGNS list").lines().next().expect("one line");
+    let designs = kedcol::build::makefile_designs(&makefile, "Makefile").expect("the Makefile has a DESIGNS list");
     let fit = kedcol::fit::embedded().expect("the committed fit");
     let mut built = BTreeSet::new();
-    for design in designs.split_whitespace() {
-        let design = kedcol::config::load(&root.join(design)).unwrap_or_else(|e| panic!("{design}: {e}"));
+    for design in &designs {
+        let design = kedcol::config::load(&root.join(design)).unwrap_or_else(|e| panic!("{}: {e}", design.display()));
         built.extend(kedcol::build::cells(&design, &fit).expect("the cells").into_iter().filter(|c| c.placement != kedcol::describe::Placement::Unplaced).map(|c| c.name));
     }
     assert_eq!(named, built, "the Makefile's CELLS and the cells with a layout differ");
