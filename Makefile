@@ -62,7 +62,7 @@ signoff: views
 # names. The tree must be committed and at the commit that signoff ran on.
 results: $(KEDCOL) pictures
 	$(KEDCOL) results --report build/signoff/kedcol/report.json --schematic build/signoff/kedcol-schematic/spec/values.csv \
-		--extracted build/signoff/kedcol/netlists/kedcol_cmp.spice --out doc/results.md
+		--extracted build/signoff/kedcol/netlists/kedcol_cmp.spice --out doc/results.md $(DESIGNS)
 
 # The square-law table of the unit transistors from ngspice at every corner; not part of all.
 fit:

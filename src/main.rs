@@ -117,9 +117,12 @@ enum Command {
         /// Magic's flat extracted netlist of kedcol_cmp from the same run, for INN's coupling to the phase lines.
         #[arg(long)]
         extracted: PathBuf,
-        /// The folder of the built GDS, for the outlines of the column and the comparator and each metal's share of them.
+        /// The folder of the built GDS, for the outlines of the column, the comparator and the banks and each metal's
+        /// share of them.
         #[arg(long, default_value = "build/gds")]
         gds: PathBuf,
+        /// The design files whose banks the results show (default: the Makefile's DESIGNS, which make builds).
+        designs: Vec<PathBuf>,
         /// The floorplan's text, shown under Layout when the file exists.
         #[arg(long, default_value = "doc/floorplan.md")]
         floorplan: PathBuf,
@@ -150,8 +153,8 @@ fn main() -> ExitCode {
         Command::Azloop => azloop(),
         Command::SizingCheck { design, fit, shorted, benches, run } => sizing_check(design.as_deref(), fit.as_deref(), &shorted, &benches, &run),
         Command::Crossings { netlists, out, runs } => crossings(&netlists, &out, &runs),
-        Command::Results { report, schematic, extracted, gds, floorplan, crossings, config, out, runs } => {
-            results(&report, schematic.as_deref(), &extracted, &gds, &floorplan, &crossings, &config, &out, &runs)
+        Command::Results { report, schematic, extracted, gds, designs, floorplan, crossings, config, out, runs } => {
+            results(&report, schematic.as_deref(), &extracted, &gds, &designs, &floorplan, &crossings, &config, &out, &runs)
         }
     }
 }
@@ -537,7 +540,7 @@ fn crossings(netlists: &Path, out: &Path, runs: &Path) -> ExitCode {
 const PAIR_STUDY: [&str; 2] = ["kedcol_pair_n", "kedcol_pair_p"];
 
 /// Exit 1 when the results cannot be made from the report; nothing is written then.
-fn results(report: &Path, schematic: Option<&Path>, extracted: &Path, gds: &Path, floorplan: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Path) -> ExitCode {
+fn results(report: &Path, schematic: Option<&Path>, extracted: &Path, gds: &Path, designs: &[PathBuf], floorplan: &Path, crossings: &Path, config: &Path, out: &Path, runs: &Path) -> ExitCode {
     let (design, table) = match inputs(None, None) {
         Ok(both) => both,
         Err(code) => return code,
@@ -549,6 +552,23 @@ fn results(report: &Path, schematic: Option<&Path>, extracted: &Path, gds: &Path
         let signoff = kedcol::results::Signoff::read(report, schematic, &spec)?;
         let floorplan = kedcol::results::floorplan(floorplan)?;
         signoff.check_inputs(Path::new("."))?;
+
+        // The banks of the designs that make builds, from the tiler and the built GDS
+        let designs = if designs.is_empty() {
+            let makefile = Path::new("Makefile");
+            let text = std::fs::read_to_string(makefile).map_err(|e| format!("cannot read {} ({e}) for its DESIGNS: give the design files", makefile.display()))?;
+            kedcol::build::makefile_designs(&text, &makefile.display().to_string())?
+        } else {
+            designs.to_vec()
+        };
+        let mut loaded = Vec::new();
+        for path in &designs {
+            let design = config::load(path).map_err(|e| format!("{}: {e}", path.display()))?;
+            loaded.push((design, path.display().to_string()));
+        }
+        let tiled = kedcol::build::bank_reports(&loaded, &table).map_err(|e| e.to_string())?;
+        let banks = kedcol::results::banks(gds, &tiled)?;
+
         let commit = kedcol::results::commit(Path::new("."), out)?;
         let recorded = Path::new("build/signoff.commit");
         let text = std::fs::read_to_string(recorded).map_err(|e| format!("cannot read {} ({e}): run make signoff", recorded.display()))?;
@@ -580,7 +600,7 @@ fn results(report: &Path, schematic: Option<&Path>, extracted: &Path, gds: &Path
             comparator_density: kedcol::density::load(gds, &cmp.name)?,
             pitch_um: design.pitch_nm as f64 / 1000.0,
         };
-        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings, &pairs, &column, floorplan.as_deref())?)?;
+        kedcol::results::write(out, &signoff.render(&commit, &spec, &sizing.corners, &crossings, &pairs, &column, &banks, floorplan.as_deref())?)?;
         Ok(commit)
     });
     match written {

@@ -13,10 +13,12 @@ use std::process::Command;
 
 use serde::Deserialize;
 
+use crate::build::BankReport;
 use crate::coupling::{self, Coupling};
 use crate::crossings;
-use crate::density::Density;
-use crate::outline::Outline;
+use crate::density::{self, Density};
+use crate::outline::{self, Outline};
+use crate::rails::{self, RailDrop};
 use crate::sizing::Prediction;
 use crate::spec::{Row, Spec};
 
@@ -43,6 +45,15 @@ pub struct ColumnLayout {
     pub column_density: Density,
     pub comparator_density: Density,
     pub pitch_um: f64,
+}
+
+/// A bank as the results show it: the tiler's report at this commit, and its outline and each metal's share from the
+/// built GDS.
+#[derive(Clone, Debug)]
+pub struct BankLayout {
+    pub tiler: BankReport,
+    pub outline: Outline,
+    pub density: Density,
 }
 
 /// The netlist in the results' words.
@@ -678,7 +689,8 @@ impl Signoff {
 
     /// doc/results.md, with `commit` the run's and `predictions` the sizing's at every corner.
     /// `extracted` holds a table of the drains' wiring capacitance for each cell of the pair study, `column` the
-    /// comparator's layout, and `floorplan` the text of doc/floorplan.md when there is one.
+    /// comparator's layout, `banks` the banks of the designs that `make` builds, and `floorplan` the text of
+    /// doc/floorplan.md when there is one.
     pub fn render(
         &self,
         commit: &str,
@@ -687,6 +699,7 @@ impl Signoff {
         crossings: &crossings::Study,
         extracted: &[(String, String)],
         column: &ColumnLayout,
+        banks: &[BankLayout],
         floorplan: Option<&str>,
     ) -> Result<String, String> {
         let at_corner = |corner: &str| predictions.iter().find(|p| p.corner == corner).ok_or_else(|| format!("the sizing has no prediction at {corner}"));
@@ -966,8 +979,144 @@ impl Signoff {
              and the column's to build/picture/kedcol_col.png with KLayout (`make picture CELL=kedcol_core` for another \
              cell). The pictures are not committed."
         );
+        out += &bank_section(banks, &self.report.figures, commit)?;
         Ok(out)
     }
+}
+
+/// The banks under Layout: their floorplan, outline and smallest pitch, each rail's drop at its worst corner, each
+/// metal's share, and the picture of the default design's bank. `figures` are signoff's, for each bank's area.
+pub fn bank_section(banks: &[BankLayout], figures: &BTreeMap<String, f64>, commit: &str) -> Result<String, String> {
+    if banks.is_empty() {
+        return Err("no bank to show: give kedcol results the designs that make builds".into());
+    }
+    let bound = rails::DROP_MAX_MV;
+    let mut out = String::from("\n### Banks\n\n");
+    let _ = writeln!(
+        out,
+        "A bank places kedcol_bias at its left end and the columns to its right at the pitch. Each line continues from \
+         cell to cell across the gaps, and the columns' section lines run on over the bias cell to the bank's left \
+         edge, where the shared ports have their pins. VDD and VSS are pinned at the right end as well, so that both \
+         rails are fed from both ends and the far column's drop stays under {bound} mV.\n"
+    );
+    let _ = writeln!(
+        out,
+        "The outline and the shares come from the GDS that `make` built, and the pitch and the drops from kedcol's \
+         tiler, which `kedcol results` runs on the same designs. Both are of commit {commit}, the commit that signoff \
+         ran on, since `make results` requires the tree to be at that commit. The area is the outline's, beside \
+         signoff's, the bounding box that its lvs gives, and the smallest pitch is the column's width rounded up to \
+         10 nm.\n"
+    );
+    let _ = writeln!(out, "| bank | design | width um | height um | area um^2 | signoff's area um^2 | pitch um | smallest pitch um | run |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+    for bank in banks {
+        let (tiler, outline) = (&bank.tiler, &bank.outline);
+        let key = format!("{}.area_um2", tiler.cell);
+        let signoff = match figures.get(&key) {
+            Some(&area) if area > 0.0 => significant(area),
+            Some(area) => return Err(format!("figure {key} = {area} is not a cell's area")),
+            None => "not in the run".into(),
+        };
+        let _ = writeln!(
+            out,
+            "| {} | {} | {:.3} | {:.3} | {} | {signoff} | {:.3} | {:.3} | {commit} |",
+            tiler.cell,
+            tiler.source,
+            outline.width_um,
+            outline.height_um,
+            significant(outline.width_um * outline.height_um),
+            tiler.pitch_nm as f64 / 1e3,
+            tiler.smallest_pitch_nm as f64 / 1e3
+        );
+    }
+
+    // Drops
+    let _ = writeln!(
+        out,
+        "\nEach rail is shown at the corner of its largest drop, fed at both ends, with its worst column counted from 0 \
+         beside the bias cell. The last figure is the same rail's largest drop at that corner when it is fed from the \
+         bias strip's end alone, for comparison.\n"
+    );
+    let _ = writeln!(out, "| bank | rail | corner | column | drop mV | fed at one end, mV | run |\n|---|---|---|---|---|---|---|");
+    for bank in banks {
+        let rails = worst_by_rail(&bank.tiler.drops);
+        if rails.is_empty() {
+            return Err(format!("the tiler gives no drop of {}", bank.tiler.cell));
+        }
+        for d in rails {
+            let _ = writeln!(out, "| {} | {} | {} | {} | {:.2} | {:.2} | {commit} |", bank.tiler.cell, d.net, d.corner, d.column, d.drop_mv, d.one_end_mv);
+        }
+    }
+    let worst = rails::worst(banks.iter().flat_map(|b| &b.tiler.drops)).expect("a bank with drops");
+    let worst_bank = banks.iter().find(|b| b.tiler.drops.iter().any(|d| std::ptr::eq(d, worst))).expect("the bank of its drop");
+    let nets: Vec<&str> = worst_bank.tiler.drops.iter().filter(|d| d.corner == worst.corner && d.column == worst.column && d.drop_mv == worst.drop_mv).map(|d| d.net.as_str()).collect();
+    let _ = writeln!(
+        out,
+        "\n{} {} most in {}, {:.2} mV at column {} at {}, against the tiler's bound of {bound} mV.",
+        list(&nets),
+        if nets.len() == 1 { "drops" } else { "drop" },
+        worst_bank.tiler.cell,
+        worst.drop_mv,
+        worst.column,
+        worst.corner
+    );
+
+    // Shares
+    let _ = writeln!(
+        out,
+        "\nEach metal's share is the area that its shapes cover in the bank's built GDS, counted once where they \
+         overlap, as a percentage of the bank's box above.\n"
+    );
+    let densities: Vec<&Density> = banks.iter().map(|b| &b.density).collect();
+    out += &shares_table(&densities, "No metal of any bank is over its bound.");
+    let _ = writeln!(out, "\n`make pictures` also renders kedcol_bank8, the default design's bank, to build/picture/kedcol_bank8.png.");
+    Ok(out)
+}
+
+/// Each rail's largest drop over the corners, the first of equals, in the order that the rails first appear.
+pub fn worst_by_rail(drops: &[RailDrop]) -> Vec<&RailDrop> {
+    let mut nets: Vec<&str> = Vec::new();
+    for d in drops {
+        if !nets.contains(&d.net.as_str()) {
+            nets.push(&d.net);
+        }
+    }
+    nets.into_iter().filter_map(|net| rails::worst(drops.iter().filter(|d| d.net == net))).collect()
+}
+
+/// Each design's bank in order of columns, with its outline and shares from CELL.gds in `gds`, which must have the
+/// outline that the tiler draws at this commit; a bank that two designs build alike is shown once.
+pub fn banks(gds: &Path, reports: &[BankReport]) -> Result<Vec<BankLayout>, String> {
+    let mut unique: Vec<&BankReport> = Vec::new();
+    for report in reports {
+        let same = |other: &BankReport| BankReport { source: String::new(), ..other.clone() } == BankReport { source: String::new(), ..report.clone() };
+        match unique.iter().find(|b| b.cell == report.cell) {
+            Some(b) if same(b) => {}
+            Some(b) => return Err(format!("{}: {} and {} both build it, and differently", report.cell, b.source, report.source)),
+            None => unique.push(report),
+        }
+    }
+    unique.sort_by_key(|b| b.columns);
+    let mut banks = Vec::new();
+    for tiler in unique {
+        let outline = outline::load(gds, &tiler.cell)?;
+        let built = [outline.width_um, outline.height_um].map(|um| (um * 1e3).round() as i64);
+        if built != [tiler.width_nm, tiler.height_nm] {
+            let um = |nm: i64| nm as f64 / 1e3;
+            return Err(format!(
+                "{}: {} is {} x {} um, and the tiler draws it {} x {} um at this commit: run make",
+                outline::built(gds, &tiler.cell)?.display(),
+                tiler.cell,
+                um(built[0]),
+                um(built[1]),
+                um(tiler.width_nm),
+                um(tiler.height_nm)
+            ));
+        }
+        let density = density::load(gds, &tiler.cell)?;
+        banks.push(BankLayout { tiler: tiler.clone(), outline, density });
+    }
+    Ok(banks)
 }
 
 /// Each metal's share of the column and of the comparator beside the kit's bound, and the metals over it.
@@ -976,18 +1125,32 @@ pub fn density_table(column: &Density, comparator: &Density) -> String {
         "\nEach metal's share is the area that its shapes cover in the built GDS, counted once where they overlap, as a \
          percentage of the cell's box above. The kit's density rules bound each metal from above only.\n\n",
     );
-    let _ = writeln!(out, "| layer | {} share % | {} share % | bound % |\n|---|---|---|---|", column.cell, comparator.cell);
-    for share in &column.shares {
-        let beside = comparator.shares.iter().find(|s| s.layer == share.layer);
-        let shown = beside.map(|s| significant(s.percent())).unwrap_or_default();
-        let _ = writeln!(out, "| {} | {} | {shown} | {} |", share.layer.name, significant(share.percent()), share.max_percent);
+    out += &shares_table(&[column, comparator], "No metal of either cell is over its bound.");
+    out
+}
+
+/// Each metal's share of each cell beside the kit's bound, in the first cell's order of metals, and the metals over
+/// it; `none_over` is said when there are none.
+pub fn shares_table(cells: &[&Density], none_over: &str) -> String {
+    let mut out = String::from("| layer |");
+    for density in cells {
+        let _ = write!(out, " {} share % |", density.cell);
+    }
+    let _ = writeln!(out, " bound % |\n|---|{}---|", "---|".repeat(cells.len()));
+    for share in cells.first().map(|d| d.shares.as_slice()).unwrap_or_default() {
+        let _ = write!(out, "| {} |", share.layer.name);
+        for density in cells {
+            let beside = density.shares.iter().find(|s| s.layer == share.layer);
+            let _ = write!(out, " {} |", beside.map(|s| significant(s.percent())).unwrap_or_default());
+        }
+        let _ = writeln!(out, " {} |", share.max_percent);
     }
     let mut over = Vec::new();
-    for density in [column, comparator] {
+    for density in cells {
         over.extend(density.shares.iter().filter(|s| s.over()).map(|s| format!("{} of {}", s.layer.name, density.cell)));
     }
     match over.len() {
-        0 => out += "\nNo metal of either cell is over its bound.\n",
+        0 => out += &format!("\n{none_over}\n"),
         1 => out += &format!("\n{} is over its bound.\n", over[0]),
         _ => out += &format!("\n{} are over their bounds.\n", list_of(&over)),
     }

@@ -65,9 +65,10 @@ empty HOME and prints the open items.
                                            # with a dummy at both ends
     kedcol fit --out data/square_law.toml  # the square-law fit at every corner (`make fit`; not part of `make`)
     kedcol crossings                       # the benches at ten crossings, data/crossings.toml (`make crossings`)
-    kedcol results --report JSON --schematic CSV --extracted SPICE [--gds DIR] --out MD
+    kedcol results --report JSON --schematic CSV --extracted SPICE [--gds DIR] --out MD [DESIGN.toml...]
                                            # doc/results.md from signoff's report, the schematic's values.csv, the
-                                           # flat extraction of kedcol_cmp and the built GDS (default build/gds)
+                                           # flat extraction of kedcol_cmp, the built GDS (default build/gds) and
+                                           # the tiler on the designs (default: the Makefile's DESIGNS)
                                            # (`make results`, after `make signoff`)
     make picture [CELL=kedcol_core]        # build/picture/CELL.png of a built GDS with KLayout (default kedcol_amp)
     make pictures                          # the amplifier's, the column's and kedcol_bank8's pictures, which the
@@ -95,7 +96,9 @@ commit. Signoff holds a row to the extracted netlist once every cell of its benc
 until then, so a run holds each row on one netlist only. The results show both, taking the schematic's values of a
 row held after extraction from `make signoff`'s `signoff sim --schematic`. Their Layout section shows
 `doc/floorplan.md` as written, when it exists, and the outlines of the column and the comparator from the built GDS,
-with each metal's share of them beside the kit's density bound.
+with each metal's share of them beside the kit's density bound. The banks of the designs that `make` builds follow:
+each bank's outline and metal shares from its GDS, and its smallest pitch and its rails' drops from kedcol's tiler,
+which `kedcol results` runs on the same designs and whose outline the GDS must match.
 
 Each matched row keeps a dummy finger at each end with gate, source and drain on the ring's net, which LVS drops.
 The pair and the load are common-centroid (A B B A B A A B for four fingers each). The mirror rows interleave
