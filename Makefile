@@ -62,7 +62,7 @@ signoff: views
 # names. The tree must be committed and at the commit that signoff ran on.
 results: $(KEDCOL) pictures
 	$(KEDCOL) results --report build/signoff/kedcol/report.json --schematic build/signoff/kedcol-schematic/spec/values.csv \
-		--extracted build/signoff/kedcol/netlists/kedcol_cmp.spice --out doc/results.md
+		--extracted build/signoff/kedcol/netlists/kedcol_cmp.spice --out doc/results.md $(DESIGNS)
 
 # The square-law table of the unit transistors from ngspice at every corner; not part of all.
 fit:
@@ -80,10 +80,11 @@ render = klayout -zz -r doc/picture.py -rd gds=build/gds/$(1).gds -rd png=build/
 picture: views
 	$(call render,$(CELL))
 
-# The amplifier's and the column's pictures, which doc/results.md names.
+# The pictures that doc/results.md names: the amplifier, the column and the default design's bank.
 pictures: views
 	$(call render,kedcol_amp)
 	$(call render,kedcol_col)
+	$(call render,kedcol_bank8)
 
 clean:
 	rm -rf build target
