@@ -1,6 +1,6 @@
 # kedcol: the design review's findings and where each is tested
 
-One row per finding of "kedcol: design review of the plan" (D1 to D21). A finding whose part is not built yet names
+One row per finding of "kedcol: design review of the plan" (D1 to D21, D25 and D26). A finding whose part is not built yet names
 the open row of `signoff/pending` that will bring its test.
 
 | finding | what it asks | covered by |
@@ -23,6 +23,6 @@ the open row of `signoff/pending` that will bring its test.
 | D16 a latch cleared by the next AZ fall releases auto-zero during wake-up | two latches: armed by AZ low while PD is low, released by the AZ phase after it; azpd with PD falling 50 ns before an AZ fall | the switch logic in kedcol_col (src/describe/cmp.rs); signoff's rows pd_inn_min and the four wake_decision rows of the azpd bench at every corner, on the extracted kedcol_cmp; the faults hold_early (the hold cleared by the first AZ fall after PD fell, caught by wake_decision_late_above) and hold_gone (no hold, caught by pd_inn_min); tests/azpd.rs runs the bench on kedcol_cmp and on both faults at tt |
 | D17 a loop-gain deck of separate cells never simulates kedcol_cmp | az_phase_margin by a command bench on kedcol_cmp's own netlist, INN split at S1's terminals | `kedcol azloop`, signoff's command bench azloop with `cell = "kedcol_cmp"`, and the row az_phase_margin (at least 45 degrees) at every corner; on the extracted kedcol_cmp the bench splits the flat netlist at the drains and sources on xcol_inn (`a_flat_netlist_is_split_at_s1s_diffusions_alone` in tests/azloop.rs); `the_whole_comparator_agrees_with_separate_cells_at_tt` holds it within 2 degrees of a deck of kedcol_amp, kedcol_tg and kedcol_mim_cs |
 | D18 the ios bench at a 1 ns step breaks the CI budget | a 10 ns step; the ramp and step compared at tt; the time in doc/ci-time.md | benches/ios.sp at a 20 ns step, since a run on the extracted kedcol_cmp costs twice the schematic's (doc/ci-time.md); `ramp_ten_times_slower_at_one_nanosecond_agrees` and `reltol_of_one_in_a_million_moves_it_little` in tests/ios.rs at tt, seed 1; doc/ci-time.md gives its CPU time per run |
-| D19 Cs with its dummy ring is wider than the pitch | the column's Cs without a dummy ring; density judged on kedcol_bank8 | kedcol_col's Cs is 10 MiM units two wide and five tall with no dummy (`cs_stands_two_units_wide` in tests/column_layout.rs); the column is 46.99 um wide, and `pitch_at_the_column_width` in tests/cli.rs refuses a pitch one grid step narrower and builds at the width; doc/results.md gives each metal's share of the column; the bank's density waits for `unbuilt:cell:kedcol_bank8` |
+| D19 Cs with its dummy ring is wider than the pitch | the column's Cs without a dummy ring; density judged on kedcol_bank8 | kedcol_col's Cs is 10 MiM units two wide and five tall with no dummy (`cs_stands_two_units_wide` in tests/column_layout.rs); the column is 46.99 um wide, and `pitch_at_the_column_width` in tests/cli.rs refuses a pitch one grid step narrower and builds at the width; doc/results.md gives each metal's share of the column; signoff's drc runs the kit's density rules on kedcol_bank8 (`density = true`), and the tiler reports each metal's share of every bank in build/tiler and doc/results.md |
 | D20 a single-pole model of S1 misjudges the auto-zero loop | the lag-lead of S1, S2, Cs and INN's capacitance at the loop's own crossing | `kedcol size` reports the loop's pole, zero, crossing and cost at every corner; `the_sizings_lag_lead_cost_holds_against_the_benches_at_tt` and `the_sizings_switch_resistance_holds_against_an_op_at_tt` in tests/azloop.rs hold the cost within a factor of 1.5 of the ac bench's margin less az_phase_margin, and S1's resistance against a `.op`; the factor's edges in src/sizing_check.rs's unit tests |
 | D21 the netlister's m= hides the finger count from the kit's mismatch model | `mult=COUNT` beside `m=COUNT`; the raw offset's sigma over 40 samples at tt within a factor of 1.5 of the hand value | the netlister writes both (src/netlist.rs's unit tests); signoff's study row raw_offset_sigma (the sysoff bench over 40 fixed seeds at tt); `raw_offset_sigma_against_the_kit_coefficients` in tests/offset.rs runs seeds 1 to 40 and holds their sigma to kedcol::offset's hand value from the kit's sw_mm_vth0 coefficients |
