@@ -173,17 +173,7 @@ pub fn tile(design: &Design, source: &str, cells: &[describe::Cell], sizing: &Si
         shares,
         drops,
     };
-    if let Some(worst) = report.worst().filter(|w| w.drop_mv > rails::DROP_MAX_MV) {
-        return Err(BuildError::Failed(format!(
-            "{}: {} drops {:.2} mV at column {} at {}, more than the {} mV that a rail may drop",
-            report.cell,
-            worst.net,
-            worst.drop_mv,
-            worst.column,
-            worst.corner,
-            rails::DROP_MAX_MV
-        )));
-    }
+    rails::check(&report.cell, &report.drops)?;
     Ok((drawn.layout, report))
 }
 

@@ -189,6 +189,22 @@ pub fn worst(drops: &[RailDrop]) -> Option<&RailDrop> {
     drops.iter().fold(None, |best: Option<&RailDrop>, d| if best.is_none_or(|b| d.drop_mv > b.drop_mv) { Some(d) } else { best })
 }
 
+/// Refuses a bank whose worst rail drops more than the bound, naming the rail, the column, the corner and the drop. A
+/// bank with no drop, or with one that is not a number, is refused too.
+pub fn check(cell: &str, drops: &[RailDrop]) -> Result<(), String> {
+    if let Some(bad) = drops.iter().find(|d| !d.drop_mv.is_finite()) {
+        return Err(format!("{cell}: {} has no drop at {} ({})", bad.net, bad.corner, bad.drop_mv));
+    }
+    let worst = worst(drops).ok_or_else(|| format!("{cell}: no rail drop to check"))?;
+    if worst.drop_mv > DROP_MAX_MV {
+        return Err(format!(
+            "{cell}: {} drops {:.2} mV at column {} at {}, more than the {DROP_MAX_MV} mV that a rail may drop",
+            worst.net, worst.drop_mv, worst.column, worst.corner
+        ));
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -242,6 +258,31 @@ mod tests {
         assert!(drops(&[line(0, 40_000, 0)], 0.05, &[], &[Tap { x: 10_000, current_a: 1e-3 }]).is_err());
         assert!(drops(&[line(0, 40_000, 0)], 0.0, &[0], &[Tap { x: 10_000, current_a: 1e-3 }]).is_err());
         assert!(drops(&[line(0, 40_000, 0)], f64::NAN, &[0], &[Tap { x: 10_000, current_a: 1e-3 }]).is_err());
+    }
+
+    fn rail_drop(net: &str, corner: &str, mv: f64) -> RailDrop {
+        RailDrop { net: net.into(), corner: corner.into(), column: 7, drop_mv: mv, one_end_mv: 4.0 * mv }
+    }
+
+    #[test]
+    fn a_drop_just_past_the_bound_is_refused_by_rail_corner_and_drop() {
+        assert_eq!(check("bank", &[rail_drop("VDD", "tt", 2.0), rail_drop("VSS", "ss_85", 5.0)]), Ok(()));
+        let e = check("bank", &[rail_drop("VDD", "tt", 2.0), rail_drop("VSS", "ss_85", 5.006)]).unwrap_err();
+        assert_eq!(e, "bank: VSS drops 5.01 mV at column 7 at ss_85, more than the 5 mV that a rail may drop");
+    }
+
+    #[test]
+    fn the_check_names_the_worst_rail_in_either_order() {
+        let (vdd, vss) = (rail_drop("VDD", "ff_85", 5.2), rail_drop("VSS", "tt", 5.1));
+        assert!(check("bank", &[vdd.clone(), vss.clone()]).unwrap_err().contains("VDD drops 5.20 mV at column 7 at ff_85"));
+        assert!(check("bank", &[vss, vdd]).unwrap_err().contains("VDD drops 5.20 mV at column 7 at ff_85"));
+    }
+
+    #[test]
+    fn no_drop_or_a_drop_that_is_not_a_number_is_refused() {
+        assert!(check("bank", &[]).unwrap_err().contains("no rail drop"));
+        assert!(check("bank", &[rail_drop("VDD", "tt", f64::NAN), rail_drop("VSS", "tt", 1.0)]).unwrap_err().contains("VDD has no drop at tt"));
+        assert!(check("bank", &[rail_drop("VDD", "tt", 1.0), rail_drop("VSS", "tt", f64::INFINITY)]).is_err());
     }
 
     #[test]
