@@ -1,7 +1,7 @@
-//! The drop along a bank's VDD and VSS rails. A rail is the union of its drawn lines, treated as one conductor whose
-//! width at each point is the sum of the heights of the lines there, with every line of the net tied together at each
-//! node. It is held at 0 V at its pins, and each column and the bias strip draw their current at their middles. The
-//! chain is solved exactly, so the drop at every tap comes out of one small tridiagonal system.
+//! The drop along a bank's VDD and VSS rails. Each rail is two met4 lines drawn in pieces, the line at the bank's foot
+//! and the columns' upper line, joined in every column by a met2 riser. A line is a conductor whose width at each
+//! point is the sum of the heights of its pieces there. The rail is held at 0 V at its pins, and the bias cell and each
+//! column draw their current where their vias meet the foot line. The network is small, so it is solved exactly.
 
 use std::collections::BTreeMap;
 
@@ -68,69 +68,114 @@ fn resistance(stretches: &[(i64, i64, i64)], sheet_ohm: f64, a: i64, b: i64) -> 
     Ok(ohm)
 }
 
-/// The drop at each tap, in volts, of a rail drawn as `pieces` with `sheet_ohm` ohms a square, held at 0 V at each x
-/// of `pins`.
-pub fn drops(pieces: &[Rect], sheet_ohm: f64, pins: &[i64], taps: &[Tap]) -> Result<Vec<f64>, String> {
+/// A resistor between a point of one line and a point of another (line index, x).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Join {
+    pub from: (usize, i64),
+    pub to: (usize, i64),
+    pub ohm: f64,
+}
+
+/// The drop at each tap, in volts, of a rail of `lines` (each a list of pieces) with `sheet_ohm` ohms a square, joined
+/// by `joins`, held at 0 V at each of `pins` and drawn from by `taps` (line index and tap).
+pub fn solve(lines: &[Vec<Rect>], sheet_ohm: f64, joins: &[Join], pins: &[(usize, i64)], taps: &[(usize, Tap)]) -> Result<Vec<f64>, String> {
     if pins.is_empty() {
         return Err("a rail with no pin".into());
     }
     if !(sheet_ohm > 0.0) {
         return Err(format!("a sheet resistance of {sheet_ohm} ohm"));
     }
-    let stretches = widths(pieces)?;
-    let mut nodes: Vec<i64> = pins.iter().copied().chain(taps.iter().map(|t| t.x)).collect();
+    if let Some(bad) = joins.iter().find(|j| !(j.ohm > 0.0) || !j.ohm.is_finite()) {
+        return Err(format!("a join of {} ohm", bad.ohm));
+    }
+    let points = pins.iter().copied().chain(taps.iter().map(|(line, tap)| (*line, tap.x))).chain(joins.iter().flat_map(|j| [j.from, j.to]));
+    let mut nodes: Vec<(usize, i64)> = points.collect();
+    if let Some((line, _)) = nodes.iter().find(|(line, _)| *line >= lines.len()) {
+        return Err(format!("line {line} of a rail of {} lines", lines.len()));
+    }
     nodes.sort_unstable();
     nodes.dedup();
+    let index = |p: &(usize, i64)| nodes.binary_search(p).expect("every point is a node");
 
-    // Conductance between neighbours, current drawn and whether a node is held
+    // Conductances along each line and across the joins
     let n = nodes.len();
-    let mut g = Vec::with_capacity(n.saturating_sub(1));
-    for pair in nodes.windows(2) {
-        g.push(1.0 / resistance(&stretches, sheet_ohm, pair[0], pair[1])?);
+    let mut g = vec![vec![0.0; n]; n];
+    let mut connect = |a: usize, b: usize, ohm: f64| {
+        g[a][a] += 1.0 / ohm;
+        g[b][b] += 1.0 / ohm;
+        g[a][b] -= 1.0 / ohm;
+        g[b][a] -= 1.0 / ohm;
+    };
+    for (line, pieces) in lines.iter().enumerate() {
+        let stretches = widths(pieces).map_err(|e| format!("line {line}: {e}"))?;
+        let on: Vec<usize> = (0..n).filter(|&i| nodes[i].0 == line).collect();
+        for pair in on.windows(2) {
+            let ohm = resistance(&stretches, sheet_ohm, nodes[pair[0]].1, nodes[pair[1]].1).map_err(|e| format!("line {line}: {e}"))?;
+            connect(pair[0], pair[1], ohm);
+        }
+        if let Some(&i) = on.iter().find(|&&i| !stretches.iter().any(|&(x0, x1, width)| width > 0 && x0 <= nodes[i].1 && nodes[i].1 <= x1)) {
+            return Err(format!("line {line}: the rail does not reach x = {} nm", nodes[i].1));
+        }
+    }
+    for join in joins {
+        connect(index(&join.from), index(&join.to), join.ohm);
     }
     let mut drawn = vec![0.0; n];
-    for tap in taps {
-        let at = nodes.binary_search(&tap.x).expect("every tap is a node");
-        drawn[at] += tap.current_a;
+    for (line, tap) in taps {
+        drawn[index(&(*line, tap.x))] += tap.current_a;
     }
-    let held: Vec<bool> = nodes.iter().map(|x| pins.contains(x)).collect();
 
-    // Tridiagonal solve of G v = drawn, a held node's row replaced by v = 0
-    let (mut lower, mut diag, mut upper, mut rhs) = (vec![0.0; n], vec![0.0; n], vec![0.0; n], drawn);
-    for i in 0..n {
-        if held[i] {
-            diag[i] = 1.0;
-            rhs[i] = 0.0;
-            continue;
-        }
-        if i > 0 {
-            lower[i] = -g[i - 1];
-            diag[i] += g[i - 1];
-        }
-        if i + 1 < n {
-            upper[i] = -g[i];
-            diag[i] += g[i];
-        }
+    // A held node's row becomes v = 0; Gaussian elimination with partial pivoting
+    for pin in pins {
+        let i = index(pin);
+        g[i] = vec![0.0; n];
+        g[i][i] = 1.0;
+        drawn[i] = 0.0;
     }
-    for i in 1..n {
-        let m = lower[i] / diag[i - 1];
-        diag[i] -= m * upper[i - 1];
-        rhs[i] -= m * rhs[i - 1];
+    let scale = g.iter().flatten().fold(0.0f64, |m, x| m.max(x.abs()));
+    for col in 0..n {
+        let pivot = (col..n).max_by(|&a, &b| g[a][col].abs().total_cmp(&g[b][col].abs())).expect("a row");
+        if g[pivot][col].abs() <= scale * 1e-12 {
+            return Err(format!("part of the rail reaches no pin (near line {}, x = {} nm)", nodes[col].0, nodes[col].1));
+        }
+        g.swap(col, pivot);
+        drawn.swap(col, pivot);
+        for row in col + 1..n {
+            let m = g[row][col] / g[col][col];
+            if m != 0.0 {
+                for k in col..n {
+                    g[row][k] -= m * g[col][k];
+                }
+                drawn[row] -= m * drawn[col];
+            }
+        }
     }
     let mut v = vec![0.0; n];
     for i in (0..n).rev() {
-        let above = if i + 1 < n { upper[i] * v[i + 1] } else { 0.0 };
-        v[i] = (rhs[i] - above) / diag[i];
+        let known: f64 = (i + 1..n).map(|k| g[i][k] * v[k]).sum();
+        v[i] = (drawn[i] - known) / g[i][i];
     }
-    Ok(taps.iter().map(|t| v[nodes.binary_search(&t.x).expect("every tap is a node")]).collect())
+    Ok(taps.iter().map(|(line, tap)| v[index(&(*line, tap.x))]).collect())
 }
 
-pub fn sheet_ohm(corner: &Corner) -> Result<f64, String> {
-    tech::MET4_SHEET_MOHM
+/// The drop at each tap, in volts, of one line drawn as `pieces`, held at 0 V at each x of `pins`.
+pub fn drops(pieces: &[Rect], sheet_ohm: f64, pins: &[i64], taps: &[Tap]) -> Result<Vec<f64>, String> {
+    let pins: Vec<(usize, i64)> = pins.iter().map(|x| (0, *x)).collect();
+    let taps: Vec<(usize, Tap)> = taps.iter().map(|t| (0, *t)).collect();
+    solve(&[pieces.to_vec()], sheet_ohm, &[], &pins, &taps)
+}
+
+pub fn supply_mohm(corner: &Corner) -> Result<tech::SupplyMohm, String> {
+    tech::SUPPLY_MOHM
         .iter()
         .find(|(res, _)| *res == corner.res)
-        .map(|(_, mohm)| mohm / 1e3)
-        .ok_or_else(|| format!("corner {}: no met4 sheet resistance for res = {}", corner.name, corner.res))
+        .map(|(_, mohm)| *mohm)
+        .ok_or_else(|| format!("corner {}: no supply resistances for res = {}", corner.name, corner.res))
+}
+
+/// A riser's resistance in ohms: its met2 and its cuts.
+pub fn rung_ohm(rung: &bank::Rung, mohm: &tech::SupplyMohm) -> f64 {
+    (mohm.met2_sheet * rung.length_nm as f64 / rung.width_nm as f64 + mohm.via2 * rung.via2 as f64 + mohm.via3 * rung.via3 as f64) / 1e3
 }
 
 /// The worst column of one rail at one corner.
@@ -152,16 +197,35 @@ pub fn currents_a(prediction: &Prediction) -> (f64, f64) {
     (column * 1e-6, (prediction.idd_ua - column) * 1e-6)
 }
 
-/// The drop of `net` at every column of a drawn bank, fed at its pins (`pins`: x of each).
-pub fn column_drops(bank: &DrawnBank, net: &str, sheet_ohm: f64, pins: &[i64], column_a: f64, bias_a: f64) -> Result<Vec<f64>, String> {
-    let pieces = bank::rail(bank, net, bank::RAIL_LAYER);
-    if pieces.is_empty() {
-        return Err(format!("{}: no {net} lines on met4", bank.layout.top));
+/// The drop of `net` at every column of a drawn bank, fed at the foot line's pins (`pins`: x of each). Each part's
+/// current is split evenly among its vias on the foot line, and a column's drop is the worst of its vias'.
+pub fn column_drops(bank: &DrawnBank, net: &str, mohm: &tech::SupplyMohm, pins: &[i64], column_a: f64, bias_a: f64) -> Result<Vec<f64>, String> {
+    let (foot, upper) = (bank::foot_rail(bank, net), bank::upper_rail(bank, net));
+    if foot.is_empty() || upper.is_empty() {
+        return Err(format!("{}: {net} has no line at the foot or no upper line", bank.layout.top));
     }
-    let mut taps = vec![Tap { x: bank.bias.center().0, current_a: bias_a }];
-    taps.extend(bank.columns.iter().map(|c| Tap { x: c.center().0, current_a: column_a }));
-    let all = drops(&pieces, sheet_ohm, pins, &taps).map_err(|e| format!("{} {net}: {e}", bank.layout.top))?;
-    Ok(all[1..].to_vec())
+    let taps_of = bank.supply_taps.get(net).filter(|t| t.len() == bank.columns.len() + 1).ok_or_else(|| format!("{}: the taps of {net} are not drawn for the bias cell and every column", bank.layout.top))?;
+    let (mut taps, mut owner) = (Vec::new(), Vec::new());
+    for (k, xs) in taps_of.iter().enumerate() {
+        if xs.is_empty() {
+            return Err(format!("{}: part {k} has no tap on {net}", bank.layout.top));
+        }
+        let current = if k == 0 { bias_a } else { column_a };
+        for x in xs {
+            taps.push((0, Tap { x: *x, current_a: current / xs.len() as f64 }));
+            owner.push(k);
+        }
+    }
+    let joins: Vec<Join> = bank.rungs.get(net).into_iter().flatten().map(|r| Join { from: (0, r.x), to: (1, r.x), ohm: rung_ohm(r, mohm) }).collect();
+    let pins: Vec<(usize, i64)> = pins.iter().map(|x| (0, *x)).collect();
+    let all = solve(&[foot, upper], mohm.met4_sheet / 1e3, &joins, &pins, &taps).map_err(|e| format!("{} {net}: {e}", bank.layout.top))?;
+    let mut worst = vec![f64::MIN; bank.columns.len()];
+    for (v, k) in all.iter().zip(&owner) {
+        if *k > 0 {
+            worst[k - 1] = worst[k - 1].max(*v);
+        }
+    }
+    Ok(worst)
 }
 
 /// VDD's and VSS's worst column at each corner, fed at both ends and, for comparison, at the bias strip's end alone.
@@ -170,10 +234,10 @@ pub fn bank_drops(bank: &DrawnBank, corners: &[Corner], predictions: &[Predictio
     for corner in corners {
         let prediction = predictions.iter().find(|p| p.corner == corner.name).ok_or_else(|| format!("the sizing has no corner {}", corner.name))?;
         let (column_a, bias_a) = currents_a(prediction);
-        let sheet = sheet_ohm(corner)?;
+        let mohm = supply_mohm(corner)?;
         for net in bank::FED_AT_BOTH_ENDS {
-            let both = column_drops(bank, net, sheet, &[bank.outline.x0, bank.outline.x1], column_a, bias_a)?;
-            let one = column_drops(bank, net, sheet, &[bank.outline.x0], column_a, bias_a)?;
+            let both = column_drops(bank, net, &mohm, &[bank.outline.x0, bank.outline.x1], column_a, bias_a)?;
+            let one = column_drops(bank, net, &mohm, &[bank.outline.x0], column_a, bias_a)?;
             let (column, drop) = both.iter().copied().enumerate().fold((0, f64::MIN), |best, (k, d)| if d > best.1 { (k, d) } else { best });
             let one_end = one.iter().copied().fold(f64::MIN, f64::max);
             out.push(RailDrop { net: net.to_string(), corner: corner.name.clone(), column, drop_mv: drop * 1e3, one_end_mv: one_end * 1e3 });
@@ -236,6 +300,34 @@ mod tests {
         let pieces = [line(0, 60_000, 0), line(40_000, 100_000, 0)];
         let v = drops(&pieces, 0.05, &[0], &[Tap { x: 100_000, current_a: 1e-3 }]).unwrap();
         assert!((v[0] - 5e-3).abs() < 1e-12, "{v:?}");
+    }
+
+    #[test]
+    fn a_second_line_joined_at_both_ends_by_small_joins_halves_the_drop() {
+        let lines = [vec![line(0, 100_000, 0)], vec![line(0, 100_000, 5_000)]];
+        let joins = [Join { from: (0, 0), to: (1, 0), ohm: 1e-9 }, Join { from: (0, 100_000), to: (1, 100_000), ohm: 1e-9 }];
+        let v = solve(&lines, 0.05, &joins, &[(0, 0)], &[(0, Tap { x: 100_000, current_a: 1e-3 })]).unwrap();
+        assert!((v[0] - 2.5e-3).abs() < 1e-9, "{v:?}");
+    }
+
+    #[test]
+    fn a_join_adds_its_own_resistance() {
+        // The tap on the second line, 1 ohm away from the first's far end: 5 mV and 1 mV
+        let lines = [vec![line(0, 100_000, 0)], vec![line(0, 10_000, 5_000)]];
+        let joins = [Join { from: (0, 100_000), to: (1, 0), ohm: 1.0 }];
+        let v = solve(&lines, 0.05, &joins, &[(0, 0)], &[(1, Tap { x: 0, current_a: 1e-3 })]).unwrap();
+        assert!((v[0] - 6e-3).abs() < 1e-12, "{v:?}");
+    }
+
+    #[test]
+    fn a_line_that_reaches_no_pin_or_a_join_of_no_resistance_fails() {
+        let lines = [vec![line(0, 100_000, 0)], vec![line(0, 100_000, 5_000)]];
+        let e = solve(&lines, 0.05, &[], &[(0, 0)], &[(1, Tap { x: 50_000, current_a: 1e-3 })]).unwrap_err();
+        assert!(e.contains("reaches no pin"), "{e}");
+        let zero = [Join { from: (0, 0), to: (1, 0), ohm: 0.0 }];
+        assert!(solve(&lines, 0.05, &zero, &[(0, 0)], &[(1, Tap { x: 0, current_a: 1e-3 })]).unwrap_err().contains("a join of 0 ohm"));
+        let e = solve(&lines, 0.05, &[], &[(2, 0)], &[(0, Tap { x: 0, current_a: 1e-3 })]).unwrap_err();
+        assert!(e.contains("line 2 of a rail of 2 lines"), "{e}");
     }
 
     #[test]

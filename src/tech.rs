@@ -334,6 +334,19 @@ pub const XHIGH_PO_L_MIN_NM: i64 = 500;
 /// The only kit kedcol draws for.
 pub const KIT: &str = "sky130";
 
-/// met4's sheet resistance in milliohms a square, by a corner's `res`: `resist (allm4)/metal4` in the ngspice
-/// extraction styles of Magic's sky130A technology (the nominal style, hrhc and lrlc).
-pub const MET4_SHEET_MOHM: [(&str, f64); 3] = [("typ", 47.0), ("high", 56.0), ("low", 38.0)];
+/// The resistance of the metals and cuts that carry a bank's supply, in milliohms a square or a cut.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct SupplyMohm {
+    pub met4_sheet: f64,
+    pub met2_sheet: f64,
+    pub via2: f64,
+    pub via3: f64,
+}
+
+/// By a corner's `res`: the nominal, hrhc and lrlc ngspice extraction styles of Magic's sky130A technology
+/// (`resist (allm4)/metal4`, `resist (allm2)/metal2`, `contact m3c` and `contact via3`).
+pub const SUPPLY_MOHM: [(&str, SupplyMohm); 3] = [
+    ("typ", SupplyMohm { met4_sheet: 47.0, met2_sheet: 125.0, via2: 3_410.0, via3: 3_410.0 }),
+    ("high", SupplyMohm { met4_sheet: 56.0, met2_sheet: 145.0, via2: 8_000.0, via3: 8_000.0 }),
+    ("low", SupplyMohm { met4_sheet: 38.0, met2_sheet: 105.0, via2: 500.0, via3: 500.0 }),
+];

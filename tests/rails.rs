@@ -9,6 +9,7 @@ use kedcol::config;
 use kedcol::describe::Placement;
 use kedcol::layout::bank::{self, DrawnBank};
 use kedcol::layout::geometry::Rect;
+use kedcol::layout::router;
 use kedcol::rails::{self, RailDrop};
 use kedcol::sizing::{Prediction, Sizing};
 use kedcol::spec::{Corner, Spec};
@@ -58,10 +59,10 @@ impl Bank {
         ((p.tail_ua + p.sink_ua) * 1e-6, (p.idd_ua - p.tail_ua - p.sink_ua) * 1e-6)
     }
     /// The tiler's drop of `net` at every column, in volts, fed at both ends.
-    fn tiler_v(&self, net: &str, sheet_ohm: f64, corner: &str) -> Vec<f64> {
+    fn tiler_v(&self, net: &str, mohm: &tech::SupplyMohm, corner: &str) -> Vec<f64> {
         let (column_a, bias_a) = self.currents_a(corner);
         let pins = [self.drawn.outline.x0, self.drawn.outline.x1];
-        rails::column_drops(&self.drawn, net, sheet_ohm, &pins, column_a, bias_a).unwrap_or_else(|e| panic!("{e}"))
+        rails::column_drops(&self.drawn, net, mohm, &pins, column_a, bias_a).unwrap_or_else(|e| panic!("{e}"))
     }
 }
 
@@ -117,32 +118,63 @@ fn off(got: f64, want: f64) -> f64 {
     (got / want - 1.0).abs()
 }
 
+/// The foot line alone against the ladder by hand; the tiler's rail, with the upper line joined through its risers,
+/// between that and the two lines tied at every riser.
 #[test]
 fn the_tilers_drop_is_the_ladder_by_hand() {
     let bank = bank16();
-    let sheet = rails::sheet_ohm(bank.corner(CORNER)).unwrap_or_else(|e| panic!("{e}"));
+    let mohm = rails::supply_mohm(bank.corner(CORNER)).unwrap_or_else(|e| panic!("{e}"));
+    let sheet = mohm.met4_sheet / 1e3;
     let (x0, x1) = (bank.drawn.outline.x0, bank.drawn.outline.x1);
     let (column_a, bias_a) = bank.currents_a(CORNER);
-    let mut taps = vec![(bank.drawn.bias.center().0 - x0, bias_a)];
-    taps.extend(bank.drawn.columns.iter().map(|c| (c.center().0 - x0, column_a)));
-    let at: Vec<i64> = taps[1..].iter().map(|t| t.0).collect();
 
     for net in bank::FED_AT_BOTH_ENDS {
-        let width = uniform_width_nm(&bank::rail(&bank.drawn, net, bank::RAIL_LAYER), x0, x1).unwrap_or_else(|e| panic!("{net}: {e}"));
-        assert_eq!(width, 2_000, "{net}: the rail is not two 1 um lines");
-        let hand = ladder_v(x1 - x0, sheet / width as f64, &taps, &at);
-        let tiler = bank.tiler_v(net, sheet, CORNER);
-        for (k, (h, t)) in hand.iter().zip(&tiler).enumerate() {
-            assert!(off(*t, *h) < 0.01, "{net} column {k}: the tiler's {:.4} mV against {:.4} mV by hand", t * 1e3, h * 1e3);
+        let foot = bank::foot_rail(&bank.drawn, net);
+        let width = uniform_width_nm(&foot, x0, x1).unwrap_or_else(|e| panic!("{net}: {e}"));
+        assert_eq!(width, router::foot(&tech::sky130()).supply_height, "{net}: the foot line is not one supply line wide");
+
+        // Each part's current split over its vias on the foot line
+        let (mut taps, mut owner) = (Vec::new(), Vec::new());
+        for (k, xs) in bank.drawn.supply_taps[net].iter().enumerate() {
+            assert!(!xs.is_empty(), "{net}: part {k} has no via on the line");
+            let amperes = if k == 0 { bias_a } else { column_a };
+            for x in xs {
+                taps.push(rails::Tap { x: *x, current_a: amperes / xs.len() as f64 });
+                owner.push(k);
+            }
+        }
+        let per_column = |by_tap: &[f64]| {
+            let mut worst = vec![f64::MIN; bank.drawn.columns.len()];
+            for (v, k) in by_tap.iter().zip(&owner).filter(|(_, k)| **k > 0) {
+                worst[k - 1] = worst[k - 1].max(*v);
+            }
+            worst
+        };
+        let at: Vec<i64> = taps.iter().map(|t| t.x - x0).collect();
+        let hand = per_column(&ladder_v(x1 - x0, sheet / width as f64, &taps.iter().map(|t| (t.x - x0, t.current_a)).collect::<Vec<_>>(), &at));
+        let alone = per_column(&rails::drops(&foot, sheet, &[x0, x1], &taps).unwrap_or_else(|e| panic!("{e}")));
+        for (k, (h, a)) in hand.iter().zip(&alone).enumerate() {
+            assert!(off(*a, *h) < 0.01, "{net} column {k}: the foot line alone {:.4} mV against {:.4} mV by hand", a * 1e3, h * 1e3);
+        }
+
+        // The upper line tied at every riser
+        let upper = bank::upper_rail(&bank.drawn, net);
+        let ties: Vec<rails::Join> = bank.drawn.rungs[net].iter().map(|r| rails::Join { from: (0, r.x), to: (1, r.x), ohm: 1e-9 }).collect();
+        let pins = [(0, x0), (0, x1)];
+        let on_foot: Vec<(usize, rails::Tap)> = taps.iter().map(|t| (0, *t)).collect();
+        let tied = per_column(&rails::solve(&[foot.clone(), upper], sheet, &ties, &pins, &on_foot).unwrap_or_else(|e| panic!("{e}")));
+        let tiler = bank.tiler_v(net, &mohm, CORNER);
+        for k in 0..tiler.len() {
+            assert!(tied[k] < tiler[k] && tiler[k] < alone[k], "{net} column {k}: {:.4} mV not between {:.4} and {:.4} mV", tiler[k] * 1e3, tied[k] * 1e3, alone[k] * 1e3);
         }
 
         // The report's worst column and drop
         let drops = rails::bank_drops(&bank.drawn, &bank.spec.corners, &bank.sizing.corners).unwrap_or_else(|e| panic!("{e}"));
         let reported = drops.iter().find(|d| d.net == net && d.corner == CORNER).expect("a drop of the rail at the corner");
-        let column = worst_column(&hand);
-        println!("{net} at {CORNER}: by hand {:.4} mV at column {column}, the tiler {:.4} mV", hand[column] * 1e3, tiler[column] * 1e3);
-        assert_eq!(reported.column, column, "{net}: the report's worst column against the ladder's");
-        assert!(off(reported.drop_mv, hand[column] * 1e3) < 0.01, "{net}: the report's {} mV against {} mV by hand", reported.drop_mv, hand[column] * 1e3);
+        let column = worst_column(&tiler);
+        println!("{net} at {CORNER}: column {column}: the foot line {:.4} mV (by hand {:.4}), tied {:.4}, the tiler {:.4}", alone[column] * 1e3, hand[column] * 1e3, tied[column] * 1e3, tiler[column] * 1e3);
+        assert_eq!(reported.column, column, "{net}: the report's worst column against the tiler's rail");
+        assert!(off(reported.drop_mv, tiler[column] * 1e3) < 1e-9, "{net}: the report's {} mV against {} mV", reported.drop_mv, tiler[column] * 1e3);
     }
 }
 
@@ -183,7 +215,15 @@ fn narrowed(bank: &DrawnBank, nets: &[&str], height_nm: i64) -> DrawnBank {
             l
         })
         .collect();
-    DrawnBank { layout: kedcol::layout::floorplan::Layout { top: bank.layout.top.clone(), cells: BTreeMap::new() }, lines, bias: bank.bias, columns: bank.columns.clone(), outline: bank.outline }
+    DrawnBank {
+        layout: kedcol::layout::floorplan::Layout { top: bank.layout.top.clone(), cells: BTreeMap::new() },
+        lines,
+        bias: bank.bias,
+        columns: bank.columns.clone(),
+        outline: bank.outline,
+        supply_taps: bank.supply_taps.clone(),
+        rungs: bank.rungs.clone(),
+    }
 }
 
 fn drops_of(bank: &Bank, drawn: &DrawnBank) -> Vec<RailDrop> {
@@ -199,8 +239,22 @@ fn a_rail_narrowed_just_past_the_bound_is_refused() {
     let worst = rails::worst(&drops).expect("a worst rail").clone();
     rails::check("kedcol_bank16", &drops).unwrap_or_else(|e| panic!("the bank as drawn is refused: {e}"));
 
-    // The drop goes as one over the width
-    let height = (1_000.0 * worst.drop_mv / rails::DROP_MAX_MV).floor() as i64;
+    // The highest lines that drop past the bound, by bisection
+    let past = |height: i64| rails::worst(&drops_of(&bank, &narrowed(&bank.drawn, &bank::FED_AT_BOTH_ENDS, height))).unwrap().drop_mv > rails::DROP_MAX_MV;
+    let (mut low, mut high) = (1, router::foot(&tech::sky130()).supply_height);
+    assert!(past(low) && !past(high), "the bound lies outside 1 nm to the drawn lines");
+    for _ in 0..64 {
+        if high - low <= 1 {
+            break;
+        }
+        let middle = (low + high) / 2;
+        if past(middle) {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let height = low;
     let refused = drops_of(&bank, &narrowed(&bank.drawn, &bank::FED_AT_BOTH_ENDS, height));
     let narrowest = rails::worst(&refused).unwrap();
     println!("lines {height} nm high: {} drops {:.4} mV at column {} at {}", narrowest.net, narrowest.drop_mv, narrowest.column, narrowest.corner);
@@ -290,10 +344,20 @@ fn column_of(net: &str) -> Option<usize> {
     None
 }
 
+/// Whether a transistor of column `k` (drain, gate, source and body by signoff's net names) is one of its core's, which
+/// meet the foot line: one on a net of the core, or on OUTk with its gate on a line of the bank (the sink and the
+/// clamp) rather than on a phase of the column's switch logic.
+fn in_core(terminals: &[String], k: usize) -> bool {
+    let base = |t: &String| t.split("__").next().unwrap_or(t).to_string();
+    let core = format!("xcol{k}_xcore_");
+    let out = format!("OUT{k}");
+    terminals[..3].iter().any(|t| base(t).starts_with(&core)) || (terminals[..3].iter().any(|t| base(t) == out) && !base(&terminals[1]).starts_with("xcol"))
+}
+
 /// Each column's rail pieces and supply devices in Magic's own netlist, by Magic's node names.
 #[derive(Debug, Default, PartialEq)]
 struct Column {
-    /// The drains and sources of the column's transistors on VDD and on VSS.
+    /// The drains and sources of the column's core transistors on VDD and on VSS.
     vdd: std::collections::BTreeSet<String>,
     vss: std::collections::BTreeSet<String>,
     /// The column's transistors with one drain or source on VDD, which draw its current.
@@ -351,7 +415,7 @@ fn columns(signoff_text: &str, magic_text: &str, count: usize) -> Result<(BTreeM
         };
         let column = out.get_mut(k).ok_or_else(|| format!("{} is in column {k} of a bank of {count}", n.name))?;
         let (drain, source) = (&m.terminals[0], &m.terminals[2]);
-        for node in [drain, source] {
+        for node in [drain, source].into_iter().filter(|_| in_core(&n.terminals, k)) {
             if on(node, vdd) {
                 column.vdd.insert(node.clone());
             }
@@ -584,7 +648,8 @@ fn the_extracted_bank_drops_as_the_tiler_says_at_ff_85() {
 
     // Magic's nominal style, whatever the corner
     assert!(ext.lines().any(|l| l.trim() == "style ngspice()"), "the extraction is not in Magic's nominal style ngspice()");
-    let sheet = tech::MET4_SHEET_MOHM.iter().find(|(res, _)| *res == "typ").expect("met4's nominal sheet resistance").1 / 1e3;
+    let mohm = tech::SUPPLY_MOHM.iter().find(|(res, _)| *res == "typ").expect("the nominal resistances").1;
+    let sheet = mohm.met4_sheet / 1e3;
 
     // Each column's pieces, and each rail's right end
     let (ports, _) = flat(&signoff_text, "signoff's netlist").unwrap_or_else(|e| panic!("{e}"));
@@ -619,7 +684,7 @@ fn the_extracted_bank_drops_as_the_tiler_says_at_ff_85() {
     }
 
     // The figures of the two columns
-    let tiler: [Vec<f64>; 2] = bank::FED_AT_BOTH_ENDS.map(|net| bank.tiler_v(net, sheet, CORNER));
+    let tiler: [Vec<f64>; 2] = bank::FED_AT_BOTH_ENDS.map(|net| bank.tiler_v(net, &mohm, CORNER));
     let far = worst_column(&tiler[0]);
     assert_eq!(far, worst_column(&tiler[1]), "the tiler's worst columns of VDD and VSS differ");
     let tiler_mv = (tiler[0][far] + tiler[1][far] - tiler[0][NEAR] - tiler[1][NEAR]) * 1e3;
@@ -656,10 +721,10 @@ fn the_extracted_bank_drops_as_the_tiler_says_at_ff_85() {
 
 const SIGNOFF_NETLIST: &str = "* two columns
 .subckt kedcol_bank2 VDD VSS OUT0 OUT1
-X0 OUT0__label4xt0 xcol0_gate VDD__label0xt1 VDD__label0xt2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
-X1 OUT0__label4xt1 xcol0_gate VSS__label2xt1 VSS__label2xt2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
-X2 OUT1 xcol1_gate__a_1_2t0 VDD__label0xt3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
-X3 OUT1 xcol1_gate__a_1_2t1 VSS__label2xt3 VSS__label2xt4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+X0 OUT0__label4xt0 xcol0_xcore_stage1 VDD__label0xt1 VDD__label0xt2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+X1 OUT0__label4xt1 xcol0_xcore_stage1 VSS__label2xt1 VSS__label2xt2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+X2 OUT1 xcol1_xcore_stage1__a_1_2t0 VDD__label0xt3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+X3 OUT1 xcol1_xcore_stage1__a_1_2t1 VSS__label2xt3 VSS__label2xt4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 X4 xbias_nbias VDD__label0xt5 VSS__label2xt5 VSS__label2xt6 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 R0 VDD VDD__label0xt1 1
 .ends
@@ -685,6 +750,16 @@ fn two_columns(signoff_text: &str, magic_text: &str) -> Result<(BTreeMap<String,
 }
 
 #[test]
+fn a_core_transistor_is_told_from_the_switches_and_the_logic() {
+    let nets = |names: [&str; 4]| names.map(String::from).to_vec();
+    assert!(in_core(&nets(["xcol3_xcore_tail", "NBIAS", "VSS", "VSS"]), 3));
+    assert!(in_core(&nets(["OUT3__label9xt1", "nbias__a_5_5t1", "VSS", "VSS"]), 3), "the sink");
+    assert!(!in_core(&nets(["OUT3", "xcol3_zero", "xcol3_inn", "VSS"]), 3), "S1");
+    assert!(!in_core(&nets(["xcol3_azn", "AZ", "VDD", "VDD"]), 3), "the logic");
+    assert!(!in_core(&nets(["xcol13_xcore_tail", "NBIAS", "VSS", "VSS"]), 3), "another column");
+}
+
+#[test]
 fn each_columns_pieces_are_read_from_both_netlists() {
     let (label_of, columns) = two_columns(SIGNOFF_NETLIST, MAGIC_NETLIST).unwrap_or_else(|e| panic!("{e}"));
     let want: BTreeMap<String, String> = [("VDD", "label0x"), ("VSS", "label2x"), ("OUT0", "label4x"), ("OUT1", "label5x")].iter().map(|(p, l)| (p.to_string(), l.to_string())).collect();
@@ -702,7 +777,7 @@ fn netlists_that_do_not_agree_are_refused() {
     assert!(error(SIGNOFF_NETLIST, &MAGIC_NETLIST.replace("X4 a_3_3", "X4 a_3_3 a_4_4")).contains("the netlists differ at X4"));
     assert!(error(SIGNOFF_NETLIST, &MAGIC_NETLIST.replace("label4x.t1", "label5x.t1")).contains("label5x.t1"));
     assert!(error(&SIGNOFF_NETLIST.replace("VDD VSS OUT0 OUT1", "VSS VDD OUT0 OUT1"), MAGIC_NETLIST).contains("are not signoff's"));
-    let two = error(&SIGNOFF_NETLIST.replace("xcol0_gate VSS", "xcol1_gate VSS"), MAGIC_NETLIST);
+    let two = error(&SIGNOFF_NETLIST.replace("xcol0_xcore_stage1 VSS", "xcol1_xcore_stage1 VSS"), MAGIC_NETLIST);
     assert!(two.contains("X1 is in columns {0, 1}"), "{two}");
     let without = |text: &str| text.lines().filter(|l| !l.starts_with("X3 ")).map(|l| format!("{l}\n")).collect::<String>();
     assert!(error(&without(SIGNOFF_NETLIST), &without(MAGIC_NETLIST)).contains("column 1 has 1 VDD pieces, 0 VSS pieces"));

@@ -22,6 +22,37 @@ pub struct DrawnBank {
     pub bias: Rect,
     pub columns: Vec<Rect>,
     pub outline: Rect,
+    /// Where the bias cell's and each column's devices meet the foot line of VDD and of VSS: the x of each via3 on
+    /// it, by net, the bias cell first and then the columns in order.
+    pub supply_taps: BTreeMap<String, Vec<Vec<i64>>>,
+    /// Each column's met2 risers from the foot line of VDD and of VSS to the column's upper line of the same net.
+    pub rungs: BTreeMap<String, Vec<Rung>>,
+}
+
+/// A met2 riser between a rail's foot line and its upper line, with a via2 and a via3 at each end.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Rung {
+    pub x: i64,
+    /// From the via at the foot line to the via at the upper line.
+    pub length_nm: i64,
+    pub width_nm: i64,
+    pub via2: usize,
+    pub via3: usize,
+}
+
+/// The risers in `own` (a column's own shapes, moved by `dx`) that join `foot` to `upper`.
+fn rungs_of(own: &Drawing, dx: i64, foot: &Rect, upper: &Rect) -> Vec<Rung> {
+    let shapes: Vec<(Layer, Rect)> = own.shifted(dx, 0);
+    let vias = |layer: Layer, on: &Rect| shapes.iter().filter(|(l, r)| *l == layer && on.contains(r)).map(|(_, r)| r.center().0).collect::<Vec<_>>();
+    let (low, high) = (vias(tech::VIA3, foot), vias(tech::VIA3, upper));
+    let (y_low, y_high) = (foot.center().1, upper.center().1);
+    let mut rungs = Vec::new();
+    for x in low.into_iter().filter(|x| high.contains(x)) {
+        let Some((_, met2)) = shapes.iter().find(|(l, r)| *l == tech::MET2 && r.x0 <= x && r.x1 >= x && r.y0 <= y_low && r.y1 >= y_high) else { continue };
+        let via2 = shapes.iter().filter(|(l, r)| *l == tech::VIA2 && r.center().0 == x && met2.contains(r)).count();
+        rungs.push(Rung { x, length_nm: y_high - y_low, width_nm: met2.width(), via2, via3: 2 });
+    }
+    rungs
 }
 
 fn routed(r: &Rules, cell: &Cell, cells: &[Cell], sub: &Cell) -> Result<Routed, String> {
@@ -52,6 +83,34 @@ fn join(left: &Line, right: &Line) -> Line {
 fn moved(lines: &[Line], dx: i64, sub: &Cell, instance: &Instance) -> Vec<Line> {
     let net = |port: &str| sub.ports.iter().position(|p| p == port).and_then(|at| instance.nets.get(at)).cloned().unwrap_or_else(|| port.to_string());
     lines.iter().map(|l| Line { net: net(&l.net), layer: l.layer, rect: l.rect.shift(dx, 0) }).collect()
+}
+
+/// The x of every via3 on `line` in the shapes of `name` and everything it places, moved by `dx`. With `skip_own`,
+/// the shapes of `name` itself are left out, so that a column's risers to its upper lines do not count as its
+/// devices' taps.
+fn vias_on(cells: &BTreeMap<String, Drawing>, name: &str, line: &Rect, dx: i64, skip_own: bool) -> Result<Vec<i64>, String> {
+    fn visit(cells: &BTreeMap<String, Drawing>, name: &str, at: (i64, i64), skip: bool, line: &Rect, out: &mut Vec<i64>, depth: usize) -> Result<(), String> {
+        if depth > cells.len() {
+            return Err(format!("cell {name} places itself"));
+        }
+        let drawing = cells.get(name).ok_or_else(|| format!("cell {name} is placed but not drawn"))?;
+        if !skip {
+            for (layer, rect) in &drawing.shapes {
+                let moved = rect.shift(at.0, at.1);
+                if *layer == tech::VIA3 && line.contains(&moved) {
+                    out.push(moved.center().0);
+                }
+            }
+        }
+        for placed in &drawing.placed {
+            visit(cells, &placed.cell, (at.0 + placed.dx, at.1 + placed.dy), false, line, out, depth + 1)?;
+        }
+        Ok(())
+    }
+    let mut out = Vec::new();
+    visit(cells, name, (dx, 0), skip_own, line, &mut out, 0)?;
+    out.sort_unstable();
+    Ok(out)
 }
 
 /// A pin's patch at one end of a line, two line heights long.
@@ -100,6 +159,13 @@ pub fn bank(r: &Rules, cell: &Cell, cells: &[Cell], pitch_nm: i64, lines: &[Stri
     let bias_lines = moved(&bias.lines, bias_dx, bias_cell, bias_instance);
     drawn_lines.extend(bias_lines.iter().cloned());
     let bias_outline = bias.extent.shift(bias_dx, 0);
+    let mut supply_taps: BTreeMap<String, Vec<Vec<i64>>> = BTreeMap::new();
+    let mut rungs: BTreeMap<String, Vec<Rung>> = BTreeMap::new();
+    for net in FED_AT_BOTH_ENDS {
+        let line = bias_lines.iter().find(|l| l.net == net).ok_or_else(|| format!("{}: {} has no {net} line", cell.name, bias_cell.name))?;
+        let taps = vias_on(&bias.cells, &bias_cell.name, &line.rect, bias_dx, false)?;
+        supply_taps.entry(net.to_string()).or_default().push(taps);
+    }
 
     // Columns at the pitch
     let first_x = bias_outline.x1 + router::block_gap(r);
@@ -110,6 +176,18 @@ pub fn bank(r: &Rules, cell: &Cell, cells: &[Cell], pitch_nm: i64, lines: &[Stri
         top.placed.push(Placed { cell: column_cell.name.clone(), dx, dy: 0 });
         outlines.push(column.extent.shift(dx, 0));
         let here = moved(&column.lines, dx, column_cell, instance);
+        for net in FED_AT_BOTH_ENDS {
+            let line = here.iter().find(|l| l.net == net).ok_or_else(|| format!("{}: {} has no {net} line", cell.name, column_cell.name))?;
+            let taps = vias_on(&column.cells, &column_cell.name, &line.rect, dx, true)?;
+            supply_taps.entry(net.to_string()).or_default().push(taps);
+            let upper = here.iter().skip(lines.len()).find(|l| l.net == net).ok_or_else(|| format!("{}: {} has no upper {net} line", cell.name, column_cell.name))?;
+            let own = column.cells.get(&column_cell.name).ok_or_else(|| format!("{}: {} is not drawn", cell.name, column_cell.name))?;
+            let found = rungs_of(own, dx, &line.rect, &upper.rect);
+            if found.is_empty() {
+                return Err(format!("{}: no riser joins {net}'s foot line to its upper line in column {k}", cell.name));
+            }
+            rungs.entry(net.to_string()).or_default().extend(found);
+        }
         for (left, right) in previous.iter().zip(&here) {
             let piece = join(left, right);
             top.rect(piece.layer, piece.rect);
@@ -168,9 +246,28 @@ pub fn bank(r: &Rules, cell: &Cell, cells: &[Cell], pitch_nm: i64, lines: &[Stri
 
     all.insert(cell.name.clone(), top);
     let layout = Layout { top: cell.name.clone(), cells: all };
-    Ok(DrawnBank { layout, lines: drawn_lines, bias: bias_outline, columns: outlines, outline })
+    for (net, taps) in &supply_taps {
+        if let Some(k) = taps.iter().position(|t| t.is_empty()) {
+            return Err(format!("{}: no via meets the {net} line at the foot of {}", cell.name, if k == 0 { "the bias cell".to_string() } else { format!("column {}", k - 1) }));
+        }
+    }
+    Ok(DrawnBank { layout, lines: drawn_lines, bias: bias_outline, columns: outlines, outline, supply_taps, rungs })
 }
 
 pub fn rail(bank: &DrawnBank, net: &str, layer: Layer) -> Vec<Rect> {
     bank.lines.iter().filter(|l| l.net == net && l.layer == layer).map(|l| l.rect).collect()
+}
+
+/// The pieces of `net`'s line at the foot, in the band of the bias cell's line: the line that the devices tap and
+/// that the pins feed.
+pub fn foot_rail(bank: &DrawnBank, net: &str) -> Vec<Rect> {
+    let Some(first) = bank.lines.iter().find(|l| l.net == net) else { return Vec::new() };
+    bank.lines.iter().filter(|l| l.net == net && l.layer == first.layer && l.rect.y0 == first.rect.y0 && l.rect.y1 == first.rect.y1).map(|l| l.rect).collect()
+}
+
+/// The pieces of `net`'s upper line, which the columns' risers join to the foot line.
+pub fn upper_rail(bank: &DrawnBank, net: &str) -> Vec<Rect> {
+    let foot = foot_rail(bank, net);
+    let Some(band) = foot.first().map(|r| (r.y0, r.y1)) else { return Vec::new() };
+    bank.lines.iter().filter(|l| l.net == net && l.layer == RAIL_LAYER && (l.rect.y0, l.rect.y1) != band).map(|l| l.rect).collect()
 }

@@ -72,7 +72,7 @@ pub struct Foot {
 }
 
 pub fn foot(r: &Rules) -> Foot {
-    Foot { supply_height: 1_000, signal_height: snap_up(r.via2_size + 2 * r.met3_enc_via2 + 2 * r.grid, r.grid).max(500), space: r.met3_wide_space.max(r.met4_wide_space) }
+    Foot { supply_height: 3_000, signal_height: snap_up(r.via2_size + 2 * r.met3_enc_via2 + 2 * r.grid, r.grid).max(500), space: r.met3_wide_space.max(r.met4_wide_space) }
 }
 
 /// The lines of `nets` stacked from y = 0, each `supply` net on met4 and every other on met3, spanning [x0, x1].
