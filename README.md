@@ -39,10 +39,13 @@ than the column (46.99 um) stops it with a line naming the smallest pitch that f
 A bank places kedcol_bias at its left end and `columns` kedcol_col to its right at `pitch_um`. Each line of a column
 continues into the next across the gap, the bias cell's six lines continue into the first column's foot, and the
 columns' upper lines (VSS, VDD, PD, AZ, AZB, VREF) run on over the bias cell to the bank's left edge, where the ports
-are labelled. VDD and VSS also have pins at the right end: fed from the left alone, a 16-column bank's rails would
-drop about 10 mV at the far column. The tiler solves each rail as drawn, with the sizing's currents at every corner,
-writes build/tiler/CELL.md (outline, smallest pitch, each metal's share and the worst column's drop of each rail) and
-stops `kedcol build` when a rail drops more than 5 mV.
+are labelled. VDD and VSS are 3 um lines at the foot and have pins at the right end too. A 16-column bank's worst
+column then drops 1.65 mV at ss_85; fed from the left alone it would drop 6.2 mV, and with 1 um lines 4.5 mV, too
+near the 5 mV bound for the model's simplifications and the drop inside each column. The tiler models each rail as
+its foot line, fed at the pins and tapped where the core's vias meet it, and its upper line, joined to the foot line
+by each column's met2 riser, with Magic's resistances of the corner's extraction style. It writes build/tiler/CELL.md
+(outline, smallest pitch, each metal's share and the worst column's drop of each rail at each corner) and stops
+`kedcol build` when a rail drops more than 5 mV.
 
 The LEF of kedcol_amp, kedcol_cmp and the banks, build/lef/CELL.lef, is written with lef21 from the same layout as
 the GDS and in its coordinates. Each port is a pin in the order of the subcircuit, drawn as the top cell's metal
