@@ -633,8 +633,9 @@ fn extracted_rc(scratch: &Scratch) -> [String; 4] {
 }
 
 /// The bank extracted with wire resistance, fed at both ends, with every column a follower of VREF: (VDD - VSS) at
-/// the near column less that at the tiler's worst, against the tiler's figure for the same two columns with the
-/// extraction's sheet resistance and the sizing's currents.
+/// the near column's core less that at the tiler's worst, against the tiler's figure for the same two columns with the
+/// extraction's resistances and the sizing's currents. The core's devices are read, since they meet the foot line
+/// where the tiler taps it; the switches and the logic sit on the upper line.
 ///
 /// Signoff flattens the bank with one label for each port, the left one, so Magic drives VDD and VSS from their
 /// left labels alone, and signoff's reduction of the network then removes the nodes near the right labels. The run
