@@ -265,20 +265,28 @@ fn kedcol_results(scratch: &Scratch, report: &Path) -> Output {
 }
 
 fn kedcol_results_with(scratch: &Scratch, report: &Path, schematic: Option<&Path>) -> Output {
+    let mut more: Vec<&std::ffi::OsStr> = vec!["--runs".as_ref(), "build/results/op".as_ref()];
+    if let Some(path) = schematic {
+        more.extend(["--schematic".as_ref(), path.as_os_str()]);
+    }
+    kedcol_results_args(scratch, report, &more)
+}
+
+/// `kedcol results` on the fixture's crossings, configuration and extracted comparator, with `more` arguments.
+fn kedcol_results_args(scratch: &Scratch, report: &Path, more: &[&std::ffi::OsStr]) -> Output {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let schematic: Vec<&std::ffi::OsStr> = schematic.map(|p| vec!["--schematic".as_ref(), p.as_os_str()]).unwrap_or_default();
     Command::new(KEDCOL)
         .current_dir(&scratch.0)
         .args(["results", "--report"])
         .arg(report)
-        .args(schematic)
         .arg("--crossings")
         .arg(root.join("data/crossings.toml"))
         .arg("--config")
         .arg(fixture("kedcol.toml"))
         .arg("--extracted")
         .arg(common::case("kedcol_cmp_extracted.spice"))
-        .args(["--out", "doc/results.md", "--runs", "build/results/op"])
+        .args(["--out", "doc/results.md"])
+        .args(more)
         .output()
         .unwrap_or_else(|e| panic!("cannot run {KEDCOL}: {e}"))
 }
@@ -929,23 +937,10 @@ fn a_banks_gds_must_be_there_and_have_the_tilers_outline() {
 
 /// `kedcol results` on the fixture with `designs` and the built GDS in scratch/gds.
 fn kedcol_results_on(scratch: &Scratch, report: &Path, designs: &[PathBuf]) -> Output {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    Command::new(KEDCOL)
-        .current_dir(&scratch.0)
-        .args(["results", "--report"])
-        .arg(report)
-        .arg("--crossings")
-        .arg(root.join("data/crossings.toml"))
-        .arg("--config")
-        .arg(fixture("kedcol.toml"))
-        .arg("--extracted")
-        .arg(common::case("kedcol_cmp_extracted.spice"))
-        .arg("--gds")
-        .arg(scratch.file("gds"))
-        .args(["--out", "doc/results.md"])
-        .args(designs)
-        .output()
-        .unwrap_or_else(|e| panic!("cannot run {KEDCOL}: {e}"))
+    let gds = scratch.file("gds");
+    let mut more: Vec<&std::ffi::OsStr> = vec!["--gds".as_ref(), gds.as_os_str()];
+    more.extend(designs.iter().map(|d| d.as_os_str()));
+    kedcol_results_args(scratch, report, &more)
 }
 
 #[test]
