@@ -156,6 +156,8 @@ pub struct Judged {
 pub enum Caught {
     Spec(Judged),
     Drc { cell: String, rule: String },
+    /// LVS's finding in a cell, as signoff words it.
+    Lvs { cell: String, finding: String },
     Command { exit: i32, printed: String },
     /// Not caught: signoff's text, the pending list's reason when the fault stands there, and the figures of the
     /// fault's own run of its row.
@@ -380,6 +382,13 @@ pub fn parse_fault(item: &Item, spec: &Spec, run: Option<(&str, &str)>) -> Resul
                     return Err(unread());
                 }
                 Caught::Drc { cell: cell.into(), rule: rule.into() }
+            } else if let Some(rest) = item.text.strip_prefix("caught by lvs:") {
+                // kedcol_bank16: the ports OUT0 and OUT1 are shorted
+                let (cell, finding) = rest.split_once(": ").ok_or_else(unread)?;
+                if cell.is_empty() || finding.trim().is_empty() {
+                    return Err(unread());
+                }
+                Caught::Lvs { cell: cell.into(), finding: finding.trim().into() }
             } else if let Some(rest) = item.text.strip_prefix("the command exited with ") {
                 // 2 and printed 'is not inside a closed'
                 let (exit, printed) = rest.split_once(" and printed '").ok_or_else(unread)?;
@@ -830,6 +839,7 @@ impl Signoff {
             let (status, on, by, shown, mut at) = match &fault.caught {
                 Caught::Spec(j) => ("pass", netlist_words(&j.netlist).to_string(), format!("spec:{}", j.row), figure(j), j.at.clone()),
                 Caught::Drc { cell, rule } => ("pass", String::new(), "drc".into(), format!("rule {rule} in {cell}"), String::new()),
+                Caught::Lvs { cell, finding } => ("pass", String::new(), "lvs".into(), format!("{finding} in {cell}"), String::new()),
                 Caught::Command { exit, printed } => ("pass", String::new(), "its command".into(), format!("exit {exit}, printed '{printed}'"), String::new()),
                 Caught::Not { text, pending, under } => {
                     open.push((fault, pending, text, under));

@@ -159,6 +159,17 @@ fn fixture_gives_every_row_and_fault() {
 }
 
 #[test]
+fn a_fault_caught_by_lvs_is_read_and_a_garbled_one_is_refused() {
+    let item = |text: &str| kedcol::results::Item { name: "out_short".into(), status: "pass".into(), text: text.into(), pending: None };
+    let caught = kedcol::results::parse_fault(&item("caught by lvs:kedcol_bank16: the ports OUT0 and OUT1 are shorted"), &spec(), None).expect("the lvs fault reads");
+    assert_eq!(caught.caught, Caught::Lvs { cell: "kedcol_bank16".into(), finding: "the ports OUT0 and OUT1 are shorted".into() });
+    for garbled in ["caught by lvs:", "caught by lvs:kedcol_bank16", "caught by lvs:kedcol_bank16:  ", "caught by lvs:: shorted"] {
+        let error = kedcol::results::parse_fault(&item(garbled), &spec(), None).expect_err("a garbled lvs fault reads");
+        assert!(error.contains("cannot read the figure"), "{garbled:?}: {error}");
+    }
+}
+
+#[test]
 fn fixture_renders_the_tables() {
     let spec = spec();
     let design = kedcol::config::parse(kedcol::config::DEFAULT, kedcol::config::DEFAULT_NAME).unwrap();

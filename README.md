@@ -142,18 +142,18 @@ was not fitted for is refused in the same way, since the amplifier cannot be siz
 
 ```
 Cargo.toml Cargo.lock Makefile README.md .ci/run
-src/        main.rs (CLI), config.rs (design input), spec.rs (the specification's corners and rows), tech.rs (layers and
-            rules), units.rs, build.rs (the flow from a design through the sizing and the description to the views,
-            and the tiler's report), sizing.rs (hand sizing), describe/ (cells at the sizing's counts), layout/
-            (geometry, primitives, row (bused finger rows), mim, resistor, switch, block (primitives with their pins),
-            router, floorplan, column (the comparator's column), bank (the tiler's floorplan)), views/ (netlist, gds),
-            rails.rs (the banks' supply drop), ngspice.rs, fit.rs (square-law fit), sizing_check.rs (its 1.5x test),
-            azloop.rs (the auto-zero loop's margin), offset.rs (the offsets by hand), ratio.rs (integer-ratio test),
-            bench.rs (a bench outside signoff), crossings.rs, pz.rs (roots of .pz), results.rs (doc/results.md),
-            complex.rs, check.rs (ring check), dummy_check.rs (dummy check), capacitance.rs (a MiM cell's plates by hand
-            and extracted), resistance.rs (the resistor chain by hand and extracted), parasitics.rs (wiring capacitance
-            by net from an extracted netlist), coupling.rs (INN's to the phase lines), outline.rs (a built cell's width
-            and height), density.rs (its share of each metal)
+src/        main.rs (CLI), config.rs (design input), spec.rs (the specification's corners and rows), tech.rs (layers
+            and rules), units.rs, build.rs (the flow from a design through the sizing and the description to the
+            views, and the tiler's report), sizing.rs (hand sizing), describe/ (cells at the sizing's counts),
+            layout/ (geometry, primitives, row (bused finger rows), mim, resistor, switch, block (primitives with
+            their pins), router, floorplan, column (the comparator's column), bank (the tiler's floorplan)), views/
+            (netlist, gds, lef), rails.rs (the banks' supply drop), ngspice.rs, fit.rs (square-law fit),
+            sizing_check.rs (its 1.5x test), azloop.rs (the auto-zero loop's margin), offset.rs (the offsets by
+            hand), ratio.rs (integer-ratio test), bench.rs (a bench outside signoff), crossings.rs, pz.rs (roots of
+            .pz), results.rs (doc/results.md), complex.rs, check.rs (ring check), dummy_check.rs (dummy check),
+            capacitance.rs (a MiM cell's plates by hand and extracted), resistance.rs (the resistor chain by hand and
+            extracted), parasitics.rs (wiring capacitance by net from an extracted netlist), coupling.rs (INN's to
+            the phase lines), outline.rs (a built cell's width and height), density.rs (its share of each metal)
 designs/    default.toml
 benches/    op, ac, pd, wake, pz, sysoff and cmp decks of the amplifier, ios and azpd of the comparator; fit/ (decks of
             make fit)
