@@ -1006,8 +1006,12 @@ pub fn bank_section(banks: &[BankLayout], figures: &BTreeMap<String, f64>, commi
         out,
         "A bank places kedcol_bias at its left end and the columns to its right at the pitch. Each line continues from \
          cell to cell across the gaps, and the columns' section lines run on over the bias cell to the bank's left \
-         edge, where the shared ports have their pins. VDD and VSS are pinned at the right end as well, so that both \
-         rails are fed from both ends and the far column's drop stays under {bound} mV.\n"
+         edge, where the shared ports have their pins. VDD and VSS run along the foot on 3 um of met4 and are pinned \
+         at the right end as well, so that the far column's drop stays well under the tiler's bound of {bound} mV. \
+         The tiler takes each rail as its foot line, fed at the pins and drawn from where the core's vias meet it, \
+         and the columns' upper line, joined to it by each column's met2 riser, with the resistances of Magic's \
+         extraction style at each corner; tests/rails.rs holds it against kedcol_bank16 extracted with wire \
+         resistance at ff_85.\n"
     );
     let _ = writeln!(
         out,
