@@ -26,5 +26,5 @@ the open row of `signoff/pending` that will bring its test.
 | D19 Cs with its dummy ring is wider than the pitch | the column's Cs without a dummy ring; density judged on kedcol_bank8 | kedcol_col's Cs is 10 MiM units two wide and five tall with no dummy (`cs_stands_two_units_wide` in tests/column_layout.rs); the column is 46.99 um wide, and `pitch_at_the_column_width` in tests/cli.rs refuses a pitch one grid step narrower and builds at the width; doc/results.md gives each metal's share of the column; signoff's drc runs the kit's density rules on kedcol_bank8 (`density = true`), and the tiler reports each metal's share of every bank in build/tiler and doc/results.md |
 | D20 a single-pole model of S1 misjudges the auto-zero loop | the lag-lead of S1, S2, Cs and INN's capacitance at the loop's own crossing | `kedcol size` reports the loop's pole, zero, crossing and cost at every corner; `the_sizings_lag_lead_cost_holds_against_the_benches_at_tt` and `the_sizings_switch_resistance_holds_against_an_op_at_tt` in tests/azloop.rs hold the cost within a factor of 1.5 of the ac bench's margin less az_phase_margin, and S1's resistance against a `.op`; the factor's edges in src/sizing_check.rs's unit tests |
 | D21 the netlister's m= hides the finger count from the kit's mismatch model | `mult=COUNT` beside `m=COUNT`; the raw offset's sigma over 40 samples at tt within a factor of 1.5 of the hand value | the netlister writes both (src/netlist.rs's unit tests); signoff's study row raw_offset_sigma (the sysoff bench over 40 fixed seeds at tt); `raw_offset_sigma_against_the_kit_coefficients` in tests/offset.rs runs seeds 1 to 40 and holds their sigma to kedcol::offset's hand value from the kit's sw_mm_vth0 coefficients |
-| D25 the far column of a 16-column bank sees 12 mV on each rail | VDD and VSS pins at both ends of the bank, or wider rails; the tiler reports the far column's drop and `kedcol build` fails above 5 mV; a hand ladder sum, a narrowed-rail case and a `.op` of bank16 extracted with resistance | the bank's VDD and VSS foot lines are 3 um wide and pinned at both ends (src/layout/bank.rs); kedcol::rails solves each rail as its foot line and its upper line joined by the columns' risers, at every corner, and build/tiler/CELL.md reports the worst column (1.65 mV for kedcol_bank16 at ss_85, 6.2 mV fed from one end, `kedcol build` of commit 2113de7); `the_tilers_drop_is_the_ladder_by_hand` in tests/rails.rs holds the foot line alone within 1% of the ladder summed by hand and the tiler's rail between that and the two lines tied; `a_rail_narrowed_just_past_the_bound_is_refused` narrows the lines until the drop is just past 5 mV and `kedcol::rails::check` refuses it, naming rail, column, corner and drop; `the_extracted_bank_drops_as_the_tiler_says_at_ff_85` extracts kedcol_bank16 with wire resistance (`signoff extract` with tests/cases/rails_rc.toml), feeds both ends, runs a transient from power-down and holds the core's supply difference between columns 15 and 7 within 25% of the tiler's (3.46 against 3.62 mV, `cargo test` on commit 2113de7); `every_count_from_four_to_sixteen_tiles_within_the_drop` in tests/bank.rs |
+| D25 the far column of a 16-column bank sees 12 mV on each rail | VDD and VSS pins at both ends of the bank, or wider rails; the tiler reports the far column's drop and `kedcol build` fails above 5 mV; a hand ladder sum, a narrowed-rail case and a `.op` of bank16 extracted with resistance | the bank's VDD and VSS foot lines are 3 um wide and pinned at both ends (src/layout/bank.rs); kedcol::rails solves each rail as its foot line and its upper line joined by the columns' risers, at every corner, and build/tiler/CELL.md reports the worst column (1.65 mV for kedcol_bank16 at ss_85, 6.2 mV fed from one end, `kedcol build` of commit 2113de7); `the_tilers_drop_is_the_ladder_by_hand` in tests/rails.rs holds the foot line alone within 1% of the hand ladder sum and the tiler's rail between that and the two lines tied; `a_rail_narrowed_just_past_the_bound_is_refused` narrows the lines until the drop is just past 5 mV and `kedcol::rails::check` refuses it, naming rail, column, corner and drop; `the_extracted_bank_drops_as_the_tiler_says_at_ff_85` extracts kedcol_bank16 with wire resistance (`signoff extract` with tests/cases/rails_rc.toml), feeds both ends, runs a transient from power-down and holds the core's supply difference between columns 15 and 7 within 25% of the tiler's (3.46 against 3.62 mV, `cargo test` on commit 2113de7); `every_count_from_four_to_sixteen_tiles_within_the_drop` in tests/bank.rs |
 | D26 a second `kedcol build` deletes the first build's bank | one `kedcol build` of every design that moves all views in once; `make check` names the files it expects | `make` runs one `kedcol build` of designs/default.toml, tests/cases/pass_columns_4.toml and pass_columns_16.toml; `one_build_keeps_every_designs_bank` in tests/bank.rs finds all three banks' netlists, GDS and tiler reports after one build and `kedcol check` failing on a named bank whose GDS is gone; `designs_that_build_one_cell_differently_are_refused` stops a build in which two designs draw one cell differently, writing nothing; `make_check_names_every_built_cell` holds the Makefile's list of cells for `make check` equal to every cell with a layout |
