@@ -74,8 +74,11 @@ impl std::fmt::Display for BuildError {
 pub fn smallest_pitch_nm(cells: &[describe::Cell]) -> Result<i64, String> {
     let column = describe::find(cells, COLUMN)?;
     let layout = floorplan::draw_in(&tech::sky130(), column, cells)?;
-    let width = crate::layout::block::extent(&layout.cells, &layout.top)?.width();
-    Ok((width + 9) / 10 * 10)
+    Ok(pitch_of(crate::layout::block::extent(&layout.cells, &layout.top)?.width()))
+}
+
+fn pitch_of(width_nm: i64) -> i64 {
+    (width_nm + 9) / 10 * 10
 }
 
 fn um(nm: i64) -> String {
@@ -159,20 +162,14 @@ pub fn tile(design: &Design, source: &str, cells: &[describe::Cell], sizing: &Si
     // Shares over the box of every shape
     let flat = drawn.layout.flat()?;
     let outline = flat.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("a bank with no shapes")?;
-    let box_nm2 = outline.area() as i128;
-    let shares = tech::DENSITY_MAX_PERCENT
-        .iter()
-        .map(|&(layer, max_percent)| {
-            let on: Vec<_> = flat.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect();
-            crate::density::Share { layer, covered_nm2: crate::density::union_area(&on), box_nm2, max_percent }
-        })
-        .collect();
+    let by_metal: Vec<Vec<_>> = tech::DENSITY_MAX_PERCENT.iter().map(|(layer, _)| flat.iter().filter(|(l, _)| l == layer).map(|(_, r)| *r).collect()).collect();
+    let shares = crate::density::shares(&by_metal, outline.area() as i128);
     let report = BankReport {
         cell: cell.name.clone(),
         source: source.to_string(),
         columns: design.columns,
         pitch_nm: *pitch_nm,
-        smallest_pitch_nm: smallest_pitch_nm(cells)?,
+        smallest_pitch_nm: pitch_of(drawn.columns[0].width()),
         width_nm: outline.width(),
         height_nm: outline.height(),
         shares,
@@ -185,27 +182,34 @@ pub fn tile(design: &Design, source: &str, cells: &[describe::Cell], sizing: &Si
 /// The design files of the Makefile's DESIGNS list (`text`, read from `source`), which `make` builds in one
 /// `kedcol build`.
 pub fn makefile_designs(text: &str, source: &str) -> Result<Vec<PathBuf>, String> {
-    let assigned = text.lines().filter(|l| l.split_whitespace().next() == Some("DESIGNS")).count();
+    Ok(makefile_list(text, source, "DESIGNS")?.into_iter().map(PathBuf::from).collect())
+}
+
+/// The words of the Makefile's list `name` (`name := ...`, continued lines and all), set once and holding nothing
+/// that only make can expand.
+pub fn makefile_list(text: &str, source: &str, name: &str) -> Result<Vec<String>, String> {
+    let assigned = text.lines().filter(|l| l.split_whitespace().next() == Some(name)).count();
     if assigned > 1 {
-        return Err(format!("{source} sets DESIGNS {assigned} times, and kedcol reads only one list"));
+        return Err(format!("{source} sets {name} {assigned} times, and kedcol reads only one list"));
     }
-    let mut lines = text.lines().skip_while(|l| !l.starts_with("DESIGNS := "));
-    let mut line = lines.next().map(|l| &l["DESIGNS := ".len()..]).ok_or_else(|| format!("{source} has no line DESIGNS := with the design files"))?;
+    let head = format!("{name} := ");
+    let mut lines = text.lines().skip_while(|l| !l.starts_with(&head));
+    let mut line = lines.next().map(|l| &l[head.len()..]).ok_or_else(|| format!("{source} has no line {name} := with its list"))?;
     let mut words = Vec::new();
     loop {
         words.extend(line.trim_end_matches('\\').split_whitespace());
         if !line.ends_with('\\') {
             break;
         }
-        line = lines.next().ok_or_else(|| format!("{source}: the DESIGNS list ends in a continued line"))?;
+        line = lines.next().ok_or_else(|| format!("{source}: the {name} list ends in a continued line"))?;
     }
     if let Some(word) = words.iter().find(|w| w.contains('$')) {
-        return Err(format!("{source}: DESIGNS holds {word}, which only make can expand"));
+        return Err(format!("{source}: {name} holds {word}, which only make can expand"));
     }
     if words.is_empty() {
-        return Err(format!("{source}: the DESIGNS list is empty"));
+        return Err(format!("{source}: the {name} list is empty"));
     }
-    Ok(words.into_iter().map(PathBuf::from).collect())
+    Ok(words.into_iter().map(String::from).collect())
 }
 
 /// One cell's views, and the design that first built it.

@@ -91,12 +91,12 @@ pub fn of_library(lib: &GdsLibrary, cell: &str, source: &str) -> Result<Density,
     let extent = Flat::extent_of(&index, cell).map_err(|e| format!("{source}: {e}"))?;
     let [x0, y0, x1, y1] = extent.ok_or_else(|| format!("{source}: {cell} has no shapes"))?;
     let box_nm2 = (x1 - x0) as i128 * (y1 - y0) as i128;
-    let shares = tech::DENSITY_MAX_PERCENT
-        .iter()
-        .zip(&rects)
-        .map(|(&(layer, max_percent), on_layer)| Share { layer, covered_nm2: union_area(on_layer), box_nm2, max_percent })
-        .collect();
-    Ok(Density { cell: cell.to_string(), shares })
+    Ok(Density { cell: cell.to_string(), shares: shares(&rects, box_nm2) })
+}
+
+/// Each metal's share of a box of `box_nm2`, from its rectangles in the order of the kit's density rules.
+pub fn shares(rects: &[Vec<Rect>], box_nm2: i128) -> Vec<Share> {
+    tech::DENSITY_MAX_PERCENT.iter().zip(rects).map(|(&(layer, max_percent), on_layer)| Share { layer, covered_nm2: union_area(on_layer), box_nm2, max_percent }).collect()
 }
 
 /// The share of each metal of `cell` from CELL.gds in `dir`.

@@ -127,14 +127,7 @@ fn designs_that_build_one_cell_differently_are_refused() {
 fn make_check_names_every_built_cell() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let makefile = common::read(&root.join("Makefile"));
-    let list = makefile.split("\nCELLS := ").nth(1).expect("the Makefile has a CELLS list");
-    let mut named = BTreeSet::new();
-    for line in list.lines() {
-        named.extend(line.trim_end_matches('\\').split_whitespace().map(String::from));
-        if !line.ends_with('\\') {
-            break;
-        }
-    }
+    let named: BTreeSet<String> = kedcol::build::makefile_list(&makefile, "Makefile", "CELLS").expect("the Makefile has a CELLS list").into_iter().collect();
     let designs = kedcol::build::makefile_designs(&makefile, "Makefile").expect("the Makefile has a DESIGNS list");
     let fit = kedcol::fit::embedded().expect("the committed fit");
     let mut built = BTreeSet::new();

@@ -53,10 +53,8 @@ impl Bank {
     fn prediction(&self, name: &str) -> &Prediction {
         self.sizing.corners.iter().find(|p| p.corner == name).unwrap_or_else(|| panic!("the sizing has no corner {name}"))
     }
-    /// A column's current and the bias strip's, in amperes: the tail and the sink, and the rest of the amplifier.
     fn currents_a(&self, corner: &str) -> (f64, f64) {
-        let p = self.prediction(corner);
-        ((p.tail_ua + p.sink_ua) * 1e-6, (p.idd_ua - p.tail_ua - p.sink_ua) * 1e-6)
+        rails::currents_a(self.prediction(corner))
     }
     /// The tiler's drop of `net` at every column, in volts, fed at both ends.
     fn tiler_v(&self, net: &str, mohm: &tech::SupplyMohm, corner: &str) -> Vec<f64> {

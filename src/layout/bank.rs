@@ -4,7 +4,7 @@
 
 use std::collections::BTreeMap;
 
-use super::floorplan::{label, rows_layout, Layout};
+use super::floorplan::{flat_of, label, rows_layout, Layout};
 use super::geometry::{Drawing, Placed, Rect};
 use super::router::{self, Line, Routed};
 use crate::describe::{self, Cell, Instance, Placement};
@@ -85,32 +85,11 @@ fn moved(lines: &[Line], dx: i64, sub: &Cell, instance: &Instance) -> Vec<Line> 
     lines.iter().map(|l| Line { net: net(&l.net), layer: l.layer, rect: l.rect.shift(dx, 0) }).collect()
 }
 
-/// The x of every via3 on `line` in the shapes of `name` and everything it places, moved by `dx`. With `skip_own`,
-/// the shapes of `name` itself are left out, so that a column's risers to its upper lines do not count as its
-/// devices' taps.
-fn vias_on(cells: &BTreeMap<String, Drawing>, name: &str, line: &Rect, dx: i64, skip_own: bool) -> Result<Vec<i64>, String> {
-    fn visit(cells: &BTreeMap<String, Drawing>, name: &str, at: (i64, i64), skip: bool, line: &Rect, out: &mut Vec<i64>, depth: usize) -> Result<(), String> {
-        if depth > cells.len() {
-            return Err(format!("cell {name} places itself"));
-        }
-        let drawing = cells.get(name).ok_or_else(|| format!("cell {name} is placed but not drawn"))?;
-        if !skip {
-            for (layer, rect) in &drawing.shapes {
-                let moved = rect.shift(at.0, at.1);
-                if *layer == tech::VIA3 && line.contains(&moved) {
-                    out.push(moved.center().0);
-                }
-            }
-        }
-        for placed in &drawing.placed {
-            visit(cells, &placed.cell, (at.0 + placed.dx, at.1 + placed.dy), false, line, out, depth + 1)?;
-        }
-        Ok(())
-    }
-    let mut out = Vec::new();
-    visit(cells, name, (dx, 0), skip_own, line, &mut out, 0)?;
+/// The x of every via3 of `shapes`, moved right by `dx`, that lies on `line`.
+fn vias_on(shapes: &[(Layer, Rect)], dx: i64, line: &Rect) -> Vec<i64> {
+    let mut out: Vec<i64> = shapes.iter().map(|(layer, r)| (layer, r.shift(dx, 0))).filter(|(layer, r)| **layer == tech::VIA3 && line.contains(r)).map(|(_, r)| r.center().0).collect();
     out.sort_unstable();
-    Ok(out)
+    out
 }
 
 /// A pin's patch at one end of a line, two line heights long.
@@ -161,10 +140,17 @@ pub fn bank(r: &Rules, cell: &Cell, cells: &[Cell], pitch_nm: i64, lines: &[Stri
     let bias_outline = bias.extent.shift(bias_dx, 0);
     let mut supply_taps: BTreeMap<String, Vec<Vec<i64>>> = BTreeMap::new();
     let mut rungs: BTreeMap<String, Vec<Rung>> = BTreeMap::new();
+    let bias_shapes = flat_of(&bias.cells, &bias_cell.name)?;
     for net in FED_AT_BOTH_ENDS {
         let line = bias_lines.iter().find(|l| l.net == net).ok_or_else(|| format!("{}: {} has no {net} line", cell.name, bias_cell.name))?;
-        let taps = vias_on(&bias.cells, &bias_cell.name, &line.rect, bias_dx, false)?;
-        supply_taps.entry(net.to_string()).or_default().push(taps);
+        supply_taps.entry(net.to_string()).or_default().push(vias_on(&bias_shapes, bias_dx, &line.rect));
+    }
+
+    // The column's devices tap the foot line in its subcells; its own vias there are the risers'
+    let own = column.cells.get(&column_cell.name).ok_or_else(|| format!("{}: {} is not drawn", cell.name, column_cell.name))?;
+    let mut device_shapes = Vec::new();
+    for placed in &own.placed {
+        device_shapes.extend(flat_of(&column.cells, &placed.cell)?.into_iter().map(|(layer, r)| (layer, r.shift(placed.dx, placed.dy))));
     }
 
     // Columns at the pitch
@@ -178,10 +164,8 @@ pub fn bank(r: &Rules, cell: &Cell, cells: &[Cell], pitch_nm: i64, lines: &[Stri
         let here = moved(&column.lines, dx, column_cell, instance);
         for net in FED_AT_BOTH_ENDS {
             let line = here.iter().find(|l| l.net == net).ok_or_else(|| format!("{}: {} has no {net} line", cell.name, column_cell.name))?;
-            let taps = vias_on(&column.cells, &column_cell.name, &line.rect, dx, true)?;
-            supply_taps.entry(net.to_string()).or_default().push(taps);
+            supply_taps.entry(net.to_string()).or_default().push(vias_on(&device_shapes, dx, &line.rect));
             let upper = here.iter().skip(lines.len()).find(|l| l.net == net).ok_or_else(|| format!("{}: {} has no upper {net} line", cell.name, column_cell.name))?;
-            let own = column.cells.get(&column_cell.name).ok_or_else(|| format!("{}: {} is not drawn", cell.name, column_cell.name))?;
             let found = rungs_of(own, dx, &line.rect, &upper.rect);
             if found.is_empty() {
                 return Err(format!("{}: no riser joins {net}'s foot line to its upper line in column {k}", cell.name));

@@ -21,21 +21,26 @@ pub struct Layout {
 impl Layout {
     /// Every shape of the top cell and of the cells it places, moved to where it lands in the top cell.
     pub fn flat(&self) -> Result<Vec<(tech::Layer, Rect)>, String> {
-        fn visit(cells: &BTreeMap<String, Drawing>, name: &str, dx: i64, dy: i64, depth: usize, out: &mut Vec<(tech::Layer, Rect)>) -> Result<(), String> {
-            if depth > cells.len() {
-                return Err(format!("cell {name} places itself"));
-            }
-            let drawing = cells.get(name).ok_or_else(|| format!("cell {name} is placed but not drawn"))?;
-            out.extend(drawing.shifted(dx, dy));
-            for placed in &drawing.placed {
-                visit(cells, &placed.cell, dx + placed.dx, dy + placed.dy, depth + 1, out)?;
-            }
-            Ok(())
-        }
-        let mut out = Vec::new();
-        visit(&self.cells, &self.top, 0, 0, 0, &mut out)?;
-        Ok(out)
+        flat_of(&self.cells, &self.top)
     }
+}
+
+/// Every shape of `name` in `cells` and of the cells it places, moved to where it lands in `name`.
+pub fn flat_of(cells: &BTreeMap<String, Drawing>, name: &str) -> Result<Vec<(tech::Layer, Rect)>, String> {
+    fn visit(cells: &BTreeMap<String, Drawing>, name: &str, dx: i64, dy: i64, depth: usize, out: &mut Vec<(tech::Layer, Rect)>) -> Result<(), String> {
+        if depth > cells.len() {
+            return Err(format!("cell {name} places itself"));
+        }
+        let drawing = cells.get(name).ok_or_else(|| format!("cell {name} is placed but not drawn"))?;
+        out.extend(drawing.shifted(dx, dy));
+        for placed in &drawing.placed {
+            visit(cells, &placed.cell, dx + placed.dx, dy + placed.dy, depth + 1, out)?;
+        }
+        Ok(())
+    }
+    let mut out = Vec::new();
+    visit(cells, name, 0, 0, 0, &mut out)?;
+    Ok(out)
 }
 
 pub fn draw(r: &Rules, cell: &Cell) -> Result<Layout, String> {
