@@ -4,8 +4,11 @@
 //! The switch logic makes each switch's phase and its complement from AZ and AZB. Two NOR latches, both cleared by PD,
 //! hold the auto-zero phase on through power-down and wake-up: `armed` is set once AZ is seen low with PD low, and
 //! `released` once AZ is then seen high. Until `released` is set, S1 and S2 stay closed and S3 open, so the hold
-//! ends only at the fall of an AZ phase that began after PD fell. S2 opens two inverter delays after S1, so that the
-//! charge S2 injects onto the plate reaches INN only once INN is isolated and cannot change what INN stores.
+//! ends at the fall of an AZ phase that began after PD fell. The hold relies on a sharp fall of AZ (the benches use
+//! 1 ns edges). Under mismatch, a slow fall can end it at the fall of a phase that began before PD fell. S2 opens two
+//! inverter delays after S1, so that the charge S2 injects onto the plate reaches INN only once INN is isolated and
+//! cannot change what INN stores; AZB must therefore rise at least 20 ns after AZ falls (the gap of the benches), or
+//! S2 and S3 are closed together for a moment.
 
 use super::amp::LINES;
 use super::{Cell, Counts, Device, Instance, Kind, Part, Placement};

@@ -22,10 +22,12 @@ that is not built or not met yet.
 
 The column stores the amplifier's offset on Cs (1 pF, 10 MiM units). In the auto-zero phase (AZ high) S1 closes
 OUT to INN and S2 takes Cs's far plate to VREF; in the compare phase (AZB high) S3 takes the plate to VIN, so OUT is
-high when VIN is below VREF. AZ and AZB come from outside and must not overlap. The column's switch logic gives each
-switch its phase and complement, opens S2 two inverter delays after S1, and holds the auto-zero phase through
-power-down: after PD falls, the hold ends only at the fall of an AZ phase that began after PD fell, so a full AZ
-phase follows every wake-up. PD must be high while the supply comes up, since the latches start in any state.
+high when VIN is below VREF. AZ and AZB come from outside and must not overlap, and AZB must rise at least 20 ns
+after AZ falls (the gap of the benches). The column's switch logic gives each switch its phase and complement, opens
+S2 two inverter delays after S1, and holds the auto-zero phase through power-down: after PD falls, the hold
+ends at the fall of an AZ phase that began after PD fell. The hold relies on a sharp fall of AZ (the benches use
+1 ns edges). Under mismatch, a slow fall can end it at the fall of a phase that began before PD fell. PD must be high
+while the supply comes up, since the latches start in any state.
 
 The amplifier's cells are drawn as rows of primitives, each in its own guard ring, with a routing channel above each
 row. Every net leaves a primitive as a met2 stub at its top edge; in the channel each net has a met1 track of its own,

@@ -1,7 +1,7 @@
 # kedcol: the design review's findings and where each is tested
 
-One row per finding of "kedcol: design review of the plan" (D1 to D21, D25 and D26). A finding whose part is not built yet names
-the open row of `signoff/pending` that will bring its test.
+One row per finding of "kedcol: design review of the plan" (D1 to D21, D25 and D26), and one on the comparator's clock
+edges. A finding whose part is not built yet names the open row of `signoff/pending` that will bring its test.
 
 | finding | what it asks | covered by |
 |---|---|---|
@@ -21,6 +21,7 @@ the open row of `signoff/pending` that will bring its test.
 | D14 the mirror row spans two cells | M5 and M7 in one row in kedcol_core, MB2 and the stack's sink in one row in kedcol_bias; `.op` ratios within 10% | the integer-ratio test's `.op` at tt (`kedcol ratios`, `make ratios`, fault tail_half_ratio); the rows kedcol_mirror (M5 and M7) and kedcol_bias_row (MB2 and MB5), each device drawn at its count (`mirror_rows_draw_each_device_at_its_count` in tests/matched_rows.rs) and held by the dummy check; the same rows drawn in kedcol_core and kedcol_bias, where `make check` runs the dummy check on them |
 | D15 `.pz` through the loop break finds a right-half-plane pole | `.pz` open loop with INN at the DC value that puts OUT at 1.65 V; mz_short joins Mz's source and drain nets | the mz_short patch joins the nets (tests/faults/mz_short.patch); the pz bench runs open loop with INN found by a DC sweep and fails on a right-half-plane pole (`kedcol roots`, its post in signoff); `no_right_half_plane_pole_at_any_corner` in tests/pz.rs runs it at the seven corners |
 | D16 a latch cleared by the next AZ fall releases auto-zero during wake-up | two latches: armed by AZ low while PD is low, released by the AZ phase after it; azpd with PD falling 50 ns before an AZ fall | the switch logic in kedcol_col (src/describe/cmp.rs); signoff's rows pd_inn_min and the four wake_decision rows of the azpd bench at every corner, on the extracted kedcol_cmp; the faults hold_early (the hold cleared by the first AZ fall after PD fell, caught by wake_decision_late_above) and hold_gone (no hold, caught by pd_inn_min); tests/azpd.rs runs the bench on kedcol_cmp and on both faults at tt |
+| D16's hold and the phase gap rest on AZ's edges | a sharp fall of AZ; AZB rising at least 20 ns after it | the README states both; the azpd and ios benches use 1 ns edges and a 20 ns gap |
 | D17 a loop-gain deck of separate cells never simulates kedcol_cmp | az_phase_margin by a command bench on kedcol_cmp's own netlist, INN split at S1's terminals | `kedcol azloop`, signoff's command bench azloop with `cell = "kedcol_cmp"`, and the row az_phase_margin (at least 45 degrees) at every corner; on the extracted kedcol_cmp the bench splits the flat netlist at the drains and sources on xcol_inn (`a_flat_netlist_is_split_at_s1s_diffusions_alone` in tests/azloop.rs); `the_whole_comparator_agrees_with_separate_cells_at_tt` holds it within 2 degrees of a deck of kedcol_amp, kedcol_tg and kedcol_mim_cs |
 | D18 the ios bench at a 1 ns step breaks the CI budget | a 10 ns step; the ramp and step compared at tt; the time in doc/ci-time.md | benches/ios.sp at a 20 ns step, since a run on the extracted kedcol_cmp costs twice the schematic's (doc/ci-time.md); `ramp_ten_times_slower_at_one_nanosecond_agrees` and `reltol_of_one_in_a_million_moves_it_little` in tests/ios.rs at tt, seed 1; doc/ci-time.md gives its CPU time per run |
 | D19 Cs with its dummy ring is wider than the pitch | the column's Cs without a dummy ring; density judged on kedcol_bank8 | kedcol_col's Cs is 10 MiM units two wide and five tall with no dummy (`cs_stands_two_units_wide` in tests/column_layout.rs); the column is 46.99 um wide, and `pitch_at_the_column_width` in tests/cli.rs refuses a pitch one grid step narrower and builds at the width; doc/results.md gives each metal's share of the column; signoff's drc runs the kit's density rules on kedcol_bank8 (`density = true`), and the tiler reports each metal's share of every bank in build/tiler and doc/results.md |
