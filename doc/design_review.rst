@@ -39,7 +39,7 @@ Rule: AZ stays high and AZB low through power-down and until the wake time plus 
 falls, held by the column's switch logic and benched there.
 
 Tests: the column's two latches, both cleared by PD, hold S1 and S2 closed and S3 open until an auto-zero phase that
-began after PD fell has ended, provided AZ falls sharply (a slow fall can end the hold early under mismatch).
+began after PD fell has ended, provided AZ falls sharply.
 benches/azpd.sp toggles AZ and AZB with PD high and VIN 1 V below VREF, then lets PD fall once in a compare phase and
 once 50 ns before an AZ fall. signoff judges the lowest INN (pd_inn_min, at least -0.3 V) and the first decisions at
 5 mV either side of VREF (the four wake_decision rows) at every corner. The faults hold_early and hold_gone plant the
